@@ -1,0 +1,64 @@
+# heron-reuse: build, characterise and sign off every block.
+#   make all    netlists, GDS, DRC, LVS, extraction, benches at every corner, check
+#   make test   all + planted faults + pytest (what CI runs)
+# Every step is `python -m heron STEP BLOCK`; outputs go to build/<block>/ only.
+
+export PDK := ihp-sg13g2
+SHELL := /bin/bash
+# klayout-pex needs Python 3.12+; Debian 13's /usr/bin/python3 is 3.13
+PYTHON_BOOT ?= /usr/bin/python3
+PY := .venv/bin/python
+BLOCKS := c
+NAME_c := lna_c
+
+SRC := $(wildcard heron/*.py heron/*/*.py) spec/spec.toml
+
+.PHONY: all test check faults misses venv clean $(BLOCKS)
+.DELETE_ON_ERROR:
+
+all: $(BLOCKS)
+
+venv: .venv/ok
+.venv/ok: requirements.txt
+	$(PYTHON_BOOT) -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+define BLOCK_RULES
+build/$(1)/$(NAME_$(1)).spice build/$(1)/$(NAME_$(1)).cdl &: spec/sizing_$(1).toml $(SRC) | .venv/ok
+	$(PY) -m heron netlist $(1)
+
+build/$(1)/$(NAME_$(1)).gds: spec/sizing_$(1).toml $(SRC) | .venv/ok
+	$(PY) -m heron gds $(1)
+
+build/$(1)/drc.json: build/$(1)/$(NAME_$(1)).gds
+	$(PY) -m heron drc $(1)
+
+build/$(1)/lvs.json: build/$(1)/$(NAME_$(1)).gds build/$(1)/$(NAME_$(1)).cdl
+	$(PY) -m heron lvs $(1)
+
+build/$(1)/$(NAME_$(1)).pex.spice: build/$(1)/$(NAME_$(1)).gds
+	$(PY) -m heron pex $(1)
+
+build/$(1)/figures.json: build/$(1)/$(NAME_$(1)).spice build/$(1)/$(NAME_$(1)).pex.spice
+	$(PY) -m heron sim $(1)
+
+build/$(1)/faults.json: build/$(1)/figures.json
+	$(PY) -m heron faults $(1)
+
+$(1): build/$(1)/figures.json build/$(1)/drc.json build/$(1)/lvs.json
+	$(PY) -m heron check $(1)
+endef
+$(foreach b,$(BLOCKS),$(eval $(call BLOCK_RULES,$(b))))
+
+faults: $(foreach b,$(BLOCKS),build/$(b)/faults.json)
+
+# Refresh MISSES.md from the last run (then review and commit it).
+misses: $(foreach b,$(BLOCKS),build/$(b)/figures.json)
+	$(PY) -m heron misses $(BLOCKS)
+
+test: all faults
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,163 @@
+"""ngspice test benches: real decks, written here, run by heron.ngspice.
+
+Every bench instantiates the block as `Xdut rfin rfout en vdd 0 <block>` from an
+included netlist (schematic or extracted), loads the corner's model sections,
+and writes its results with wrdata. Sources, ports and loads live only here.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from .spec import Corner, FreqWindow, Spec
+
+K_BOLTZMANN = 1.380649e-23
+T0_K = 290.0   # IEEE reference temperature of noise figure
+
+
+@dataclass(frozen=True)
+class BenchSetup:
+    """What a bench needs to know: the block, the netlist view, the corner."""
+    block: str            # subcircuit name, e.g. lna_c
+    view: str             # schematic | extracted
+    netlist_file: str     # file name inside the run folder
+    corner: Corner
+    z0_ohm: float
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str             # bench name, also the run folder name
+    text: str
+    outputs: tuple[str, ...]
+
+
+def _head(s: BenchSetup, bench: str) -> str:
+    c = s.corner
+    return f"""* {s.block} {bench} bench, {s.view} view, corner {c.name}: {c.mos} {c.res} {c.cap}, {c.temp_c:g} C, {c.vdd_v:g} V
+* run by hand: PDK=ihp-sg13g2 ngspice deck.sp   (this folder's .spiceinit loads the kit)
+.lib cornerMOSlv.lib {c.mos}
+.lib cornerRES.lib {c.res}
+.lib cornerCAP.lib {c.cap}
+.include {s.netlist_file}
+.temp {c.temp_c:g}
+* 1 Tohm from every node to ground keeps a floating node (a planted open) solvable;
+* it moves no figure (its noise is 1e-10 of the 50 ohm source's)
+.option rshunt=1e12
+Vdd vdd 0 dc {c.vdd_v:g}
+Xdut rfin rfout en vdd 0 {s.block}
+"""
+
+
+def _lin(w: FreqWindow) -> str:
+    return f"{w.points} {w.f_low_hz:.6g} {w.f_high_hz:.6g}"
+
+
+def sp_deck(s: BenchSetup, band: FreqWindow, stability: FreqWindow) -> Deck:
+    """S-parameters over the band (with sp's NF) and over the stability window."""
+    text = _head(s, "sp") + f"""Ven en 0 dc {s.corner.vdd_v:g}
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 {s.z0_ohm:g}
+V2 rfout 0 dc 0 ac 0 portnum 2 z0 {s.z0_ohm:g}
+.control
+set wr_singlescale
+set wr_vecnames
+sp lin {_lin(band)} 1
+wrdata band.txt S_1_1 S_2_1 S_1_2 S_2_2 NF
+sp lin {_lin(stability)} 0
+wrdata stability.txt S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end
+"""
+    return Deck("sp", text, ("band.txt", "stability.txt"))
+
+
+def noise_deck(s: BenchSetup, band: FreqWindow) -> Deck:
+    """Input-referred noise with a 50 ohm source and a noiseless 50 ohm load.
+
+    NOTES.md: with the load noiseless this matches sp's NF; the NF is formed in
+    heron.measure and referred to 290 K there.
+    """
+    text = _head(s, "noise") + f"""Ven en 0 dc {s.corner.vdd_v:g}
+Vs src 0 dc 0 ac 1
+Rs src rfin {s.z0_ohm:g}
+RL rfout 0 {s.z0_ohm:g} noisy=0
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(rfout) Vs lin {_lin(band)}
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end
+"""
+    return Deck("noise", text, ("noise.txt",))
+
+
+def op_deck(s: BenchSetup) -> Deck:
+    """Supply current with enable high (DC power) and with enable low (off state)."""
+    text = _head(s, "op") + f"""Ven en 0 dc {s.corner.vdd_v:g}
+Rs rfin 0 {s.z0_ohm:g}
+RL rfout 0 {s.z0_ohm:g}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let idd_on = -i(vdd)
+let ien_on = -i(ven)
+wrdata op_on.txt idd_on ien_on
+alter @ven[dc] = 0
+op
+let idd_off = -i(vdd)
+wrdata op_off.txt idd_off
+.endc
+.end
+"""
+    return Deck("op", text, ("op_on.txt", "op_off.txt"))
+
+
+def tone_amplitude_v(power_dbm: float, z0_ohm: float) -> float:
+    """EMF amplitude of a source of available power P into z0: P = A^2 / (8 z0)."""
+    return math.sqrt(8.0 * z0_ohm * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def wakeup_deck(s: BenchSetup, spec: Spec) -> Deck:
+    """Enable step with a small tone riding through it (envelope read in heron.measure)."""
+    w = spec.wakeup
+    vdd = s.corner.vdd_v
+    amp = tone_amplitude_v(w.tone_dbm, s.z0_ohm)
+    text = _head(s, "wakeup") + f"""Ven en 0 pwl(0 0 {w.t_enable_s:.6g} 0 {w.t_enable_s + w.t_rise_s:.6g} {vdd:g})
+Vs src 0 dc 0 sin(0 {amp:.6g} {w.tone_hz:.6g})
+Rs src rfin {s.z0_ohm:g}
+RL rfout 0 {s.z0_ohm:g}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rfout) v(en) i(vdd)
+tran {w.t_step_s:.6g} {w.t_stop_s:.6g} 0 {w.t_step_s:.6g}
+let idd = -i(vdd)
+wrdata tran.txt v(rfout) v(en) idd
+.endc
+.end
+"""
+    return Deck("wakeup", text, ("tran.txt",))
+
+
+def ac_port_deck(s: BenchSetup, band: FreqWindow, port: int) -> Deck:
+    """Plain .ac run with one port driven through z0 and the other terminated.
+
+    For the scikit-rf cross-check of sp: with an EMF of 1 V, S_k,port = 2 V_k - (k == port).
+    """
+    drive, term = ("rfin", "rfout") if port == 1 else ("rfout", "rfin")
+    text = _head(s, f"ac{port}") + f"""Ven en 0 dc {s.corner.vdd_v:g}
+Vs src 0 dc 0 ac 1
+Rs src {drive} {s.z0_ohm:g}
+Rt {term} 0 {s.z0_ohm:g}
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin {_lin(band)}
+wrdata ac{port}.txt v(rfin) v(rfout)
+.endc
+.end
+"""
+    return Deck(f"ac{port}", text, (f"ac{port}.txt",))

@@ -1,0 +1,82 @@
+"""Block C: the resistive-feedback complementary common-source stage.
+
+    vdd ─┬───────────┬────────────────┬──────────
+         mpu (g=en)  mb (diode)       mp (pmos, gate gp)
+         └── pb ─────┴── pb ── rbp ── gp
+             rb                       cc (couples gate to gp)
+             nb        rfin ─cin─ gate ─┬─ rf ─┬─ out ─cout─ rfout
+             men (g=en)                 mn (nmos)   (mn, mp drains at out)
+    vss ─────┴──────────────────────────┴──────────
+
+Current reuse: mn and mp both turn the input voltage into output current, so
+one current buys the gm of two devices. mn is self-biased through the feedback
+rppd rf (no DC current flows in it: its gate sits at the output's DC level).
+mp's gate is AC-coupled to the input through cc and DC-biased from a mirror
+(mb, reference set by rb) through rbp, so the stage current is set by the
+mirror, not left to the inverter's trip point, which moves 4x over corners.
+
+Enable: en high closes men and lets the reference flow; en low opens it and
+mpu pulls pb, and through rbp gp, to vdd, so mp and the whole block are off.
+The MIM DC blocks let the ports sit at 0 V. No ideal element: every device is
+a kit device, and the same object writes the ngspice netlist, the LVS netlist
+and the layout, so they cannot drift.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..devices import Cap, Device, Mos, Res, subckt
+from ..sizing import Sizing, load_sizing
+
+NAME = "lna_c"
+PORTS = ("rfin", "rfout", "en", "vdd", "vss")
+DEVICE_KINDS = {"mn": "mos", "mp": "mos", "mb": "mos", "mpu": "mos", "men": "mos",
+                "rb": "res", "rbp": "res", "rf": "res", "cin": "cap", "cout": "cap", "cc": "cap"}
+
+
+@dataclass(frozen=True)
+class LnaC:
+    sizing: Sizing
+    name: str = NAME
+    ports: tuple[str, ...] = PORTS
+
+    @classmethod
+    def from_file(cls, path: str | Path) -> "LnaC":
+        return cls(load_sizing(path, block=NAME, devices=DEVICE_KINDS))
+
+    def devices(self) -> tuple[Device, ...]:
+        z = self.sizing
+        return (
+            Mos("mn", d="out", g="gate", s="vss", b="vss", size=z["mn"]),
+            Mos("mp", d="out", g="gp", s="vdd", b="vdd", size=z["mp"]),
+            Mos("mb", d="pb", g="pb", s="vdd", b="vdd", size=z["mb"]),
+            Mos("mpu", d="pb", g="en", s="vdd", b="vdd", size=z["mpu"]),
+            Mos("men", d="nb", g="en", s="vss", b="vss", size=z["men"]),
+            Res("rb", a="pb", b="nb", bulk="vss", size=z["rb"]),
+            Res("rbp", a="pb", b="gp", bulk="vss", size=z["rbp"]),
+            Res("rf", a="gate", b="out", bulk="vss", size=z["rf"]),
+            # bottom plates (Metal5, the plate with substrate capacitance) face the ports
+            Cap("cin", a="gate", b="rfin", size=z["cin"]),
+            Cap("cout", a="out", b="rfout", size=z["cout"]),
+            Cap("cc", a="gate", b="gp", size=z["cc"]),
+        )
+
+    def spice(self) -> str:
+        """ngspice subcircuit (kit device subcircuits, X lines)."""
+        return subckt(self.name, self.ports, self.devices(), cdl=False,
+                      header=f"{self.name}: schematic netlist written by heron from {self.sizing.path}")
+
+    def cdl(self) -> str:
+        """LVS netlist (M/R/C element lines, as the kit's LVS reads them)."""
+        return subckt(self.name, self.ports, self.devices(), cdl=True,
+                      header=f"{self.name}: LVS netlist written by heron from {self.sizing.path}")
+
+    def layout(self, fault: str = "none"):
+        """The block's layout (klayout.db.Layout, top cell = self.name).
+
+        `fault` plants a layout-only fault for the CI fault runs: "none",
+        "en_open", "mn_narrow", "m1_spacing".
+        """
+        from ..layout.lna_c import draw
+        return draw(self, fault=fault)

@@ -1,0 +1,131 @@
+"""Pass/fail, decided in one place: window reductions, row gates, the misses list.
+
+A window gate reduces a curve to its worst point inside the window (edges
+included) and then holds it like a min or max row. A zero gate is a count.
+Binding rows that fail are misses; the committed MISSES.md must list exactly
+the misses measured, no more and no fewer.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .spec import Row
+
+# Frequencies are compared to window edges with this relative slack, so that a
+# sample written as 4.9e9 by ngspice counts as inside a 4.9 GHz window.
+_EDGE_RTOL = 1e-9
+
+
+def window_worst(f_hz: np.ndarray, y: np.ndarray, f_low_hz: float, f_high_hz: float,
+                 sense: str) -> float:
+    """Worst value of y over f_low..f_high: the minimum ("min") or the maximum ("max")."""
+    f = np.asarray(f_hz, float)
+    sel = (f >= f_low_hz * (1 - _EDGE_RTOL)) & (f <= f_high_hz * (1 + _EDGE_RTOL))
+    if not np.any(sel):
+        raise ValueError(f"no sample between {f_low_hz:g} and {f_high_hz:g} Hz")
+    vals = np.asarray(y, float)[sel]
+    if np.any(~np.isfinite(vals)):
+        return float("nan")
+    return float(vals.min() if sense == "min" else vals.max())
+
+
+@dataclass(frozen=True)
+class Verdict:
+    row: str
+    kind: str
+    strict: bool
+    value: float | None
+    limit: float
+    brief: float | None
+    unit: str
+    binding: bool
+    passed: bool
+    note: str = ""
+
+    def line(self) -> str:
+        v = "not measured" if self.value is None else f"{self.value:.4g}"
+        brief = "none" if self.brief is None else f"{self.brief:g}"
+        mark = "PASS" if self.passed else ("MISS" if self.binding else "stretch-miss")
+        return (f"{self.row:<10} {v:>12} {self.unit:<4} limit {_op(self)} {self.limit:g} "
+                f"(brief {brief})  {mark}{'  ' + self.note if self.note else ''}")
+
+
+def _op(v: Verdict) -> str:
+    op = {"min": ">=", "max": "<=", "window_min": ">=", "window_max": "<=", "zero": "=="}[v.kind]
+    return op[0] if v.strict and op != "==" else op
+
+
+def holds(kind: str, value: float | None, limit: float, strict: bool) -> bool:
+    """The one comparison every gate uses. None and NaN never pass."""
+    if value is None or (isinstance(value, float) and math.isnan(value)):
+        return False
+    if kind in ("min", "window_min"):
+        return value > limit if strict else value >= limit
+    if kind in ("max", "window_max"):
+        return value < limit if strict else value <= limit
+    if kind == "zero":
+        return value == 0
+    raise ValueError(f"unknown gate kind {kind!r}")
+
+
+def judge(row: Row, value: float | None) -> Verdict:
+    ok = holds(row.kind, value, row.limit, row.strict)
+    note = "" if value is not None else "no figure"
+    return Verdict(row.name, row.kind, row.strict, value, row.limit, row.brief, row.unit, row.binding, ok, note)
+
+
+@dataclass(frozen=True)
+class Miss:
+    block: str
+    view: str
+    corner: str
+    row: str
+    value: float | None
+    limit: float
+    brief: float | None
+
+    @property
+    def key(self) -> tuple[str, str, str, str]:
+        return (self.block, self.view, self.corner, self.row)
+
+
+MISSES_HEADER = """# Misses: binding figures not yet met
+
+Written by `make misses` from the last full run; CI measures again and fails
+when this list differs from what it measured (a new miss, or a listed row that
+now passes). No release is cut while a row stands here.
+
+"""
+
+
+def misses_table(misses: list[Miss]) -> str:
+    rows = ["| block | view | corner | row | measured | limit | brief |", "|---|---|---|---|---|---|---|"]
+    for m in sorted(misses, key=lambda m: m.key):
+        v = "no figure" if m.value is None else f"{m.value:.4g}"
+        b = "none" if m.brief is None else f"{m.brief:g}"
+        rows.append(f"| {m.block} | {m.view} | {m.corner} | {m.row} | {v} | {m.limit:g} | {b} |")
+    return "\n".join(rows) + "\n"
+
+
+def misses_markdown(misses: list[Miss]) -> str:
+    return MISSES_HEADER + misses_table(misses)
+
+
+def read_misses(path: Path) -> set[tuple[str, str, str, str]]:
+    """Keys (block, view, corner, row) of a MISSES.md table."""
+    keys = set()
+    for line in path.read_text().splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) == 7 and cells[0] not in ("block", "---") and not cells[0].startswith("-"):
+            keys.add((cells[0], cells[1], cells[2], cells[3]))
+    return keys
+
+
+def compare_misses(measured: list[Miss], listed: set[tuple[str, str, str, str]]) -> tuple[list, list]:
+    """(new misses not listed, listed rows that now pass)."""
+    got = {m.key for m in measured}
+    return sorted(got - listed), sorted(listed - got)

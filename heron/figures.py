@@ -1,0 +1,67 @@
+"""One typed record of every row's figure for one view at one corner."""
+from __future__ import annotations
+
+from dataclasses import asdict, dataclass, fields
+from pathlib import Path
+
+from .check import window_worst
+from .measure import finite_or_none, k_delta, nf_from_noise, read_op, read_sp, read_wakeup
+from .spec import Corner, FreqWindow, Spec
+
+
+@dataclass(frozen=True)
+class Figures:
+    """Field names are the spec's row names; None means no figure."""
+    s21_db: float | None
+    nf_db: float | None
+    s11_db: float | None
+    pdc_mw: float | None
+    wakeup_ns: float | None
+    k_min: float | None
+    delta_max: float | None
+    iip3_dbm: float | None
+    s22_db: float | None
+    s12_db: float | None
+    ioff_ua: float | None
+    area_mm2: float | None
+
+    def value(self, row: str) -> float | None:
+        return getattr(self, row)
+
+    def as_dict(self) -> dict[str, float | None]:
+        return asdict(self)
+
+    @classmethod
+    def from_dict(cls, d: dict) -> "Figures":
+        return cls(**{f.name: d.get(f.name) for f in fields(cls)})
+
+
+ROW_FIELDS = tuple(f.name for f in fields(Figures))
+
+
+def _worst(c, w: FreqWindow, sense: str) -> float | None:
+    return finite_or_none(window_worst(c.f_hz, c.y, w.f_low_hz, w.f_high_hz, sense))
+
+
+def measure_corner(folder: Path, spec: Spec, corner: Corner, area_mm2: float | None) -> Figures:
+    """Read the four benches run in folder/{sp,noise,op,wakeup} into one Figures."""
+    band, stab, _nf_sp = read_sp(folder / "sp")
+    k, delta = k_delta(stab)
+    _nf_t, nf_290 = nf_from_noise(folder / "noise", corner.temp_c, spec.z0_ohm)
+    op = read_op(folder / "op", corner.vdd_v)
+    wk = read_wakeup(folder / "wakeup", spec, corner.vdd_v)
+    b = spec.band
+    return Figures(
+        s21_db=_worst(band.db(2, 1), b, "min"),
+        nf_db=_worst(nf_290, b, "max"),
+        s11_db=_worst(band.db(1, 1), b, "max"),
+        pdc_mw=op.pdc_w * 1e3,
+        wakeup_ns=None if wk.wakeup_s is None else wk.wakeup_s * 1e9,
+        k_min=_worst(k, spec.stability, "min"),
+        delta_max=_worst(delta, spec.stability, "max"),
+        iip3_dbm=None,            # two-tone bench lands in a later issue
+        s22_db=_worst(band.db(2, 2), b, "max"),
+        s12_db=_worst(band.db(1, 2), b, "max"),
+        ioff_ua=op.idd_off_a * 1e6,
+        area_mm2=area_mm2,
+    )

@@ -1,0 +1,57 @@
+"""Hand analysis as code: the formulas the sizing files and the checks lean on.
+
+Noise of the resistive shunt-feedback stage (block C), from nodal analysis of
+the low-frequency small-signal circuit: source Rs, feedback RF from input to
+output, transconductance gm (mn + mp for the current-reuse pair) with channel
+noise 4kT*gamma*gm, noiseless load (as in a two-port noise figure):
+
+    F = 1 + [ (1 + gm Rs)^2 Rs/RF + (1 + Rs/RF)^2 gamma gm Rs ] / (gm Rs - Rs/RF)^2
+
+The output conductance drops out. At the textbook match gm = 1/Rs with
+RF >> Rs, where the voltage gain is Av = RF/Rs, this is the brief's
+F = 1 + 4/Av + gamma.
+"""
+from __future__ import annotations
+
+import math
+
+
+def friis(f1: float, f2: float, g1: float) -> float:
+    """Cascade noise factor of two stages (linear factors and available gain)."""
+    return f1 + (f2 - 1.0) / g1
+
+
+def db10(x: float) -> float:
+    return 10.0 * math.log10(x)
+
+
+def nf_shunt_feedback(gm_s: float, rf_ohm: float, rs_ohm: float, gamma: float) -> float:
+    """Noise factor (linear) of the shunt-feedback common-source stage (see module text)."""
+    a = gm_s * rs_ohm
+    r = rs_ohm / rf_ohm
+    if a <= r:
+        raise ValueError("gm*Rs must exceed Rs/RF: below that the stage does not amplify")
+    return 1.0 + ((1 + a) ** 2 * r + (1 + r) ** 2 * gamma * a) / (a - r) ** 2
+
+
+def nf_brief(av: float, gamma: float) -> float:
+    """The brief's matched-stage form F = 1 + 4/Av + gamma."""
+    return 1.0 + 4.0 / av + gamma
+
+
+def gate_resistance_ohm(rsh_ohm_sq: float, finger_w_um: float, l_um: float, ng: int) -> float:
+    """Distributed gate resistance of ng parallel fingers contacted at one end: Rsh W / (3 L ng).
+
+    Decision (README): the kit's default MOS model (rfmode=0) carries almost no
+    gate resistance; rfmode=1 adds ~40 ohm that does not scale with fingers, which
+    is wrong for a strapped multi-finger device. We keep rfmode=0 and bound the
+    omitted resistance with this estimate (silicided poly, 7 ohm/sq).
+    """
+    return rsh_ohm_sq * finger_w_um / (3.0 * l_um * ng)
+
+
+RSH_GATPOLY_OHM_SQ = 7.0   # rsh_rsil, cornerRES.lib res_typ: silicided poly
+
+
+def gm_over_id(gm_s: float, id_a: float) -> float:
+    return gm_s / id_a

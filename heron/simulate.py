@@ -1,0 +1,62 @@
+"""Run every bench of a view at every corner, one folder and one thread per run."""
+from __future__ import annotations
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import benches, ngspice
+from .figures import Figures, measure_corner
+from .spec import Corner, Spec
+
+
+def jobs() -> int:
+    """Parallel ngspice runs: HERON_JOBS, else the machine's cores (one thread each)."""
+    return max(1, int(os.environ.get("HERON_JOBS", os.cpu_count() or 1)))
+
+
+@dataclass(frozen=True)
+class BenchConditions:
+    """Written beside each deck as conditions.json (CACE-style: a run says its conditions)."""
+    block: str
+    view: str
+    bench: str
+    corner: Corner
+    z0_ohm: float
+
+
+def corner_decks(spec: Spec, setup: benches.BenchSetup) -> list[benches.Deck]:
+    return [benches.sp_deck(setup, spec.band, spec.stability),
+            benches.noise_deck(setup, spec.band),
+            benches.op_deck(setup),
+            benches.wakeup_deck(setup, spec)]
+
+
+def run_decks(tasks: list[tuple[Path, benches.Deck, dict[str, str], object]]) -> None:
+    """Run (folder, deck, files, conditions) tasks in parallel; raise the first failure."""
+    def one(t):
+        folder, deck, files, cond = t
+        r = ngspice.prepare(folder, deck.text, files, cond)
+        ngspice.run(r, deck.outputs)
+    # longest first (the transient), so the pool drains evenly
+    tasks = sorted(tasks, key=lambda t: t[1].name != "wakeup")
+    with ThreadPoolExecutor(jobs()) as ex:
+        for f in [ex.submit(one, t) for t in tasks]:
+            f.result()
+
+
+def simulate_view(block: str, view: str, netlist: str, spec: Spec, root: Path,
+                  corners: tuple[Corner, ...] | None = None,
+                  area_mm2: float | None = None) -> dict[str, Figures]:
+    """All benches of one netlist view at the given corners; figures per corner name."""
+    corners = corners or spec.corners
+    netfile = f"{block}.{'pex.' if view == 'extracted' else ''}spice"
+    tasks = []
+    for c in corners:
+        setup = benches.BenchSetup(block, view, netfile, c, spec.z0_ohm)
+        for d in corner_decks(spec, setup):
+            cond = BenchConditions(block, view, d.name, c, spec.z0_ohm)
+            tasks.append((root / view / c.name / d.name, d, {netfile: netlist}, cond))
+    run_decks(tasks)
+    return {c.name: measure_corner(root / view / c.name, spec, c, area_mm2) for c in corners}

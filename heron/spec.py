@@ -1,0 +1,259 @@
+"""The spec file (spec/spec.toml) read into one frozen, typed Spec.
+
+Every row of the brief's table must be present; units are checked against the
+unit the row's name carries (s21_db is in dB, pdc_mw in mW, ...). A limit that
+differs from the brief's figure needs a written reason and stays within a
+factor of 2 (6 dB). Errors name the file, the row and the fix.
+"""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .units import InputError, parse_quantity
+
+# The brief's table: row name -> unit. Binding rows first, then stretch rows.
+BINDING_ROWS: dict[str, str] = {
+    "s21_db": "dB", "nf_db": "dB", "s11_db": "dB", "pdc_mw": "mW",
+    "wakeup_ns": "ns", "k_min": "", "delta_max": "",
+}
+STRETCH_ROWS: dict[str, str] = {
+    "iip3_dbm": "dBm", "s22_db": "dB", "s12_db": "dB", "ioff_ua": "uA", "area_mm2": "mm2",
+}
+ROW_UNITS = {**BINDING_ROWS, **STRETCH_ROWS}
+
+KINDS = ("min", "max", "window_min", "window_max", "zero")
+OVERS = ("band", "stability", "dc", "step", "layout")
+MOS_SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+RES_SECTIONS = ("res_typ", "res_bcs", "res_wcs")
+CAP_SECTIONS = ("cap_typ", "cap_bcs", "cap_wcs")
+# klayout-pex ships one typical SG13G2 stack: the only extraction corner there is.
+EXTRACTION_CORNERS = ("typ",)
+
+
+@dataclass(frozen=True)
+class FreqWindow:
+    """A frequency window sampled linearly, both edges included."""
+    f_low_hz: float
+    f_high_hz: float
+    points: int
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One process/temperature/supply condition; each is its own ngspice run."""
+    name: str
+    mos: str            # cornerMOSlv.lib section
+    res: str            # cornerRES.lib section
+    cap: str            # cornerCAP.lib section
+    temp_c: float
+    vdd_v: float
+    extraction: str     # interconnect corner paired with this device corner
+    why: str
+
+
+@dataclass(frozen=True)
+class Row:
+    """One figure of the table and its gate."""
+    name: str
+    what: str
+    unit: str
+    kind: str            # one of KINDS
+    over: str            # one of OVERS
+    strict: bool         # > / < instead of >= / <=
+    brief: float | None  # the brief's figure (None: the brief names no figure)
+    limit: float         # the limit in force
+    binding: bool
+    revision_reason: str
+
+
+@dataclass(frozen=True)
+class WakeupBench:
+    tone_hz: float
+    tone_dbm: float
+    t_enable_s: float
+    t_rise_s: float
+    t_stop_s: float
+    t_step_s: float
+    settle_db: float
+    final_window_s: float
+
+
+@dataclass(frozen=True)
+class Spec:
+    path: str
+    band: FreqWindow
+    stability: FreqWindow
+    z0_ohm: float
+    vdd_v: float
+    wakeup: WakeupBench
+    corners: tuple[Corner, ...]
+    rows: tuple[Row, ...]
+
+    def row(self, name: str) -> Row:
+        for r in self.rows:
+            if r.name == name:
+                return r
+        raise KeyError(f"{self.path}: no row {name!r}")
+
+    def corner(self, name: str) -> Corner:
+        for c in self.corners:
+            if c.name == name:
+                return c
+        raise KeyError(f"{self.path}: no corner {name!r}; corners are "
+                       f"{', '.join(c.name for c in self.corners)}")
+
+    @property
+    def binding_rows(self) -> tuple[Row, ...]:
+        return tuple(r for r in self.rows if r.binding)
+
+
+def _table(doc: dict, key: str, path: str) -> dict:
+    if key not in doc or not isinstance(doc[key], dict):
+        raise InputError(f"{path}: missing table [{key}]; add it (see spec/spec.toml in the repository)")
+    return doc[key]
+
+
+def _field(tbl: dict, key: str, where: str):
+    if key not in tbl:
+        raise InputError(f"{where}: missing field {key!r}; add it")
+    return tbl[key]
+
+
+def _only(tbl: dict, allowed: set[str], where: str) -> None:
+    extra = set(tbl) - allowed
+    if extra:
+        raise InputError(f"{where}: unknown field(s) {', '.join(sorted(extra))}; "
+                         f"allowed: {', '.join(sorted(allowed))}")
+
+
+def _window(tbl: dict, where: str) -> FreqWindow:
+    _only(tbl, {"f_low", "f_high", "points"}, where)
+    lo = parse_quantity(_field(tbl, "f_low", where), expect="Hz", where=f"{where} f_low")
+    hi = parse_quantity(_field(tbl, "f_high", where), expect="Hz", where=f"{where} f_high")
+    n = _field(tbl, "points", where)
+    if not isinstance(n, int) or n < 2:
+        raise InputError(f"{where} points: {n!r} is not a count >= 2; give an integer")
+    if not 0 < lo < hi:
+        raise InputError(f"{where}: f_low must be below f_high and positive; swap or fix them")
+    return FreqWindow(lo, hi, n)
+
+
+def _check_revision(row: Row, where: str) -> None:
+    """A limit may move from the brief once, with a reason, by 2x (6 dB) at most."""
+    if row.brief is None or row.limit == row.brief:
+        if row.revision_reason and row.brief is not None:
+            raise InputError(f"{where}: revision_reason given but limit equals the brief's figure; "
+                             f"drop the reason or revise the limit")
+        return
+    if not row.revision_reason.strip():
+        raise InputError(f"{where}: limit {row.limit:g} differs from the brief's {row.brief:g} "
+                         f"without a revision_reason; write the engineering reason or restore the limit")
+    if row.unit in ("dB", "dBm"):
+        ok = abs(row.limit - row.brief) <= 6.0
+    else:
+        ok = row.brief != 0 and 0.5 <= row.limit / row.brief <= 2.0
+    if not ok:
+        raise InputError(f"{where}: limit {row.limit:g} {row.unit} is more than a factor of 2 "
+                         f"(6 dB) from the brief's {row.brief:g}; a revision may move it by 2x at most")
+
+
+def load_spec(path: str | Path) -> Spec:
+    p = Path(path)
+    name = str(path)
+    try:
+        doc = tomllib.loads(p.read_text())
+    except FileNotFoundError:
+        raise InputError(f"{name}: spec file not found; pass the path of spec/spec.toml") from None
+    except tomllib.TOMLDecodeError as e:
+        raise InputError(f"{name}: not valid TOML ({e}); fix the syntax at that line") from None
+
+    _only(doc, {"band", "stability", "ports", "supply", "wakeup", "corner", "row"}, name)
+    band = _window(_table(doc, "band", name), f"{name} [band]")
+    stab = _window(_table(doc, "stability", name), f"{name} [stability]")
+    ports = _table(doc, "ports", name)
+    _only(ports, {"z0"}, f"{name} [ports]")
+    z0 = parse_quantity(_field(ports, "z0", f"{name} [ports]"), expect="ohm", where=f"{name} [ports] z0")
+    supply = _table(doc, "supply", name)
+    _only(supply, {"vdd"}, f"{name} [supply]")
+    vdd = parse_quantity(_field(supply, "vdd", f"{name} [supply]"), expect="V", where=f"{name} [supply] vdd")
+
+    wk = _table(doc, "wakeup", name)
+    w = f"{name} [wakeup]"
+    wake_units = {"tone": "Hz", "tone_power": "dBm", "t_enable": "s", "t_rise": "s", "t_stop": "s",
+                  "t_step": "s", "settle": "dB", "final_window": "s"}
+    _only(wk, set(wake_units), w)
+    q = {k: parse_quantity(_field(wk, k, w), expect=u, where=f"{w} {k}") for k, u in wake_units.items()}
+    wakeup = WakeupBench(q["tone"], q["tone_power"], q["t_enable"], q["t_rise"], q["t_stop"],
+                         q["t_step"], q["settle"], q["final_window"])
+    if wakeup.t_enable_s + wakeup.final_window_s >= wakeup.t_stop_s:
+        raise InputError(f"{w}: t_stop must exceed t_enable + final_window; lengthen t_stop")
+
+    corners = []
+    for i, c in enumerate(doc.get("corner", [])):
+        where = f"{name} [[corner]] #{i + 1} ({c.get('name', '?')})"
+        _only(c, {"name", "mos", "res", "cap", "temp", "vdd", "extraction", "why"}, where)
+        for key, allowed in (("mos", MOS_SECTIONS), ("res", RES_SECTIONS), ("cap", CAP_SECTIONS),
+                             ("extraction", EXTRACTION_CORNERS)):
+            v = _field(c, key, where)
+            if v not in allowed:
+                raise InputError(f"{where} {key}: unknown corner {v!r}; use one of {', '.join(allowed)}")
+        why = _field(c, "why", where)
+        if not str(why).strip():
+            raise InputError(f"{where} why: empty; say why this corner is an extreme")
+        corners.append(Corner(
+            name=str(_field(c, "name", where)), mos=c["mos"], res=c["res"], cap=c["cap"],
+            temp_c=parse_quantity(_field(c, "temp", where), expect="degC", where=f"{where} temp"),
+            vdd_v=parse_quantity(_field(c, "vdd", where), expect="V", where=f"{where} vdd"),
+            extraction=c["extraction"], why=" ".join(str(why).split())))
+    names = [c.name for c in corners]
+    if "tt" not in names:
+        raise InputError(f"{name}: no [[corner]] named 'tt'; the typical corner must be named tt")
+    if len(set(names)) != len(names):
+        raise InputError(f"{name}: corner names repeat ({names}); give each a unique name")
+    if len(corners) < 3:
+        raise InputError(f"{name}: {len(corners)} corner(s); typical and at least two extremes are required")
+
+    rows = []
+    for i, r in enumerate(doc.get("row", [])):
+        rname = r.get("name", "?")
+        where = f"{name} [[row]] {rname}"
+        _only(r, {"name", "what", "kind", "over", "strict", "brief", "limit", "binding",
+                  "revision_reason"}, where)
+        if rname not in ROW_UNITS:
+            raise InputError(f"{where}: unknown row; the brief's rows are {', '.join(ROW_UNITS)}")
+        unit = ROW_UNITS[rname]
+        kind, over = _field(r, "kind", where), _field(r, "over", where)
+        if kind not in KINDS:
+            raise InputError(f"{where} kind: {kind!r} unknown; use one of {', '.join(KINDS)}")
+        if over not in OVERS:
+            raise InputError(f"{where} over: {over!r} unknown; use one of {', '.join(OVERS)}")
+        brief_txt = _field(r, "brief", where)
+        brief = None if brief_txt == "none" else parse_quantity(
+            brief_txt, expect=unit, where=f"{where} brief")
+        binding = _field(r, "binding", where)
+        if not isinstance(binding, bool):
+            raise InputError(f"{where} binding: give true or false")
+        want_binding = rname in BINDING_ROWS
+        if binding != want_binding:
+            raise InputError(f"{where} binding: the brief makes this row "
+                             f"{'binding' if want_binding else 'stretch'}; set binding = "
+                             f"{str(want_binding).lower()}")
+        if binding and brief is None:
+            raise InputError(f"{where} brief: a binding row carries the brief's figure")
+        row = Row(name=rname, what=str(_field(r, "what", where)), unit=unit, kind=kind, over=over,
+                  strict=bool(r.get("strict", False)), brief=brief,
+                  limit=parse_quantity(_field(r, "limit", where), expect=unit, where=f"{where} limit"),
+                  binding=binding, revision_reason=str(r.get("revision_reason", "")))
+        _check_revision(row, where)
+        rows.append(row)
+    have = [r.name for r in rows]
+    missing = [n for n in ROW_UNITS if n not in have]
+    if missing:
+        raise InputError(f"{name}: missing row(s) {', '.join(missing)}; every row of the brief's "
+                         f"table stays in the spec file")
+    if len(set(have)) != len(have):
+        raise InputError(f"{name}: a row appears twice ({have}); keep one of each")
+    return Spec(path=name, band=band, stability=stab, z0_ohm=z0, vdd_v=vdd, wakeup=wakeup,
+                corners=tuple(corners), rows=tuple(rows))

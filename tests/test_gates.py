@@ -1,0 +1,134 @@
+"""Every gate kind, just past its limit on each side (must fail) and just inside (must pass).
+
+Kinds: a minimum row, a maximum row, a strict minimum (K > 1), a window over a
+frequency band (both edges, inside and outside), a count that must be zero
+(DRC), and the LVS verdict and misses comparison of the check step.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from heron import flow
+from heron.check import Miss, compare_misses, holds, judge, misses_markdown, read_misses, window_worst
+from heron.figures import ROW_FIELDS, Figures
+from heron.spec import load_spec
+
+S = load_spec(ROOT / "spec" / "spec.toml")
+EPS = 1e-3
+
+
+def test_min_row_s21():
+    r = S.row("s21_db")                      # S21 >= 15 dB
+    assert not judge(r, r.limit - EPS).passed
+    assert judge(r, r.limit).passed          # the limit itself holds (>=)
+    assert judge(r, r.limit + EPS).passed
+    assert not judge(r, None).passed         # no figure never passes
+
+
+def test_max_row_power_and_nf():
+    for name in ("pdc_mw", "nf_db", "s11_db", "wakeup_ns"):
+        r = S.row(name)
+        assert not judge(r, r.limit + EPS).passed, name
+        assert judge(r, r.limit).passed, name
+        assert judge(r, r.limit - EPS).passed, name
+        assert not judge(r, float("nan")).passed, name
+
+
+def test_strict_rows_k_and_delta():
+    k, d = S.row("k_min"), S.row("delta_max")
+    assert not judge(k, 1.0).passed and not judge(k, 1 - EPS).passed and judge(k, 1 + EPS).passed
+    assert not judge(d, 1.0).passed and not judge(d, 1 + EPS).passed and judge(d, 1 - EPS).passed
+
+
+def _k_curve(dip_at_hz: float, dip: float) -> tuple[np.ndarray, np.ndarray]:
+    f = np.sort(np.concatenate([np.linspace(0.05e9, 21e9, 500), [dip_at_hz]]))
+    k = np.full_like(f, 3.0)
+    k[np.argmin(abs(f - dip_at_hz))] = dip
+    return f, k
+
+
+@pytest.mark.parametrize("dip_at_hz,inside", [
+    (0.1e9, True), (20e9, True), (10e9, True),            # edges belong to the window
+    (0.099e9, False), (20.01e9, False),                  # just outside: ignored
+])
+def test_window_k_over_the_stability_band(dip_at_hz, inside):
+    r, w = S.row("k_min"), S.stability
+    f, k = _k_curve(dip_at_hz, 1 - EPS)
+    worst = window_worst(f, k, w.f_low_hz, w.f_high_hz, "min")
+    assert judge(r, worst).passed is (not inside)
+    f, k = _k_curve(dip_at_hz, 1 + EPS)                  # just inside the limit: passes anywhere
+    assert judge(r, window_worst(f, k, w.f_low_hz, w.f_high_hz, "min")).passed
+
+
+def test_window_band_min_for_s21_and_max_for_nf():
+    """A made-up curve: the S21 figure must be the band minimum and NF the band maximum."""
+    b = S.band
+    f = np.linspace(1e9, 6e9, 501)
+    s21 = 20 - 3 * np.cos(2 * np.pi * f / 3e9)          # min and max inside the band differ by 6 dB
+    inband = (f >= b.f_low_hz) & (f <= b.f_high_hz)
+    assert window_worst(f, s21, b.f_low_hz, b.f_high_hz, "min") == pytest.approx(s21[inband].min())
+    assert window_worst(f, s21, b.f_low_hz, b.f_high_hz, "max") == pytest.approx(s21[inband].max())
+    # a dip to 14.99 dB just below the band is not a miss; at the band edge it is
+    y = np.full_like(f, 16.0)
+    y[np.argmin(abs(f - 2.5e9))] = 14.99
+    assert judge(S.row("s21_db"), window_worst(f, y, b.f_low_hz, b.f_high_hz, "min")).passed
+    f2 = np.sort(np.append(f, b.f_low_hz))
+    y2 = np.full_like(f2, 16.0)
+    y2[np.argmin(abs(f2 - b.f_low_hz))] = 14.99
+    assert not judge(S.row("s21_db"), window_worst(f2, y2, b.f_low_hz, b.f_high_hz, "min")).passed
+
+
+def test_zero_count_gate():
+    assert holds("zero", 0, 0, False)
+    assert not holds("zero", 1, 0, False)
+
+
+def _fake_build(tmp_path, drc_n: int, lvs_ok: bool, tweak: dict | None = None):
+    p = flow.BuildPaths(tmp_path, "lna_c")
+    p.drc.write_text(json.dumps({"violations": drc_n, "by_rule": {"M1.b": drc_n} if drc_n else {}}))
+    p.lvs.write_text(json.dumps({"match": lvs_ok, "reasons": [] if lvs_ok else ["net en unmatched"]}))
+    p.pex.write_text("Xm1 a b c d sg13_lv_nmos w=1u l=0.13u\n")
+    good = {r.name: (r.limit + 1 if r.kind in ("min", "window_min") else r.limit - 1) for r in S.rows}
+    good["iip3_dbm"] = None
+    views = {v: {c.name: dict(good, **(tweak or {})) for c in S.corners} for v in ("schematic", "extracted")}
+    p.figures.write_text(json.dumps({"views": views}))
+    empty = tmp_path / "MISSES_empty.md"
+    empty.write_text(misses_markdown([]))
+    return p, empty
+
+
+def test_check_step_gates_drc_lvs_and_misses(tmp_path):
+    p, misses = _fake_build(tmp_path, 0, True)
+    assert flow.check("c", p, misses).failures == []
+    p, misses = _fake_build(tmp_path, 1, True)          # one DRC item: fails
+    assert any("DRC" in f for f in flow.check("c", p, misses).failures)
+    p, misses = _fake_build(tmp_path, 0, False)         # LVS mismatch: fails
+    assert any("LVS" in f for f in flow.check("c", p, misses).failures)
+    p, misses = _fake_build(tmp_path, 0, True, {"nf_db": S.row("nf_db").limit + EPS})
+    r = flow.check("c", p, misses)                      # a new miss not in the list: fails
+    assert any("new miss" in f and "nf_db" in f for f in r.failures)
+    listed = tmp_path / "MISSES.md"
+    listed.write_text(misses_markdown(r.measured_misses))
+    assert flow.check("c", p, listed).failures == []    # listed: passes, and is printed
+    p, _ = _fake_build(tmp_path, 0, True)               # listed but now met: fails
+    assert any("now passes" in f for f in flow.check("c", p, listed).failures)
+
+
+def test_misses_roundtrip():
+    m = [Miss("lna_c", "schematic", "tt", "s21_db", 1.0, 15.0, 15.0),
+         Miss("lna_c", "extracted", "ss_hot", "nf_db", None, 4.0, 4.0)]
+    import tempfile, pathlib
+    with tempfile.TemporaryDirectory() as d:
+        f = pathlib.Path(d) / "M.md"
+        f.write_text(misses_markdown(m))
+        assert read_misses(f) == {x.key for x in m}
+        assert compare_misses(m[:1], read_misses(f)) == ([], [m[1].key])
+
+
+def test_figures_fields_are_the_spec_rows():
+    assert set(ROW_FIELDS) == {r.name for r in S.rows}
