@@ -138,7 +138,7 @@ def read_wakeup(folder: Path, spec: Spec, vdd_v: float) -> Wakeup:
     t_end = float(tc[-1])
     final_sel = tc >= t_end - w.final_window_s
     final = float(np.mean(g[final_sel]))
-    pre = (tc > 2 * half_win) & (tc < w.t_enable_s - 2 * half_win)
+    pre = (tc > 2 * half_win) & (tc < t_half - 2 * half_win)
     off = float(np.mean(g[pre])) if np.any(pre) else float("nan")
     idd = np.real(d["idd"])
     sel_t = t >= t[-1] - w.final_window_s

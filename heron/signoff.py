@@ -1,0 +1,252 @@
+"""Sign-off wrappers: the kit's KLayout DRC and LVS scripts and klayout-pex.
+
+Verdicts are read from the result files (lyrdb / lvsdb / log), never from
+exit codes: run_drc.py exits 1 on violations, run_lvs.py exits 0 on a
+mismatch. Each run writes only into its own folder so runs can go in
+parallel. PDK=ihp-sg13g2 is forced in the child environment because the
+shell may name another kit.
+"""
+
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+import klayout.rdb as krdb
+
+from heron.kit import kit_env
+from heron.layout.tech import KIT_NAME, klayout_tech_dir
+
+
+class SignoffError(RuntimeError):
+    """A tool is missing or a run produced no usable result."""
+
+
+@dataclass(frozen=True)
+class DrcResult:
+    violations: int  # DRC items (markers), all categories
+    by_rule: dict[str, int]  # category -> item count, empty categories left out
+    lyrdb: Path
+    run_seconds: float
+
+
+@dataclass(frozen=True)
+class LvsResult:
+    match: bool
+    reasons: list[str] = field(default_factory=list)  # empty when match
+    lvsdb: Path | None = None
+    log: Path | None = None
+    run_seconds: float = 0.0
+
+
+def _need_klayout_binary(script: Path) -> None:
+    # The kit scripts shell out to `klayout -b -r deck`; the pip module alone is not enough.
+    if shutil.which("klayout") is None:
+        raise SignoffError(
+            f"{script} runs the `klayout` executable, which is not on PATH; "
+            "install KLayout >= 0.30 (e.g. `apt-get install klayout`) or put it on PATH")
+
+
+def _kit_script(*parts: str) -> Path:
+    script = klayout_tech_dir().joinpath("tech", *parts)
+    if not script.is_file():
+        raise SignoffError(f"{script} missing: the kit at $PDK_ROOT/{KIT_NAME} is "
+                           "incomplete; reinstall the kit")
+    return script
+
+
+def _run(cmd: list[str], run_dir: Path, log_name: str) -> tuple[int, str, float]:
+    run_dir.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    proc = subprocess.run(cmd, cwd=run_dir, env=kit_env(), stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    dt = time.monotonic() - t0
+    (run_dir / log_name).write_text(proc.stdout)
+    return proc.returncode, proc.stdout, dt
+
+
+def _tail(text: str, n: int = 15) -> str:
+    return "\n".join(text.splitlines()[-n:])
+
+
+# ---------------------------------------------------------------- DRC
+
+
+def count_drc_items(lyrdb: Path) -> dict[str, int]:
+    """Items per category; categories without items are not listed."""
+    rdb = krdb.ReportDatabase("drc")
+    rdb.load(str(lyrdb))
+    counts: dict[str, int] = {}
+    for item in rdb.each_item():
+        name = rdb.category_by_id(item.category_id()).name().strip("'")
+        counts[name] = counts.get(name, 0) + 1
+    return dict(sorted(counts.items()))
+
+
+def run_drc(gds: Path, run_dir: Path, topcell: str, threads: int = 1) -> DrcResult:
+    """Full kit deck (main + maximal, extra rules on) without density rules.
+    threads: the decks default to every core (--density_thr also sets the
+    deck's `threads`); 1 keeps parallel runs within a core budget."""
+    script = _kit_script("drc", "run_drc.py")
+    _need_klayout_binary(script)
+    gds = Path(gds).resolve()
+    run_dir = Path(run_dir).resolve()
+    for old in run_dir.glob("*.lyrdb"):  # a stale report would be read as this run's
+        old.unlink()
+    cmd = [sys.executable, str(script), f"--path={gds}", f"--run_dir={run_dir}",
+           f"--topcell={topcell}", "--no_density", f"--density_thr={threads}"]
+    rc, out, dt = _run(cmd, run_dir, "heron_drc.log")
+    reports = sorted(run_dir.glob("*.lyrdb"))
+    full = [p for p in reports if p.stem.endswith("_full")]
+    if rc not in (0, 1) or not reports:
+        raise SignoffError(f"{script} exit {rc}, no report in {run_dir}; "
+                           f"see {run_dir / 'heron_drc.log'}:\n{_tail(out)}")
+    if full:
+        by_rule = count_drc_items(full[0])
+        lyrdb = full[0]
+    else:  # one deck ran: one report; several without a merge: add them up
+        by_rule = {}
+        for p in reports:
+            for k, v in count_drc_items(p).items():
+                by_rule[k] = by_rule.get(k, 0) + v
+        lyrdb = reports[0]
+    total = sum(by_rule.values())
+    if rc == 1 and total == 0:
+        raise SignoffError(f"{script} exit 1 but {lyrdb} holds no items; "
+                           f"see {run_dir / 'heron_drc.log'}:\n{_tail(out)}")
+    return DrcResult(violations=total, by_rule=by_rule, lyrdb=lyrdb, run_seconds=dt)
+
+
+# ---------------------------------------------------------------- LVS
+
+
+def _xref_reasons(lvsdb: Path) -> list[str]:
+    """Everything the cross-reference does not call a plain Match."""
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    if xref is None:
+        return [f"{lvsdb}: no cross-reference (compare did not run)"]
+    ok = (kdb.NetlistCrossReference.Match,)
+    reasons: list[str] = []
+
+    def nm(o: object) -> str:
+        return "-" if o is None else (o.expanded_name() if hasattr(o, "expanded_name") else o.name)
+
+    def dev(d: kdb.Device | None) -> str:
+        if d is None:
+            return "-"
+        cls = d.device_class()
+        params = ", ".join(f"{p.name}={d.parameter(p.name):.4g}" for p in cls.parameter_definitions()
+                           if p.is_primary)
+        return f"{d.expanded_name()} {cls.name}({params})"
+
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        tag = f"circuit {nm(a)}/{nm(b)}"
+        if cp.status() not in ok:
+            reasons.append(f"{tag}: {cp.status()}")
+        if a is None or b is None:
+            continue
+        for p in xref.each_pin_pair(cp):
+            # A schematic pin with no labelled layout net is listed as Match
+            # with one side empty: that is the missing-port case.
+            if p.first() is None or p.second() is None:
+                side = "layout" if p.first() is None else "schematic"
+                reasons.append(f"{tag}: pin {nm(p.first() or p.second())} missing in {side}")
+            elif p.status() not in ok:
+                reasons.append(f"{tag}: pin {nm(p.first())} <> {nm(p.second())} {p.status()}")
+        for n in xref.each_net_pair(cp):
+            if n.status() not in ok:
+                reasons.append(f"{tag}: net {nm(n.first())} <> {nm(n.second())} {n.status()}")
+        lone: dict[str, tuple[list[str], list[str]]] = {}
+        for d in xref.each_device_pair(cp):
+            if d.status() in ok:
+                continue
+            reasons.append(f"{tag}: device layout {dev(d.first())} <> schematic "
+                           f"{dev(d.second())}: {d.status()}")
+            for side, obj in enumerate((d.first(), d.second())):
+                if obj is not None and (d.first() is None or d.second() is None):
+                    lone.setdefault(obj.device_class().name.lower(), ([], []))[side].append(dev(obj))
+        # A parameter mismatch shows as one unpaired device on each side.
+        for cls, (lay, sch) in lone.items():
+            if lay and sch:
+                reasons.append(f"{tag}: {cls} parameters differ? layout {lay} vs schematic {sch}")
+    return reasons
+
+
+def run_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str) -> LvsResult:
+    """Kit LVS in its default strict-port mode (no --ignore_top_ports_mismatch)."""
+    script = _kit_script("lvs", "run_lvs.py")
+    _need_klayout_binary(script)
+    gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
+    if not cdl.is_file():
+        raise SignoffError(f"schematic netlist {cdl} missing: write the CDL first")
+    for old in list(run_dir.glob("*.lvsdb")) + list(run_dir.glob("lvs_run_*.log")):
+        old.unlink()
+    cmd = [sys.executable, str(script), f"--layout={gds}", f"--netlist={cdl}",
+           f"--run_dir={run_dir}", f"--topcell={topcell}"]
+    rc, out, dt = _run(cmd, run_dir, "heron_lvs.log")
+    logs = sorted(run_dir.glob("*.log"))
+    text = out + "".join(p.read_text(errors="replace") for p in logs if p.name != "heron_lvs.log")
+    said_match = bool(re.search(r"Netlists match", text))
+    said_mismatch = bool(re.search(r"Netlists don't match", text))
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if not dbs or said_match == said_mismatch:
+        raise SignoffError(f"{script} exit {rc}: no verdict (lvsdb found: {bool(dbs)}); "
+                           f"see {run_dir / 'heron_lvs.log'}:\n{_tail(out)}")
+    reasons = _xref_reasons(dbs[0])
+    if said_mismatch and not reasons:
+        reasons = [f"log says Netlists don't match, lvsdb names no cause; see {logs}"]
+    return LvsResult(match=said_match and not reasons, reasons=reasons, lvsdb=dbs[0],
+                     log=run_dir / "heron_lvs.log", run_seconds=dt)
+
+
+# ---------------------------------------------------------------- PEX
+
+
+def _kpex_cmd() -> list[str]:
+    exe = Path(sys.executable).parent / "kpex"
+    if exe.is_file():
+        return [str(exe)]
+    try:
+        import klayout_pex  # noqa: F401
+    except ImportError as e:
+        raise SignoffError(
+            f"klayout-pex missing for {sys.executable}: pip install klayout-pex==0.6.12 "
+            "(needs Python >= 3.12; see requirements.txt)") from e
+    return [sys.executable, "-m", "klayout_pex"]
+
+
+def run_pex(gds: Path, topcell: str, out_dir: Path, threads: int = 1,
+            blackbox_mim: bool = True) -> Path:
+    """kpex 2.5D RC extraction; returns the extracted SPICE netlist.
+
+    blackbox_mim: without --blackbox kpex writes no cap_cmim instance and
+    models the MIM as fixed extracted C (no corners, no mismatch); with it the
+    netlist keeps `X.. top bottom cap_cmim w= l=` for the kit's model and adds
+    only the wiring parasitics around it. threads: kpex defaults to 32."""
+    if shutil.which("klayout") is None:
+        raise SignoffError("kpex runs its LVS through the `klayout` executable, not on "
+                           "PATH; install KLayout >= 0.30 or set KPEX_KLAYOUT_EXE")
+    gds, out_dir = Path(gds).resolve(), Path(out_dir).resolve()
+    cmd = _kpex_cmd() + ["extract", "--pdk", KIT_NAME, "--gds", str(gds), "--cell", topcell,
+                         "--2.5D", "--mode", "RC", "--out-dir", str(out_dir),
+                         "--threads", str(threads)]
+    if blackbox_mim:
+        cmd += ["--blackbox", "True"]
+    before = {p: p.stat().st_mtime for p in out_dir.rglob("*.spice")} if out_dir.exists() else {}
+    rc, out, _ = _run(cmd, out_dir, "heron_pex.log")
+    fresh = [p for p in out_dir.rglob("*.spice")
+             if p not in before or p.stat().st_mtime > before[p]]
+    nets = [p for p in fresh if p.name.endswith("_k25d_pex_netlist.spice")]
+    if rc != 0 or not nets:
+        raise SignoffError(f"kpex exit {rc}, no extracted netlist under {out_dir}; "
+                           f"see {out_dir / 'heron_pex.log'}:\n{_tail(out)}")
+    return max(nets, key=lambda p: p.stat().st_mtime)

@@ -1,0 +1,251 @@
+"""What the benches, the extraction and the gates use equals spec/spec.toml.
+
+No simulator runs here: the decks are taken from the flow's own path
+(heron.simulate.simulate_view with the runner replaced by a recorder), so a
+deck that drifts from the spec, a corner the flow forgets, or a hard-coded
+condition anywhere between the spec file and ngspice fails here.
+
+* every corner: `.lib cornerMOSlv.lib <mos>`, `.lib cornerRES.lib <res>`,
+  `.lib cornerCAP.lib <cap>`, `.temp <temp>`, `Vdd vdd 0 dc <vdd>` (and the
+  enable at that vdd) in sp, noise, op and wakeup of both views;
+* sp's `sp lin` lines are the band and the stability window, noise's sweep is
+  the band, port z0 and source/load resistances are the spec's z0;
+* wakeup: enable pwl edge, tone frequency, amplitude (available tone power
+  P = A^2 / (8 z0), worked here), tstop and tstep are the spec's [wakeup];
+* the figure readers get each corner's own temperature, supply and z0;
+* every corner pairs with extraction corner 'typ', and klayout-pex runs with
+  --pdk ihp-sg13g2 and no other technology or corner option;
+* heron.check.judge, through the flow's verdicts, flips at each row's limit;
+* build/c/figures.json, when a flow run has left one, names the spec's
+  corners in both views and the spec's rows.
+"""
+from __future__ import annotations
+
+import json
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from heron import benches, figures, flow, simulate
+from heron.blocks.lna_c import LnaC
+from heron.check import judge
+from heron.figures import ROW_FIELDS
+from heron.kit import PDK_NAME
+from heron.measure import Curve, OpPoint, SParams, Wakeup
+from heron.spec import EXTRACTION_CORNERS, load_spec
+
+SPEC = load_spec(ROOT / "spec" / "spec.toml")
+BLOCK = LnaC.from_file(ROOT / "spec" / "sizing_c.toml")
+BENCHES = ("sp", "noise", "op", "wakeup")
+EPS = 1e-3
+
+
+def _flow_tasks(monkeypatch, root: Path) -> list[tuple[str, str, object, benches.Deck, object]]:
+    """(view, corner name, folder, deck, conditions) of every run the flow would start."""
+    seen: list = []
+    monkeypatch.setattr(simulate, "run_decks", lambda tasks: seen.extend(tasks))
+    monkeypatch.setattr(simulate, "measure_corner", lambda *a, **k: None)
+    out = []
+    for view in flow.VIEWS:
+        seen.clear()
+        simulate.simulate_view(BLOCK.name, view, BLOCK.spice(), SPEC, root)
+        for folder, deck, files, cond in seen:
+            rel = Path(folder).relative_to(root)
+            assert rel.parts[0] == view and rel.parts[2] == deck.name, rel
+            assert list(files) == [f"{BLOCK.name}.{'pex.' if view == 'extracted' else ''}spice"]
+            out.append((view, rel.parts[1], folder, deck, cond))
+    return out
+
+
+def _one(pattern: str, text: str, where: str) -> re.Match:
+    found = list(re.finditer(pattern, text, re.M))
+    assert len(found) == 1, f"{where}: {len(found)} lines match {pattern!r}"
+    return found[0]
+
+
+def _num(pattern: str, text: str, where: str) -> float:
+    return float(_one(pattern, text, where).group(1))
+
+
+@pytest.fixture
+def tasks(monkeypatch, tmp_path):
+    return _flow_tasks(monkeypatch, tmp_path)
+
+
+def test_flow_runs_every_bench_at_every_spec_corner_in_both_views(tasks):
+    got = sorted((v, c, d.name) for v, c, _f, d, _cond in tasks)
+    want = sorted((v, c.name, b) for v in flow.VIEWS for c in SPEC.corners for b in BENCHES)
+    assert got == want
+
+
+def test_decks_carry_the_corner_models_temperature_and_supply(tasks):
+    for view, cname, _folder, deck, cond in tasks:
+        c = SPEC.corner(cname)
+        t, where = deck.text, f"{view}/{cname}/{deck.name}"
+        assert cond.corner == c and cond.z0_ohm == SPEC.z0_ohm, where
+        assert _one(r"^\.lib cornerMOSlv\.lib (\S+)$", t, where).group(1) == c.mos
+        assert _one(r"^\.lib cornerRES\.lib (\S+)$", t, where).group(1) == c.res
+        assert _one(r"^\.lib cornerCAP\.lib (\S+)$", t, where).group(1) == c.cap
+        assert _num(r"^\.temp (\S+)$", t, where) == pytest.approx(c.temp_c, abs=1e-9), where
+        assert _num(r"^Vdd vdd 0 dc (\S+)$", t, where) == pytest.approx(c.vdd_v, rel=1e-9), where
+        if deck.name != "wakeup":                     # enable held high at the corner's supply
+            assert _num(r"^Ven en 0 dc (\S+)$", t, where) == pytest.approx(c.vdd_v, rel=1e-9), where
+        net = f"{BLOCK.name}.{'pex.' if view == 'extracted' else ''}spice"
+        assert _one(r"^\.include (\S+)$", t, where).group(1) == net
+        assert _one(r"^Xdut rfin rfout en vdd 0 (\S+)$", t, where).group(1) == BLOCK.name
+
+
+def _window_of(m: re.Match) -> tuple[int, float, float]:
+    return int(m.group(1)), float(m.group(2)), float(m.group(3))
+
+
+def _assert_window(got: tuple[int, float, float], w, where: str) -> None:
+    assert got[0] == w.points, where
+    assert got[1] == pytest.approx(w.f_low_hz, rel=1e-9), where
+    assert got[2] == pytest.approx(w.f_high_hz, rel=1e-9), where
+
+
+def test_sweeps_and_ports_are_the_specs(tasks):
+    z0 = SPEC.z0_ohm
+    for view, cname, _folder, deck, _cond in tasks:
+        t, where = deck.text, f"{view}/{cname}/{deck.name}"
+        if deck.name == "sp":
+            lines = list(re.finditer(r"^sp lin (\d+) (\S+) (\S+) ([01])$", t, re.M))
+            assert len(lines) == 2, where
+            _assert_window(_window_of(lines[0]), SPEC.band, where + " band")
+            assert lines[0].group(4) == "1", where + ": band sweep must also compute NF"
+            _assert_window(_window_of(lines[1]), SPEC.stability, where + " stability")
+            assert _num(r"^V1 rfin 0 .*portnum 1 z0 (\S+)$", t, where) == pytest.approx(z0)
+            assert _num(r"^V2 rfout 0 .*portnum 2 z0 (\S+)$", t, where) == pytest.approx(z0)
+        elif deck.name == "noise":
+            m = _one(r"^noise v\(rfout\) Vs lin (\d+) (\S+) (\S+)$", t, where)
+            _assert_window(_window_of(m), SPEC.band, where)
+            assert _num(r"^Rs src rfin (\S+)$", t, where) == pytest.approx(z0)
+            assert _num(r"^RL rfout 0 (\S+) noisy=0$", t, where) == pytest.approx(z0)
+        elif deck.name == "op":
+            assert _num(r"^Rs rfin 0 (\S+)$", t, where) == pytest.approx(z0)
+            assert _num(r"^RL rfout 0 (\S+)$", t, where) == pytest.approx(z0)
+        elif deck.name == "wakeup":
+            assert _num(r"^Rs src rfin (\S+)$", t, where) == pytest.approx(z0)
+            assert _num(r"^RL rfout 0 (\S+)$", t, where) == pytest.approx(z0)
+
+
+def test_wakeup_deck_is_the_specs_wakeup_bench(tasks):
+    w, z0 = SPEC.wakeup, SPEC.z0_ohm
+    # available power of an EMF of amplitude A behind z0 into a matched z0: (A/2)^2 / (2 z0)
+    amp_hand = math.sqrt(8 * z0 * 1e-3 * 10 ** (w.tone_dbm / 10))
+    assert amp_hand == pytest.approx(6.32456e-3, rel=1e-5)     # -40 dBm into 50 ohm
+    for view, cname, _folder, deck, _cond in tasks:
+        if deck.name != "wakeup":
+            continue
+        c, t, where = SPEC.corner(cname), deck.text, f"{view}/{cname}/wakeup"
+        pwl = [float(x) for x in _one(r"^Ven en 0 pwl\(([^)]*)\)$", t, where).group(1).split()]
+        assert pwl == pytest.approx([0, 0, w.t_enable_s, 0, w.t_enable_s + w.t_rise_s, c.vdd_v],
+                                    rel=1e-6, abs=1e-15), where
+        m = _one(r"^Vs src 0 dc 0 sin\(0 (\S+) (\S+)\)$", t, where)
+        assert float(m.group(1)) == pytest.approx(amp_hand, rel=1e-5), where
+        assert float(m.group(2)) == pytest.approx(w.tone_hz, rel=1e-9), where
+        m = _one(r"^tran (\S+) (\S+) 0 (\S+)$", t, where)
+        assert float(m.group(1)) == pytest.approx(w.t_step_s, rel=1e-9), where
+        assert float(m.group(2)) == pytest.approx(w.t_stop_s, rel=1e-9), where
+        assert float(m.group(3)) == pytest.approx(w.t_step_s, rel=1e-9), where
+
+
+def test_figures_read_each_corner_at_its_own_conditions(monkeypatch, tmp_path):
+    """measure_corner hands the readers the corner's temperature and supply and the spec's z0."""
+    f = np.linspace(SPEC.stability.f_low_hz, SPEC.stability.f_high_hz, SPEC.stability.points)
+    sp = SParams(f, np.tile(np.array([[0.1, 0.01], [5.0, 0.1]], complex), (len(f), 1, 1)))
+    calls: dict[str, tuple] = {}
+
+    def nf(folder, temp_c, rs_ohm):
+        calls["nf"] = (temp_c, rs_ohm)
+        return Curve(f, np.full_like(f, 3.0)), Curve(f, np.full_like(f, 3.1))
+
+    def op(folder, vdd_v):
+        calls["op"] = (vdd_v,)
+        return OpPoint(3e-3, 1e-9, vdd_v)
+
+    def wk(folder, spec, vdd_v):
+        calls["wakeup"] = (spec, vdd_v)
+        return Wakeup(50e-9, 15.0, -10.0, 10e-9, 3.6e-3, f[:2], f[:2])
+
+    monkeypatch.setattr(figures, "read_sp", lambda folder: (sp, sp, Curve(f, np.full_like(f, 3.0))))
+    monkeypatch.setattr(figures, "nf_from_noise", nf)
+    monkeypatch.setattr(figures, "read_op", op)
+    monkeypatch.setattr(figures, "read_wakeup", wk)
+    for c in SPEC.corners:
+        calls.clear()
+        fig = figures.measure_corner(tmp_path, SPEC, c, None)
+        assert calls["nf"] == (c.temp_c, SPEC.z0_ohm), c.name
+        assert calls["op"] == (c.vdd_v,), c.name
+        assert calls["wakeup"][0] is SPEC and calls["wakeup"][1] == c.vdd_v, c.name
+        assert fig.pdc_mw == pytest.approx(c.vdd_v * 3.0), c.name
+
+
+def test_every_corner_extracts_at_the_one_typical_stack(kit, monkeypatch, tmp_path):
+    """The kpex command line and environment, captured at the subprocess call (nothing runs)."""
+    assert EXTRACTION_CORNERS == ("typ",)
+    assert all(c.extraction == "typ" for c in SPEC.corners)
+    from heron import signoff
+    seen: dict = {}
+
+    def fake_run(cmd, *args, cwd=None, env=None, **kwargs):
+        seen["cmd"], seen["env"] = list(cmd), dict(env or {})
+        (Path(cwd) / f"{BLOCK.name}_k25d_pex_netlist.spice").write_text("* fake\n")
+        return subprocess.CompletedProcess(cmd, 0, stdout="", stderr=None)
+
+    monkeypatch.setattr(signoff.subprocess, "run", fake_run)
+    monkeypatch.setattr(signoff.shutil, "which", lambda name: f"/usr/bin/{name}")
+    monkeypatch.setenv("PDK", "sky130A")                 # a machine default naming another kit
+    signoff.run_pex(tmp_path / "x.gds", BLOCK.name, tmp_path / "pex")
+    cmd = seen["cmd"]
+    assert "extract" in cmd
+    k = [i for i, a in enumerate(cmd) if a == "--pdk" or a.startswith("--pdk=")]
+    assert len(k) == 1 and cmd[k[0] + 1] == PDK_NAME == "ihp-sg13g2", cmd
+    options = {a.split("=")[0] for a in cmd if a.startswith("-")}
+    allowed = {"--pdk", "--gds", "--cell", "--2.5D", "--mode", "--out-dir", "--threads", "--blackbox"}
+    assert options <= allowed, f"unexpected kpex options {options - allowed}"
+    assert seen["env"].get("PDK") == PDK_NAME            # the child sees this kit, whatever the shell says
+
+
+def _sides(row) -> tuple[float, float]:
+    """(a value just inside, a value just outside) the row's limit."""
+    if row.kind in ("min", "window_min"):
+        return row.limit + EPS, row.limit - EPS
+    if row.kind in ("max", "window_max"):
+        return row.limit - EPS, row.limit + EPS
+    raise AssertionError(f"row {row.name}: kind {row.kind} has no side")
+
+
+def test_gates_use_the_spec_limits():
+    rows = [r for r in SPEC.rows if r.kind != "zero"]
+    for inside_or_out in (0, 1):
+        values = {r.name: _sides(r)[inside_or_out] for r in rows}
+        figs = {"views": {v: {c.name: dict(values) for c in SPEC.corners} for v in flow.VIEWS}}
+        for view, corner, v in flow.verdicts(SPEC, figs):
+            r = SPEC.row(v.row)
+            assert v.limit == r.limit and v.brief == r.brief and v.strict == r.strict, r.name
+            assert v.passed is (inside_or_out == 0), (view, corner, r.name, values[r.name], r.limit)
+    for r in rows:
+        inside, outside = _sides(r)
+        assert judge(r, inside).passed and not judge(r, outside).passed, r.name
+        assert judge(r, r.limit).passed is (not r.strict), r.name   # the limit itself
+
+
+def test_figures_json_names_the_spec_corners_and_rows():
+    """Only when a flow run has left build/c/figures.json (the build tree is not committed)."""
+    p = flow.paths("c").figures
+    if not p.is_file():
+        print(f"{p} not built: nothing to compare")
+        return
+    doc = json.loads(p.read_text())
+    assert set(doc["views"]) == set(flow.VIEWS)
+    for view, corners in doc["views"].items():
+        assert list(corners) == [c.name for c in SPEC.corners], view
+        for cname, rows in corners.items():
+            assert set(rows) == {r.name for r in SPEC.rows} == set(ROW_FIELDS), (view, cname)

@@ -1,0 +1,91 @@
+# heron-reuse
+
+Low-noise amplifiers for a duty-cycled sensor radio on the open IHP SG13G2
+130 nm kit, 2.515-4.9 GHz, 1.2 V, 50 ohm. Each block is one typed Python
+object that writes its ngspice netlist, its LVS netlist and its GDS (klayout.db
+with the kit's SG13_dev PCells), so the views cannot drift. The brief is
+`../shared/brief.md`; the specification table is `spec/spec.toml`.
+
+## Two commands on a fresh machine
+
+Run from the repository root, as root, on a machine of this project's kind
+(ngspice 45, KLayout and the IHP kit in `$PDK_ROOT/ihp-sg13g2` come with it):
+
+    bash .ci/install && make all     # main job: build, characterise and sign off every block
+    bash .ci/install && make test    # tests: main job + planted faults + pytest (what CI runs)
+
+`.ci/install` runs `apt-get update`, installs make, git and the Python venv
+module, and `make venv` puts `requirements.txt` into `.venv`. CI runs
+`bash .ci/run`, which is the second command plus the misses list.
+
+Packages: the brief names none by version. klayout-pex needs Python 3.12 or
+newer, so the venv is built from `/usr/bin/python3` (3.13) rather than the
+`python3` on PATH (3.11); it holds the pip `klayout` module, `klayout-pex`,
+`scikit-rf`, `numpy` and `pytest`. Magic is not used for extraction (NOTES.md:
+the installed one doubles sidewall coupling).
+
+## What the main job does, step by step (one file each)
+
+| step | file | output in `build/c/` |
+|---|---|---|
+| spec and sizing files read and checked | `heron/spec.py`, `heron/sizing.py` | |
+| block object (devices, nets, ports) | `heron/blocks/lna_c.py`, `heron/devices.py` | `lna_c.spice`, `lna_c.cdl` |
+| layout | `heron/layout/lna_c.py` over `heron/layout/pcells.py` | `lna_c.gds` |
+| DRC, LVS, extraction | `heron/signoff.py` | `drc.json`, `lvs.json`, `lna_c.pex.spice` |
+| benches (sp, noise, op, enable step) | `heron/benches.py`, `heron/simulate.py` | `runs/<view>/<corner>/<bench>/` |
+| figures | `heron/measure.py`, `heron/figures.py` | `figures.json` |
+| pass/fail, misses list | `heron/check.py`, `heron/flow.py` | printed |
+| planted faults | `heron/faults.py` | `faults/`, `faults.json` |
+
+Every run folder holds its deck, the netlist it includes, the kit's
+`.spiceinit` pinned to one thread and a `conditions.json`; a designer can `cd`
+there and run `PDK=ihp-sg13g2 ngspice deck.sp`. `HERON_JOBS` sets how many
+ngspice runs go at once (default: the machine's cores).
+
+## Specification and the misses list
+
+`spec/spec.toml` carries every row of the brief's table: the brief's figure,
+the limit in force and a revision field (a limit may move once, with a written
+reason, by a factor of 2 / 6 dB at most; none has moved). Corners: `tt`
+(typical, 27 C, 1.2 V), `ss_hot` (mos_ss, res_bcs, cap_wcs, 85 C, 1.14 V: worst
+gain and noise) and `ff_cold` (mos_ff, res_wcs, cap_bcs, -40 C, 1.26 V: worst
+power, match and stability); the file gives the reasons. klayout-pex has one
+typical SG13G2 stack, so every device corner pairs with extraction corner `typ`.
+
+A binding row not met at some view and corner stands in `MISSES.md`. The check
+fails when that list differs from what was measured, both ways. Stretch rows
+are printed beside their limits and gate nothing. `make misses` rewrites the
+list from the last run.
+
+## Block C: resistive-feedback complementary common-source stage
+
+Schematic and reasons: `heron/blocks/lna_c.py` and `spec/sizing_c.toml`.
+mn and mp share one current (current reuse); mn is self-biased through the
+feedback rppd, mp is AC-coupled to the input and takes its current from a
+mirror, so the stage current is set by a reference resistor instead of the
+inverter's trip point (which moved the power 4x over corners in the first
+sizing). The enable pin gates the reference; en low pulls mp's gate to vdd.
+MIM DC blocks let the ports sit at 0 V.
+
+Sizing choice: into a 50 ohm load this stage cannot reach 15 dB at 6 mW
+(gm x 50 ohm || RF stays below 3 at 4 mA), so it trades as the brief expects
+(F = 1 + 4/Av + gamma): the feedback resistor is chosen for the match, so S11,
+K, Delta, power and wake-up hold at every corner, and S21 and NF stand in the
+misses list. A variant sized for NF held NF but lost S11 and K (K < 1 above
+3 GHz): it held fewer rows.
+
+Decisions:
+- Transistor model `rfmode=0` (the kit's default): `rfmode=1` adds about 40 ohm
+  of gate resistance that does not scale with fingers. The omitted gate
+  resistance of the strapped fingers is bounded by hand (`heron/hand.py`,
+  7 ohm/sq silicided poly): 0.5 ohm for mn || mp, under 0.05 dB of NF; a test
+  holds it below 1 ohm.
+- NF is referred to 290 K: `noise` gives F at the circuit temperature, and the
+  added noise is rescaled (`heron/measure.py`, `nf_to_290k`).
+- Wake-up: a -40 dBm tone at 3.7 GHz rides through the enable edge; the gain
+  envelope comes from a sliding one-bin DFT over whole RF cycles; wake-up is the
+  time from en at half supply until the envelope stays within 1 dB of its final
+  value. If the enable does not move the gain by 3 dB (three settle bands), the
+  block did not wake and the row has no figure (it fails).
+- Planted fault "feedback rppd at a third of its size": drawn at a third of its
+  width, i.e. about three times its resistance; S11 and K catch it.
