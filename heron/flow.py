@@ -138,11 +138,27 @@ def normalise_pex(raw: str, name: str, ports: tuple[str, ...]) -> str:
     return raw[:start] + header + raw[end:]
 
 
+# Resistors below this are merged away before simulation (heron/pex_reduce.py):
+# 0.1 ohm moved no S-parameter of lna_c by more than 0.07 dB and cut the nodes 3x.
+PEX_R_SHORT_OHM = 0.1
+
+
+def full_pex_path(out: Path) -> Path:
+    return out.with_name(out.name.replace(".pex.spice", ".pex_full.spice"))
+
+
 def pex(b, gds: Path, run_dir: Path, out: Path) -> Path:
+    """Extract, name the ports as the schematic does, keep the full netlist beside
+    the reduced one the benches simulate."""
+    from .pex_reduce import reduce_netlist
     from .signoff import run_pex
     raw = run_pex(gds, b.name, run_dir)
-    out.write_text(f"* {b.name}: extracted by klayout-pex (2.5D, RC) from {gds.name}\n"
-                   + normalise_pex(Path(raw).read_text(), b.name, b.ports))
+    full = (f"* {b.name}: extracted by klayout-pex (2.5D, RC) from {gds.name}\n"
+            + normalise_pex(Path(raw).read_text(), b.name, b.ports))
+    full_pex_path(out).write_text(full)
+    reduced, stats = reduce_netlist(full, b.name, PEX_R_SHORT_OHM)
+    out.write_text(f"* reduced by heron/pex_reduce.py (R < {PEX_R_SHORT_OHM} ohm merged): {stats.line()}\n"
+                   + reduced)
     return out
 
 

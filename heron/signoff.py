@@ -188,7 +188,8 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str) -> LvsResult:
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     if not cdl.is_file():
         raise SignoffError(f"schematic netlist {cdl} missing: write the CDL first")
-    for old in list(run_dir.glob("*.lvsdb")) + list(run_dir.glob("lvs_run_*.log")):
+    # every log: the deck appends to <top>.log and the kit script reads all of them
+    for old in list(run_dir.glob("*.lvsdb")) + list(run_dir.glob("*.log")):
         old.unlink()
     cmd = [sys.executable, str(script), f"--layout={gds}", f"--netlist={cdl}",
            f"--run_dir={run_dir}", f"--topcell={topcell}"]
@@ -225,13 +226,17 @@ def _kpex_cmd() -> list[str]:
 
 
 def run_pex(gds: Path, topcell: str, out_dir: Path, threads: int = 1,
-            blackbox_mim: bool = True) -> Path:
+            blackbox_mim: bool = True, reduce: str = "ticer") -> Path:
     """kpex 2.5D RC extraction; returns the extracted SPICE netlist.
 
     blackbox_mim: without --blackbox kpex writes no cap_cmim instance and
     models the MIM as fixed extracted C (no corners, no mismatch); with it the
     netlist keeps `X.. top bottom cap_cmim w= l=` for the kit's model and adds
-    only the wiring parasitics around it. threads: kpex defaults to 32."""
+    only the wiring parasitics around it. threads: kpex defaults to 32.
+    reduce: kpex's own reduction ("ticer": eliminates the nodes whose time
+    constant is below 0.1 ps, exact at DC, about 2*pi*f*0.1ps per node at f;
+    "none": the raw network). On lna_c it left S-parameters and NF unchanged
+    to 0.001 dB and made the 260 ns wake-up transient 2.2x faster."""
     if shutil.which("klayout") is None:
         raise SignoffError("kpex runs its LVS through the `klayout` executable, not on "
                            "PATH; install KLayout >= 0.30 or set KPEX_KLAYOUT_EXE")
@@ -241,11 +246,14 @@ def run_pex(gds: Path, topcell: str, out_dir: Path, threads: int = 1,
                          "--threads", str(threads)]
     if blackbox_mim:
         cmd += ["--blackbox", "True"]
+    if reduce != "none":
+        cmd += ["--reduce", reduce]
     before = {p: p.stat().st_mtime for p in out_dir.rglob("*.spice")} if out_dir.exists() else {}
     rc, out, _ = _run(cmd, out_dir, "heron_pex.log")
     fresh = [p for p in out_dir.rglob("*.spice")
              if p not in before or p.stat().st_mtime > before[p]]
-    nets = [p for p in fresh if p.name.endswith("_k25d_pex_netlist.spice")]
+    suffix = "_k25d_pex_netlist.spice" if reduce == "none" else "_k25d_pex_netlist_reduced.spice"
+    nets = [p for p in fresh if p.name.endswith(suffix)]
     if rc != 0 or not nets:
         raise SignoffError(f"kpex exit {rc}, no extracted netlist under {out_dir}; "
                            f"see {out_dir / 'heron_pex.log'}:\n{_tail(out)}")

@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 import os
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -42,7 +42,11 @@ def run_decks(tasks: list[tuple[Path, benches.Deck, dict[str, str], object]]) ->
     # longest first (the transient), so the pool drains evenly
     tasks = sorted(tasks, key=lambda t: t[1].name != "wakeup")
     with ThreadPoolExecutor(jobs()) as ex:
-        for f in [ex.submit(one, t) for t in tasks]:
+        futures = [ex.submit(one, t) for t in tasks]
+        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+        for f in pending:          # a failed run stops the batch: no waiting on the rest
+            f.cancel()
+        for f in done:
             f.result()
 
 
