@@ -44,14 +44,18 @@ class Verdict:
     unit: str
     binding: bool
     passed: bool
-    note: str = ""
 
     def line(self) -> str:
         v = "not measured" if self.value is None else f"{self.value:.4g}"
         brief = "none" if self.brief is None else f"{self.brief:g}"
-        mark = "PASS" if self.passed else ("MISS" if self.binding else "stretch-miss")
+        if self.passed:
+            mark = "PASS"
+        elif self.binding:
+            mark = "MISS"
+        else:
+            mark = "stretch: not measured" if self.value is None else "stretch: not met"
         return (f"{self.row:<10} {v:>12} {self.unit:<4} limit {_op(self)} {self.limit:g} "
-                f"(brief {brief})  {mark}{'  ' + self.note if self.note else ''}")
+                f"(brief {brief})  {mark}")
 
 
 def _op(v: Verdict) -> str:
@@ -74,8 +78,7 @@ def holds(kind: str, value: float | None, limit: float, strict: bool) -> bool:
 
 def judge(row: Row, value: float | None) -> Verdict:
     ok = holds(row.kind, value, row.limit, row.strict)
-    note = "" if value is not None else "no figure"
-    return Verdict(row.name, row.kind, row.strict, value, row.limit, row.brief, row.unit, row.binding, ok, note)
+    return Verdict(row.name, row.kind, row.strict, value, row.limit, row.brief, row.unit, row.binding, ok)
 
 
 @dataclass(frozen=True)

@@ -48,7 +48,8 @@ def run_fault(key: str, fault: str) -> FaultResult:
         flow.write_netlists(b, p)
         flow.write_gds(b, p.gds, fault=fault)
         lv = flow.lvs(b, p.gds, p.cdl, root / "lvs", p.lvs)
-        prop = any(("param" in r.lower() or "propert" in r.lower() or " w" in r.lower()) for r in lv["reasons"])
+        # the property mismatch: LVS pairs mn with a layout device of another W
+        prop = any(r.count("W=") == 2 and "device" in r and " MN " in r for r in lv["reasons"])
         return FaultResult(fault, (not lv["match"]) and prop,
                            f"LVS {'match' if lv['match'] else 'mismatch'}: {'; '.join(lv['reasons'][:3])}")
     if fault == "en_open":

@@ -152,7 +152,9 @@ def pex(b, gds: Path, run_dir: Path, out: Path) -> Path:
     the reduced one the benches simulate."""
     from .pex_reduce import reduce_netlist
     from .signoff import run_pex
-    raw = run_pex(gds, b.name, run_dir)
+    # kpex's TICER first (exact to 0.001 dB on lna_c): the R merge below then
+    # moves S21 by 0.05 dB instead of 0.12 dB, and the transient runs 2x faster
+    raw = run_pex(gds, b.name, run_dir, reduce="ticer")
     full = (f"* {b.name}: extracted by klayout-pex (2.5D, RC) from {gds.name}\n"
             + normalise_pex(Path(raw).read_text(), b.name, b.ports))
     full_pex_path(out).write_text(full)

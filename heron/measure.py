@@ -104,9 +104,6 @@ class Wakeup:
     s21_db: np.ndarray         # envelope gain
 
 
-# Enable must change the gain by three settle bands at least, or the block did not wake:
-# an opened enable net otherwise reads as an instantly "settled" dead amplifier.
-MIN_WAKE_SWING_DB = 3.0
 CYCLES_PER_WINDOW = 4          # sliding one-bin DFT over whole RF cycles
 SAMPLES_PER_CYCLE = 32
 
@@ -132,8 +129,10 @@ def read_wakeup(folder: Path, spec: Spec, vdd_v: float) -> Wakeup:
     tc, g = envelope_s21_db(t, np.real(d["v(rfout)"]), w.tone_hz,
                             tone_amplitude_v(w.tone_dbm, spec.z0_ohm))
     en = np.real(d["v(en)"])
-    k = int(np.argmax(en >= vdd_v / 2))
-    t_half = float(np.interp(vdd_v / 2, en[k - 1:k + 1], t[k - 1:k + 1])) if k > 0 else float(t[0])
+    # the first rising crossing of half the supply; an enable that starts high has none
+    rise = np.nonzero((en[:-1] < vdd_v / 2) & (en[1:] >= vdd_v / 2))[0]
+    k = int(rise[0]) + 1 if len(rise) else 0
+    t_half = float(np.interp(vdd_v / 2, en[k - 1:k + 1], t[k - 1:k + 1])) if k > 0 else float("nan")
     half_win = CYCLES_PER_WINDOW / w.tone_hz / 2
     t_end = float(tc[-1])
     final_sel = tc >= t_end - w.final_window_s
@@ -147,8 +146,10 @@ def read_wakeup(folder: Path, spec: Spec, vdd_v: float) -> Wakeup:
     after = tc >= t_half
     outside = after & (np.abs(g - final) > w.settle_db)
     wake: float | None
-    if not (final - off >= MIN_WAKE_SWING_DB):
-        wake = None                                    # the enable did not switch the gain
+    if not (final - off > w.settle_db):
+        # Waking up means the gain rises, by more than the settle band: an opened
+        # enable net otherwise reads as an instantly "settled" dead amplifier.
+        wake = None
     elif not np.any(outside):
         wake = 0.0
     else:

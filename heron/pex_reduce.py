@@ -23,6 +23,8 @@ from dataclasses import dataclass
 
 _SUFFIX = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
            "meg": 1e6, "g": 1e9}
+# device models an extracted X line can name (never node names)
+_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "rsil", "rhigh"}
 _NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
 
@@ -98,7 +100,8 @@ def reduce_netlist(text: str, subckt: str, r_short_ohm: float = 0.5) -> tuple[st
             for t in p[1:]:
                 if "=" in t:
                     break
-                nodes.add(t)
+                if t not in _MODELS:
+                    nodes.add(t)
     for a, b, r in res:
         if r < r_short_ohm:
             ra, rb = find(a), find(b)
@@ -125,7 +128,7 @@ def reduce_netlist(text: str, subckt: str, r_short_ohm: float = 0.5) -> tuple[st
         for t in p[1:]:
             if "=" in t:
                 renaming = False
-            q.append(find(t) if renaming and not _is_model(t, p) else t)
+            q.append(find(t) if renaming and t not in _MODELS else t)
         out.append(" ".join(q))
     out += [f"Rr{i} {a} {b} {1.0 / g:.6g}" for i, ((a, b), g) in enumerate(sorted(g_sum.items()))]
     out += [f"Cr{i} {a} {b} {c:.6g}" for i, ((a, b), c) in enumerate(sorted(c_sum.items()))]
@@ -134,10 +137,3 @@ def reduce_netlist(text: str, subckt: str, r_short_ohm: float = 0.5) -> tuple[st
     text_out = "\n".join(lines[:start] + out + lines[end:]) + "\n"
     return text_out, stats
 
-
-_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "rsil", "rhigh"}
-
-
-def _is_model(token: str, parts: list[str]) -> bool:
-    """The model name of an X line is its last token before the parameters."""
-    return token in _MODELS

@@ -226,17 +226,17 @@ def _kpex_cmd() -> list[str]:
 
 
 def run_pex(gds: Path, topcell: str, out_dir: Path, threads: int = 1,
-            blackbox_mim: bool = True, reduce: str = "ticer") -> Path:
+            blackbox_mim: bool = True, reduce: str = "none") -> Path:
     """kpex 2.5D RC extraction; returns the extracted SPICE netlist.
 
     blackbox_mim: without --blackbox kpex writes no cap_cmim instance and
     models the MIM as fixed extracted C (no corners, no mismatch); with it the
     netlist keeps `X.. top bottom cap_cmim w= l=` for the kit's model and adds
     only the wiring parasitics around it. threads: kpex defaults to 32.
-    reduce: kpex's own reduction ("ticer": eliminates the nodes whose time
-    constant is below 0.1 ps, exact at DC, about 2*pi*f*0.1ps per node at f;
-    "none": the raw network). On lna_c it left S-parameters and NF unchanged
-    to 0.001 dB and made the 260 ns wake-up transient 2.2x faster."""
+    reduce: "none" (the raw network) or kpex's own "ticer" (eliminates the
+    nodes whose time constant is below 0.1 ps: exact at DC, about
+    2*pi*f*0.1ps per node at f). On lna_c TICER left S-parameters and NF
+    unchanged to 0.001 dB and halved the transient time."""
     if shutil.which("klayout") is None:
         raise SignoffError("kpex runs its LVS through the `klayout` executable, not on "
                            "PATH; install KLayout >= 0.30 or set KPEX_KLAYOUT_EXE")

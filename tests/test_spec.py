@@ -1,6 +1,7 @@
 """The spec and sizing files: every row of the brief present, bad input stopped with file, row and fix."""
 from __future__ import annotations
 
+import re
 import tomllib
 
 import pytest
@@ -76,7 +77,8 @@ def test_sizing_missing_device_and_kit_limits(tmp_path):
     p.write_text(real.replace("[cout]", "[cout_gone]"))
     with pytest.raises(InputError, match=r"cout"):
         LnaC.from_file(p)
-    p.write_text(real.replace('w = "80 um"', 'w = "4 um"', 1))   # 32 fingers of 0.125 um
+    i = real.index("[mn]")
+    p.write_text(real[:i] + re.sub(r'^w = ".*"$', 'w = "2 um"', real[i:], count=1, flags=re.M))  # < 0.15 um fingers
     with pytest.raises(InputError, match=r"\[mn\].*finger width"):
         LnaC.from_file(p)
     i = real.index("[cin]")

@@ -515,3 +515,24 @@ def place_ntap(cell: db.Cell, x_um: float, y_um: float, w_um: float = 0.78,
     nwell = activ.enlarged(_to_dbu(RULES.nwell_enc_ntap_um))
     cell.shapes(cell.layout().layer(*LAYERS.nwell)).insert(nwell)
     return TapPlacement(terminal_um=_um(m1), activ_um=_um(activ), psd_um=None, nwell_um=_um(nwell))
+
+
+def finger_groups(w_um: float, ng: int) -> list[tuple[int, float]]:
+    """Split a total width over ng fingers into at most two groups whose finger
+    width sits on the grid, totalling exactly w_um: [(ng_a, w_a), (ng_b, w_b)].
+
+    The MOS PCells truncate w/ng to the 5 nm grid (136u over 54 fingers is
+    drawn 135.81u, which LVS refuses); placing one device per group (fingers
+    of the first group one grid step wider) realises the exact W and ng."""
+    steps = round(w_um / RULES.grid_um)
+    if ng < 1 or abs(steps * RULES.grid_um - w_um) > 1e-6:
+        raise ValueError(f"w={w_um} um is off the {RULES.grid_um} um grid or ng={ng} < 1")
+    base, extra = divmod(steps, ng)
+    if base < 1:
+        raise ValueError(f"w={w_um} um over {ng} fingers is below one grid step per finger")
+    groups = []
+    if extra:
+        groups.append((extra, round(extra * (base + 1) * RULES.grid_um, 6)))
+    if ng - extra:
+        groups.append((ng - extra, round((ng - extra) * base * RULES.grid_um, 6)))
+    return groups

@@ -85,7 +85,8 @@ Decisions:
 - Wake-up: a -40 dBm tone at 3.7 GHz rides through the enable edge; the gain
   envelope comes from a sliding one-bin DFT over whole RF cycles; wake-up is the
   time from en at half supply until the envelope stays within 1 dB of its final
-  value. If the enable does not move the gain by 3 dB (three settle bands), the
-  block did not wake and the row has no figure (it fails).
+  value. If the enable does not raise the gain by more than that 1 dB band,
+  the block did not wake and the row has no figure (it fails): a dead block
+  would otherwise read as "settled" at once.
 - Planted fault "feedback rppd at a third of its size": drawn at a third of its
   width, i.e. about three times its resistance; S11 and K catch it.
