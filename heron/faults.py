@@ -11,11 +11,9 @@ from __future__ import annotations
 
 import json
 from dataclasses import asdict, dataclass, replace
-from pathlib import Path
 
 from . import flow
 from .check import judge
-from .devices import ResSize
 from .figures import Figures
 from .simulate import simulate_view
 

@@ -88,5 +88,15 @@ Decisions:
   value. If the enable does not raise the gain by more than that 1 dB band,
   the block did not wake and the row has no figure (it fails): a dead block
   would otherwise read as "settled" at once.
+- Extraction: klayout-pex 2.5D RC with its TICER reduction, then
+  `heron/pex_reduce.py` merges nodes joined by less than 0.1 ohm and sums
+  parallel elements (1,100 nodes to about 330; S-parameters and NF move under
+  0.1 dB, held by a test), because the 160 ns enable-step transient on the
+  full network took over 20 minutes a corner. kpex writes every gate finger as
+  a device of its own, which the kit's PSP model gives about a third more gate
+  capacitance than the one ng-finger schematic device: with the plates' own
+  substrate capacitance this is most of the 3 dB that S11 loses from schematic
+  to extracted. The extraction is kept as the kit gives it, and the stage is
+  sized (55/95 um, not 80/136 um) so that S11 holds after it.
 - Planted fault "feedback rppd at a third of its size": drawn at a third of its
   width, i.e. about three times its resistance; S11 and K catch it.
