@@ -47,9 +47,10 @@ def run_fault(key: str, fault: str) -> FaultResult:
         flow.write_gds(b, p.gds, fault=fault)
         lv = flow.lvs(b, p.gds, p.cdl, root / "lvs", p.lvs)
         # the property mismatch: LVS pairs mn with a layout device of another W
-        prop = any(r.count("W=") == 2 and "device" in r and " MN " in r for r in lv["reasons"])
-        return FaultResult(fault, (not lv["match"]) and prop,
-                           f"LVS {'match' if lv['match'] else 'mismatch'}: {'; '.join(lv['reasons'][:3])}")
+        prop = [r for r in lv["reasons"] if r.count("W=") == 2 and "device" in r and " MN " in r]
+        return FaultResult(fault, (not lv["match"]) and bool(prop),
+                           f"LVS {'match' if lv['match'] else 'mismatch'}: "
+                           f"{prop[0] if prop else 'no W property mismatch on mn'}")
     if fault == "en_open":
         flow.write_netlists(b, p)
         flow.write_gds(b, p.gds, fault=fault)
