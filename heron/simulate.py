@@ -12,8 +12,8 @@ from .spec import Corner, Spec
 
 
 def jobs() -> int:
-    """Parallel ngspice runs: HERON_JOBS, else the machine's cores (one thread each)."""
-    return max(1, int(os.environ.get("HERON_JOBS", os.cpu_count() or 1)))
+    """Parallel ngspice runs: HERON_JOBS, else the cores this process may use (one thread each)."""
+    return max(1, int(os.environ.get("HERON_JOBS", len(os.sched_getaffinity(0)))))
 
 
 @dataclass(frozen=True)
