@@ -16,8 +16,8 @@ condition anywhere between the spec file and ngspice fails here.
 * every corner pairs with extraction corner 'typ', and klayout-pex runs with
   --pdk ihp-sg13g2 and no other technology or corner option;
 * heron.check.judge, through the flow's verdicts, flips at each row's limit;
-* build/c/figures.json, when a flow run has left one, names the spec's
-  corners in both views and the spec's rows.
+* build/c/figures.json (written by `make all`, which `make test` runs first)
+  names the spec's corners in both views and the spec's rows.
 """
 from __future__ import annotations
 
@@ -238,11 +238,10 @@ def test_gates_use_the_spec_limits():
 
 
 def test_figures_json_names_the_spec_corners_and_rows():
-    """Only when a flow run has left build/c/figures.json (the build tree is not committed)."""
+    """The figures the flow wrote (make test runs `make all` first) name the spec's corners and rows."""
     p = flow.paths("c").figures
     if not p.is_file():
-        print(f"{p} not built: nothing to compare")
-        return
+        pytest.fail(f"{p} missing: run `make all` before the tests")
     doc = json.loads(p.read_text())
     assert set(doc["views"]) == set(flow.VIEWS)
     for view, corners in doc["views"].items():

@@ -16,7 +16,9 @@ Run from the repository root, as root, on a machine of this project's kind
 
 `.ci/install` runs `apt-get update`, installs make, git and the Python venv
 module, and `make venv` puts `requirements.txt` into `.venv`. CI runs
-`bash .ci/run`, which is the second command plus the misses list.
+`bash .ci/run`, which is the second command plus the misses list: about 12
+minutes on 2 cores (DRC 15 s, LVS 4 s, each extraction about 2 minutes, the
+extracted enable-step transients about 1.5 minutes a corner).
 
 Packages: the brief names none by version. klayout-pex needs Python 3.12 or
 newer, so the venv is built from `/usr/bin/python3` (3.13) rather than the
