@@ -11,11 +11,10 @@ with the kit's SG13_dev PCells), so the views cannot drift. The brief is
 Run from the repository root, as root, on a machine of this project's kind
 (ngspice 45, KLayout and the IHP kit in `$PDK_ROOT/ihp-sg13g2` come with it):
 
-    bash .ci/install && make all     # main job: build, characterise and sign off every block
-    bash .ci/install && make test    # tests: main job + planted faults + pytest (what CI runs)
+    apt-get update && apt-get install -y make git python3-venv && make all    # main job: build, characterise and sign off every block
+    apt-get update && apt-get install -y make git python3-venv && make test   # tests: main job + planted faults + pytest
 
-`.ci/install` runs `apt-get update`, installs make, git and the Python venv
-module, and `make venv` puts `requirements.txt` into `.venv`. CI runs
+The first make target builds `.venv` from `requirements.txt`. CI runs
 `bash .ci/run`, which is the second command plus the misses list: about 12
 minutes on 2 cores (DRC 15 s, LVS 4 s, each extraction about 2 minutes, the
 extracted enable-step transients about 1.5 minutes a corner).
