@@ -51,7 +51,3 @@ def gate_resistance_ohm(rsh_ohm_sq: float, finger_w_um: float, l_um: float, ng: 
 
 
 RSH_GATPOLY_OHM_SQ = 7.0   # rsh_rsil, cornerRES.lib res_typ: silicided poly
-
-
-def gm_over_id(gm_s: float, id_a: float) -> float:
-    return gm_s / id_a

@@ -7,7 +7,6 @@ want and get a clear error when the file gave another dimension.
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
 
 
 class InputError(ValueError):
@@ -36,19 +35,6 @@ _UNITS: dict[str, tuple[str, float]] = {
 _QTY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([A-Za-z0-9]*)\s*$")
 
 
-@dataclass(frozen=True)
-class Quantity:
-    value: float       # in the base unit of `dimension`
-    unit: str          # as written in the file
-    dimension: str
-
-    def to(self, unit: str) -> float:
-        dim, factor = _UNITS[unit]
-        if dim != self.dimension:
-            raise ValueError(f"{self.unit} is a {self.dimension}, not a {dim}")
-        return self.value / factor
-
-
 def parse_quantity(text: object, *, expect: str, where: str) -> float:
     """Parse "2.515 GHz" and return it in unit `expect` (e.g. "Hz").
 
@@ -74,6 +60,3 @@ def parse_quantity(text: object, *, expect: str, where: str) -> float:
                          f"(e.g. \"{number:g} {expect}\"); fix the unit")
     return number * factor / want_factor
 
-
-def dimension_of(unit: str) -> str:
-    return _UNITS[unit][0]
