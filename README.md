@@ -79,7 +79,7 @@ Decisions:
 - Transistor model `rfmode=0` (the kit's default): `rfmode=1` adds about 40 ohm
   of gate resistance that does not scale with fingers. The omitted gate
   resistance of the strapped fingers is bounded by hand (`heron/hand.py`,
-  7 ohm/sq silicided poly): 0.5 ohm for mn || mp, under 0.05 dB of NF; a test
+  7 ohm/sq silicided poly): 0.75 ohm for mn || mp, under 0.07 dB of NF; a test
   holds it below 1 ohm.
 - NF is referred to 290 K: `noise` gives F at the circuit temperature, and the
   added noise is rescaled (`heron/measure.py`, `nf_to_290k`).
