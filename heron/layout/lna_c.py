@@ -186,6 +186,18 @@ def _gate_stack(cell: db.Cell, row: _Row, right: float, y_bot: float, y_top: flo
     return pc.via_stack(cell, (g.left_um, y_bot, right, y_top), "Metal2", top_metal)
 
 
+def _sources_to_ties(top: db.Cell, bands, tie_l, tie_r, tie_top: MetalName) -> None:
+    """A device's Metal2..Metal4 source band joined at both ends to its ties (stacked to tie_top)."""
+    src = bands.source
+    pc.via_stack(top, src, "Metal2", "Metal4")
+    for t in (tie_l.terminal_um, tie_r.terminal_um):
+        pc.via_stack(top, t, "Metal1", tie_top)
+    _plain(top, (tie_l.terminal_um.right_um - 0.1, src.bottom_um, src.left_um + 0.1, src.top_um),
+           "Metal2", "Metal4")
+    _plain(top, (src.right_um - 0.1, src.bottom_um, tie_r.terminal_um.left_um + 0.1, src.top_um),
+           "Metal2", "Metal4")
+
+
 def draw(block, fault: str = "none") -> db.Layout:
     """The lna_c layout (top cell = block.name) with an optional planted fault."""
     if fault not in FAULTS:
@@ -247,13 +259,7 @@ def draw(block, fault: str = "none") -> db.Layout:
 
     # mn: source band to both ptaps, drain plate up to the out bus
     bn = _sd_bands(top, mn)
-    pc.via_stack(top, bn.source, "Metal2", "Metal4")
-    for t in (ptap_l.terminal_um, ptap_r.terminal_um):
-        pc.via_stack(top, t, "Metal1", "Metal4")
-    _plain(top, (ptap_l.terminal_um.right_um - 0.1, bn.source.bottom_um,
-                 bn.source.left_um + 0.1, bn.source.top_um), "Metal2", "Metal4")
-    _plain(top, (bn.source.right_um - 0.1, bn.source.bottom_um,
-                 ptap_r.terminal_um.left_um + 0.1, bn.source.top_um), "Metal2", "Metal4")
+    _sources_to_ties(top, bn, ptap_l, ptap_r, "Metal4")
     drain_n = pc.via_stack(top, bn.drain, "Metal2", "Metal5")
     t = ptap_l.terminal_um
     vss_straps = [_box(t.right_um - STRAP_W_UM, t.bottom_um, t.right_um, y_rail_top)]
@@ -264,13 +270,7 @@ def draw(block, fault: str = "none") -> db.Layout:
 
     # mp: source band to both ntaps, drain plate, vdd straps
     bp = _sd_bands(top, mp)
-    pc.via_stack(top, bp.source, "Metal2", "Metal4")
-    for t in (ntap_l.terminal_um, ntap_r.terminal_um):
-        pc.via_stack(top, t, "Metal1", "Metal5")
-    _plain(top, (ntap_l.terminal_um.right_um - 0.1, bp.source.bottom_um,
-                 bp.source.left_um + 0.1, bp.source.top_um), "Metal2", "Metal4")
-    _plain(top, (bp.source.right_um - 0.1, bp.source.bottom_um,
-                 ntap_r.terminal_um.left_um + 0.1, bp.source.top_um), "Metal2", "Metal4")
+    _sources_to_ties(top, bp, ntap_l, ntap_r, "Metal5")
     drain_p = pc.via_stack(top, bp.drain, "Metal2", "Metal5")
     t = ntap_l.terminal_um
     vdd_straps = [_box(x_rf_r + 1.0, t.bottom_um, t.right_um, y_rail_top)]
