@@ -1,5 +1,6 @@
 # heron-reuse: build, characterise and sign off every block.
-#   make all    netlists, GDS, DRC, LVS, extraction, benches at every corner, check
+#   make all    netlists, GDS, DRC, LVS, extraction, benches at every corner, check,
+#               gm/ID tables and the first milestone's hand analysis (printed)
 #   make test   all + planted faults + pytest (what CI runs)
 # Every step is `python -m heron STEP BLOCK`; outputs go to build/<block>/ only.
 
@@ -13,10 +14,10 @@ NAME_c := lna_c
 
 SRC := $(wildcard heron/*.py heron/*/*.py) spec/spec.toml
 
-.PHONY: all test check faults misses venv clean $(BLOCKS)
+.PHONY: all test check faults misses milestone venv clean gmid hand $(BLOCKS)
 .DELETE_ON_ERROR:
 
-all: $(BLOCKS)
+all: $(BLOCKS) hand
 
 venv: .venv/ok
 .venv/ok: requirements.txt
@@ -52,6 +53,22 @@ endef
 $(foreach b,$(BLOCKS),$(eval $(call BLOCK_RULES,$(b))))
 
 faults: $(foreach b,$(BLOCKS),build/$(b)/faults.json)
+
+# Device gm/ID tables (every spec corner; not part of `all`). GMID_ARGS=--short: 40 mV VGS step
+GMID_ARGS ?=
+gmid: build/gmid/tables.json
+build/gmid/tables.json: heron/gmid.py spec/spec.toml | .venv/ok
+	$(PY) -m heron gmid $(GMID_ARGS)
+
+# The first milestone's hand analysis (needs C's simulated figures for its hand-vs-simulation table)
+hand: build/hand/hand_analysis.md
+build/hand/hand_analysis.md: build/gmid/tables.json build/c/figures.json spec/sizing_c.toml $(SRC) | .venv/ok
+	$(PY) -m heron hand
+
+# Copy the hand analysis's report and sizing files into the tree (then review and commit them).
+milestone: build/hand/hand_analysis.md
+	cp build/hand/hand_analysis.md docs/hand_analysis.md
+	cp build/hand/sizing_a.toml build/hand/sizing_b.toml spec/
 
 # Refresh MISSES.md from the last run (then review and commit it).
 misses: $(foreach b,$(BLOCKS),build/$(b)/figures.json)

@@ -1,4 +1,9 @@
-"""Command line of the flow: python -m heron STEP BLOCK (the Makefile calls these)."""
+"""Command line of the flow: python -m heron STEP BLOCK (the Makefile calls these).
+
+`python -m heron gmid [--short]` takes no block: it writes the device gm/ID
+tables to build/gmid/tables.json. `python -m heron hand` takes none either: the
+first milestone's hand analysis, written to build/hand/.
+"""
 from __future__ import annotations
 
 import argparse
@@ -12,9 +17,25 @@ from .units import InputError
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="heron", description=__doc__)
     ap.add_argument("step", choices=["netlist", "gds", "drc", "lvs", "pex", "sim", "check", "misses",
-                                     "faults"])
-    ap.add_argument("block", nargs="+", help="block key(s): " + ", ".join(flow.BLOCKS))
+                                     "faults", "gmid", "hand"])
+    ap.add_argument("block", nargs="*", help="block key(s): " + ", ".join(flow.BLOCKS)
+                    + " (every step but gmid needs one)")
+    ap.add_argument("--short", action="store_true", help="gmid: 40 mV VGS step instead of 20 mV (CI)")
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="gmid: parallel ngspice runs (default: HERON_JOBS, else the cores)")
     a = ap.parse_args(argv)
+    if a.step == "gmid":
+        if a.block:
+            ap.error("step gmid takes no block key")
+        return _gmid(a.short, a.jobs)
+    if a.step == "hand":
+        if a.block:
+            ap.error("step hand takes no block key")
+        return _hand()
+    if a.short or a.jobs is not None:
+        ap.error("--short and --jobs apply to step gmid only")
+    if not a.block:
+        ap.error(f"step {a.step} needs a block key: {', '.join(flow.BLOCKS)}")
     status = 0
     try:
         for key in a.block if a.step != "misses" else [None]:
@@ -55,6 +76,42 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     return status
+
+
+def _gmid(short: bool, jobs: int | None) -> int:
+    """Device gm/ID tables at every spec corner; one summary line per table."""
+    import time
+    from . import gmid
+    from .ngspice import SimError
+    out = flow.ROOT / "build" / "gmid"
+    t0 = time.monotonic()
+    try:
+        tables = gmid.characterise(flow.spec(), out, jobs=jobs, short=short)
+    except (InputError, NoKit) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    except (gmid.GmIdError, SimError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    for t in tables.tables:
+        print(gmid.summary_line(t))
+    print(f"gm/ID tables: {(out / gmid.TABLES_FILE).relative_to(flow.ROOT)} ({len(tables.tables)} tables, "
+          f"{time.monotonic() - t0:.1f} s{', short' if short else ''})")
+    return 0
+
+
+def _hand() -> int:
+    """The first milestone's hand analysis: sizes A, B, C, decides each binding row, writes build/hand/."""
+    from .milestone import decision_lines, write_hand
+    try:
+        r = write_hand(flow.ROOT)
+    except (InputError, NoKit, FileNotFoundError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print("== first milestone: hand analysis of A, B and C (worst corner per row) ==")
+    print("\n".join(decision_lines(r)))
+    print("report and sizing files: build/hand/ (make milestone copies them to docs/ and spec/)")
+    return 0
 
 
 if __name__ == "__main__":

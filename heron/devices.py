@@ -6,6 +6,7 @@ NOTES.md, X lines read as nothing there). The layout draws the same objects.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from .kit import LIMITS
@@ -67,6 +68,71 @@ class CapSize:
         if self.w_um * self.l_um > LIMITS.cmim_area_max_um2:
             raise InputError(f"{where}: cmim {self.w_um} x {self.l_um} um exceeds "
                              f"{LIMITS.cmim_area_max_um2} um2 (MIM.g); split it or shrink it")
+
+
+def _unit_hint(v: float) -> str:
+    # a spiral dimension under 1 um is no spiral: most likely metres or millimetres
+    return " (sizes are in micrometres: 2e-4 would be metres, 0.2 millimetres; write 200 for 200 um)" \
+        if v < 1.0 else ""
+
+
+@dataclass(frozen=True)
+class SpiralSize:
+    """Octagonal spiral on TopMetal2 with a TopMetal1 underpass (LVS element inductor2).
+
+    Whole turns; width, spacing and outer diameter (flat to flat) in micrometres.
+    """
+    turns: int
+    w_um: float
+    s_um: float
+    d_out_um: float
+    shape: str = "octagon"
+    model: str = "inductor2"
+
+    @property
+    def d_in_um(self) -> float:
+        return self.d_out_um - 2 * self.turns * self.w_um - 2 * (self.turns - 1) * self.s_um
+
+    @property
+    def d_avg_um(self) -> float:
+        return (self.d_out_um + self.d_in_um) / 2
+
+    @property
+    def fill_ratio(self) -> float:
+        return (self.d_out_um - self.d_in_um) / (self.d_out_um + self.d_in_um)
+
+    def check(self, where: str) -> None:
+        k = LIMITS
+        if self.shape not in k.spiral_shapes:
+            raise InputError(f"{where} shape: {self.shape!r} is not supported; use "
+                             f"{' or '.join(k.spiral_shapes)} (the formulas' coefficients are octagonal)")
+        if self.model not in k.spiral_models:
+            raise InputError(f"{where} model: {self.model!r} is not the kit's spiral element; use "
+                             f"{' or '.join(k.spiral_models)}")
+        if not isinstance(self.turns, int) or isinstance(self.turns, bool) or self.turns < 1:
+            raise InputError(f"{where} turns: {self.turns!r} is not a whole number of turns >= 1; write e.g. 3")
+        for field, v in (("d_out", self.d_out_um), ("w", self.w_um), ("s", self.s_um)):
+            if not isinstance(v, (int, float)) or isinstance(v, bool) or not (math.isfinite(v) and v > 0):
+                raise InputError(f"{where} {field}: {v!r} is not a positive length in um; give it in micrometres")
+        lo, hi = k.spiral_d_out_min_um, k.spiral_d_out_max_um
+        if not lo <= self.d_out_um <= hi:
+            raise InputError(f"{where} d_out: {self.d_out_um:g} um is outside {lo:g}..{hi:g} um"
+                             f"{_unit_hint(self.d_out_um)}; give the outer diameter in micrometres")
+        if self.w_um < k.tm2_w_min_um:
+            raise InputError(f"{where} w: {self.w_um:g} um is below the TopMetal2 minimum width "
+                             f"{k.tm2_w_min_um:g} um (TM2.a){_unit_hint(self.w_um)}; widen it")
+        if self.w_um > k.tm2_w_max_um:
+            raise InputError(f"{where} w: {self.w_um:g} um is above {k.tm2_w_max_um:g} um, where TopMetal2 "
+                             f"needs slits (Slt.c.TM2); use at most {k.tm2_w_max_um:g} um")
+        if self.s_um < k.tm2_s_min_um:
+            raise InputError(f"{where} s: {self.s_um:g} um is below the TopMetal2 minimum space "
+                             f"{k.tm2_s_min_um:g} um (TM2.b){_unit_hint(self.s_um)}; widen it")
+        d_in_min = max(k.spiral_d_in_min_um, k.spiral_d_in_min_frac * self.d_out_um)
+        if self.d_in_um < d_in_min:
+            raise InputError(f"{where}: inner diameter {self.d_in_um:.1f} um is below {d_in_min:.1f} um "
+                             f"(the larger of {k.spiral_d_in_min_um:g} um and {k.spiral_d_in_min_frac:g} d_out): "
+                             f"inner turns add resistance and capacitance but little inductance; "
+                             f"enlarge d_out or use fewer or narrower turns")
 
 
 @dataclass(frozen=True)

@@ -51,3 +51,45 @@ def gate_resistance_ohm(rsh_ohm_sq: float, finger_w_um: float, l_um: float, ng: 
 
 
 RSH_GATPOLY_OHM_SQ = 7.0   # rsh_rsil, cornerRES.lib res_typ: silicided poly
+
+
+# ---- kit passives by hand (values from the kit's model files, per corner) ------
+
+def _model_text_params(lib: str, start: str, stop: str) -> dict[str, float]:
+    """Plain numeric `name=value` pairs between two markers of a kit model file."""
+    import re
+
+    from .kit import kit_root
+    text = (kit_root() / "libs.tech" / "ngspice" / "models" / lib).read_text()
+    i = text.find(start)
+    j = text.find(stop, i)
+    if i < 0 or j < 0:
+        raise RuntimeError(f"{lib}: cannot find {start!r} .. {stop!r}; the kit's model file changed")
+    out = {}
+    for name, value in re.findall(r"([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)(?![\w*/])",
+                                  text[i:j]):
+        out.setdefault(name.lower(), float(value))
+    return out
+
+
+def rppd_ohm(w_um: float, l_um: float, res_section: str, temp_c: float) -> float:
+    """rppd as the kit models it: Rsh L/(W + dW) plus two contact terms rz/W, each with its tempco.
+
+    Sheet resistance from cornerRES.lib (the corner's section); dW, rz and the
+    temperature coefficients from resistors_mod.lib (subckt rppd, model res_rppd).
+    """
+    from .kit import lib_params
+    rsh = lib_params("cornerRES.lib", res_section)["rsh_rppd"]
+    p = _model_text_params("resistors_mod.lib", ".subckt rppd", ".ends rppd")
+    dt = temp_c - 27.0
+    body = rsh * l_um / (w_um + p["xw"]) * (1 + p["tc1"] * dt + p["tc2"] * dt * dt)
+    contacts = 2 * p["rzspec"] / (w_um * 1e-6) * (1 + p["tc1rc"] * dt)
+    return body + contacts
+
+
+def cmim_f(w_um: float, l_um: float, cap_section: str) -> float:
+    """cap_cmim: area and perimeter capacitance of the corner (cornerCAP.lib, capacitors_mod.lib)."""
+    from .kit import lib_params
+    carea = lib_params("cornerCAP.lib", cap_section)["cap_carea"]      # F/um2
+    cjsw = _model_text_params("capacitors_mod.lib", ".model cmim_core", "\n")["cjsw"]  # F/um
+    return carea * w_um * l_um + cjsw * 2 * (w_um + l_um)

@@ -60,7 +60,11 @@ class KitLimits:
     """Device limits of the SG13G2 PCells and models, in one place.
 
     Sources: the PCell defaults (Wmin/Lmin of nmos, pmos, rppd, cmim) and the
-    DRC deck (MIM.g: at most 5625 um2 per MIM device).
+    DRC deck (MIM.g: at most 5625 um2 per MIM device). Spiral limits: the DRC
+    deck under libs.tech/klayout/tech/drc (rule values in
+    rule_decks/sg13g2_tech_default.json, slit rules in sg13g2_maximal.drc) and
+    the interconnect file libs.tech/parasitics/itf/sg13g2_typ.itf;
+    tests/test_spiral.py compares them with the kit's files.
     """
     mos_l_min_um: float = 0.13        # sg13_lv_nmos/pmos Lmin
     mos_w_finger_min_um: float = 0.15  # Wmin per finger
@@ -69,6 +73,51 @@ class KitLimits:
     cmim_side_min_um: float = 1.14    # MIM.a
     cmim_area_max_um2: float = 5625.0  # MIM.g
     mos_models: tuple[str, ...] = ("sg13_lv_nmos", "sg13_lv_pmos")
+    # TopMetal2 spiral (inductor2). TM2.bR (5 um space beside lines wider than 5 um)
+    # is not checked inside the IND marker, which the LVS needs anyway: TM2.b holds there.
+    tm2_w_min_um: float = 2.0         # TM2.a; ITF CONDUCTOR TopMetal2 WMIN=2.0
+    tm2_s_min_um: float = 2.0         # TM2.b; ITF SMIN=2.0
+    tm2_w_max_um: float = 30.0        # Slt.c.TM2: wider TopMetal2 needs slits (IND not exempt)
+    tv2_side_um: float = 0.9          # TV2.a: TopVia2 is exactly 0.9 um square (ITF AREA=0.81)
+    tv2_space_um: float = 1.06        # TV2.b
+    tv2_enclosure_um: float = 0.5     # TV2.c (TopMetal1) and TV2.d (TopMetal2)
+    # project choices, not kit rules: a plausible micrometre range catches a size given
+    # in metres or millimetres; a hollow spiral (inner turns add R and C, little L)
+    spiral_d_out_min_um: float = 1.0
+    spiral_d_out_max_um: float = 1000.0
+    spiral_d_in_min_um: float = 20.0
+    spiral_d_in_min_frac: float = 0.2  # of d_out
+    spiral_models: tuple[str, ...] = ("inductor2",)  # the element the kit's LVS extracts
+    spiral_shapes: tuple[str, ...] = ("octagon",)
 
 
 LIMITS = KitLimits()
+
+
+def lib_params(lib: str, section: str) -> dict[str, float]:
+    """`.param` values of one section of a kit corner library (e.g. cornerRES.lib, res_bcs).
+
+    Used by the hand analysis so that it takes the kit's corner values from the
+    kit rather than retyped numbers. Products such as 0.9*1.5E-15 are evaluated.
+    """
+    path = kit_root() / "libs.tech" / "ngspice" / "models" / lib
+    out: dict[str, float] = {}
+    inside = False
+    for line in path.read_text().splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".lib" and len(w) == 2:
+            inside = w[1] == section
+        elif w[0].lower() == ".endl":
+            inside = False
+        elif inside and w[0].lower() == ".param":
+            for name, _, value in (p.partition("=") for p in " ".join(w[1:]).replace(" = ", "=").split()):
+                factors = [float(x) for x in value.split("*")]
+                prod = 1.0
+                for x in factors:
+                    prod *= x
+                out[name] = prod
+    if not out:
+        raise RuntimeError(f"{path}: no section {section!r} with .param lines; check the corner name")
+    return out

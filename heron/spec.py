@@ -7,6 +7,7 @@ factor of 2 (6 dB). Errors name the file, the row and the fix.
 """
 from __future__ import annotations
 
+import hashlib
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -81,6 +82,21 @@ class WakeupBench:
 
 
 @dataclass(frozen=True)
+class Milestone:
+    """The first milestone's record: the table as the hand analysis fixed it."""
+    date: str
+    report: str
+    limits: tuple[tuple[str, str], ...]        # row -> limit as written ("15 dB")
+    reasons: tuple[tuple[str, str], ...]       # row -> digest of its revision_reason ("" for none)
+
+
+def reason_digest(text: str) -> str:
+    """12 hex digits of the SHA-256 of a revision reason, whitespace normalised ("" for none)."""
+    t = " ".join(text.split())
+    return hashlib.sha256(t.encode()).hexdigest()[:12] if t else ""
+
+
+@dataclass(frozen=True)
 class Spec:
     path: str
     band: FreqWindow
@@ -90,6 +106,7 @@ class Spec:
     wakeup: WakeupBench
     corners: tuple[Corner, ...]
     rows: tuple[Row, ...]
+    milestone: Milestone
 
     def row(self, name: str) -> Row:
         for r in self.rows:
@@ -169,7 +186,7 @@ def load_spec(path: str | Path) -> Spec:
     except tomllib.TOMLDecodeError as e:
         raise InputError(f"{name}: not valid TOML ({e}); fix the syntax at that line") from None
 
-    _only(doc, {"band", "stability", "ports", "supply", "wakeup", "corner", "row"}, name)
+    _only(doc, {"band", "stability", "ports", "supply", "wakeup", "corner", "row", "milestone"}, name)
     band = _window(_table(doc, "band", name), f"{name} [band]")
     stab = _window(_table(doc, "stability", name), f"{name} [stability]")
     ports = _table(doc, "ports", name)
@@ -215,7 +232,7 @@ def load_spec(path: str | Path) -> Spec:
     if len(corners) < 3:
         raise InputError(f"{name}: {len(corners)} corner(s); typical and at least two extremes are required")
 
-    rows = []
+    rows, limit_text = [], {}
     for i, r in enumerate(doc.get("row", [])):
         rname = r.get("name", "?")
         where = f"{name} [[row]] {rname}"
@@ -248,6 +265,7 @@ def load_spec(path: str | Path) -> Spec:
                   binding=binding, revision_reason=str(r.get("revision_reason", "")))
         _check_revision(row, where)
         rows.append(row)
+        limit_text[rname] = " ".join(str(r["limit"]).split())
     have = [r.name for r in rows]
     missing = [n for n in ROW_UNITS if n not in have]
     if missing:
@@ -255,5 +273,33 @@ def load_spec(path: str | Path) -> Spec:
                          f"table stays in the spec file")
     if len(set(have)) != len(have):
         raise InputError(f"{name}: a row appears twice ({have}); keep one of each")
+    ms = _milestone(doc, name, rows, limit_text)
     return Spec(path=name, band=band, stability=stab, z0_ohm=z0, vdd_v=vdd, wakeup=wakeup,
-                corners=tuple(corners), rows=tuple(rows))
+                corners=tuple(corners), rows=tuple(rows), milestone=ms)
+
+
+def _milestone(doc: dict, name: str, rows: list[Row], limit_text: dict[str, str]) -> Milestone:
+    """The table is fixed at the first milestone: every limit and revision must equal the record."""
+    where = f"{name} [milestone]"
+    m = _table(doc, "milestone", name)
+    _only(m, {"date", "report", "limits", "reasons"}, where)
+    date, report = str(_field(m, "date", where)), str(_field(m, "report", where))
+    limits, reasons = _field(m, "limits", where), _field(m, "reasons", where)
+    if not isinstance(limits, dict) or not isinstance(reasons, dict):
+        raise InputError(f"{where}: limits and reasons must be inline tables of row = value")
+    for r in rows:
+        fix = (f"the table was fixed at the first milestone on {date} ({report}); restore the recorded "
+               f"value: a limit changes once, at that milestone")
+        if r.name not in limits or r.name not in reasons:
+            raise InputError(f"{where}: row {r.name} is not in the record; {fix}")
+        rec = " ".join(str(limits[r.name]).split())
+        if limit_text[r.name] != rec:
+            raise InputError(f"{name} [[row]] {r.name}: limit {limit_text[r.name]!r} differs from the "
+                             f"milestone's {rec!r}; {fix}")
+        if reason_digest(r.revision_reason) != reasons[r.name]:
+            raise InputError(f"{name} [[row]] {r.name}: revision_reason differs from the milestone's record "
+                             f"(digest {reasons[r.name] or 'none'}); {fix}")
+    extra = (set(limits) | set(reasons)) - {r.name for r in rows}
+    if extra:
+        raise InputError(f"{where}: record names unknown row(s) {', '.join(sorted(extra))}; remove them")
+    return Milestone(date, report, tuple(sorted(limits.items())), tuple(sorted(reasons.items())))

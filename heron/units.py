@@ -58,5 +58,6 @@ def parse_quantity(text: object, *, expect: str, where: str) -> float:
     if dim != want_dim:
         raise InputError(f"{where}: {text!r} is a {dim}, this row needs a {want_dim} "
                          f"(e.g. \"{number:g} {expect}\"); fix the unit")
-    return number * factor / want_factor
+    # 12 significant digits: "60 ns" is 60.0, not the 60.00000000000001 of binary scaling
+    return float(f"{number * factor / want_factor:.12g}")
 

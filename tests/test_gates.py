@@ -73,13 +73,14 @@ def test_window_band_min_for_s21_and_max_for_nf():
     inband = (f >= b.f_low_hz) & (f <= b.f_high_hz)
     assert window_worst(f, s21, b.f_low_hz, b.f_high_hz, "min") == pytest.approx(s21[inband].min())
     assert window_worst(f, s21, b.f_low_hz, b.f_high_hz, "max") == pytest.approx(s21[inband].max())
-    # a dip to 14.99 dB just below the band is not a miss; at the band edge it is
-    y = np.full_like(f, 16.0)
-    y[np.argmin(abs(f - 2.5e9))] = 14.99
+    # a dip 0.01 dB under the limit just below the band is not a miss; at the band edge it is
+    lim = S.row("s21_db").limit
+    y = np.full_like(f, lim + 1)
+    y[np.argmin(abs(f - 2.5e9))] = lim - 0.01
     assert judge(S.row("s21_db"), window_worst(f, y, b.f_low_hz, b.f_high_hz, "min")).passed
     f2 = np.sort(np.append(f, b.f_low_hz))
-    y2 = np.full_like(f2, 16.0)
-    y2[np.argmin(abs(f2 - b.f_low_hz))] = 14.99
+    y2 = np.full_like(f2, lim + 1)
+    y2[np.argmin(abs(f2 - b.f_low_hz))] = lim - 0.01
     assert not judge(S.row("s21_db"), window_worst(f2, y2, b.f_low_hz, b.f_high_hz, "min")).passed
 
 

@@ -16,8 +16,8 @@ expect = ["pdc_mw", "limit", "current", "power"]
 
 [[case]]
 name = "unknown unit"
-find = 'limit = "100 ns"'
-replace = 'limit = "100 fortnights"'
+find = 'limit = "60 ns"'
+replace = 'limit = "60 fortnights"'
 expect = ["wakeup_ns", "unknown unit"]
 
 [[case]]
@@ -34,19 +34,19 @@ expect = ["tt", "extraction", "cmax"]
 
 [[case]]
 name = "limit moved without a reason"
-find = 'limit = "4 dB"'
-replace = 'limit = "5 dB"'
-expect = ["nf_db", "revision_reason"]
+find = 'limit = "6 mW"'
+replace = 'limit = "5 mW"'
+expect = ["pdc_mw", "revision_reason"]
 
 [[case]]
 name = "limit moved by more than 2x (6 dB)"
-find = '''limit = "15 dB"
+find = '''limit = "-10 dB"
 binding = true
 revision_reason = ""'''
-replace = '''limit = "8.9 dB"
+replace = '''limit = "-16.5 dB"
 binding = true
 revision_reason = "hand analysis says so"'''
-expect = ["s21_db", "factor of 2"]
+expect = ["s11_db", "factor of 2"]
 
 [[case]]
 name = "stretch row made binding"
@@ -73,3 +73,27 @@ name = "a point count that is not a count"
 find = 'points = 400'
 replace = 'points = 0'
 expect = ["[stability]", "points"]
+
+# The table is fixed at the first milestone: a limit or a revision reason that
+# differs from the [milestone] record stops the run, even with a written reason.
+[[case]]
+name = "limit moved after the milestone"
+find = '''limit = "-10 dB"
+binding = true
+revision_reason = ""'''
+replace = '''limit = "-12 dB"
+binding = true
+revision_reason = "tighter after layout"'''
+expect = ["s11_db", "milestone", "2026-12-16", "restore"]
+
+[[case]]
+name = "revision reason edited after the milestone"
+find = "Moved by the\nmost a revision may"
+replace = "Moved by the\nmost a revision could"
+expect = ["s21_db", "revision_reason", "milestone"]
+
+[[case]]
+name = "milestone record edited to follow a moved limit"
+find = 'limits = { s21_db = "9 dB"'
+replace = 'limits = { s21_db = "10 dB"'
+expect = ["s21_db", "milestone", "9 dB", "10 dB"]

@@ -1,0 +1,388 @@
+"""The first milestone: the hand analysis of A, B and C decides each binding row once.
+
+`python -m heron hand` sizes the three topologies (heron.equations), decides
+every binding row (confirm, loosen or tighten, by the rules below), and writes
+build/hand/: the report hand_analysis.md and the sizing files sizing_a.toml and
+sizing_b.toml. `make milestone` copies them to docs/ and spec/ for review and
+commit; a test holds the committed report to what the code writes.
+
+The rules of the decision, as the issue and the brief set them:
+* a row is confirmed when at least one topology holds it at its worst corner
+  while it also holds the power row;
+* a row is loosened only when none of the three can hold it at its worst
+  corner within the power row, by the smallest step the best of them
+  supports, at most a factor of 2 (6 dB);
+* a row the duty-cycled radio gains from (wake-up) is tightened where every
+  topology's worst-corner estimate, times the hand model's error factor,
+  stays under the tighter limit; never by more than a factor of 2.
+"""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from .check import holds
+from .devices import CapSize, MosSize, ResSize, SpiralSize
+from .equations import (A_GRID, REAR_NF_DB, ChoicesA, GridPoint, HandDesign, choose_a, size_a, size_b,
+                        size_c, stack_gm_id, system_nf_db)
+from .gmid import GmIdTables
+from .spec import Row, Spec
+
+# The slew-plus-settling wake-up model reads C's simulated wake-up short (the
+# report prints both); a tighter wake-up limit must hold this many times the
+# hand estimate.
+WAKEUP_HAND_FACTOR = 2.0
+TIGHTEN_ROWS = ("wakeup_ns",)   # the rows the duty-cycled radio gains from by tightening
+SIM_VIEW = "schematic"
+
+
+@dataclass(frozen=True)
+class TopologyRow:
+    block: str
+    tt: float
+    worst: float
+    worst_corner: str
+    holds: bool          # at the limit in force before the decision, at the worst corner
+
+
+@dataclass(frozen=True)
+class Decision:
+    row: str
+    unit: str
+    brief: float
+    limit_before: float
+    limit_after: float
+    verdict: str         # confirmed | loosened | tightened
+    reason: str
+    per_block: tuple[TopologyRow, ...]
+
+
+def _worst(d: HandDesign, row: Row) -> tuple[float, float, str]:
+    vals = [(e.figures.value(row.name), e.corner) for e in d.estimates]
+    pick = min if row.kind in ("min", "window_min") else max
+    v, c = pick(vals, key=lambda x: x[0])
+    return d.at("tt").figures.value(row.name), v, c
+
+
+def decide(spec: Spec, designs: tuple[HandDesign, ...]) -> tuple[Decision, ...]:
+    # the decision starts from the brief's table (the limits before the milestone), so that
+    # rerunning it after the spec has recorded the outcome gives the same outcome
+    pdc = spec.row("pdc_mw")
+    power_ok = {d.block: holds(pdc.kind, _worst(d, pdc)[1], pdc.brief, pdc.strict) for d in designs}
+    out = []
+    for row in spec.binding_rows:
+        before = row.brief
+        per = []
+        for d in designs:
+            tt, worst, corner = _worst(d, row)
+            per.append(TopologyRow(d.block, tt, worst, corner,
+                                   holds(row.kind, worst, before, row.strict) and power_ok[d.block]))
+        holders = [p.block for p in per if p.holds]
+        new, verdict = before, "confirmed"
+        if not holders:
+            best = (max if row.kind in ("min", "window_min") else min)(per, key=lambda p: p.worst)
+            step = 0.5 if row.unit == "dB" else 0.1 * abs(before)
+            if row.kind in ("min", "window_min"):
+                reach = math.floor(best.worst / step) * step
+                if row.strict and reach >= best.worst:
+                    reach -= step       # K > 1 is not held at K = 1
+                cap = before - 6 if row.unit == "dB" else before / 2
+                new = max(reach, cap)
+            else:
+                reach = math.ceil(best.worst / step) * step
+                if row.strict and reach <= best.worst:
+                    reach += step
+                cap = before + 6 if row.unit == "dB" else before * 2
+                new = min(reach, cap)
+            verdict = "loosened"
+            reason = (f"none of A, B, C holds it at its worst corner within {pdc.brief:g} mW; the best, "
+                      f"{best.block}, reaches {best.worst:.3g} {row.unit} at {best.worst_corner}; the limit moves "
+                      + (f"to that, rounded to the next {step:g} {row.unit}" if new == reach else
+                         f"by the most a revision may ({abs(cap - before):g} {row.unit}), short of it: the rest "
+                         f"stands as a miss until the design closes it"))
+        elif row.name in TIGHTEN_ROWS:
+            need = WAKEUP_HAND_FACTOR * max(p.worst for p in per)
+            cand = max(before / 2, math.ceil(need / 10) * 10)
+            if cand < before:
+                new, verdict = cand, "tightened"
+                reason = (f"held by {', '.join(holders)}; every topology's worst-corner estimate times "
+                          f"{WAKEUP_HAND_FACTOR:g} (the hand model's error on C) is at most {need:.0f} ns: the "
+                          f"limit tightens to {cand:g} ns (at most 2x), which halves the energy each wake "
+                          f"spends before the gain is there")
+            else:
+                reason = (f"held by {', '.join(holders)}; {WAKEUP_HAND_FACTOR:g}x the worst estimate "
+                          f"({need:.0f} ns) leaves no room to tighten it")
+        else:
+            reason = f"held at the worst corner by {', '.join(holders)}"
+        out.append(Decision(row.name, row.unit, row.brief, before, new, verdict, reason, tuple(per)))
+    return tuple(out)
+
+
+# ---- sizing files ---------------------------------------------------------------------
+
+def _q(x: float, unit: str) -> str:
+    return f'"{x:.6g} {unit}"'
+
+
+def sizing_toml(d: HandDesign, spec_path: str) -> str:
+    lines = [f"# Sizing of block {d.block[-1].upper()} ({d.block}): {d.title}.",
+             f"# Written by the first milestone's hand analysis (python -m heron hand; heron/equations.py)",
+             f"# from {spec_path} and the gm/ID tables; the report is docs/hand_analysis.md. The design",
+             f"# issue of this block starts from it. Values are strings with units (heron/sizing.py).", "",
+             f'block = "{d.block}"', ""]
+    for name, z, why in d.sizes:
+        lines.append(f"[{name}]   # {why}")
+        if isinstance(z, MosSize):
+            lines += [f'model = "{z.model}"', f"w = {_q(z.w_um, 'um')}", f"l = {_q(z.l_um, 'um')}",
+                      f"ng = {z.ng}"]
+        elif isinstance(z, ResSize):
+            lines += [f'model = "{z.model}"', f"w = {_q(z.w_um, 'um')}", f"l = {_q(z.l_um, 'um')}"]
+        elif isinstance(z, CapSize):
+            lines += [f'model = "{z.model}"', f"w = {_q(z.w_um, 'um')}", f"l = {_q(z.l_um, 'um')}"]
+        elif isinstance(z, SpiralSize):
+            lines += [f'model = "{z.model}"', f"turns = {z.turns}", f"w = {_q(z.w_um, 'um')}",
+                      f"s = {_q(z.s_um, 'um')}", f"d_out = {_q(z.d_out_um, 'um')}"]
+        lines.append("")
+    return "\n".join(lines)
+
+
+# ---- report ---------------------------------------------------------------------------
+
+ROW_FMT = {"s21_db": ".1f", "nf_db": ".2f", "s11_db": ".1f", "pdc_mw": ".2f", "wakeup_ns": ".0f",
+           "k_min": ".2f", "delta_max": ".2f", "s22_db": ".1f", "s12_db": ".1f"}
+
+
+def _f(row: str, v: float | None) -> str:
+    return "n/a" if v is None else format(v, ROW_FMT.get(row, ".3g"))
+
+
+def report(spec: Spec, designs: tuple[HandDesign, ...], decisions: tuple[Decision, ...],
+           c_sim: dict | None, levers: list[str], date: str) -> str:
+    L = []
+    say = L.append
+    say("# First milestone: hand analysis of A, B and C")
+    say("")
+    say(f"Written by `python -m heron hand` (heron/milestone.py, heron/equations.py) from {_spec_name(spec)}, the")
+    say("gm/ID tables of `python -m heron gmid` and the spiral formulas of heron/spiral.py. Do not edit: run")
+    say(f"`make milestone`. The table was fixed on {date}; spec/spec.toml records it.")
+    say("")
+    say("## Decision, one line per binding row")
+    say("")
+    say("Estimates are band worst (S21 minimum, NF and S11 maximum), typical / worst corner (which).")
+    say("")
+    say("| row | brief | A tt / worst | B tt / worst | C tt / worst | decision | limit in force |")
+    say("|---|---|---|---|---|---|---|")
+    for d in decisions:
+        cells = []
+        for p in d.per_block:
+            cells.append(f"{_f(d.row, p.tt)} / {_f(d.row, p.worst)} ({p.worst_corner})"
+                         + ("" if p.holds else " x"))
+        say(f"| {d.row} | {d.brief:g} | {' | '.join(cells)} | {d.verdict} | {d.limit_after:g} "
+            f"(brief {d.brief:g}) |")
+    say("")
+    say("x: does not hold the limit in force before the decision at that corner (or not within the power row).")
+    say("")
+    for d in decisions:
+        say(f"- **{d.row}** {d.verdict}: {d.reason}.")
+    say("")
+    say("## Stretch rows (estimated, gating nothing)")
+    say("")
+    say("| row | A tt / worst | B tt / worst | C tt / worst |")
+    say("|---|---|---|---|")
+    for row in ("s22_db", "s12_db"):
+        r = spec.row(row)
+        cells = [f"{_f(row, t)} / {_f(row, w)} ({c})" for t, w, c in (_worst(x, r) for x in designs)]
+        say(f"| {row} | {' | '.join(cells)} |")
+    say("")
+    say(f"## The cascade: receiver NF behind each LNA (Friis, rear stage {REAR_NF_DB:g} dB as in refs/001)")
+    say("")
+    say("| block | corner | S21 (dB) | NF (dB) | receiver NF (dB) |")
+    say("|---|---|---|---|---|")
+    for x in designs:
+        for e in x.estimates:
+            say(f"| {x.block} | {e.corner} | {e.figures.s21_db:.1f} | {e.figures.nf_db:.2f} | "
+                f"{system_nf_db(e.figures.nf_db, e.figures.s21_db):.2f} |")
+    say("")
+    say("With a 9 dB rear stage, 3 dB less LNA gain costs the receiver more than 3 dB more NF would not: "
+        "a 15 dB LNA with 4 dB NF gives the receiver about 4.4 dB; a 12 dB LNA with the same NF about 4.8 dB.")
+    say("")
+    say("## Levers tried for gain per milliwatt")
+    say("")
+    for s in levers:
+        say(s if s.startswith("|") or not s else f"- {s}")
+    say("")
+    for x in designs:
+        say(f"## {x.title}")
+        say("")
+        for e in x.equations:
+            say(f"- {e}")
+        say("")
+        say("| device | size | why |")
+        say("|---|---|---|")
+        for name, z, why in x.sizes:
+            say(f"| {name} | {_size_text(z)} | {why} |")
+        say("")
+        if x.spiral_q:
+            say("| coil | L (nH, mean of the three forms) | Q stated at 4 GHz | reason |")
+            say("|---|---|---|---|")
+            for name, lh, q, why in x.spiral_q:
+                say(f"| {name} | {lh * 1e9:.2f} | {q:.1f} | {why} |")
+            say("")
+        say("| corner | device | W (um) | ID (mA) | gm/ID (1/V) | VGS (V) | VDS (V) | fT (GHz) | gamma |")
+        say("|---|---|---|---|---|---|---|---|---|")
+        for e in x.estimates:
+            for b in e.devices:
+                say(f"| {e.corner} | {b.name} | {b.w_um:g} | {b.id_a * 1e3:.3f} | {b.gm_id_per_v:.1f} | "
+                    f"{b.vgs_v:.3f} | {b.vds_v:.3f} | {b.ft_hz / 1e9:.1f} | {b.gamma:.2f} |")
+        say("")
+        say("| corner | S21 | NF | S11 | Pdc (mW) | wake-up (ns) | K min | abs(Delta) max | S22 | S12 |")
+        say("|---|---|---|---|---|---|---|---|---|---|")
+        for e in x.estimates:
+            f = e.figures
+            say(f"| {e.corner} | {f.s21_db:.1f} | {f.nf_db:.2f} | {f.s11_db:.1f} | {f.pdc_mw:.2f} | "
+                f"{f.wakeup_ns:.0f} | {f.k_min:.2f} | {f.delta_max:.2f} | {f.s22_db:.1f} | {f.s12_db:.1f} |")
+        say("")
+    say("## Hand against simulation: C at typical (schematic view)")
+    say("")
+    if c_sim is None:
+        say("C's simulated figures were not available (build/c/figures.json): run `make c` first.")
+    else:
+        cx = [x for x in designs if x.block == "lna_c"][0].at("tt").figures
+        say("| row | hand | simulated | difference |")
+        say("|---|---|---|---|")
+        for row in ("s21_db", "nf_db", "s11_db", "pdc_mw", "wakeup_ns", "k_min", "delta_max"):
+            h, s = cx.value(row), c_sim.get(row)
+            diff = "n/a" if s is None else (f"{h / s:.2f}x" if row in ("pdc_mw", "wakeup_ns")
+                                            else f"{h - s:+.2f}")
+            say(f"| {row} | {_f(row, h)} | {_f(row, s)} | {diff} |")
+        say("")
+        say("What the hand model leaves out, and where it shows: the MIM plates' and wiring capacitance, "
+            "induced gate noise and the bias network's noise (NF reads low), the PSP model's "
+            "non-quasi-static and gate-resistance effects at the upper band edge, and the large-signal "
+            "path of the wake-up (the model charges each node with a fixed current and adds 3 time "
+            "constants; the transient charges the DC blocks through devices that turn on gradually).")
+    say("")
+    return "\n".join(L) + "\n"
+
+
+def _spec_name(spec: Spec) -> str:
+    """The spec file as the repository names it, wherever it was read from."""
+    return f"spec/{Path(spec.path).name}"
+
+
+def _size_text(z) -> str:
+    if isinstance(z, MosSize):
+        return f"{z.model} W {z.w_um:g} um, L {z.l_um:g} um, {z.ng} fingers"
+    if isinstance(z, ResSize):
+        return f"rppd {z.w_um:g} x {z.l_um:g} um"
+    if isinstance(z, CapSize):
+        return f"cmim {z.w_um:g} x {z.l_um:g} um"
+    return f"{z.turns} turns, w {z.w_um:g} um, s {z.s_um:g} um, d_out {z.d_out_um:g} um (octagon)"
+
+
+def levers_text(spec: Spec, tables: GmIdTables, a: HandDesign, chosen: ChoicesA) -> list[str]:
+    """The brief's levers for gain per milliwatt, each with what it buys here (numbers from the model)."""
+    tt, ss = a.at("tt"), a.at("ss_hot").figures
+    dv = {b.name: b for b in tt.devices}
+    out = [f"Current reuse inside the first stage: mp1 adds {dv['mp'].gm_s * 1e3:.1f} mS to mn1's "
+           f"{dv['mn'].gm_s * 1e3:.1f} mS on the same {dv['mn'].id_a * 1e3:.2f} mA (A's first stage, as C's)."]
+    try:
+        st = size_a(spec, tables, replace(chosen, stacked=True))
+        f_tt, f_ss = st.at("tt").figures, st.at("ss_hot").figures
+        out.append(f"Current reuse across the stages (refs/000: the cascode's current reused by the first "
+                   f"stage), the same choices with the first stage stacked on the cascode: S21 {f_tt.s21_db:.1f} / "
+                   f"{f_ss.s21_db:.1f} dB, NF {f_tt.nf_db:.2f} / {f_ss.nf_db:.2f} dB, S11 {f_tt.s11_db:.1f} / "
+                   f"{f_ss.s11_db:.1f} dB (tt / ss_hot); {'; '.join(st.at('ss_hot').notes)} at ss_hot. "
+                   f"{'Rejected: ' if f_ss.s11_db > spec.row('s11_db').limit else 'Kept as the alternative: '}"
+                   f"the whole current through the input pair multiplies its gate capacitance (with Miller) "
+                   f"beyond what L1 can absorb over 2.5-4.9 GHz.")
+    except ValueError as e:
+        out.append(f"Current reuse across the stages (refs/000: the cascode's current reused by the first "
+                   f"stage): stacking the first stage on the cascode gives both stages the whole current, but "
+                   f"four devices must then fit the lowest supply, which forces gm/ID "
+                   f"{stack_gm_id(tables, min(c.vdd_v for c in spec.corners)):g} /V, and the input pair at the "
+                   f"whole current cannot be matched: {str(e).split(': ', 1)[-1].split('; stage 2')[0]}. "
+                   f"Rejected.")
+    pw = [e.figures.pdc_mw for e in a.estimates]
+    out.append(f"A bias that holds gm over the corners: every current of A comes from one enable-gated mirror "
+               f"with an rppd reference (as C), not from a self-biased trip point (C's first sizing moved its "
+               f"power 4x over corners): A's power stays within {min(pw):.2f}-{max(pw):.2f} mW.")
+    lo = size_a(spec, tables, chosen, q=6.0).at("ss_hot").figures
+    out.append(f"The spirals' Q: A's estimates use the stated Q at 4 GHz (table below); at Q = 6 (the "
+               f"pessimistic value, a simulated 3.9 nH coil) A's ss_hot S21 falls from {ss.s21_db:.1f} to "
+               f"{lo.s21_db:.1f} dB and its NF rises from {ss.nf_db:.2f} to {lo.nf_db:.2f} dB.")
+    return out
+
+
+def grid_table(grid: tuple[GridPoint, ...], chosen: ChoicesA) -> list[str]:
+    keys = list(A_GRID)
+    out = ["| " + " | ".join(keys) + " | S21 worst | NF worst | S11 worst | K min | Pdc max | receiver NF worst "
+           "| holds S11, K, Delta, power |", "|" + "---|" * (len(keys) + 7)]
+    for p in grid:
+        mark = " (chosen)" if p.choices == chosen else ""
+        out.append("| " + " | ".join(f"{getattr(p.choices, k):g}" for k in keys)
+                   + f" | {p.worst_s21_db:.1f} | {p.worst_nf_db:.2f} | {p.worst_s11_db:.1f} | {p.min_k:.2f} | "
+                     f"{p.max_pdc_mw:.2f} | {p.worst_rx_nf_db:.2f}{mark} | {'yes' if p.holds_rest else 'no'} |")
+    return out
+
+
+def c_sim_figures(path: Path) -> dict | None:
+    if not path.is_file():
+        return None
+    return json.loads(path.read_text())["views"][SIM_VIEW]["tt"]
+
+
+@dataclass(frozen=True)
+class HandRun:
+    designs: tuple[HandDesign, ...]
+    decisions: tuple[Decision, ...]
+    report: str
+    sizing_files: tuple[tuple[str, str], ...]     # (file name, text)
+
+
+def run(spec: Spec, tables: GmIdTables, c_sizing: dict, c_sim: dict | None, date: str) -> HandRun:
+    a, chosen, grid = choose_a(spec, tables)
+    b = size_b(spec, tables)
+    c = size_c(spec, tables, c_sizing)
+    designs = (a, b, c)
+    dec = decide(spec, designs)
+    text = report(spec, designs, dec, c_sim, levers_text(spec, tables, a, chosen) + [
+        "A's choices were swept over the grid below; the design kept is the one whose worst-corner receiver "
+        "NF is lowest among those that hold S11, K, |Delta| and the power row at every corner:", ""]
+        + grid_table(grid, chosen), date)
+    files = tuple((f"sizing_{x.block[-1]}.toml", sizing_toml(x, _spec_name(spec))) for x in (a, b))
+    return HandRun(designs, dec, text, files)
+
+
+HAND_FILES = ("hand_analysis.md", "sizing_a.toml", "sizing_b.toml")
+
+
+def write_hand(root: Path) -> HandRun:
+    """The flow step: read the spec, the tables, C's sizing and C's figures; write build/hand/."""
+    from . import flow
+    from .gmid import load_tables
+    spec = flow.spec()
+    tables = load_tables(root / "build" / "gmid" / "tables.json")
+    c_sizing = dict(flow.block("c").sizing.sizes)
+    c_sim = c_sim_figures(flow.paths("c").figures)
+    r = run(spec, tables, c_sizing, c_sim, spec.milestone.date)
+    out = root / "build" / "hand"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "hand_analysis.md").write_text(r.report)
+    for name, text in r.sizing_files:
+        (out / name).write_text(text)
+    (out / "decisions.json").write_text(json.dumps(
+        [{"row": d.row, "brief": d.brief, "limit_before": d.limit_before, "limit_after": d.limit_after,
+          "verdict": d.verdict} for d in r.decisions], indent=2) + "\n")
+    return r
+
+
+def decision_lines(r: HandRun) -> list[str]:
+    out = [f"{'row':<10} {'brief':>7} {'A worst':>9} {'B worst':>9} {'C worst':>9}  decision -> limit in force"]
+    for d in r.decisions:
+        w = {p.block: p.worst for p in d.per_block}
+        out.append(f"{d.row:<10} {d.brief:>7g} {w['lna_a']:>9.3g} {w['lna_b']:>9.3g} {w['lna_c']:>9.3g}  "
+                   f"{d.verdict} -> {d.limit_after:g} {d.unit} (brief {d.brief:g})")
+    return out
