@@ -38,16 +38,53 @@ the installed one doubles sidewall coupling).
 | pass/fail, misses list | `heron/check.py`, `heron/flow.py` | printed |
 | planted faults | `heron/faults.py` | `faults/`, `faults.json` |
 
+Before the blocks, two steps take no block (outputs in `build/gmid/` and `build/hand/`):
+
+| step | file | output |
+|---|---|---|
+| gm/ID tables of sg13_lv_nmos/pmos (L 0.13/0.26/0.52 um, VDS 0.3/0.6 V, every corner) | `heron/gmid.py` | `build/gmid/tables.json` |
+| spiral inductance by the three closed forms, series R, stated Q | `heron/spiral.py` | (library) |
+| equation sizing of A, B and C and their estimated figures | `heron/equations.py` over `heron/smallsignal.py` | |
+| the first milestone's decision, report and sizing files | `heron/milestone.py` | `build/hand/` (`make milestone` copies to `docs/`, `spec/`) |
+
 Every run folder holds its deck, the netlist it includes, the kit's
 `.spiceinit` pinned to one thread and a `conditions.json`; a designer can `cd`
 there and run `PDK=ihp-sg13g2 ngspice deck.sp`. `HERON_JOBS` sets how many
 ngspice runs go at once (default: the machine's cores).
 
+## The first milestone: hand analysis, and the table fixed
+
+`python -m heron hand` (part of `make all`) sizes A, B and C from the spec file
+and the gm/ID tables, estimates every row at every corner with a small-signal
+nodal model (noise included), and decides each binding row once; the report is
+`docs/hand_analysis.md` and the sizing files `spec/sizing_a.toml` and
+`spec/sizing_b.toml`. The model reads C's simulated figures within 0.4 dB
+(S21, NF, S11) and 5 % (power); a test holds it there. The decision, fixed on
+2026-12-16 and recorded in `spec/spec.toml` `[milestone]` (the loader stops on
+any later change of a limit or a revision reason):
+
+| row | brief | limit in force | why (short) |
+|---|---|---|---|
+| S21 | 15 dB | 9 dB | none of A, B, C reaches 15 dB at ss_hot within 6 mW; A, the best, 7.9 dB (10.7 dB at tt); moved by the most a revision may |
+| NF | 4 dB | 7.5 dB | none holds 4 dB at ss_hot (85 C); A's design point has the lowest receiver NF behind a 9 dB rear stage: 7.45 dB |
+| wake-up | 100 ns | 60 ns | tightened: every estimate at most 27 ns, twice that is 53 ns |
+| S11, power, K, Delta | | as the brief | held at the worst corner |
+
+Inductance is only compared against the closed forms of Mohan et al. (JSSC
+1999: modified Wheeler, current sheet, monomial; no field solver). Their
+series resistance comes from the kit's TopMetal2/TopMetal1 sheet resistance
+(`libs.tech/parasitics/itf/sg13g2_typ.itf`) with a skin-effect correction.
+Q is stated at 10 at 4 GHz for every coil (lower where the metal alone limits
+it): a measured SG13G2 TopMetal2 coil reached 16 near 5 GHz, a simulated 3.9 nH
+coil about 6, and the metal-only bound leaves out substrate loss; the report
+also gives A at Q = 6.
+
 ## Specification and the misses list
 
 `spec/spec.toml` carries every row of the brief's table: the brief's figure,
 the limit in force and a revision field (a limit may move once, with a written
-reason, by a factor of 2 / 6 dB at most; none has moved). Corners: `tt`
+reason, by a factor of 2 / 6 dB at most; three moved at the first milestone,
+above). Corners: `tt`
 (typical, 27 C, 1.2 V), `ss_hot` (mos_ss, res_bcs, cap_wcs, 85 C, 1.14 V: worst
 gain and noise) and `ff_cold` (mos_ff, res_wcs, cap_bcs, -40 C, 1.26 V: worst
 power, match and stability); the file gives the reasons. klayout-pex has one
