@@ -480,6 +480,14 @@ def _a_network(z, tables, c, q_coil, m, mn1, mp1, m2, m3, vout1, stacked: bool =
     return Circuit(tuple(els), "rfin", "rfout", _kelvin(c)), pdc, wake, (mn1, mp1, m2, m3, m.mb)
 
 
+class Unbuildable(ValueError):
+    """A sizing whose coils no spiral under the kit-limited diameter can give (and no match absorbs)."""
+
+    def __init__(self, msg: str, i1_a: float, gm1_s: float, c_in1_f: float, l1_h: float):
+        super().__init__(msg)
+        self.i1_a, self.gm1_s, self.c_in1_f, self.l1_h = i1_a, gm1_s, c_in1_f, l1_h
+
+
 def size_a(spec: Spec, tables: GmIdTables, ch: ChoicesA = ChoicesA(), q: float | None = None) -> HandDesign:
     """A by equations; the power budget is then scaled so that ff_cold lands at p_margin of the row."""
     budget = spec.row("pdc_mw").limit * 1e-3 * ch.p_margin / 1.2   # first guess: ff_cold 20 % above tt
@@ -505,10 +513,13 @@ def _size_a(spec: Spec, tables: GmIdTables, ch: ChoicesA, q: float | None, budge
         # four devices on one current: gm/ID from the headroom at the lowest supply instead of fT
         g_n = g_p = stack_gm_id(tables, min(c.vdd_v for c in spec.corners))
         i1 = i2 = i_total / (1 + 1 / MIRROR_RATIO)
+        eqs_head = (f"stacked: gm/ID {g_n:g} /V for all four devices (mn1's VGS and three saturation voltages "
+                    f"fit the lowest supply); both stages carry I = {i1 * 1e3:.2f} mA")
     if i2 <= 0:
         raise ValueError(f"A: the first stage alone ({i1 * 1e3:.2f} mA) exceeds the budget "
                          f"({i_total * 1e3:.2f} mA); lower gm1_rs")
-    eqs = [f"gm/ID from fT: NMOS fT >= {ch.ft_ratio_n:g} f_high -> gm/ID {g_n:g} /V; PMOS fT >= "
+    eqs = [eqs_head if ch.stacked else
+           f"gm/ID from fT: NMOS fT >= {ch.ft_ratio_n:g} f_high -> gm/ID {g_n:g} /V; PMOS fT >= "
            f"{ch.ft_ratio_p:g} f_high -> gm/ID {g_p:g} /V (typical, L = {L_RF_UM} um)",
            f"budget: {budget_w * 1e3:.2f} mW at typical, so that ff_cold lands at {ch.p_margin:.0%} of the "
            f"{spec.row('pdc_mw').limit:g} mW row; first stage I1 = gm1_Rs / (z0 (gm/ID_n + gm/ID_p)) = "
@@ -570,7 +581,8 @@ def _size_a(spec: Spec, tables: GmIdTables, ch: ChoicesA, q: float | None, budge
                f"{m2.gm_s * rd * math.sqrt(z0 / rd):.2f}")
     coils = {"l1": l1_h, "l2": l2_h, "l3": l3_h}
     if any(v > 12e-9 for v in coils.values()):
-        raise ValueError("A: a coil above 12 nH: " + "; ".join(eqs))
+        raise Unbuildable(f"A: a coil above 12 nH ({', '.join(f'{k} {v * 1e9:.1f} nH' for k, v in coils.items())})",
+                          i1, gm1, c_in1, l1_h)
     spirals = {k: spiral_mod.design_for_l(v, w_um=SPIRAL_W_UM, s_um=SPIRAL_S_UM, turns=_turns(v))
                for k, v in coils.items()}
     q_coil, spiral_q = {}, []
@@ -756,6 +768,11 @@ def _size_b(spec: Spec, tables: GmIdTables, ch: ChoicesB, budget_w: float) -> Ha
     for c in spec.corners:
         ckt, pdc, wake, devs = circuit_b(sizes, tables, c)
         ests.append(Estimate(c.name, _figures(ckt, spec, pdc, wake), devs))
+    i_in = [e.devices[0].id_a for e in ests]
+    eqs.append(f"bias over the corners: x = V(en) - Vgs_f follows the threshold, so m1 carries "
+               f"{min(i_in) * 1e3:.2f}-{max(i_in) * 1e3:.2f} mA ({max(i_in) / min(i_in):.1f}x) and the power moves "
+               f"{min(e.figures.pdc_mw for e in ests):.2f}-{max(e.figures.pdc_mw for e in ests):.2f} mW: B's design "
+               f"needs a replica bias for x before its gain can be judged at the corners")
     return HandDesign("lna_b", "B: CS with active follower feedback, noise-cancelling CS + follower combiner",
                       tuple((n, s, why[n]) for n, s in sizes.items()), tuple(ests), tuple(eqs))
 

@@ -25,8 +25,8 @@ from pathlib import Path
 
 from .check import holds
 from .devices import CapSize, MosSize, ResSize, SpiralSize
-from .equations import (A_GRID, REAR_NF_DB, ChoicesA, GridPoint, HandDesign, choose_a, size_a, size_b,
-                        size_c, stack_gm_id, system_nf_db)
+from .equations import (A_GRID, REAR_NF_DB, ChoicesA, GridPoint, HandDesign, Unbuildable, choose_a, size_a,
+                        size_b, size_c, stack_gm_id, system_nf_db)
 from .gmid import GmIdTables
 from .spec import Row, Spec
 
@@ -298,13 +298,15 @@ def levers_text(spec: Spec, tables: GmIdTables, a: HandDesign, chosen: ChoicesA)
                    f"{'Rejected: ' if f_ss.s11_db > spec.row('s11_db').limit else 'Kept as the alternative: '}"
                    f"the whole current through the input pair multiplies its gate capacitance (with Miller) "
                    f"beyond what L1 can absorb over 2.5-4.9 GHz.")
-    except ValueError as e:
+    except Unbuildable as e:
         out.append(f"Current reuse across the stages (refs/000: the cascode's current reused by the first "
                    f"stage): stacking the first stage on the cascode gives both stages the whole current, but "
                    f"four devices must then fit the lowest supply, which forces gm/ID "
-                   f"{stack_gm_id(tables, min(c.vdd_v for c in spec.corners)):g} /V, and the input pair at the "
-                   f"whole current cannot be matched: {str(e).split(': ', 1)[-1].split('; stage 2')[0]}. "
-                   f"Rejected.")
+                   f"{stack_gm_id(tables, min(c.vdd_v for c in spec.corners)):g} /V for all of them; the input "
+                   f"pair at the whole {e.i1_a * 1e3:.2f} mA has gm1 = {e.gm1_s * 1e3:.0f} mS and, with Miller, "
+                   f"C_in1 = {e.c_in1_f * 1e12:.2f} pF: L1 = z0^2 C_in1 = {e.l1_h * 1e9:.1f} nH, beyond a spiral "
+                   f"under 400 um and beyond a match over 2.5-4.9 GHz. Rejected; with a smaller input pair it is "
+                   f"the lever the A design can still try.")
     pw = [e.figures.pdc_mw for e in a.estimates]
     out.append(f"A bias that holds gm over the corners: every current of A comes from one enable-gated mirror "
                f"with an rppd reference (as C), not from a self-biased trip point (C's first sizing moved its "

@@ -54,7 +54,7 @@ With a 9 dB rear stage, 3 dB less LNA gain costs the receiver more than 3 dB mor
 ## Levers tried for gain per milliwatt
 
 - Current reuse inside the first stage: mp1 adds 15.8 mS to mn1's 13.3 mS on the same 1.73 mA (A's first stage, as C's).
-- Current reuse across the stages (refs/000: the cascode's current reused by the first stage): stacking the first stage on the cascode gives both stages the whole current, but four devices must then fit the lowest supply, which forces gm/ID 11.5 /V, and the input pair at the whole current cannot be matched: a coil above 12 nH: gm/ID from fT: NMOS fT >= 8 f_high -> gm/ID 11.5 /V; PMOS fT >= 3 f_high -> gm/ID 11.5 /V (typical, L = 0.13 um); budget: 4.75 mW at typical, so that ff_cold lands at 95% of the 6 mW row; first stage I1 = gm1_Rs / (z0 (gm/ID_n + gm/ID_p)) = 3.77 mA (gm1 Rs = 1.5), cascode I2 = the rest = 3.77 mA, Iref = I1/20; stage 1: mn1 267.5 um, mp1 520 um: gm1 = 90.6 mS, ro1 = 193 ohm; match (RF + ro1)/(1 + gm1 ro1) = 50 ohm -> RF = 731 ohm; Av1 = (gm1 RF - 1) ro1/(RF + ro1) = A0 (1 - 1/(gm1 Rs)) = 13.62 (22.7 dB); input: C_in1 = Cgs + Cgd (1 + Av1) of both = 5060 fF; L1 = z0^2 C_in1 = 12.65 nH (constant-k section keeps Zin ~ z0 up to ~2/sqrt(L1 C_in1)); C1: |X| = z0/4 at f_low -> 5.06 pF. Rejected.
+- Current reuse across the stages (refs/000: the cascode's current reused by the first stage): stacking the first stage on the cascode gives both stages the whole current, but four devices must then fit the lowest supply, which forces gm/ID 11.5 /V for all of them; the input pair at the whole 3.77 mA has gm1 = 91 mS and, with Miller, C_in1 = 5.06 pF: L1 = z0^2 C_in1 = 12.6 nH, beyond a spiral under 400 um and beyond a match over 2.5-4.9 GHz. Rejected; with a smaller input pair it is the lever the A design can still try.
 - A bias that holds gm over the corners: every current of A comes from one enable-gated mirror with an rppd reference (as C), not from a self-biased trip point (C's first sizing moved its power 4x over corners): A's power stays within 3.71-5.61 mW.
 - The spirals' Q: A's estimates use the stated Q at 4 GHz (table below); at Q = 6 (the pessimistic value, a simulated 3.9 nH coil) A's ss_hot S21 falls from 7.9 to 7.1 dB and its NF rises from 7.45 to 7.63 dB.
 - A's choices were swept over the grid below; the design kept is the one whose worst-corner receiver NF is lowest among those that hold S11, K, |Delta| and the power row at every corner:
@@ -150,6 +150,7 @@ With a 9 dB rear stage, 3 dB less LNA gain costs the receiver more than 3 dB mor
 - core: m1 32.5 um at gm/ID 10: gm1 = 6.9 mS, x = Vgs1 = 0.606 V; y must sit at Vgs3 + Vdsat2 + 0.1 V = 1.00 V for the combiner: RL = (vdd - y)/I1 = 300 ohm, Av = gm1 (RL || ro1) = 1.80, i.e. (gm/ID)_1 (vdd - y) at most
 - match: Zin = 1/(gm_f (1 - Av)) = z0 -> gm_f = 7.14 mS, follower at gm/ID 10: I_f = 714 uA, sink rppd Rs = x/I_f = 849 ohm; the follower's gate is AC-coupled from y (cfb) and held at the enable level through rg, so x = V(en) - Vgs_f = 0.536 V: the DC follower would put y at x + Vgs_f, at the rail
 - noise cancelling: M1's noise reaches x as alpha = gm_f Rs'/(1 + gm_f Rs') = 0.252 of y; the combiner (m2 CS from x, m3 follower from y, one current I2 = 1.97 mA: current reuse) cancels it at gm2/gm3 = 1/alpha = 4.0; with m2 at m1's density gm2 = 20 mS, full cancellation would need gm/ID_3 = 2.6 /V; gm/ID_3 = 8 keeps gain: S21 ~ (gm3 Av + gm2)/(1/z0 + gm3) = 1.36 (2.7 dB), and cancels 32 % of M1's noise
+- bias over the corners: x = V(en) - Vgs_f follows the threshold, so m1 carries 0.15-1.28 mA (8.7x) and the power moves 1.22-5.74 mW: B's design needs a replica bias for x before its gain can be judged at the corners
 
 | device | size | why |
 |---|---|---|
