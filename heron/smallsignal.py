@@ -86,10 +86,10 @@ class TwoPortResult:
         return 20 * np.log10(np.abs(self.s[:, i - 1, j - 1]))
 
     def k_delta(self) -> tuple[np.ndarray, np.ndarray]:
-        s11, s12, s21, s22 = self.s[:, 0, 0], self.s[:, 0, 1], self.s[:, 1, 0], self.s[:, 1, 1]
-        d = s11 * s22 - s12 * s21
-        k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(d) ** 2) / (2 * abs(s12 * s21))
-        return k, abs(d)
+        """Rollett's K and |Delta|, by the same arithmetic as the simulated figures."""
+        from .measure import SParams, k_delta
+        k, d = k_delta(SParams(self.f_hz, self.s))
+        return k.y, d.y
 
 
 @dataclass(frozen=True)
