@@ -29,12 +29,14 @@ non-quasi-static effects, and the spirals' substrate loss beyond the stated Q.
 """
 from __future__ import annotations
 
+import itertools
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
 from . import spiral as spiral_mod
+from .check import holds
 from .devices import CapSize, MosSize, ResSize, SpiralSize
 from .gmid import GmIdTables
 from .hand import cmim_f, db10, friis, rppd_ohm
@@ -54,7 +56,6 @@ SETTLE_TAUS = 3.0
 # Stated Q of every coil at 4 GHz (heron.spiral.q_stated gives the reason).
 F_Q_HZ = 4e9
 MIRROR_RATIO = 20         # stage current / reference current (as C)
-I_REF_MIN_A = 100e-6      # a reference below this is slow to charge the mirror node
 
 
 # ---- devices at a bias ------------------------------------------------------------
@@ -803,9 +804,7 @@ def choose_a(spec: Spec, tables: GmIdTables) -> tuple[HandDesign, ChoicesA, tupl
     The receiver NF (Friis with the 9 dB rear stage of refs/001) weighs the
     first stage's noise against its gain as the radio sees them.
     """
-    import itertools
     rows = {r: spec.row(r) for r in ("s11_db", "k_min", "delta_max", "pdc_mw")}
-    from .check import holds
     pts, designs = [], []
     keys = list(A_GRID)
     for vals in itertools.product(*(A_GRID[k] for k in keys)):

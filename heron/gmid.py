@@ -34,7 +34,6 @@ from __future__ import annotations
 import json
 import math
 import re
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, fields
 from pathlib import Path
 
@@ -43,7 +42,7 @@ import numpy as np
 from . import ngspice
 from .benches import K_BOLTZMANN
 from .devices import Mos, MosSize
-from .simulate import jobs as default_jobs
+from .simulate import run_parallel
 from .spec import Corner, Spec
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -371,15 +370,7 @@ def characterise(spec: Spec, out_dir: Path, *, lengths_um=(0.13, 0.26, 0.52), vd
                         f_cap_hz=F_CAP_HZ, ft_f_low_hz=FT_F_LOW_HZ, ft_f_high_hz=FT_F_HIGH_HZ,
                         ft_per_decade=FT_PER_DECADE, f_noise_hz=F_NOISE_HZ))
     folders = [run_folder(out_dir, c.corner.name, c.model, c.l_um, c.vds_v) for c in conds]
-    with ThreadPoolExecutor(jobs or default_jobs()) as ex:
-        futures = [ex.submit(_one, fo, c) for fo, c in zip(folders, conds)]
-        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
-        for fu in pending:            # one failed run stops the batch
-            fu.cancel()
-        for fu in futures:
-            if fu in done:
-                fu.result()
-    results = [fu.result() for fu in futures]
+    results = run_parallel(lambda fc: _one(*fc), list(zip(folders, conds)), jobs)
     tables = GmIdTables(tuple(t for t, _ in results))
 
     doc = {

@@ -358,9 +358,6 @@ def run(spec: Spec, tables: GmIdTables, c_sizing: dict, c_sim: dict | None, date
     return HandRun(designs, dec, text, files)
 
 
-HAND_FILES = ("hand_analysis.md", "sizing_a.toml", "sizing_b.toml")
-
-
 def write_hand(root: Path) -> HandRun:
     """The flow step: read the spec, the tables, C's sizing and C's figures; write build/hand/."""
     from . import flow
@@ -375,9 +372,6 @@ def write_hand(root: Path) -> HandRun:
     (out / "hand_analysis.md").write_text(r.report)
     for name, text in r.sizing_files:
         (out / name).write_text(text)
-    (out / "decisions.json").write_text(json.dumps(
-        [{"row": d.row, "brief": d.brief, "limit_before": d.limit_before, "limit_after": d.limit_after,
-          "verdict": d.verdict} for d in r.decisions], indent=2) + "\n")
     return r
 
 

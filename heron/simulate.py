@@ -33,6 +33,22 @@ def corner_decks(spec: Spec, setup: benches.BenchSetup) -> list[benches.Deck]:
             benches.wakeup_deck(setup, spec)]
 
 
+def run_parallel(fn, items: list, n_jobs: int | None = None) -> list:
+    """fn(item) for every item, n_jobs at once (default jobs()); results in item order.
+
+    The first failure cancels what has not started and is raised: no waiting on the rest.
+    """
+    with ThreadPoolExecutor(n_jobs or jobs()) as ex:
+        futures = [ex.submit(fn, it) for it in items]
+        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+        for f in pending:
+            f.cancel()
+        for f in futures:
+            if f in done:
+                f.result()
+        return [f.result() for f in futures]
+
+
 def run_decks(tasks: list[tuple[Path, benches.Deck, dict[str, str], object]]) -> None:
     """Run (folder, deck, files, conditions) tasks in parallel; raise the first failure."""
     def one(t):
@@ -40,14 +56,7 @@ def run_decks(tasks: list[tuple[Path, benches.Deck, dict[str, str], object]]) ->
         r = ngspice.prepare(folder, deck.text, files, cond)
         ngspice.run(r, deck.outputs)
     # longest first (the transient), so the pool drains evenly
-    tasks = sorted(tasks, key=lambda t: t[1].name != "wakeup")
-    with ThreadPoolExecutor(jobs()) as ex:
-        futures = [ex.submit(one, t) for t in tasks]
-        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
-        for f in pending:          # a failed run stops the batch: no waiting on the rest
-            f.cancel()
-        for f in done:
-            f.result()
+    run_parallel(one, sorted(tasks, key=lambda t: t[1].name != "wakeup"))
 
 
 def simulate_view(block: str, view: str, netlist: str, spec: Spec, root: Path,

@@ -11,7 +11,6 @@
 """
 from __future__ import annotations
 
-import json
 import re
 from dataclasses import replace
 
@@ -22,7 +21,7 @@ from heron import equations, flow
 from heron.blocks import lna_a, lna_b
 from heron.equations import Estimate, HandDesign, HandFigures, circuit_c, estimate_c
 from heron.gmid import load_tables
-from heron.milestone import WAKEUP_HAND_FACTOR, decide, run
+from heron.milestone import WAKEUP_HAND_FACTOR, c_sim_figures, decide, run
 from heron.sizing import load_sizing
 from heron.smallsignal import Vccs
 from heron.spec import load_spec
@@ -41,9 +40,10 @@ def _tables():
 
 
 def _c_sim() -> dict:
-    if not FIGURES_C.is_file():
+    sim = c_sim_figures(FIGURES_C)
+    if sim is None:
         pytest.fail(f"{FIGURES_C.relative_to(ROOT)} missing: run `make all` first")
-    return json.loads(FIGURES_C.read_text())["views"]["schematic"]["tt"]
+    return sim
 
 
 def _agree(hand: HandFigures, sim: dict) -> dict[str, bool]:
