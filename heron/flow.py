@@ -91,7 +91,7 @@ def area_mm2(gds: Path, top: str) -> float:
 def drc(b, gds: Path, run_dir: Path, out_json: Path) -> dict:
     from .signoff import run_drc
     r = run_drc(gds, run_dir, b.name)
-    res = {"violations": r.violations, "by_rule": r.by_rule}
+    res = {"violations": r.violations, "by_rule": r.by_rule, "decks": list(r.decks)}
     out_json.write_text(json.dumps(res, indent=2) + "\n")
     return res
 
@@ -211,10 +211,16 @@ def check(key: str, p: BuildPaths | None = None, misses_file: Path = MISSES_FILE
     say = lines.append
     say(f"== {b.name}: sign-off ==")
     d = json.loads(p.drc.read_text())
-    say(f"DRC (kit full deck, no density): {d['violations']} violations"
+    from .signoff import DRC_DECKS
+    decks = d.get("decks", [])
+    ant = sum(v for k, v in d["by_rule"].items() if k.startswith("Ant."))
+    say(f"DRC (kit decks {', '.join(decks) or 'none recorded'}; no density): {d['violations']} violations, "
+        f"antenna rules {ant}"
         + (": " + ", ".join(f"{k}={v}" for k, v in d["by_rule"].items()) if d["violations"] else ""))
     if d["violations"] != 0:
         failures.append(f"DRC: {d['violations']} violations")
+    if set(decks) != set(DRC_DECKS):
+        failures.append(f"DRC ran decks {decks}, sign-off needs {list(DRC_DECKS)}: re-run `make` (drc step)")
     lv = json.loads(p.lvs.read_text())
     say(f"LVS: {'match' if lv['match'] else 'MISMATCH'}" + ("" if lv["match"] else ": " + "; ".join(lv["reasons"][:5])))
     if not lv["match"]:

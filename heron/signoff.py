@@ -28,12 +28,18 @@ class SignoffError(RuntimeError):
     """A tool is missing or a run produced no usable result."""
 
 
+#: the kit's rule decks every DRC run must include: the main table, the
+#: maximal (extra) rules and the antenna rules; density waits for a finished tile
+DRC_DECKS = ("main", "sg13g2_maximal", "antenna")
+
+
 @dataclass(frozen=True)
 class DrcResult:
     violations: int  # DRC items (markers), all categories
     by_rule: dict[str, int]  # category -> item count, empty categories left out
     lyrdb: Path
     run_seconds: float
+    decks: tuple[str, ...] = ()  # the rule decks whose reports were read
 
 
 @dataclass(frozen=True)
@@ -90,37 +96,42 @@ def count_drc_items(lyrdb: Path) -> dict[str, int]:
 
 
 def run_drc(gds: Path, run_dir: Path, topcell: str, threads: int = 1) -> DrcResult:
-    """Full kit deck (main + maximal, extra rules on) without density rules.
+    """The kit's full deck without density: main + maximal (extra rules on) +
+    antenna (`--antenna`, off by default in run_drc.py), in one run.
     threads: the decks default to every core (--density_thr also sets the
     deck's `threads`); 1 keeps parallel runs within a core budget."""
     script = _kit_script("drc", "run_drc.py")
     _need_klayout_binary(script)
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
-    for old in run_dir.glob("*.lyrdb"):  # a stale report would be read as this run's
-        old.unlink()
+    for old in list(run_dir.glob("*.lyrdb")) + list(run_dir.glob("*.log")):
+        old.unlink()  # a stale report or deck log would be read as this run's
     cmd = [sys.executable, str(script), f"--path={gds}", f"--run_dir={run_dir}",
-           f"--topcell={topcell}", "--no_density", f"--density_thr={threads}"]
+           f"--topcell={topcell}", "--no_density", "--antenna", f"--density_thr={threads}"]
     rc, out, dt = _run(cmd, run_dir, "heron_drc.log")
     reports = sorted(run_dir.glob("*.lyrdb"))
-    full = [p for p in reports if p.stem.endswith("_full")]
     if rc not in (0, 1) or not reports:
         raise SignoffError(f"{script} exit {rc}, no report in {run_dir}; "
                            f"see {run_dir / 'heron_drc.log'}:\n{_tail(out)}")
-    if full:
-        by_rule = count_drc_items(full[0])
-        lyrdb = full[0]
-    else:  # one deck ran: one report; several without a merge: add them up
-        by_rule = {}
-        for p in reports:
-            for k, v in count_drc_items(p).items():
-                by_rule[k] = by_rule.get(k, 0) + v
-        lyrdb = reports[0]
+    # run_drc.py merges the decks' reports into one <gds>_<top>_full.lyrdb and
+    # deletes the parts; each deck leaves its log <gds>_<top>_<deck>.log. A deck
+    # that did not run would read as zero errors, so its log must be there.
+    decks = tuple(d for d in DRC_DECKS if any(run_dir.glob(f"*_{d}.log")))
+    missing = [d for d in DRC_DECKS if d not in decks]
+    if missing:
+        raise SignoffError(f"{script} ran without deck(s) {', '.join(missing)} (no *_<deck>.log in "
+                           f"{run_dir}); see {run_dir / 'heron_drc.log'}:\n{_tail(out)}")
+    full = [p for p in reports if p.stem.endswith("_full")]
+    if len(reports) != 1 or not full:
+        raise SignoffError(f"{script} left {', '.join(p.name for p in reports)} in {run_dir}, "
+                           "expected one merged *_full.lyrdb; has the kit's runner changed?")
+    lyrdb = full[0]
+    by_rule = count_drc_items(lyrdb)
     total = sum(by_rule.values())
     if rc == 1 and total == 0:
         raise SignoffError(f"{script} exit 1 but {lyrdb} holds no items; "
                            f"see {run_dir / 'heron_drc.log'}:\n{_tail(out)}")
-    return DrcResult(violations=total, by_rule=by_rule, lyrdb=lyrdb, run_seconds=dt)
+    return DrcResult(violations=total, by_rule=by_rule, lyrdb=lyrdb, run_seconds=dt, decks=decks)
 
 
 # ---------------------------------------------------------------- LVS
