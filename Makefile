@@ -1,7 +1,8 @@
 # heron-reuse: build, characterise and sign off every block.
 #   make all    netlists, GDS, DRC, LVS, extraction, benches at every corner, check,
 #               gm/ID tables and the first milestone's hand analysis (printed)
-#   make test   all + planted faults + pytest (what CI runs)
+#   make test   all + planted faults + the misses-list check + pytest (what CI runs)
+#   make misses write MISSES.md from the whole build (then review and commit it)
 # Every step is `python -m heron STEP BLOCK`; outputs go to build/<block>/ only.
 
 export PDK := ihp-sg13g2
@@ -14,7 +15,7 @@ NAME_c := lna_c
 
 SRC := $(wildcard heron/*.py heron/*/*.py) spec/spec.toml
 
-.PHONY: all test check faults misses milestone venv clean gmid hand $(BLOCKS)
+.PHONY: all test check faults misses misscheck milestone venv clean gmid hand $(BLOCKS)
 .DELETE_ON_ERROR:
 
 all: $(BLOCKS) hand
@@ -70,12 +71,18 @@ milestone: build/hand/hand_analysis.md
 	cp build/hand/hand_analysis.md docs/hand_analysis.md
 	cp build/hand/sizing_a.toml build/hand/sizing_b.toml spec/
 
-# Refresh MISSES.md from the last run (then review and commit it).
-misses: $(foreach b,$(BLOCKS),build/$(b)/figures.json)
-	$(PY) -m heron misses $(BLOCKS)
+# Refresh MISSES.md from the whole build: every block's figures and faults, and
+# every deliverable of spec/deliverables.toml (then review and commit it).
+misses: all faults
+	$(PY) -m heron misses
 
+# Hold the committed MISSES.md to the build (out of date either way, or a figure worse).
+misscheck: all faults
+	$(PY) -m heron misses --check
+
+# pytest runs even when the misses check fails, so one CI run shows both.
 test: all faults
-	$(PY) -m pytest -q tests
+	status=0; $(PY) -m heron misses --check || status=1; $(PY) -m pytest -q tests || status=1; exit $$status
 
 clean:
 	rm -rf build

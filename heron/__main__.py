@@ -2,7 +2,9 @@
 
 `python -m heron gmid [--short]` takes no block: it writes the device gm/ID
 tables to build/gmid/tables.json. `python -m heron hand` takes none either: the
-first milestone's hand analysis, written to build/hand/.
+first milestone's hand analysis, written to build/hand/. `python -m heron misses`
+writes MISSES.md from the whole build (every block and deliverable);
+`--check` holds the committed MISSES.md to the build instead.
 """
 from __future__ import annotations
 
@@ -23,7 +25,15 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--short", action="store_true", help="gmid: 40 mV VGS step instead of 20 mV (CI)")
     ap.add_argument("--jobs", type=int, default=None,
                     help="gmid: parallel ngspice runs (default: HERON_JOBS, else the cores)")
+    ap.add_argument("--check", action="store_true",
+                    help="misses: hold the committed MISSES.md to the build instead of writing it")
     a = ap.parse_args(argv)
+    if a.check and a.step != "misses":
+        ap.error("--check applies to step misses only")
+    if a.step == "misses":
+        if a.block:
+            ap.error("step misses takes no block key: it reads every block's build")
+        return _misses(a.check)
     if a.step == "gmid":
         if a.block:
             ap.error("step gmid takes no block key")
@@ -38,11 +48,7 @@ def main(argv: list[str] | None = None) -> int:
         ap.error(f"step {a.step} needs a block key: {', '.join(flow.BLOCKS)}")
     status = 0
     try:
-        for key in a.block if a.step != "misses" else [None]:
-            if a.step == "misses":
-                flow.write_misses(a.block)
-                print(f"wrote {flow.MISSES_FILE.name}")
-                continue
+        for key in a.block:
             b, p = flow.block(key), flow.paths(key)
             if a.step == "netlist":
                 flow.write_netlists(b, p)
@@ -76,6 +82,26 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     return status
+
+
+def _misses(check: bool) -> int:
+    try:
+        if not check:
+            entries = flow.write_misses()
+            print(f"wrote {flow.MISSES_FILE.name}: {len(entries)} row(s)")
+            return 0
+        r = flow.check_misses()
+    except (InputError, NoKit) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    except RuntimeError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(r.lines))
+    for f in r.failures:
+        print(f"FAIL: {f}")
+    print(f"misses list check: {'PASS' if not r.failures else 'FAIL'}")
+    return 1 if r.failures else 0
 
 
 def _gmid(short: bool, jobs: int | None) -> int:

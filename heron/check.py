@@ -2,8 +2,7 @@
 
 A window gate reduces a curve to its worst point inside the window (edges
 included) and then holds it like a min or max row. A zero gate is a count.
-Binding rows that fail are misses; the committed MISSES.md must list exactly
-the misses measured, no more and no fewer.
+The misses list (heron/misses.py) is built on the same judge().
 """
 from __future__ import annotations
 
@@ -81,54 +80,3 @@ def judge(row: Row, value: float | None) -> Verdict:
     return Verdict(row.name, row.kind, row.strict, value, row.limit, row.brief, row.unit, row.binding, ok)
 
 
-@dataclass(frozen=True)
-class Miss:
-    block: str
-    view: str
-    corner: str
-    row: str
-    value: float | None
-    limit: float
-    brief: float | None
-
-    @property
-    def key(self) -> tuple[str, str, str, str]:
-        return (self.block, self.view, self.corner, self.row)
-
-
-MISSES_HEADER = """# Misses: binding figures not yet met
-
-Written by `make misses` from the last full run; CI measures again and fails
-when this list differs from what it measured (a new miss, or a listed row that
-now passes). No release is cut while a row stands here.
-
-"""
-
-
-def misses_table(misses: list[Miss]) -> str:
-    rows = ["| block | view | corner | row | measured | limit | brief |", "|---|---|---|---|---|---|---|"]
-    for m in sorted(misses, key=lambda m: m.key):
-        v = "no figure" if m.value is None else f"{m.value:.4g}"
-        b = "none" if m.brief is None else f"{m.brief:g}"
-        rows.append(f"| {m.block} | {m.view} | {m.corner} | {m.row} | {v} | {m.limit:g} | {b} |")
-    return "\n".join(rows) + "\n"
-
-
-def misses_markdown(misses: list[Miss]) -> str:
-    return MISSES_HEADER + misses_table(misses)
-
-
-def read_misses(path: Path) -> set[tuple[str, str, str, str]]:
-    """Keys (block, view, corner, row) of a MISSES.md table."""
-    keys = set()
-    for line in path.read_text().splitlines():
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cells) == 7 and cells[0] not in ("block", "---") and not cells[0].startswith("-"):
-            keys.add((cells[0], cells[1], cells[2], cells[3]))
-    return keys
-
-
-def compare_misses(measured: list[Miss], listed: set[tuple[str, str, str, str]]) -> tuple[list, list]:
-    """(new misses not listed, listed rows that now pass)."""
-    got = {m.key for m in measured}
-    return sorted(got - listed), sorted(listed - got)

@@ -13,7 +13,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .blocks.lna_c import LnaC
-from .check import Miss, compare_misses, judge, misses_markdown, misses_table, read_misses
+from . import misses as ml
+from .check import judge
+from .deliverables import Inventory, load_inventory, status
 from .figures import Figures
 from .simulate import simulate_view
 from .spec import Spec, load_spec
@@ -21,6 +23,7 @@ from .spec import Spec, load_spec
 ROOT = Path(__file__).resolve().parent.parent
 SPEC_FILE = ROOT / "spec" / "spec.toml"
 MISSES_FILE = ROOT / "MISSES.md"
+DELIVERABLES_FILE = ROOT / "spec" / "deliverables.toml"
 # block key -> (class, sizing file)
 BLOCKS = {"c": (LnaC, ROOT / "spec" / "sizing_c.toml")}
 VIEWS = ("schematic", "extracted")
@@ -63,6 +66,10 @@ def paths(key: str, root: Path | None = None) -> BuildPaths:
 
 def spec() -> Spec:
     return load_spec(SPEC_FILE.relative_to(ROOT))
+
+
+def inventory() -> Inventory:
+    return load_inventory(DELIVERABLES_FILE.relative_to(ROOT))
 
 
 # ---- steps -------------------------------------------------------------------
@@ -191,19 +198,13 @@ def verdicts(s: Spec, figures: dict) -> list[tuple[str, str, object]]:
     return out
 
 
-def misses(name: str, vs) -> list[Miss]:
-    return [Miss(name, view, corner, v.row, v.value, v.limit, v.brief)
-            for view, corner, v in vs if v.binding and not v.passed]
-
-
 @dataclass(frozen=True)
 class CheckResult:
     lines: list[str]
     failures: list[str]
-    measured_misses: list[Miss]
 
 
-def check(key: str, p: BuildPaths | None = None, misses_file: Path = MISSES_FILE) -> CheckResult:
+def check(key: str, p: BuildPaths | None = None) -> CheckResult:
     b = block(key)
     p = p or paths(key)
     s = spec()
@@ -240,21 +241,49 @@ def check(key: str, p: BuildPaths | None = None, misses_file: Path = MISSES_FILE
             for v_view, v_corner, v in vs:
                 if v_view == view and v_corner == c.name:
                     say("   " + v.line())
-    measured = misses(b.name, vs)
-    listed = {k for k in read_misses(misses_file) if k[0] == b.name} if misses_file.is_file() else set()
-    new, fixed = compare_misses(measured, listed)
-    say(f"== misses list ({len(measured)} binding rows not met) ==")
-    say(misses_table(measured).rstrip())
-    for k in new:
-        failures.append(f"new miss not in MISSES.md: {' / '.join(k)}")
-    for k in fixed:
-        failures.append(f"MISSES.md lists {' / '.join(k)}, which now passes: remove it (make misses)")
-    return CheckResult(lines, failures, measured)
+    missed = [(view, corner, v) for view, corner, v in vs if v.binding and not v.passed]
+    say(f"== {b.name}: {len(missed)} binding figure(s) not met (held to MISSES.md by `heron misses --check`) ==")
+    for view, corner, v in missed:
+        say(f"   {view:<9} {corner:<8} {v.line()}")
+    return CheckResult(lines, failures)
 
 
-def write_misses(keys: list[str], misses_file: Path = MISSES_FILE) -> None:
-    allm: list[Miss] = []
-    for key in keys:
-        b = block(key)
-        allm += misses(b.name, verdicts(spec(), json.loads(paths(key).figures.read_text())))
-    misses_file.write_text(misses_markdown(allm))
+# ---- the misses list -----------------------------------------------------------
+
+def misses_status(root: Path = ROOT) -> tuple[list, list[str]]:
+    """(entries of the misses list, problems) from the build under root."""
+    inv = inventory()
+    entries, problems = status(inv, spec(), root, repo=ROOT)
+    for key, (cls, _) in BLOCKS.items():
+        if key not in dict(inv.blocks) or inv.name(key) != block(key).name:
+            problems.append(f"block {key} ({block(key).name}) is built by the flow but not named in "
+                            f"{inv.path} [blocks]; add it there")
+    return entries, problems
+
+
+def write_misses(misses_file: Path = MISSES_FILE, root: Path = ROOT) -> list:
+    entries, problems = misses_status(root)
+    if problems:
+        raise RuntimeError("not written: something built is broken:\n  " + "\n  ".join(problems))
+    misses_file.write_text(ml.markdown(entries, inventory()))
+    return entries
+
+
+def check_misses(misses_file: Path = MISSES_FILE, root: Path = ROOT) -> CheckResult:
+    """Hold the committed MISSES.md to the build (heron/misses.py)."""
+    inv = inventory()
+    entries, problems = misses_status(root)
+    lines = []
+    for sec, title in ml.SECTION_TITLES.items():
+        n_miss = sum(e.state == "miss" and e.section == sec for e in entries)
+        n_unbuilt = sum(e.state == "not built" and e.section == sec for e in entries)
+        lines.append(f"misses list, {title}: {n_miss} binding figure(s) not met, {n_unbuilt} item(s) not built")
+    if not misses_file.is_file():
+        return CheckResult(lines, problems + [f"{misses_file.name} missing; write it with `make misses`"])
+    try:
+        listed = ml.read(misses_file)
+    except ValueError as e:
+        return CheckResult(lines, problems + [str(e)])
+    cmp = ml.compare(entries, listed, inv, spec())
+    lines += [f"improved (record with `make misses`): {x}" for x in cmp.improved]
+    return CheckResult(lines, problems + cmp.failures)

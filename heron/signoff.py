@@ -148,7 +148,10 @@ def _xref_reasons(lvsdb: Path) -> list[str]:
     reasons: list[str] = []
 
     def nm(o: object) -> str:
-        return "-" if o is None else (o.expanded_name() if hasattr(o, "expanded_name") else o.name)
+        if o is None:
+            return "-"
+        n = o.expanded_name() if hasattr(o, "expanded_name") else o.name
+        return n() if callable(n) else n  # Pin.name is a method, Circuit.name a property
 
     def dev(d: kdb.Device | None) -> str:
         if d is None:
@@ -173,6 +176,11 @@ def _xref_reasons(lvsdb: Path) -> list[str]:
                 reasons.append(f"{tag}: pin {nm(p.first() or p.second())} missing in {side}")
             elif p.status() not in ok:
                 reasons.append(f"{tag}: pin {nm(p.first())} <> {nm(p.second())} {p.status()}")
+            elif nm(p.first()).lower() != nm(p.second()).lower():
+                # The compare pairs pins by topology, so swapped labels still
+                # read Match: the names must pair up too.
+                reasons.append(f"{tag}: pin name: layout pin {nm(p.first())} sits on the net of "
+                               f"schematic pin {nm(p.second())} (labels swapped or misplaced?)")
         for n in xref.each_net_pair(cp):
             if n.status() not in ok:
                 reasons.append(f"{tag}: net {nm(n.first())} <> {nm(n.second())} {n.status()}")

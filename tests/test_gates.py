@@ -2,7 +2,8 @@
 
 Kinds: a minimum row, a maximum row, a strict minimum (K > 1), a window over a
 frequency band (both edges, inside and outside), a count that must be zero
-(DRC), and the LVS verdict and misses comparison of the check step.
+(DRC), and the LVS verdict and DRC decks of the check step. The misses list
+has its own cases in tests/test_misses.py.
 """
 from __future__ import annotations
 
@@ -14,7 +15,8 @@ import pytest
 
 from conftest import ROOT
 from heron import flow
-from heron.check import Miss, compare_misses, holds, judge, misses_markdown, read_misses, window_worst
+from heron.check import holds, judge, window_worst
+from heron.signoff import DRC_DECKS
 from heron.figures import ROW_FIELDS, Figures
 from heron.spec import load_spec
 
@@ -89,46 +91,34 @@ def test_zero_count_gate():
     assert not holds("zero", 1, 0, False)
 
 
-def _fake_build(tmp_path, drc_n: int, lvs_ok: bool, tweak: dict | None = None):
+def _fake_build(tmp_path, drc_n: int, lvs_ok: bool, tweak: dict | None = None,
+                decks: tuple[str, ...] = DRC_DECKS):
     p = flow.BuildPaths(tmp_path, "lna_c")
-    p.drc.write_text(json.dumps({"violations": drc_n, "by_rule": {"M1.b": drc_n} if drc_n else {}}))
+    p.drc.write_text(json.dumps({"violations": drc_n, "by_rule": {"Ant.b_TopMetal1": drc_n} if drc_n else {},
+                                 "decks": list(decks)}))
     p.lvs.write_text(json.dumps({"match": lvs_ok, "reasons": [] if lvs_ok else ["net en unmatched"]}))
     p.pex.write_text("Xm1 a b c d sg13_lv_nmos w=1u l=0.13u\n")
     good = {r.name: (r.limit + 1 if r.kind in ("min", "window_min") else r.limit - 1) for r in S.rows}
     good["iip3_dbm"] = None
     views = {v: {c.name: dict(good, **(tweak or {})) for c in S.corners} for v in ("schematic", "extracted")}
     p.figures.write_text(json.dumps({"views": views}))
-    empty = tmp_path / "MISSES_empty.md"
-    empty.write_text(misses_markdown([]))
-    return p, empty
+    return p
 
 
-def test_check_step_gates_drc_lvs_and_misses(tmp_path):
-    p, misses = _fake_build(tmp_path, 0, True)
-    assert flow.check("c", p, misses).failures == []
-    p, misses = _fake_build(tmp_path, 1, True)          # one DRC item: fails
-    assert any("DRC" in f for f in flow.check("c", p, misses).failures)
-    p, misses = _fake_build(tmp_path, 0, False)         # LVS mismatch: fails
-    assert any("LVS" in f for f in flow.check("c", p, misses).failures)
-    p, misses = _fake_build(tmp_path, 0, True, {"nf_db": S.row("nf_db").limit + EPS})
-    r = flow.check("c", p, misses)                      # a new miss not in the list: fails
-    assert any("new miss" in f and "nf_db" in f for f in r.failures)
-    listed = tmp_path / "MISSES.md"
-    listed.write_text(misses_markdown(r.measured_misses))
-    assert flow.check("c", p, listed).failures == []    # listed: passes, and is printed
-    p, _ = _fake_build(tmp_path, 0, True)               # listed but now met: fails
-    assert any("now passes" in f for f in flow.check("c", p, listed).failures)
-
-
-def test_misses_roundtrip():
-    m = [Miss("lna_c", "schematic", "tt", "s21_db", 1.0, 15.0, 15.0),
-         Miss("lna_c", "extracted", "ss_hot", "nf_db", None, 4.0, 4.0)]
-    import tempfile, pathlib
-    with tempfile.TemporaryDirectory() as d:
-        f = pathlib.Path(d) / "M.md"
-        f.write_text(misses_markdown(m))
-        assert read_misses(f) == {x.key for x in m}
-        assert compare_misses(m[:1], read_misses(f)) == ([], [m[1].key])
+def test_check_step_gates_drc_lvs(tmp_path):
+    assert flow.check("c", _fake_build(tmp_path, 0, True)).failures == []
+    r = flow.check("c", _fake_build(tmp_path, 1, True))      # one antenna item: fails, named
+    assert any("DRC: 1 violations" in f for f in r.failures)
+    assert any("antenna rules 1" in line for line in r.lines)
+    r = flow.check("c", _fake_build(tmp_path, 0, False))     # LVS mismatch: fails
+    assert any("LVS" in f for f in r.failures)
+    for missing in DRC_DECKS:                                 # zero items from fewer decks: fails
+        r = flow.check("c", _fake_build(tmp_path, 0, True, decks=tuple(d for d in DRC_DECKS if d != missing)))
+        assert any("DRC ran decks" in f and missing in f for f in r.failures), missing
+    # a binding row not met is printed by the check; the misses list holds it (test_misses.py)
+    r = flow.check("c", _fake_build(tmp_path, 0, True, {"nf_db": S.row("nf_db").limit + EPS}))
+    assert r.failures == []
+    assert any("nf_db" in line and "MISS" in line for line in r.lines)
 
 
 def test_figures_fields_are_the_spec_rows():

@@ -27,6 +27,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..devices import Cap, Device, Mos, Res, subckt
+from ..planted import PlantedFault
 from ..sizing import Sizing, load_sizing
 
 NAME = "lna_c"
@@ -34,12 +35,27 @@ PORTS = ("rfin", "rfout", "en", "vdd", "vss")
 DEVICE_KINDS = {"mn": "mos", "mp": "mos", "mb": "mos", "mpu": "mos", "men": "mos",
                 "rb": "res", "rbp": "res", "rf": "res", "cin": "cap", "cout": "cap", "cc": "cap"}
 
+# The planted faults CI runs on this block (heron/faults.py builds and judges them).
+PLANTED = (
+    PlantedFault("m1_spacing", "a Metal1 square 0.10 um from a tie's Metal1 (a spacing cut)",
+                 "layout", ("drc:M1.b",)),
+    PlantedFault("en_open", "the enable wire cut between its pin and the men/mpu gates",
+                 "layout", ("lvs", "wakeup_extracted")),
+    PlantedFault("mn_narrow", "the input NMOS drawn 20 % narrower than the netlist",
+                 "layout", ("lvs_device",), device="mn"),
+    PlantedFault("pin_swap", "the rfin and rfout labels swapped in the layout",
+                 "labels", ("lvs_pin",), pins=("rfin", "rfout")),
+    PlantedFault("rf_third", "the feedback rppd at a third of its width (about 3x R)",
+                 "resize", ("spec:s11_db",), device="rf", w_scale=1 / 3),
+)
+
 
 @dataclass(frozen=True)
 class LnaC:
     sizing: Sizing
     name: str = NAME
     ports: tuple[str, ...] = PORTS
+    planted_faults: tuple[PlantedFault, ...] = PLANTED
 
     @classmethod
     def from_file(cls, path: str | Path) -> "LnaC":

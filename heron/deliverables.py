@@ -1,0 +1,249 @@
+"""The brief's deliverables (spec/deliverables.toml) and what the build shows of each.
+
+Every item names the flow output that shows it built (`shown_by`, a path with
+{key}, {name} and {view} filled in) and the file of the check that holds it
+once built (`held_by`). `status()` reads the build and returns one entry per
+thing not built or not met; heron/check.py turns them into MISSES.md and holds
+the committed list to them.
+"""
+from __future__ import annotations
+
+import json
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .check import judge
+from .figures import Figures
+from .spec import Spec
+from .units import InputError
+
+KINDS = ("rows", "view", "iip3", "mc", "fault", "file")
+SECTIONS = ("release", "next")
+VIEWS = ("schematic", "extracted")
+#: the brief: "20 to 60 fixed-seed Monte Carlo runs, more via make mc"
+MC_RUNS_MIN, MC_RUNS_MAX = 20, 60
+
+
+@dataclass(frozen=True)
+class Item:
+    """One deliverable of the brief, expanded over its blocks and views by status()."""
+    kind: str                  # one of KINDS
+    label: str                 # its name in MISSES.md ("rows": the row names are used)
+    what: str                  # the brief's words, short
+    section: str               # "release": the first release waits for it; "next": it does not
+    blocks: tuple[str, ...]    # block keys; () for a project-wide item
+    views: tuple[str, ...]     # () where views do not apply
+    shown_by: str              # flow output that shows it built
+    held_by: str               # repository file of the check that holds it
+    fault: str = ""            # kind "fault": the fault's name
+
+
+@dataclass(frozen=True)
+class Ratchet:
+    """How much a listed figure may move the wrong way before the check fails."""
+    db: float          # absolute, for rows in dB
+    relative: float    # fraction of the recorded value, every other unit
+
+    def tolerance(self, unit: str, recorded: float) -> float:
+        return self.db if unit == "dB" else abs(recorded) * self.relative
+
+    def worse_by(self, kind: str, recorded: float, now: float) -> float:
+        """How far `now` is on the failing side of `recorded` (negative: better)."""
+        return recorded - now if kind in ("min", "window_min") else now - recorded
+
+
+@dataclass(frozen=True)
+class Inventory:
+    path: str
+    blocks: tuple[tuple[str, str], ...]    # key -> block name
+    items: tuple[Item, ...]
+    ratchet: Ratchet
+
+    def name(self, key: str) -> str:
+        return dict(self.blocks)[key]
+
+
+@dataclass(frozen=True)
+class Entry:
+    """One line of the misses list: a binding figure not met, or something not built."""
+    section: str
+    block: str                 # block name, "-" for a project-wide item
+    view: str                  # "-" where views do not apply
+    corner: str                # "-" where corners do not apply
+    item: str                  # row name or item label
+    state: str                 # "miss" | "not built"
+    value: float | None = None  # "miss": the measured figure (None: no figure)
+    shown_by: str = ""         # "not built": the output that will show it
+    limit: str = ""            # "miss" and unbuilt rows: the gate, e.g. ">= 9"
+    brief: str = ""            # the brief's figure
+
+    @property
+    def key(self) -> tuple[str, str, str, str]:
+        return (self.block, self.view, self.corner, self.item)
+
+
+def _strs(v, where: str, field: str) -> tuple[str, ...]:
+    if not isinstance(v, list) or not all(isinstance(x, str) for x in v):
+        raise InputError(f"{where} {field}: give a list of strings, e.g. [\"a\", \"b\"]")
+    return tuple(v)
+
+
+def load_inventory(path: str | Path) -> Inventory:
+    name = str(path)
+    try:
+        doc = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise InputError(f"{name}: deliverables file not found; pass spec/deliverables.toml") from None
+    except tomllib.TOMLDecodeError as e:
+        raise InputError(f"{name}: not valid TOML ({e}); fix the syntax at that line") from None
+    extra = set(doc) - {"ratchet", "blocks", "item"}
+    if extra:
+        raise InputError(f"{name}: unknown table(s) {', '.join(sorted(extra))}; allowed: ratchet, blocks, item")
+    rt = doc.get("ratchet")
+    if not isinstance(rt, dict) or set(rt) != {"db", "relative"}:
+        raise InputError(f"{name} [ratchet]: give exactly db (dB) and relative (a fraction)")
+    for k in ("db", "relative"):
+        if not isinstance(rt[k], (int, float)) or isinstance(rt[k], bool) or not 0 < rt[k] < 1:
+            raise InputError(f"{name} [ratchet] {k}: {rt[k]!r} is not a number between 0 and 1")
+    blocks = doc.get("blocks")
+    if not isinstance(blocks, dict) or not blocks or not all(isinstance(v, str) for v in blocks.values()):
+        raise InputError(f"{name} [blocks]: give each block key its name, e.g. c = \"lna_c\"")
+    items, seen = [], set()
+    allowed = {"kind", "label", "what", "section", "blocks", "views", "shown_by", "held_by", "fault"}
+    for i, t in enumerate(doc.get("item", [])):
+        where = f"{name} [[item]] #{i + 1} ({t.get('label', t.get('kind', '?'))})"
+        unknown = set(t) - allowed
+        if unknown:
+            raise InputError(f"{where}: unknown field(s) {', '.join(sorted(unknown))}; "
+                             f"allowed: {', '.join(sorted(allowed))}")
+        for f in ("kind", "what", "section", "shown_by", "held_by"):
+            if not isinstance(t.get(f), str) or not t[f].strip():
+                raise InputError(f"{where}: missing field {f!r}; add it")
+        if t["kind"] not in KINDS:
+            raise InputError(f"{where} kind: {t['kind']!r} unknown; use one of {', '.join(KINDS)}")
+        if t["section"] not in SECTIONS:
+            raise InputError(f"{where} section: {t['section']!r}; use release or next")
+        bl = _strs(t.get("blocks", []), where, "blocks")
+        for k in bl:
+            if k not in blocks:
+                raise InputError(f"{where} blocks: {k!r} is not in [blocks]; add it there or fix the key")
+        vw = _strs(t.get("views", []), where, "views")
+        for v in vw:
+            if v not in VIEWS:
+                raise InputError(f"{where} views: {v!r}; use {' or '.join(VIEWS)}")
+        kind = t["kind"]
+        if kind in ("rows", "view", "iip3", "mc") and (not bl or not vw):
+            raise InputError(f"{where}: kind {kind} is per block and view; give blocks and views")
+        if kind == "fault" and (not bl or not t.get("fault")):
+            raise InputError(f"{where}: kind fault needs blocks and the fault's name (fault = \"...\")")
+        label = t.get("label", "")
+        if kind != "rows" and not label:
+            raise InputError(f"{where}: missing field 'label' (its name in MISSES.md); add it")
+        if "{view}" in t["shown_by"] and not vw:
+            raise InputError(f"{where} shown_by: names {{view}} but the item has no views")
+        it = Item(kind, label or "rows", t["what"].strip(), t["section"], bl, vw, t["shown_by"],
+                  t["held_by"], t.get("fault", ""))
+        ident = (kind, it.label, bl, vw)
+        if ident in seen:
+            raise InputError(f"{where}: the same item appears twice; keep one")
+        seen.add(ident)
+        items.append(it)
+    if not items:
+        raise InputError(f"{name}: no [[item]]; the inventory lists every deliverable of the brief")
+    return Inventory(name, tuple(blocks.items()), tuple(items), Ratchet(float(rt["db"]), float(rt["relative"])))
+
+
+# ---- what the build shows ------------------------------------------------------
+
+def _op(row) -> str:
+    op = {"min": ">=", "window_min": ">=", "max": "<=", "window_max": "<=", "zero": "=="}[row.kind]
+    return op[0] if row.strict and op != "==" else op
+
+
+def _load(path: Path) -> dict | list | None:
+    return json.loads(path.read_text()) if path.is_file() else None
+
+
+def status(inv: Inventory, spec: Spec, root: Path, repo: Path | None = None) -> tuple[list[Entry], list[str]]:
+    """(entries: every binding figure not met and every item not built; problems:
+    things built but broken, e.g. a fault not caught or a check file missing).
+
+    root: where the flow outputs (shown_by) are; repo: where the checks (held_by) are."""
+    repo = root if repo is None else repo
+    entries: list[Entry] = []
+    problems: list[str] = []
+    corners = [c.name for c in spec.corners]
+
+    for it in inv.items:
+        for key in it.blocks or ("",):
+            bname = inv.name(key) if key else "-"
+            for view in it.views or ("",):
+                out = it.shown_by.format(key=key, name=bname, view=view)
+                vname = view or "-"
+                built = _item(it, spec, root, out, bname, vname, corners, entries, problems)
+                if built and not (repo / it.held_by).is_file():
+                    problems.append(f"{bname} {vname} {it.label}: built ({out}) but its check "
+                                    f"{it.held_by} is missing; write the check or fix held_by "
+                                    f"in {inv.path}")
+    return entries, problems
+
+
+def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
+          corners: list[str], entries: list[Entry], problems: list[str]) -> bool:
+    """Append this item's entries; True when something of it is built."""
+    def unbuilt(corner: str = "-", item: str | None = None, limit: str = "", brief: str = "") -> None:
+        entries.append(Entry(it.section, bname, view, corner, item or it.label, "not built",
+                             shown_by=out, limit=limit, brief=brief))
+
+    if it.kind == "file":
+        if (root / out).is_file():
+            return True
+        unbuilt()
+        return False
+    if it.kind == "fault":
+        res = _load(root / out) or []
+        rec = [r for r in res if r.get("fault") == it.fault]
+        if not rec:
+            unbuilt()
+            return False
+        if not rec[0].get("caught"):
+            problems.append(f"{bname} {it.label}: planted but NOT caught ({rec[0].get('evidence')})")
+        return True
+    if it.kind == "mc":
+        mc = _load(root / out)
+        runs = None if mc is None else mc.get("views", {}).get(view, {}).get("runs")
+        if runs is None:
+            unbuilt()
+            return False
+        if not MC_RUNS_MIN <= runs <= MC_RUNS_MAX:
+            problems.append(f"{bname} {view} Monte Carlo: {runs} runs in {out}, the brief asks "
+                            f"{MC_RUNS_MIN}-{MC_RUNS_MAX}")
+        return True
+    figs = _load(root / out)
+    per_corner = (figs or {}).get("views", {}).get(view, {})
+    if it.kind == "view":
+        if all(c in per_corner for c in corners):
+            return True
+        unbuilt()
+        return False
+    if it.kind == "iip3":
+        if per_corner and all(per_corner.get(c, {}).get("iip3_dbm") is not None for c in corners):
+            return True
+        unbuilt()
+        return False
+    # rows: every binding row at every corner, measured -> met or a miss
+    built = False
+    for c in corners:
+        for r in spec.binding_rows:
+            brief = "none" if r.brief is None else f"{r.brief:g}"
+            limit = f"{_op(r)} {r.limit:g}"
+            if c not in per_corner:
+                unbuilt(c, r.name, limit, brief)
+                continue
+            built = True
+            v = Figures.from_dict(per_corner[c]).value(r.name)
+            if not judge(r, v).passed:
+                entries.append(Entry(it.section, bname, view, c, r.name, "miss", value=v,
+                                     limit=limit, brief=brief))
+    return built

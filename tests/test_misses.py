@@ -1,0 +1,268 @@
+"""The misses list: every unbuilt deliverable and every binding figure not met,
+held to the committed MISSES.md both ways, with a ratchet on listed figures.
+
+Builds are faked in a temporary folder (figures.json, faults.json, mc.json);
+the inventory is the committed spec/deliverables.toml, the checks' files
+(held_by) are the repository's.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+from heron import flow
+from heron import misses as ml
+from heron.deliverables import MC_RUNS_MAX, MC_RUNS_MIN, load_inventory, status
+from heron.spec import load_spec
+from heron.units import InputError
+
+S = load_spec(ROOT / "spec" / "spec.toml")
+INV = load_inventory(ROOT / "spec" / "deliverables.toml")
+
+
+def _good() -> dict:
+    """Every row just comfortably inside its limit."""
+    g = {r.name: (r.limit + 1 if r.kind in ("min", "window_min") else r.limit - 1) for r in S.rows}
+    g["iip3_dbm"] = None
+    return g
+
+
+def _figures(root: Path, key: str, views=("schematic", "extracted"), tweak: dict | None = None,
+             corners=None) -> None:
+    d = root / "build" / key
+    d.mkdir(parents=True, exist_ok=True)
+    names = corners or [c.name for c in S.corners]
+    doc = {"views": {v: {c: dict(_good(), **(tweak or {})) for c in names} for v in views}}
+    (d / "figures.json").write_text(json.dumps(doc))
+
+
+def _status(root: Path):
+    return status(INV, S, root, repo=ROOT)
+
+
+def _keys(entries, block=None):
+    return {e.key for e in entries if block is None or e.block == block}
+
+
+def _roundtrip(tmp_path: Path, entries) -> list:
+    f = tmp_path / "MISSES.md"
+    f.write_text(ml.markdown(entries, INV))
+    return ml.read(f)
+
+
+# ---- what is listed ------------------------------------------------------------
+
+def test_empty_build_lists_every_deliverable(tmp_path):
+    entries, problems = _status(tmp_path)
+    assert problems == []
+    assert all(e.state == "not built" for e in entries)
+    n_rows = len(S.binding_rows) * len(S.corners) * 2
+    for name in ("lna_a", "lna_b", "lna_c"):
+        rows = [e for e in entries if e.block == name and e.item in {r.name for r in S.binding_rows}]
+        assert len(rows) == n_rows, name
+        items = {e.item for e in entries if e.block == name}
+        for label in ("LEF", "Verilog-A model", "datasheet", "DRC", "LVS", "IIP3 two-tone bench",
+                      "Monte Carlo 20-60 runs", "post-layout re-simulation", "fault: en_open",
+                      "fault: m1_spacing"):
+            assert label in items, (name, label)
+    a = {e.item for e in entries if e.block == "lna_a"}
+    assert {"fault: rf_third", "fault: l2_short"} <= a       # the brief's faults of A
+    assert ("-", "-", "-", "comparison table") in _keys(entries)
+    nxt = [e for e in entries if e.section == "next"]
+    assert nxt and all(e.block == "ota_tia" for e in nxt)
+    assert any("CMFB" in e.item for e in nxt)
+
+
+def test_measured_rows_replace_unbuilt_ones(tmp_path):
+    _figures(tmp_path, "c", views=("schematic",))
+    entries, _ = _status(tmp_path)
+    c = [e for e in entries if e.block == "lna_c" and e.item == "s21_db"]
+    assert {e.view for e in c} == {"extracted"}               # schematic measured and met
+    assert all(e.state == "not built" for e in c)
+    _figures(tmp_path, "c", tweak={"s21_db": S.row("s21_db").limit - 0.001})
+    entries, _ = _status(tmp_path)
+    c = [e for e in entries if e.block == "lna_c" and e.item == "s21_db"]
+    assert len(c) == 2 * len(S.corners) and all(e.state == "miss" for e in c)
+
+
+def test_a_missing_corner_stays_unbuilt(tmp_path):
+    _figures(tmp_path, "c", corners=["tt"])
+    entries, _ = _status(tmp_path)
+    left = {(e.view, e.corner) for e in entries if e.block == "lna_c" and e.item == "nf_db"}
+    assert left == {(v, c.name) for v in ("schematic", "extracted") for c in S.corners if c.name != "tt"}
+
+
+# ---- held to the committed list ---------------------------------------------
+
+def test_roundtrip_passes(tmp_path):
+    _figures(tmp_path, "c", tweak={"nf_db": S.row("nf_db").limit + 0.3})
+    entries, _ = _status(tmp_path)
+    assert ml.compare(entries, _roundtrip(tmp_path, entries), INV, S).failures == []
+
+
+def test_out_of_date_either_way_fails(tmp_path):
+    _figures(tmp_path, "c", tweak={"nf_db": S.row("nf_db").limit + 0.3})
+    entries, _ = _status(tmp_path)
+    listed = _roundtrip(tmp_path, entries)
+    # a new miss not listed
+    fewer = [x for x in listed if not (x.key[0] == "lna_c" and x.key[2] == "tt" and x.key[3] == "nf_db")]
+    f = ml.compare(entries, fewer, INV, S).failures
+    assert len(f) == 2 and all("not in MISSES.md" in x for x in f)
+    # a listed miss now met
+    _figures(tmp_path, "c")
+    now, _ = _status(tmp_path)
+    f = ml.compare(now, listed, INV, S).failures
+    assert len(f) == 2 * len(S.corners) and all("now built and met" in x for x in f)
+    # an unbuilt item now built (the LEF appears)
+    (tmp_path / "build" / "c" / "lna_c.lef").write_text("VERSION 5.8 ;\n")
+    later, _ = _status(tmp_path)
+    f = ml.compare(later, _roundtrip(tmp_path, now), INV, S).failures
+    assert f == [x for x in f if "LEF" in x] and len(f) == 1
+    # an unbuilt row now measured as a miss: the state changed
+    _figures(tmp_path / "b", "a")
+    a_unbuilt, _ = _status(tmp_path / "b")
+    _figures(tmp_path / "b", "a", tweak={"s11_db": S.row("s11_db").limit + 1})
+    a_miss, _ = _status(tmp_path / "b")
+    f = ml.compare(a_miss, _roundtrip(tmp_path, a_unbuilt), INV, S).failures
+    assert f and all("not in MISSES.md" in x for x in f)
+    _figures(tmp_path / "c", "a", corners=["tt"])
+    partly, _ = _status(tmp_path / "c")
+    f = ml.compare(a_miss, _roundtrip(tmp_path, partly), INV, S).failures
+    assert any("listed as not built" in x and "now miss" in x for x in f)
+
+
+@pytest.mark.parametrize("row,recorded,now,fails", [
+    # S21 (a minimum, dB): 0.1 dB lower than recorded fails, 0.01 dB passes, higher passes
+    ("s21_db", 1.0, 0.9, True), ("s21_db", 1.0, 0.99, False), ("s21_db", 1.0, 1.1, False),
+    # NF (a maximum, dB): 0.1 dB higher fails, 0.01 dB passes
+    ("nf_db", 8.0, 8.1, True), ("nf_db", 8.0, 8.01, False), ("nf_db", 8.0, 7.9, False),
+    # power (a maximum, mW): 1.5 % higher fails, 0.5 % passes
+    ("pdc_mw", 6.4, 6.4 * 1.015, True), ("pdc_mw", 6.4, 6.4 * 1.005, False),
+    # wake-up (a maximum, ns): 1.5 % longer fails, 0.5 % passes
+    ("wakeup_ns", 70.0, 71.05, True), ("wakeup_ns", 70.0, 70.35, False),
+    # K (a strict minimum, no unit): 1.5 % lower fails, 0.5 % passes
+    ("k_min", 0.9, 0.9 * 0.985, True), ("k_min", 0.9, 0.9 * 0.995, False),
+])
+def test_ratchet(tmp_path, row, recorded, now, fails):
+    _figures(tmp_path, "c", tweak={row: recorded})
+    rec, _ = _status(tmp_path)
+    listed = _roundtrip(tmp_path, rec)
+    _figures(tmp_path, "c", tweak={row: now})
+    got, _ = _status(tmp_path)
+    assert {e.key for e in got} == {e.key for e in rec}
+    cmp = ml.compare(got, listed, INV, S)
+    assert bool(cmp.failures) is fails, cmp.failures
+    if fails:
+        assert all("worse than the recorded" in f for f in cmp.failures)
+    better = (now > recorded) == (S.row(row).kind in ("min", "window_min"))
+    if better and abs(now - recorded) > INV.ratchet.tolerance(S.row(row).unit, recorded):
+        assert cmp.improved and all("better than the recorded" in x for x in cmp.improved)
+
+
+def test_ratchet_lost_figure_fails(tmp_path):
+    _figures(tmp_path, "c", tweak={"wakeup_ns": 80.0})
+    rec, _ = _status(tmp_path)
+    listed = _roundtrip(tmp_path, rec)
+    _figures(tmp_path, "c", tweak={"wakeup_ns": None})
+    got, _ = _status(tmp_path)
+    f = ml.compare(got, listed, INV, S).failures
+    assert f and all("no figure now" in x for x in f)
+
+
+def test_recorded_values_keep_enough_digits(tmp_path):
+    _figures(tmp_path, "c", tweak={"s21_db": -0.72082237})
+    rec, _ = _status(tmp_path)
+    vals = [x.value for x in _roundtrip(tmp_path, rec) if x.state == "miss"]
+    assert len(vals) == 2 * len(S.corners)
+    assert vals == pytest.approx([-0.72082237] * len(vals), abs=1e-5)
+
+
+# ---- built but broken ----------------------------------------------------------
+
+def test_fault_planted_but_not_caught_is_a_problem(tmp_path):
+    d = tmp_path / "build" / "c"
+    d.mkdir(parents=True)
+    (d / "faults.json").write_text(json.dumps([{"fault": "en_open", "caught": True, "evidence": "x"},
+                                               {"fault": "m1_spacing", "caught": False, "evidence": "DRC 0"}]))
+    entries, problems = _status(tmp_path)
+    items = {e.item for e in entries if e.block == "lna_c"}
+    assert "fault: en_open" not in items and "fault: m1_spacing" not in items
+    assert "fault: pin_swap" in items
+    assert problems == [p for p in problems if "m1_spacing" in p and "NOT caught" in p] and len(problems) == 1
+
+
+@pytest.mark.parametrize("runs,problem", [(MC_RUNS_MIN - 1, True), (MC_RUNS_MIN, False),
+                                          (MC_RUNS_MAX, False), (MC_RUNS_MAX + 1, True), (0, True)])
+def test_monte_carlo_run_count(tmp_path, runs, problem):
+    d = tmp_path / "build" / "c"
+    d.mkdir(parents=True)
+    (d / "mc.json").write_text(json.dumps({"views": {"schematic": {"runs": runs}}}))
+    # the Monte Carlo's own test lands with its bench: stand in for it here
+    inv = replace(INV, items=tuple(replace(i, held_by="heron/deliverables.py") if i.kind == "mc" else i
+                                   for i in INV.items))
+    entries, problems = status(inv, S, tmp_path, repo=ROOT)
+    items = {(e.view, e.item) for e in entries if e.block == "lna_c"}
+    assert ("schematic", "Monte Carlo 20-60 runs") not in items
+    assert ("extracted", "Monte Carlo 20-60 runs") in items
+    assert bool(problems) is problem
+
+
+def test_built_item_without_its_check_is_a_problem(tmp_path):
+    inv = replace(INV, items=tuple(replace(i, held_by="tests/test_nothing_here.py") if i.label == "LEF" else i
+                                   for i in INV.items))
+    d = tmp_path / "build" / "c"
+    d.mkdir(parents=True)
+    (d / "lna_c.lef").write_text("VERSION 5.8 ;\n")
+    _, problems = status(inv, S, tmp_path, repo=ROOT)
+    assert len(problems) == 1 and "test_nothing_here.py" in problems[0] and "lna_c" in problems[0]
+
+
+# ---- the inventory and the committed list ---------------------------------------
+
+def test_inventory_names_every_planted_fault_of_the_built_blocks():
+    for key in flow.BLOCKS:
+        b = flow.block(key)
+        declared = {f.name for f in b.planted_faults}
+        listed = {i.fault for i in INV.items if i.kind == "fault" and key in i.blocks}
+        assert declared == listed, key
+        assert INV.name(key) == b.name
+
+
+def test_committed_misses_list_reads_and_names_known_blocks():
+    listed = ml.read(ROOT / "MISSES.md")
+    names = {n for _, n in INV.blocks} | {"-"}
+    assert listed and all(x.key[0] in names for x in listed)
+    assert any(x.section == "next" for x in listed)           # the next release is printed
+
+
+@pytest.mark.parametrize("edit,message", [
+    (lambda t: t.replace('kind = "rows"', 'kind = "rowz"', 1), "kind: 'rowz' unknown"),
+    (lambda t: t.replace('blocks = ["a", "b", "c"]', 'blocks = ["a", "x"]', 1), "'x' is not in [blocks]"),
+    (lambda t: t.replace('views = ["schematic", "extracted"]', 'views = ["layout"]', 1), "'layout'"),
+    (lambda t: t.replace('label = "LEF"\n', ''), "missing field 'label'"),
+    (lambda t: t.replace('section = "release"', 'section = "later"', 1), "use release or next"),
+    (lambda t: t.replace("db = 0.05", "db = 2"), "[ratchet] db"),
+    (lambda t: t.replace('fault = "l2_short"\n', ''), "kind fault needs"),
+    (lambda t: t.replace('held_by = "tests/test_lef.py"', 'held_by = "tests/test_lef.py"\ncolour = "red"'),
+     "unknown field(s) colour"),
+])
+def test_inventory_errors_name_the_file_and_the_fix(tmp_path, edit, message):
+    f = tmp_path / "deliverables.toml"
+    f.write_text(edit((ROOT / "spec" / "deliverables.toml").read_text()))
+    with pytest.raises(InputError) as e:
+        load_inventory(f)
+    assert message in str(e.value) and str(f) in str(e.value)
+
+
+def test_misses_file_errors_name_the_line(tmp_path):
+    f = tmp_path / "MISSES.md"
+    f.write_text("## First release\n\n| lna_c | tt | s21_db | 1 |\n")
+    with pytest.raises(ValueError, match=r"MISSES.md:3: not a misses row"):
+        ml.read(f)
+    f.write_text("## Later\n")
+    with pytest.raises(ValueError, match="unknown heading"):
+        ml.read(f)

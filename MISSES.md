@@ -1,18 +1,155 @@
-# Misses: binding figures not yet met
+# Misses: what the brief asks for that is not built or not met
 
-Written by `make misses` from the last full run; CI measures again and fails
-when this list differs from what it measured (a new miss, or a listed row that
-now passes). No release is cut while a row stands here.
+Written by `make misses` (python -m heron misses) from the last full run: every
+binding figure measured and not met, with its value, and every deliverable of
+spec/deliverables.toml not built yet, with the output that will show it. CI
+measures again and fails when this list is out of date either way, or when a
+listed figure is worse than the value recorded here (tolerance: 0.05 dB for dB rows, 1 % of the value for the others). No
+release is cut while a row stands under "First release".
 
-| block | view | corner | row | measured | limit | brief |
-|---|---|---|---|---|---|---|
-| lna_c | extracted | ff_cold | s21_db | 0.7381 | 9 | 15 |
-| lna_c | extracted | ss_hot | nf_db | 10.31 | 7.5 | 4 |
-| lna_c | extracted | ss_hot | s21_db | -3.792 | 9 | 15 |
-| lna_c | extracted | tt | nf_db | 7.901 | 7.5 | 4 |
-| lna_c | extracted | tt | s21_db | -1.256 | 9 | 15 |
-| lna_c | schematic | ff_cold | s21_db | 1.365 | 9 | 15 |
-| lna_c | schematic | ss_hot | nf_db | 10.03 | 7.5 | 4 |
-| lna_c | schematic | ss_hot | s21_db | -3.372 | 9 | 15 |
-| lna_c | schematic | tt | nf_db | 7.54 | 7.5 | 4 |
-| lna_c | schematic | tt | s21_db | -0.7208 | 9 | 15 |
+## First release
+
+10 binding figure(s) not met, 121 item(s) not built.
+
+| block | view | corner | item | state | value | limit | brief |
+|---|---|---|---|---|---|---|---|
+| lna_c | extracted | ff_cold | s21_db | miss | 0.738078 | >= 9 | 15 |
+| lna_c | extracted | ss_hot | nf_db | miss | 10.3111 | <= 7.5 | 4 |
+| lna_c | extracted | ss_hot | s21_db | miss | -3.79236 | >= 9 | 15 |
+| lna_c | extracted | tt | nf_db | miss | 7.9011 | <= 7.5 | 4 |
+| lna_c | extracted | tt | s21_db | miss | -1.25625 | >= 9 | 15 |
+| lna_c | schematic | ff_cold | s21_db | miss | 1.36467 | >= 9 | 15 |
+| lna_c | schematic | ss_hot | nf_db | miss | 10.031 | <= 7.5 | 4 |
+| lna_c | schematic | ss_hot | s21_db | miss | -3.37177 | >= 9 | 15 |
+| lna_c | schematic | tt | nf_db | miss | 7.53955 | <= 7.5 | 4 |
+| lna_c | schematic | tt | s21_db | miss | -0.720822 | >= 9 | 15 |
+| - | - | - | comparison table | not built | `build/comparison.md` | - | - |
+| - | - | - | gm/ID tables | not built | `build/gmid/tables.json` | - | - |
+| - | - | - | hand analysis | not built | `build/hand/hand_analysis.md` | - | - |
+| lna_a | - | - | DRC | not built | `build/a/drc.json` | - | - |
+| lna_a | - | - | LEF | not built | `build/a/lna_a.lef` | - | - |
+| lna_a | - | - | LVS | not built | `build/a/lvs.json` | - | - |
+| lna_a | - | - | Verilog-A model | not built | `build/a/lna_a.va` | - | - |
+| lna_a | - | - | datasheet | not built | `build/a/datasheet.md` | - | - |
+| lna_a | - | - | fault: en_open | not built | `build/a/faults.json` | - | - |
+| lna_a | - | - | fault: l2_short | not built | `build/a/faults.json` | - | - |
+| lna_a | - | - | fault: m1_spacing | not built | `build/a/faults.json` | - | - |
+| lna_a | - | - | fault: rf_third | not built | `build/a/faults.json` | - | - |
+| lna_a | extracted | - | IIP3 two-tone bench | not built | `build/a/figures.json` | - | - |
+| lna_a | extracted | - | Monte Carlo 20-60 runs | not built | `build/a/mc.json` | - | - |
+| lna_a | extracted | - | post-layout re-simulation | not built | `build/a/figures.json` | - | - |
+| lna_a | extracted | ff_cold | delta_max | not built | `build/a/figures.json` | < 1 | 1 |
+| lna_a | extracted | ff_cold | k_min | not built | `build/a/figures.json` | > 1 | 1 |
+| lna_a | extracted | ff_cold | nf_db | not built | `build/a/figures.json` | <= 7.5 | 4 |
+| lna_a | extracted | ff_cold | pdc_mw | not built | `build/a/figures.json` | <= 6 | 6 |
+| lna_a | extracted | ff_cold | s11_db | not built | `build/a/figures.json` | <= -10 | -10 |
+| lna_a | extracted | ff_cold | s21_db | not built | `build/a/figures.json` | >= 9 | 15 |
+| lna_a | extracted | ff_cold | wakeup_ns | not built | `build/a/figures.json` | <= 60 | 100 |
+| lna_a | extracted | ss_hot | delta_max | not built | `build/a/figures.json` | < 1 | 1 |
+| lna_a | extracted | ss_hot | k_min | not built | `build/a/figures.json` | > 1 | 1 |
+| lna_a | extracted | ss_hot | nf_db | not built | `build/a/figures.json` | <= 7.5 | 4 |
+| lna_a | extracted | ss_hot | pdc_mw | not built | `build/a/figures.json` | <= 6 | 6 |
+| lna_a | extracted | ss_hot | s11_db | not built | `build/a/figures.json` | <= -10 | -10 |
+| lna_a | extracted | ss_hot | s21_db | not built | `build/a/figures.json` | >= 9 | 15 |
+| lna_a | extracted | ss_hot | wakeup_ns | not built | `build/a/figures.json` | <= 60 | 100 |
+| lna_a | extracted | tt | delta_max | not built | `build/a/figures.json` | < 1 | 1 |
+| lna_a | extracted | tt | k_min | not built | `build/a/figures.json` | > 1 | 1 |
+| lna_a | extracted | tt | nf_db | not built | `build/a/figures.json` | <= 7.5 | 4 |
+| lna_a | extracted | tt | pdc_mw | not built | `build/a/figures.json` | <= 6 | 6 |
+| lna_a | extracted | tt | s11_db | not built | `build/a/figures.json` | <= -10 | -10 |
+| lna_a | extracted | tt | s21_db | not built | `build/a/figures.json` | >= 9 | 15 |
+| lna_a | extracted | tt | wakeup_ns | not built | `build/a/figures.json` | <= 60 | 100 |
+| lna_a | schematic | - | IIP3 two-tone bench | not built | `build/a/figures.json` | - | - |
+| lna_a | schematic | - | Monte Carlo 20-60 runs | not built | `build/a/mc.json` | - | - |
+| lna_a | schematic | ff_cold | delta_max | not built | `build/a/figures.json` | < 1 | 1 |
+| lna_a | schematic | ff_cold | k_min | not built | `build/a/figures.json` | > 1 | 1 |
+| lna_a | schematic | ff_cold | nf_db | not built | `build/a/figures.json` | <= 7.5 | 4 |
+| lna_a | schematic | ff_cold | pdc_mw | not built | `build/a/figures.json` | <= 6 | 6 |
+| lna_a | schematic | ff_cold | s11_db | not built | `build/a/figures.json` | <= -10 | -10 |
+| lna_a | schematic | ff_cold | s21_db | not built | `build/a/figures.json` | >= 9 | 15 |
+| lna_a | schematic | ff_cold | wakeup_ns | not built | `build/a/figures.json` | <= 60 | 100 |
+| lna_a | schematic | ss_hot | delta_max | not built | `build/a/figures.json` | < 1 | 1 |
+| lna_a | schematic | ss_hot | k_min | not built | `build/a/figures.json` | > 1 | 1 |
+| lna_a | schematic | ss_hot | nf_db | not built | `build/a/figures.json` | <= 7.5 | 4 |
+| lna_a | schematic | ss_hot | pdc_mw | not built | `build/a/figures.json` | <= 6 | 6 |
+| lna_a | schematic | ss_hot | s11_db | not built | `build/a/figures.json` | <= -10 | -10 |
+| lna_a | schematic | ss_hot | s21_db | not built | `build/a/figures.json` | >= 9 | 15 |
+| lna_a | schematic | ss_hot | wakeup_ns | not built | `build/a/figures.json` | <= 60 | 100 |
+| lna_a | schematic | tt | delta_max | not built | `build/a/figures.json` | < 1 | 1 |
+| lna_a | schematic | tt | k_min | not built | `build/a/figures.json` | > 1 | 1 |
+| lna_a | schematic | tt | nf_db | not built | `build/a/figures.json` | <= 7.5 | 4 |
+| lna_a | schematic | tt | pdc_mw | not built | `build/a/figures.json` | <= 6 | 6 |
+| lna_a | schematic | tt | s11_db | not built | `build/a/figures.json` | <= -10 | -10 |
+| lna_a | schematic | tt | s21_db | not built | `build/a/figures.json` | >= 9 | 15 |
+| lna_a | schematic | tt | wakeup_ns | not built | `build/a/figures.json` | <= 60 | 100 |
+| lna_b | - | - | DRC | not built | `build/b/drc.json` | - | - |
+| lna_b | - | - | LEF | not built | `build/b/lna_b.lef` | - | - |
+| lna_b | - | - | LVS | not built | `build/b/lvs.json` | - | - |
+| lna_b | - | - | Verilog-A model | not built | `build/b/lna_b.va` | - | - |
+| lna_b | - | - | datasheet | not built | `build/b/datasheet.md` | - | - |
+| lna_b | - | - | fault: en_open | not built | `build/b/faults.json` | - | - |
+| lna_b | - | - | fault: m1_spacing | not built | `build/b/faults.json` | - | - |
+| lna_b | extracted | - | IIP3 two-tone bench | not built | `build/b/figures.json` | - | - |
+| lna_b | extracted | - | Monte Carlo 20-60 runs | not built | `build/b/mc.json` | - | - |
+| lna_b | extracted | - | post-layout re-simulation | not built | `build/b/figures.json` | - | - |
+| lna_b | extracted | ff_cold | delta_max | not built | `build/b/figures.json` | < 1 | 1 |
+| lna_b | extracted | ff_cold | k_min | not built | `build/b/figures.json` | > 1 | 1 |
+| lna_b | extracted | ff_cold | nf_db | not built | `build/b/figures.json` | <= 7.5 | 4 |
+| lna_b | extracted | ff_cold | pdc_mw | not built | `build/b/figures.json` | <= 6 | 6 |
+| lna_b | extracted | ff_cold | s11_db | not built | `build/b/figures.json` | <= -10 | -10 |
+| lna_b | extracted | ff_cold | s21_db | not built | `build/b/figures.json` | >= 9 | 15 |
+| lna_b | extracted | ff_cold | wakeup_ns | not built | `build/b/figures.json` | <= 60 | 100 |
+| lna_b | extracted | ss_hot | delta_max | not built | `build/b/figures.json` | < 1 | 1 |
+| lna_b | extracted | ss_hot | k_min | not built | `build/b/figures.json` | > 1 | 1 |
+| lna_b | extracted | ss_hot | nf_db | not built | `build/b/figures.json` | <= 7.5 | 4 |
+| lna_b | extracted | ss_hot | pdc_mw | not built | `build/b/figures.json` | <= 6 | 6 |
+| lna_b | extracted | ss_hot | s11_db | not built | `build/b/figures.json` | <= -10 | -10 |
+| lna_b | extracted | ss_hot | s21_db | not built | `build/b/figures.json` | >= 9 | 15 |
+| lna_b | extracted | ss_hot | wakeup_ns | not built | `build/b/figures.json` | <= 60 | 100 |
+| lna_b | extracted | tt | delta_max | not built | `build/b/figures.json` | < 1 | 1 |
+| lna_b | extracted | tt | k_min | not built | `build/b/figures.json` | > 1 | 1 |
+| lna_b | extracted | tt | nf_db | not built | `build/b/figures.json` | <= 7.5 | 4 |
+| lna_b | extracted | tt | pdc_mw | not built | `build/b/figures.json` | <= 6 | 6 |
+| lna_b | extracted | tt | s11_db | not built | `build/b/figures.json` | <= -10 | -10 |
+| lna_b | extracted | tt | s21_db | not built | `build/b/figures.json` | >= 9 | 15 |
+| lna_b | extracted | tt | wakeup_ns | not built | `build/b/figures.json` | <= 60 | 100 |
+| lna_b | schematic | - | IIP3 two-tone bench | not built | `build/b/figures.json` | - | - |
+| lna_b | schematic | - | Monte Carlo 20-60 runs | not built | `build/b/mc.json` | - | - |
+| lna_b | schematic | ff_cold | delta_max | not built | `build/b/figures.json` | < 1 | 1 |
+| lna_b | schematic | ff_cold | k_min | not built | `build/b/figures.json` | > 1 | 1 |
+| lna_b | schematic | ff_cold | nf_db | not built | `build/b/figures.json` | <= 7.5 | 4 |
+| lna_b | schematic | ff_cold | pdc_mw | not built | `build/b/figures.json` | <= 6 | 6 |
+| lna_b | schematic | ff_cold | s11_db | not built | `build/b/figures.json` | <= -10 | -10 |
+| lna_b | schematic | ff_cold | s21_db | not built | `build/b/figures.json` | >= 9 | 15 |
+| lna_b | schematic | ff_cold | wakeup_ns | not built | `build/b/figures.json` | <= 60 | 100 |
+| lna_b | schematic | ss_hot | delta_max | not built | `build/b/figures.json` | < 1 | 1 |
+| lna_b | schematic | ss_hot | k_min | not built | `build/b/figures.json` | > 1 | 1 |
+| lna_b | schematic | ss_hot | nf_db | not built | `build/b/figures.json` | <= 7.5 | 4 |
+| lna_b | schematic | ss_hot | pdc_mw | not built | `build/b/figures.json` | <= 6 | 6 |
+| lna_b | schematic | ss_hot | s11_db | not built | `build/b/figures.json` | <= -10 | -10 |
+| lna_b | schematic | ss_hot | s21_db | not built | `build/b/figures.json` | >= 9 | 15 |
+| lna_b | schematic | ss_hot | wakeup_ns | not built | `build/b/figures.json` | <= 60 | 100 |
+| lna_b | schematic | tt | delta_max | not built | `build/b/figures.json` | < 1 | 1 |
+| lna_b | schematic | tt | k_min | not built | `build/b/figures.json` | > 1 | 1 |
+| lna_b | schematic | tt | nf_db | not built | `build/b/figures.json` | <= 7.5 | 4 |
+| lna_b | schematic | tt | pdc_mw | not built | `build/b/figures.json` | <= 6 | 6 |
+| lna_b | schematic | tt | s11_db | not built | `build/b/figures.json` | <= -10 | -10 |
+| lna_b | schematic | tt | s21_db | not built | `build/b/figures.json` | >= 9 | 15 |
+| lna_b | schematic | tt | wakeup_ns | not built | `build/b/figures.json` | <= 60 | 100 |
+| lna_c | - | - | LEF | not built | `build/c/lna_c.lef` | - | - |
+| lna_c | - | - | Verilog-A model | not built | `build/c/lna_c.va` | - | - |
+| lna_c | - | - | datasheet | not built | `build/c/datasheet.md` | - | - |
+| lna_c | - | - | fault: ant_unprotected | not built | `build/c/faults.json` | - | - |
+| lna_c | extracted | - | IIP3 two-tone bench | not built | `build/c/figures.json` | - | - |
+| lna_c | extracted | - | Monte Carlo 20-60 runs | not built | `build/c/mc.json` | - | - |
+| lna_c | schematic | - | IIP3 two-tone bench | not built | `build/c/figures.json` | - | - |
+| lna_c | schematic | - | Monte Carlo 20-60 runs | not built | `build/c/mc.json` | - | - |
+
+## Next release (printed; the first release does not wait for it)
+
+0 binding figure(s) not met, 2 item(s) not built.
+
+| block | view | corner | item | state | value | limit | brief |
+|---|---|---|---|---|---|---|---|
+| ota_tia | - | - | CMFB start-up: resistive vs switched-capacitor | not built | `build/ota/cmfb_startup.md` | - | - |
+| ota_tia | - | - | OTA TIA | not built | `build/ota/figures.json` | - | - |

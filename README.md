@@ -12,7 +12,7 @@ Run from the repository root, as root, on a machine of this project's kind
 (ngspice 45, KLayout and the IHP kit in `$PDK_ROOT/ihp-sg13g2` come with it):
 
     apt-get update && apt-get install -y make git python3-venv && make all    # main job: build, characterise and sign off every block
-    apt-get update && apt-get install -y make git python3-venv && make test   # tests: main job + planted faults + pytest
+    apt-get update && apt-get install -y make git python3-venv && make test   # tests: main job + planted faults + misses-list check + pytest
 
 The first make target builds `.venv` from `requirements.txt`. CI runs
 `bash .ci/run`, which is the second command plus the misses list: about 12
@@ -32,11 +32,12 @@ the installed one doubles sidewall coupling).
 | spec and sizing files read and checked | `heron/spec.py`, `heron/sizing.py` | |
 | block object (devices, nets, ports) | `heron/blocks/lna_c.py`, `heron/devices.py` | `lna_c.spice`, `lna_c.cdl` |
 | layout | `heron/layout/lna_c.py` over `heron/layout/pcells.py` | `lna_c.gds` |
-| DRC, LVS, extraction | `heron/signoff.py` | `drc.json`, `lvs.json`, `lna_c.pex.spice` |
+| DRC (the kit's main, maximal and antenna decks; no density), LVS (pins paired by name), extraction | `heron/signoff.py` | `drc.json`, `lvs.json`, `lna_c.pex.spice` |
 | benches (sp, noise, op, enable step) | `heron/benches.py`, `heron/simulate.py` | `runs/<view>/<corner>/<bench>/` |
 | figures | `heron/measure.py`, `heron/figures.py` | `figures.json` |
-| pass/fail, misses list | `heron/check.py`, `heron/flow.py` | printed |
-| planted faults | `heron/faults.py` | `faults/`, `faults.json` |
+| pass/fail per block | `heron/check.py`, `heron/flow.py` | printed |
+| planted faults (declared in the block file, `PLANTED`) | `heron/planted.py`, `heron/faults.py` | `faults/`, `faults.json` |
+| misses list over every block and deliverable | `heron/deliverables.py` over `spec/deliverables.toml`, `heron/misses.py` | `MISSES.md` (`make misses`) |
 
 Before the blocks, two steps take no block (outputs in `build/gmid/` and `build/hand/`):
 
@@ -90,10 +91,21 @@ gain and noise) and `ff_cold` (mos_ff, res_wcs, cap_bcs, -40 C, 1.26 V: worst
 power, match and stability); the file gives the reasons. klayout-pex has one
 typical SG13G2 stack, so every device corner pairs with extraction corner `typ`.
 
-A binding row not met at some view and corner stands in `MISSES.md`. The check
-fails when that list differs from what was measured, both ways. Stretch rows
-are printed beside their limits and gate nothing. `make misses` rewrites the
-list from the last run.
+`MISSES.md` is the one list of what stands between the build and the brief:
+every binding figure measured and not met (with its value), and every
+deliverable of `spec/deliverables.toml` not built yet (with the output that
+will show it). The inventory names each deliverable of the brief (the table
+for A, B and C in both views at every corner, post-layout re-simulation, the
+IIP3 and Monte Carlo benches, DRC, LVS, LEF, Verilog-A model and datasheet of
+each block, the brief's planted faults, the comparison table, and under a
+heading of its own the next release's OTA), its flow output and the file of
+the check that holds it. `make misses` writes the list from the whole build;
+`python -m heron misses --check` (part of `make test`) fails when the
+committed list is out of date either way, when something built is broken (a
+planted fault not caught, a check file missing), and when a listed figure is
+worse than its recorded value by more than 0.05 dB (dB rows) or 1 % (the
+others); figures that improved are printed for `make misses` to record.
+Stretch rows are printed beside their limits and gate nothing.
 
 ## Block C: resistive-feedback complementary common-source stage
 
