@@ -98,7 +98,8 @@ def area_mm2(gds: Path, top: str) -> float:
 def drc(b, gds: Path, run_dir: Path, out_json: Path) -> dict:
     from .signoff import run_drc
     r = run_drc(gds, run_dir, b.name)
-    res = {"violations": r.violations, "by_rule": r.by_rule, "decks": list(r.decks)}
+    res = {"violations": r.violations, "by_rule": r.by_rule, "decks": list(r.decks),
+           "rules_checked": r.rules, "antenna_rules": list(r.antenna_rules)}
     out_json.write_text(json.dumps(res, indent=2) + "\n")
     return res
 
@@ -215,13 +216,15 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
     from .signoff import DRC_DECKS
     decks = d.get("decks", [])
     ant = sum(v for k, v in d["by_rule"].items() if k.startswith("Ant."))
-    say(f"DRC (kit decks {', '.join(decks) or 'none recorded'}; no density): {d['violations']} violations, "
-        f"antenna rules {ant}"
+    n_ant = len(d.get("antenna_rules", []))
+    say(f"DRC (kit decks {', '.join(decks) or 'none recorded'}; no density; {d.get('rules_checked', 0)} rules, "
+        f"{n_ant} of them antenna rules Ant.*): {d['violations']} violations, {ant} on antenna rules"
         + (": " + ", ".join(f"{k}={v}" for k, v in d["by_rule"].items()) if d["violations"] else ""))
     if d["violations"] != 0:
         failures.append(f"DRC: {d['violations']} violations")
-    if set(decks) != set(DRC_DECKS):
-        failures.append(f"DRC ran decks {decks}, sign-off needs {list(DRC_DECKS)}: re-run `make` (drc step)")
+    if set(decks) != set(DRC_DECKS) or not n_ant:
+        failures.append(f"DRC ran decks {decks} ({n_ant} antenna rules), sign-off needs {list(DRC_DECKS)} "
+                        f"with the antenna rules: re-run `make` (drc step)")
     lv = json.loads(p.lvs.read_text())
     say(f"LVS: {'match' if lv['match'] else 'MISMATCH'}" + ("" if lv["match"] else ": " + "; ".join(lv["reasons"][:5])))
     if not lv["match"]:

@@ -39,7 +39,9 @@ class DrcResult:
     by_rule: dict[str, int]  # category -> item count, empty categories left out
     lyrdb: Path
     run_seconds: float
-    decks: tuple[str, ...] = ()  # the rule decks whose reports were read
+    decks: tuple[str, ...] = ()  # the rule decks that ran
+    rules: int = 0  # rule categories in the report, empty ones included
+    antenna_rules: tuple[str, ...] = ()  # the Ant.* categories checked
 
 
 @dataclass(frozen=True)
@@ -82,6 +84,13 @@ def _tail(text: str, n: int = 15) -> str:
 
 
 # ---------------------------------------------------------------- DRC
+
+
+def drc_categories(lyrdb: Path) -> list[str]:
+    """Every rule category of a report, those without items too (what was checked)."""
+    rdb = krdb.ReportDatabase("drc")
+    rdb.load(str(lyrdb))
+    return [c.name().strip("'") for c in rdb.each_category()]
 
 
 def count_drc_items(lyrdb: Path) -> dict[str, int]:
@@ -127,11 +136,17 @@ def run_drc(gds: Path, run_dir: Path, topcell: str, threads: int = 1) -> DrcResu
                            "expected one merged *_full.lyrdb; has the kit's runner changed?")
     lyrdb = full[0]
     by_rule = count_drc_items(lyrdb)
+    cats = drc_categories(lyrdb)
+    ant = tuple(c for c in cats if c.startswith("Ant."))
+    if not ant:
+        raise SignoffError(f"{lyrdb} holds no Ant.* rule: the antenna deck's results are missing; "
+                           f"see {run_dir / 'heron_drc.log'}")
     total = sum(by_rule.values())
     if rc == 1 and total == 0:
         raise SignoffError(f"{script} exit 1 but {lyrdb} holds no items; "
                            f"see {run_dir / 'heron_drc.log'}:\n{_tail(out)}")
-    return DrcResult(violations=total, by_rule=by_rule, lyrdb=lyrdb, run_seconds=dt, decks=decks)
+    return DrcResult(violations=total, by_rule=by_rule, lyrdb=lyrdb, run_seconds=dt, decks=decks,
+                     rules=len(cats), antenna_rules=ant)
 
 
 # ---------------------------------------------------------------- LVS

@@ -8,7 +8,6 @@ has its own cases in tests/test_misses.py.
 from __future__ import annotations
 
 import json
-from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -17,7 +16,7 @@ from conftest import ROOT
 from heron import flow
 from heron.check import holds, judge, window_worst
 from heron.signoff import DRC_DECKS
-from heron.figures import ROW_FIELDS, Figures
+from heron.figures import ROW_FIELDS
 from heron.spec import load_spec
 
 S = load_spec(ROOT / "spec" / "spec.toml")
@@ -95,7 +94,8 @@ def _fake_build(tmp_path, drc_n: int, lvs_ok: bool, tweak: dict | None = None,
                 decks: tuple[str, ...] = DRC_DECKS):
     p = flow.BuildPaths(tmp_path, "lna_c")
     p.drc.write_text(json.dumps({"violations": drc_n, "by_rule": {"Ant.b_TopMetal1": drc_n} if drc_n else {},
-                                 "decks": list(decks)}))
+                                 "decks": list(decks), "rules_checked": 893,
+                                 "antenna_rules": ["Ant.a", "Ant.b_TopMetal1"] if "antenna" in decks else []}))
     p.lvs.write_text(json.dumps({"match": lvs_ok, "reasons": [] if lvs_ok else ["net en unmatched"]}))
     p.pex.write_text("Xm1 a b c d sg13_lv_nmos w=1u l=0.13u\n")
     good = {r.name: (r.limit + 1 if r.kind in ("min", "window_min") else r.limit - 1) for r in S.rows}
@@ -109,7 +109,7 @@ def test_check_step_gates_drc_lvs(tmp_path):
     assert flow.check("c", _fake_build(tmp_path, 0, True)).failures == []
     r = flow.check("c", _fake_build(tmp_path, 1, True))      # one antenna item: fails, named
     assert any("DRC: 1 violations" in f for f in r.failures)
-    assert any("antenna rules 1" in line for line in r.lines)
+    assert any("1 on antenna rules" in line for line in r.lines)
     r = flow.check("c", _fake_build(tmp_path, 0, False))     # LVS mismatch: fails
     assert any("LVS" in f for f in r.failures)
     for missing in DRC_DECKS:                                 # zero items from fewer decks: fails
