@@ -1,7 +1,7 @@
 """Kit devices as typed, frozen sizes, each with its SPICE binding beside it.
 
 A size knows how it is written in an ngspice deck (the kit's subcircuits, X
-lines) and in the CDL netlist that the kit's LVS reads (M/R/C element lines:
+lines) and in the CDL netlist that the kit's LVS reads (M/R/C/D element lines:
 NOTES.md, X lines read as nothing there). The layout draws the same objects.
 """
 from __future__ import annotations
@@ -68,6 +68,40 @@ class CapSize:
         if self.w_um * self.l_um > LIMITS.cmim_area_max_um2:
             raise InputError(f"{where}: cmim {self.w_um} x {self.l_um} um exceeds "
                              f"{LIMITS.cmim_area_max_um2} um2 (MIM.g); split it or shrink it")
+
+
+@dataclass(frozen=True)
+class DiodeSize:
+    """dantenna (n+ in the p substrate) or dpantenna (p+ in NWell): a protection diode.
+
+    w and l are the diode's Activ; the kit's LVS compares its area and perimeter.
+    """
+    model: str
+    w_um: float
+    l_um: float
+
+    @property
+    def area_um2(self) -> float:
+        return self.w_um * self.l_um
+
+    @property
+    def perimeter_um(self) -> float:
+        return 2 * (self.w_um + self.l_um)
+
+    def check(self, where: str) -> None:
+        k = LIMITS
+        if self.model not in k.diode_models:
+            raise InputError(f"{where} model: {self.model!r} is not a kit protection diode; use "
+                             f"{' or '.join(k.diode_models)}")
+        # the PCell draws a smaller diode at its minimum without a word: the layout
+        # would then differ from the netlist, so stop here instead
+        if self.w_um < k.diode_w_min_um or self.l_um < k.diode_l_min_um:
+            raise InputError(f"{where}: {self.model} {self.w_um:g} x {self.l_um:g} um is below the PCell "
+                             f"minimum {k.diode_w_min_um:g} x {k.diode_l_min_um:g} um; enlarge it")
+        if self.area_um2 <= k.diode_area_min_um2 + 1e-9:  # 0.4 x 0.4 is 0.16000000000000003
+            raise InputError(f"{where}: {self.model} area {self.area_um2:.3g} um2 is not above "
+                             f"{k.diode_area_min_um2:g} um2 (Ant.g): the antenna deck would not count it; "
+                             f"enlarge it")
 
 
 def _unit_hint(v: float) -> str:
@@ -200,7 +234,30 @@ class Cap:
         return (self.a, self.b)
 
 
-Device = Mos | Res | Cap
+@dataclass(frozen=True)
+class Diode:
+    """A kit diode; for dantenna the anode is the substrate (p), the cathode the n+ Activ."""
+    name: str
+    anode: str
+    cathode: str
+    size: DiodeSize
+
+    def spice(self) -> str:
+        z = self.size  # diodes.lib: .subckt dantenna 1 2 (anode cathode), params l, w
+        return f"X{self.name} {self.anode} {self.cathode} {z.model} w={_um(z.w_um)} l={_um(z.l_um)}"
+
+    def cdl(self) -> str:
+        # the kit's LVS reads D lines (terminals A C) and computes A = w l and
+        # P = 2 (w + l) when a/p are missing, as its extractor measures them
+        z = self.size
+        return f"D{self.name} {self.anode} {self.cathode} {z.model} w={_um(z.w_um)} l={_um(z.l_um)}"
+
+    @property
+    def nets(self) -> tuple[str, ...]:
+        return (self.anode, self.cathode)
+
+
+Device = Mos | Res | Cap | Diode
 
 
 def subckt(name: str, ports: tuple[str, ...], devices: tuple[Device, ...], *, cdl: bool,

@@ -60,7 +60,11 @@ class KitLimits:
     """Device limits of the SG13G2 PCells and models, in one place.
 
     Sources: the PCell defaults (Wmin/Lmin of nmos, pmos, rppd, cmim) and the
-    DRC deck (MIM.g: at most 5625 um2 per MIM device). Spiral limits: the DRC
+    DRC deck (MIM.g: at most 5625 um2 per MIM device). Protection diodes: the
+    PCells' minimum (dantenna_minW/minL in sg13g2_pycell_lib/sg13g2_tech.json;
+    a smaller size is drawn at the minimum without an error) and the antenna
+    deck (Ant.g, rule_decks/sg13g2_tech_default.json; the deck counts a net
+    as protected only above that diode area). Spiral limits: the DRC
     deck under libs.tech/klayout/tech/drc (rule values in
     rule_decks/sg13g2_tech_default.json, slit rules in sg13g2_maximal.drc) and
     the interconnect file libs.tech/parasitics/itf/sg13g2_typ.itf;
@@ -73,6 +77,10 @@ class KitLimits:
     cmim_side_min_um: float = 1.14    # MIM.a
     cmim_area_max_um2: float = 5625.0  # MIM.g
     mos_models: tuple[str, ...] = ("sg13_lv_nmos", "sg13_lv_pmos")
+    diode_w_min_um: float = 0.48      # dantenna/dpantenna PCell minW (and minL)
+    diode_l_min_um: float = 0.48
+    diode_area_min_um2: float = 0.16  # Ant.g; has_diode needs area > 0.16 um2
+    diode_models: tuple[str, ...] = ("dantenna", "dpantenna")
     # TopMetal2 spiral (inductor2). TM2.bR (5 um space beside lines wider than 5 um)
     # is not checked inside the IND marker, which the LVS needs anyway: TM2.b holds there.
     tm2_w_min_um: float = 2.0         # TM2.a; ITF CONDUCTOR TopMetal2 WMIN=2.0

@@ -24,7 +24,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .check import holds
-from .devices import CapSize, MosSize, ResSize, SpiralSize
+from .devices import CapSize, DiodeSize, MosSize, ResSize, SpiralSize
 from .equations import (A_GRID, REAR_NF_DB, ChoicesA, GridPoint, HandDesign, Unbuildable, choose_a, size_a,
                         size_b, size_c, stack_gm_id, system_nf_db)
 from .gmid import GmIdTables
@@ -139,7 +139,7 @@ def sizing_toml(d: HandDesign, spec_path: str) -> str:
                       f"ng = {z.ng}"]
         elif isinstance(z, ResSize):
             lines += [f'model = "{z.model}"', f"w = {_q(z.w_um, 'um')}", f"l = {_q(z.l_um, 'um')}"]
-        elif isinstance(z, CapSize):
+        elif isinstance(z, (CapSize, DiodeSize)):
             lines += [f'model = "{z.model}"', f"w = {_q(z.w_um, 'um')}", f"l = {_q(z.l_um, 'um')}"]
         elif isinstance(z, SpiralSize):
             lines += [f'model = "{z.model}"', f"turns = {z.turns}", f"w = {_q(z.w_um, 'um')}",
@@ -279,6 +279,8 @@ def _size_text(z) -> str:
         return f"rppd {z.w_um:g} x {z.l_um:g} um"
     if isinstance(z, CapSize):
         return f"cmim {z.w_um:g} x {z.l_um:g} um"
+    if isinstance(z, DiodeSize):
+        return f"{z.model} {z.w_um:g} x {z.l_um:g} um"
     return f"{z.turns} turns, w {z.w_um:g} um, s {z.s_um:g} um, d_out {z.d_out_um:g} um (octagon)"
 
 

@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .devices import CapSize, MosSize, ResSize, SpiralSize
+from .devices import CapSize, DiodeSize, MosSize, ResSize, SpiralSize
 from .units import InputError, parse_quantity
 
 _KIND_FIELDS = {
@@ -18,10 +18,11 @@ _KIND_FIELDS = {
     "res": {"model", "w", "l"},
     "cap": {"model", "w", "l"},
     "spiral": {"model", "turns", "w", "s", "d_out"},
+    "diode": {"model", "w", "l"},
 }
 _KIND_MODELS = {"mos": ("sg13_lv_nmos", "sg13_lv_pmos"), "res": ("rppd",), "cap": ("cap_cmim",),
-                "spiral": ("inductor2",)}
-Size = MosSize | ResSize | CapSize | SpiralSize
+                "spiral": ("inductor2",), "diode": ("dantenna", "dpantenna")}
+Size = MosSize | ResSize | CapSize | SpiralSize | DiodeSize
 
 
 @dataclass(frozen=True)
@@ -126,6 +127,8 @@ def load_sizing(path: str | Path, *, block: str, devices: dict[str, str]) -> Siz
                 size = MosSize(model, w, l, ng)
             elif kind == "res":
                 size = ResSize(w, l)
+            elif kind == "diode":
+                size = DiodeSize(model, w, l)
             else:
                 size = CapSize(w, l)
         size.check(where)

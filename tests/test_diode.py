@@ -1,0 +1,123 @@
+"""The antenna diode as a device: its netlist lines, its sizing rows and its limits against the kit.
+
+The ngspice line must name the kit's subcircuit (diodes.lib: `.subckt dantenna
+1 2`, anode then cathode, params w and l); the CDL line is the D element the
+kit's LVS reads (terminals A C; A = w l and P = 2 (w + l) when a/p are
+missing, which is what its extractor measures on the drawn Activ).
+"""
+from __future__ import annotations
+
+import json
+import re
+from dataclasses import replace
+
+import pytest
+
+from conftest import ROOT
+from heron.blocks.lna_c import DEVICE_KINDS, LnaC
+from heron.devices import Diode, DiodeSize
+from heron.kit import LIMITS
+from heron.sizing import load_sizing
+from heron.units import InputError
+
+ROW = """block = "lna_c"
+[dant]
+model = "{model}"
+w = "{w}"
+l = "{l}"
+"""
+
+
+def _load(tmp_path, model="dantenna", w="0.48 um", l="0.48 um", extra=""):
+    p = tmp_path / "sizing_diode.toml"
+    p.write_text(ROW.format(model=model, w=w, l=l) + extra)
+    return p, load_sizing(p, block="lna_c", devices={"dant": "diode"})
+
+
+def test_spice_line_is_the_kits_subcircuit_anode_first():
+    d = Diode("dant", anode="vss", cathode="gate", size=DiodeSize("dantenna", 0.48, 0.48))
+    assert d.spice() == "Xdant vss gate dantenna w=0.48u l=0.48u"
+    assert d.nets == ("vss", "gate")
+
+
+def test_cdl_line_is_a_d_element_with_w_and_l():
+    d = Diode("dant", anode="vss", cathode="gate", size=DiodeSize("dantenna", 0.48, 0.6))
+    assert d.cdl() == "Ddant vss gate dantenna w=0.48u l=0.6u"
+    # what the kit's LVS computes from it, and compares within 1 % with the layout's
+    assert d.size.area_um2 == pytest.approx(0.288)
+    assert d.size.perimeter_um == pytest.approx(2.16)
+
+
+def test_block_c_carries_the_diode_on_the_gate():
+    b = LnaC.from_file(ROOT / "spec" / "sizing_c.toml")
+    assert DEVICE_KINDS["dant"] == "diode"
+    d = {x.name: x for x in b.devices()}["dant"]
+    assert (d.anode, d.cathode, d.size.model) == ("vss", "gate", "dantenna")
+    assert "Xdant vss gate dantenna " in b.spice()
+    assert "Ddant vss gate dantenna " in b.cdl()
+    # small (the PCell's minimum) and counted by the antenna deck
+    assert d.size.area_um2 > LIMITS.diode_area_min_um2
+    assert (d.size.w_um, d.size.l_um) == (LIMITS.diode_w_min_um, LIMITS.diode_l_min_um)
+
+
+def test_sizing_reads_a_diode_row(tmp_path):
+    _, s = _load(tmp_path, model="dpantenna", w="0.6 um", l="0.5 um")
+    assert s["dant"] == DiodeSize("dpantenna", 0.6, 0.5)
+
+
+def test_sizing_unknown_diode_model_names_file_row_and_fix(tmp_path):
+    with pytest.raises(InputError) as e:
+        _load(tmp_path, model="dantena")
+    msg = str(e.value)
+    assert "sizing_diode.toml [dant] model" in msg and "'dantena'" in msg
+    assert "dantenna or dpantenna" in msg
+
+
+def test_sizing_too_small_diode_names_file_row_and_fix(tmp_path):
+    for w, l in (("0.4 um", "0.48 um"), ("0.48 um", "0.3 um")):
+        with pytest.raises(InputError) as e:
+            _load(tmp_path, w=w, l=l)
+        msg = str(e.value)
+        assert "sizing_diode.toml [dant]" in msg and "PCell minimum 0.48 x 0.48 um" in msg
+        assert "enlarge it" in msg
+
+
+def test_diode_at_or_below_the_antenna_area_is_refused(monkeypatch):
+    """has_diode needs area > Ant.g: a diode of exactly that area protects nothing.
+    The PCell minimum keeps every drawable size above it today; the rule is checked
+    on its own with the minimum lowered, so a kit with smaller diodes is still held."""
+    import heron.devices as devices
+    monkeypatch.setattr(devices, "LIMITS", replace(LIMITS, diode_w_min_um=0.1, diode_l_min_um=0.1))
+    with pytest.raises(InputError, match=r"\[x\]: dantenna area 0.16 um2 is not above 0.16 um2 "
+                                         r"\(Ant\.g\).*enlarge it"):
+        DiodeSize("dantenna", 0.4, 0.4).check("[x]")
+    DiodeSize("dantenna", 0.41, 0.41).check("[x]")
+
+
+def test_sizing_diode_unknown_field(tmp_path):
+    with pytest.raises(InputError, match=r"\[dant\]: unknown parameter\(s\) ng; a diode device takes l, model, w"):
+        _load(tmp_path, extra="ng = 1\n")
+
+
+def test_diode_limits_are_the_kits(kit):
+    """PCell minimum (sg13g2_tech.json) and Ant.g (the DRC deck's rule values)."""
+    tech = json.loads((kit / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib"
+                       / "sg13g2_tech.json").read_text())
+    flat = json.dumps(tech)
+
+    def um(key: str) -> float:
+        m = re.search(rf'"{key}":\s*"([\d.]+)u"', flat)
+        assert m, f"{key} not in the kit's sg13g2_tech.json"
+        return float(m.group(1))
+
+    for model in LIMITS.diode_models:
+        assert um(f"{model}_minW") == LIMITS.diode_w_min_um
+        assert um(f"{model}_minL") == LIMITS.diode_l_min_um
+    rules = json.loads((kit / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
+                        / "sg13g2_tech_default.json").read_text())["drc_rules"]
+    assert float(rules["Ant_g"]) == LIMITS.diode_area_min_um2
+    # the ngspice model: anode first, w and l as parameters
+    lib = (kit / "libs.tech" / "ngspice" / "models" / "diodes.lib").read_text()
+    for model in LIMITS.diode_models:
+        assert re.search(rf"^\.subckt {model} 1 2\s*$", lib, re.M | re.I), model
+        assert re.search(rf"^\.params l=\S+\s+w=\S+", lib[lib.lower().index(f".subckt {model}"):], re.M)
