@@ -39,6 +39,8 @@ def _head(s: BenchSetup, bench: str) -> str:
 .lib cornerMOSlv.lib {c.mos}
 .lib cornerRES.lib {c.res}
 .lib cornerCAP.lib {c.cap}
+* protection diodes (dantenna): no corner sections (cornerDIO.lib's differ only in the Schottky)
+.include diodes.lib
 .include {s.netlist_file}
 .temp {c.temp_c:g}
 * 1 Tohm from every node to ground keeps a floating node (a planted open) solvable;

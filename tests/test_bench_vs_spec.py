@@ -7,7 +7,8 @@ condition anywhere between the spec file and ngspice fails here.
 
 * every corner: `.lib cornerMOSlv.lib <mos>`, `.lib cornerRES.lib <res>`,
   `.lib cornerCAP.lib <cap>`, `.temp <temp>`, `Vdd vdd 0 dc <vdd>` (and the
-  enable at that vdd) in sp, noise, op and wakeup of both views;
+  enable at that vdd) in sp, noise, op and wakeup of both views, which include
+  the block's netlist and the kit's diodes.lib (the antenna diode's model);
 * sp's `sp lin` lines are the band and the stability window, noise's sweep is
   the band, port z0 and source/load resistances are the spec's z0;
 * wakeup: enable pwl edge, tone frequency, amplitude (available tone power
@@ -96,7 +97,8 @@ def test_decks_carry_the_corner_models_temperature_and_supply(tasks):
         if deck.name != "wakeup":                     # enable held high at the corner's supply
             assert _num(r"^Ven en 0 dc (\S+)$", t, where) == pytest.approx(c.vdd_v, rel=1e-9), where
         net = f"{BLOCK.name}.{'pex.' if view == 'extracted' else ''}spice"
-        assert _one(r"^\.include (\S+)$", t, where).group(1) == net
+        # the block's netlist and the kit's diode models (the block's dantenna)
+        assert sorted(re.findall(r"^\.include (\S+)$", t, re.M)) == sorted([net, "diodes.lib"]), where
         assert _one(r"^Xdut rfin rfout en vdd 0 (\S+)$", t, where).group(1) == BLOCK.name
 
 
