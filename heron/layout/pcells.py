@@ -453,6 +453,39 @@ def place_cmim(cell: db.Cell, x_um: float, y_um: float, w_um: float, l_um: float
                         bbox_um=_um(dev.bbox().moved(at) + tm1))
 
 
+# ---------------------------------------------------------------- diodes
+
+
+@dataclass(frozen=True)
+class DiodePlacement:
+    """dantenna: n+ Activ in the substrate (cathode) with Cont and Metal1 over
+    it. The anode is the substrate itself: no drawn terminal, the caller's
+    substrate ties (vss) are its connection, as the kit's LVS extracts it."""
+
+    w_um: float
+    l_um: float
+    cathode_um: BoxUm  # Metal1 over the contact(s): join the protected net here
+    activ_um: BoxUm  # the diode (its area and perimeter are what LVS compares)
+    recog_um: BoxUm  # Recog.diode marker (99/31)
+    bbox_um: BoxUm
+
+
+def place_dantenna(cell: db.Cell, x_um: float, y_um: float, w_um: float,
+                   l_um: float) -> DiodePlacement:
+    """dantenna with its Activ from (x, y) to (x + w, y + l).
+    The PCell draws a size below its minimum at the minimum without an error;
+    refuse it here so the layout cannot drift from the netlist."""
+    dev = _pcell(cell.layout(), "dantenna", {"w": _unit(w_um), "l": _unit(l_um)})
+    at = _place(cell, dev, x_um, y_um)
+    activ = _bbox(dev, LAYERS.activ, at)
+    if (activ.width(), activ.height()) != (_to_dbu(w_um), _to_dbu(l_um)):
+        raise ValueError(f"dantenna {w_um}x{l_um} um drawn as {_um(activ)}: below the PCell "
+                         "minimum; enlarge it")
+    return DiodePlacement(w_um=w_um, l_um=l_um, cathode_um=_um(_bbox(dev, LAYERS.metal1, at)),
+                          activ_um=_um(activ), recog_um=_um(_bbox(dev, LAYERS.recog_diode, at)),
+                          bbox_um=_um(dev.bbox().moved(at)))
+
+
 # ---------------------------------------------------------------- taps
 
 

@@ -64,6 +64,7 @@ class KitLayers:
     vmim: LayerSpec = (129, 0)
     topvia2: LayerSpec = (133, 0)
     topmetal2: LayerSpec = (134, 0)
+    recog_diode: LayerSpec = (99, 31)  # diode marker: DRC (antenna) and LVS read a diode from it
     #: pin shape datatype (x/2): klayout-pex takes a label as a port only over it
     pin_datatype: int = 2
     #: label datatype (x/25): the LVS deck reads metalN_text = labels(N, 25)
