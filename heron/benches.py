@@ -32,6 +32,17 @@ class Deck:
     outputs: tuple[str, ...]
 
 
+# The kit's dantenna model (diodes.lib) fits its reverse leakage with a very soft breakdown
+# (darea nbv=48.9, dperim nbv=112.1). ngspice then matches bv/ibv with a knee at a negative
+# voltage (about -24 V), skips its reverse branch and steps the current 160x (0.2 to 37 pA)
+# at -3 n kT/q (-78 mV at 27 C): C's off-state gate sits on that step at tt (no DC solution:
+# the wake-up bench never starts) and crosses it at ss_hot (0.3 ps time steps). nbv = 1
+# (ngspice's default) keeps the measured bv and ibv, moves the knee to about -11 V and
+# leaves the junction capacitance as it is; tests/test_diode.py shows the step and its removal.
+DIODE_MODEL_FIX = ("altermod darea nbv=1", "altermod dperim nbv=1")
+_CONTROL = "\n".join((".control", *DIODE_MODEL_FIX, "set wr_singlescale", "set wr_vecnames"))
+
+
 def _head(s: BenchSetup, bench: str) -> str:
     c = s.corner
     return f"""* {s.block} {bench} bench, {s.view} view, corner {c.name}: {c.mos} {c.res} {c.cap}, {c.temp_c:g} C, {c.vdd_v:g} V
@@ -60,9 +71,7 @@ def sp_deck(s: BenchSetup, band: FreqWindow, stability: FreqWindow) -> Deck:
     text = _head(s, "sp") + f"""Ven en 0 dc {s.corner.vdd_v:g}
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 {s.z0_ohm:g}
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 {s.z0_ohm:g}
-.control
-set wr_singlescale
-set wr_vecnames
+{_CONTROL}
 sp lin {_lin(band)} 1
 wrdata band.txt S_1_1 S_2_1 S_1_2 S_2_2 NF
 sp lin {_lin(stability)} 0
@@ -83,9 +92,7 @@ def noise_deck(s: BenchSetup, band: FreqWindow) -> Deck:
 Vs src 0 dc 0 ac 1
 Rs src rfin {s.z0_ohm:g}
 RL rfout 0 {s.z0_ohm:g} noisy=0
-.control
-set wr_singlescale
-set wr_vecnames
+{_CONTROL}
 noise v(rfout) Vs lin {_lin(band)}
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
@@ -100,9 +107,7 @@ def op_deck(s: BenchSetup) -> Deck:
     text = _head(s, "op") + f"""Ven en 0 dc {s.corner.vdd_v:g}
 Rs rfin 0 {s.z0_ohm:g}
 RL rfout 0 {s.z0_ohm:g}
-.control
-set wr_singlescale
-set wr_vecnames
+{_CONTROL}
 op
 let idd_on = -i(vdd)
 let ien_on = -i(ven)
@@ -131,9 +136,7 @@ def wakeup_deck(s: BenchSetup, spec: Spec) -> Deck:
 Vs src 0 dc 0 sin(0 {amp:.6g} {w.tone_hz:.6g})
 Rs src rfin {s.z0_ohm:g}
 RL rfout 0 {s.z0_ohm:g}
-.control
-set wr_singlescale
-set wr_vecnames
+{_CONTROL}
 save v(rfout) v(en) i(vdd)
 tran {w.t_step_s:.6g} {w.t_stop_s:.6g} 0 {w.t_step_s:.6g}
 let idd = -i(vdd)
@@ -154,9 +157,7 @@ def ac_port_deck(s: BenchSetup, band: FreqWindow, port: int) -> Deck:
 Vs src 0 dc 0 ac 1
 Rs src {drive} {s.z0_ohm:g}
 Rt {term} 0 {s.z0_ohm:g}
-.control
-set wr_singlescale
-set wr_vecnames
+{_CONTROL}
 ac lin {_lin(band)}
 wrdata ac{port}.txt v(rfin) v(rfout)
 .endc

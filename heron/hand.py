@@ -93,3 +93,15 @@ def cmim_f(w_um: float, l_um: float, cap_section: str) -> float:
     carea = lib_params("cornerCAP.lib", cap_section)["cap_carea"]      # F/um2
     cjsw = _model_text_params("capacitors_mod.lib", ".model cmim_core", "\n")["cjsw"]  # F/um
     return carea * w_um * l_um + cjsw * 2 * (w_um + l_um)
+
+
+def dantenna_c_f(w_um: float, l_um: float, v_rev_v: float) -> float:
+    """Junction capacitance of the kit's dantenna at a reverse bias (diodes.lib): the area
+    term (model darea, cj0 per um2) and the perimeter term (dperim, cj per um), each
+    C0 (1 + V/vj)^-m. Its series resistance (rs per area, ~1 Mohm here) hides most of it
+    in band; this is the low-frequency value, the most it can add."""
+    a = _model_text_params("diodes.lib", ".MODEL darea", "\n")
+    p = _model_text_params("diodes.lib", ".MODEL dperim", "\n")
+    area_um2, perim_um = w_um * l_um, 2 * (w_um + l_um)
+    return (a["cj0"] * area_um2 * (1 + v_rev_v / a["vj"]) ** -a["m"]
+            + p["cj"] * perim_um * (1 + v_rev_v / p["vj"]) ** -p["m"])

@@ -4,6 +4,10 @@ The ngspice line must name the kit's subcircuit (diodes.lib: `.subckt dantenna
 1 2`, anode then cathode, params w and l); the CDL line is the D element the
 kit's LVS reads (terminals A C; A = w l and P = 2 (w + l) when a/p are
 missing, which is what its extractor measures on the drawn Activ).
+
+The kit's model in ngspice: its current steps at -3 n kT/q (the reason for the
+benches' DIODE_MODEL_FIX, heron/benches.py), the fix removes the step, and the
+junction capacitance is the one the hand formula reads from diodes.lib.
 """
 from __future__ import annotations
 
@@ -14,8 +18,11 @@ from dataclasses import replace
 import pytest
 
 from conftest import ROOT
+from heron import ngspice
+from heron.benches import DIODE_MODEL_FIX
 from heron.blocks.lna_c import DEVICE_KINDS, LnaC
 from heron.devices import Diode, DiodeSize
+from heron.hand import dantenna_c_f
 from heron.kit import LIMITS
 from heron.sizing import load_sizing
 from heron.units import InputError
@@ -121,3 +128,36 @@ def test_diode_limits_are_the_kits(kit):
     for model in LIMITS.diode_models:
         assert re.search(rf"^\.subckt {model} 1 2\s*$", lib, re.M | re.I), model
         assert re.search(rf"^\.params l=\S+\s+w=\S+", lib[lib.lower().index(f".subckt {model}"):], re.M)
+
+
+V_GATE = 0.69  # C's gate at tt (the output's DC level; schematic op 0.687 V)
+
+
+def _kit_diode(folder, fix: tuple[str, ...]) -> tuple[list[float], float]:
+    """The kit's dantenna alone at 27 C: reverse current over 66..90 mV (across
+    3 n kT/q = 78 mV) and the capacitance at V_GATE reverse (1 MHz)."""
+    deck = "\n".join([
+        "* the kit's dantenna alone: reverse I-V across 3 n kT/q, C at the gate's bias",
+        ".include diodes.lib", ".temp 27",
+        "Vk k 0 dc 0", "Xd 0 k dantenna w=0.48u l=0.48u",
+        f"Vc c 0 dc {V_GATE} ac 1", "Xc 0 c dantenna w=0.48u l=0.48u",
+        ".control", *fix, "set wr_singlescale", "set wr_vecnames",
+        "dc Vk 0.066 0.090 0.002", "let id = -i(vk)", "wrdata iv.txt id",
+        "ac lin 1 1e6 1e6", "let cj = -imag(i(vc)) / (2 * pi * frequency)", "wrdata c.txt cj",
+        ".endc", ".end", ""])
+    r = ngspice.run(ngspice.prepare(folder, deck, {}, {}), ("iv.txt", "c.txt"))
+    iv = [abs(float(x.real)) for x in ngspice.read_wrdata(r.folder / "iv.txt")["id"]]
+    return iv, float(ngspice.read_wrdata(r.folder / "c.txt")["cj"][0].real)
+
+
+def test_kit_model_steps_and_the_bench_fix_removes_the_step(kit, tmp_path):
+    raw, c_raw = _kit_diode(tmp_path / "kit", ())
+    fixed, c_fixed = _kit_diode(tmp_path / "fixed", DIODE_MODEL_FIX)
+    jump = max(b / a for a, b in zip(raw, raw[1:]))
+    assert jump > 20, f"the kit's dantenna no longer steps ({jump:.1f}x): drop DIODE_MODEL_FIX"
+    assert max(b / a for a, b in zip(fixed, fixed[1:])) < 1.2, fixed
+    assert max(fixed) < 1e-12                        # sub-pA at these reverse biases
+    # the capacitance, which is what the RF figures see, is the hand formula's
+    assert c_fixed == pytest.approx(dantenna_c_f(0.48, 0.48, V_GATE), rel=0.03)
+    assert c_raw == pytest.approx(c_fixed, rel=0.2)  # the step's diffusion term aside
+    assert 0.15e-15 < c_fixed < 0.3e-15
