@@ -333,6 +333,9 @@ def circuit_c(z: dict, tables: GmIdTables, c: Corner) -> tuple[Circuit, float, f
         Cap("out", "rfout", cout),
         *mos(mn, "out", "gate", "0"), *mos(mp, "out", "gp", "0"),
     ]
+    # the antenna diode dant is left out: 0.21 fF at the gate's reverse bias (hand.dantenna_c_f;
+    # less in band behind the kit model's ~1 Mohm series resistance), 0.1 % of the gate node's
+    # ~180 fF (mn's 70 fF and mp's 119 fF through cc at tt)
     pdc = c.vdd_v * (mp.id_a + m.i_ref_a)
     # wake-up: the reference pulls pb and mp's gate (cc through rbp) down by Vsg, then mp's
     # current lifts out and the gate (cin, cout, cc) to Vout; the gp loop settles with rbp cc

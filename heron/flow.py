@@ -226,7 +226,8 @@ def check(key: str, p: BuildPaths | None = None, misses_file: Path = MISSES_FILE
     if not lv["match"]:
         failures.append("LVS mismatch")
     pex_text = p.pex.read_text() if p.pex.is_file() else ""
-    n_dev = len(re.findall(r"^X\S*\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\b", pex_text, re.M | re.I))
+    n_dev = len(re.findall(r"^X\S*\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim|dantenna|dpantenna)\b",
+                           pex_text, re.M | re.I))
     n_r = len(re.findall(r"^R", pex_text, re.M))
     n_c = len(re.findall(r"^C", pex_text, re.M))
     say(f"Extraction (klayout-pex 2.5D RC): {n_dev} devices, {n_r} parasitic R, {n_c} parasitic C")

@@ -24,7 +24,7 @@ from dataclasses import dataclass
 _SUFFIX = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
            "meg": 1e6, "g": 1e9}
 # device models an extracted X line can name (never node names)
-_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "rsil", "rhigh"}
+_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "rsil", "rhigh", "dantenna", "dpantenna"}
 _NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
 

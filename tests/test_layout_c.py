@@ -117,10 +117,11 @@ def test_only_the_five_ports_are_labelled() -> None:
 
 def test_every_device_is_drawn() -> None:
     ly = _layout()
-    counts = {n: len(_pcell_instances(ly, n)) for n in ("nmos", "pmos", "rppd", "cmim")}
+    counts = {n: len(_pcell_instances(ly, n)) for n in ("nmos", "pmos", "rppd", "cmim", "dantenna")}
     devs = _block().devices()
     assert counts["rppd"] == sum(1 for d in devs if d.size.model == "rppd")
     assert counts["cmim"] == sum(1 for d in devs if d.size.model == "cap_cmim")
+    assert counts["dantenna"] == sum(1 for d in devs if d.size.model == "dantenna") == 1
     # a device may be drawn as several PCells (finger groups): at least one each
     assert counts["nmos"] >= sum(1 for d in devs if getattr(d.size, "model", "") == "sg13_lv_nmos")
     assert counts["pmos"] >= sum(1 for d in devs if getattr(d.size, "model", "") == "sg13_lv_pmos")
@@ -229,7 +230,8 @@ def test_en_open_fault_disconnects_en_from_the_gates() -> None:
 def test_faults_change_nothing_else() -> None:
     """Each planted fault differs from the healthy layout only where planted."""
     good = _layout()
-    for fault, changed in (("en_open", {L.metal1}), ("m1_spacing", {L.metal1})):
+    for fault, changed in (("en_open", {L.metal1}), ("m1_spacing", {L.metal1}),
+                           ("ant_unprotected", {L.activ, L.cont, L.metal1, L.recog_diode})):
         bad = _layout(fault)
         for li in good.layer_indexes():
             info = good.get_info(li)
@@ -247,3 +249,79 @@ def test_bad_fault_name_raises() -> None:
         lay.draw(_block(), fault="short_circuit")
     for f in lay.FAULTS:
         assert f in str(e.value)
+
+
+# ---------------------------------------------------------------- antenna diode
+
+_STACK = (("cont", L.cont), ("m1", L.metal1), ("v1", L.via1), ("m2", L.metal2), ("v2", L.via2),
+          ("m3", L.metal3), ("v3", L.via3), ("m4", L.metal4), ("v4", L.via4), ("m5", L.metal5),
+          ("tv1", L.topvia1), ("tm1", L.topmetal1))
+
+
+def _diode_net(ly: db.Layout) -> tuple[db.Region, db.Region, db.Region, db.Region, db.Region]:
+    """The net of the antenna diode's n+ Activ (Activ under Recog.diode), through
+    Cont and every metal up to TopMetal1 and down to GatPoly, as the antenna deck
+    connects it: (diode Activ, GatPoly, gate area = GatPoly over Activ, Metal1,
+    TopMetal1) of the net, merged."""
+    top = _top(ly)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    diode_r = _region(ly, L.activ) & _region(ly, L.recog_diode)
+    diode = l2n.make_layer(ly.layer(*L.activ), "activ") & l2n.make_layer(ly.layer(*L.recog_diode), "recog")
+    l2n.register(diode, "diode")
+    poly = l2n.make_layer(ly.layer(*L.gatpoly), "poly")
+    layers = [diode, poly] + [l2n.make_layer(ly.layer(*spec), n) for n, spec in _STACK]
+    for n in layers:
+        l2n.connect(n)
+    l2n.connect(diode, layers[2])  # diode - cont
+    l2n.connect(poly, layers[2])  # poly - cont
+    for a, b in zip(layers[2:], layers[3:]):
+        l2n.connect(a, b)
+    l2n.extract_netlist()
+    assert diode_r.count() == 1, f"{diode_r.count()} antenna diodes"
+    c = diode_r.bbox().center()
+    net = l2n.probe_net(diode, db.DPoint(c.x * DBU, c.y * DBU))
+    assert net is not None
+    net_poly = l2n.shapes_of_net(net, poly, True).merged()
+    return (diode_r, net_poly, net_poly & _region(ly, L.activ),
+            l2n.shapes_of_net(net, layers[3], True).merged(),
+            l2n.shapes_of_net(net, layers[-1], True).merged())
+
+
+def test_antenna_diode_is_drawn_on_the_gate_net() -> None:
+    """The diode's n+ reaches mn's gate (all of it) and the MIM top plates of cin and cc."""
+    ly = _layout()
+    z = {d.name: d.size for d in _block().devices()}
+    diode, poly, gate, m1, tm1 = _diode_net(ly)
+    um2 = DBU * DBU
+    assert diode.area() * um2 == pytest.approx(z["dant"].w_um * z["dant"].l_um, abs=1e-6)
+    assert gate.area() * um2 == pytest.approx(z["mn"].w_um * z["mn"].l_um, rel=1e-3)  # mn alone
+    plates = z["cin"].w_um * z["cin"].l_um + z["cc"].w_um * z["cc"].l_um
+    assert tm1.area() * um2 > 0.9 * plates
+    # joined at Metal1: the diode's Metal1 is one piece with mn's gate strap (no via on the
+    # way), so the diode protects the gate from the first metal on
+    piece = m1.interacting(diode)
+    assert piece.count() == 1
+    assert not piece.interacting(poly).is_empty()
+
+
+def test_antenna_diode_sits_next_to_mn_in_the_substrate() -> None:
+    ly = _layout()
+    diode = _region(ly, L.activ) & _region(ly, L.recog_diode)
+    assert (diode & _region(ly, L.nwell)).is_empty()  # dantenna: n+ in the p substrate
+    assert (diode & _region(ly, L.psd)).is_empty()
+    # within a few um of mn's gate and of a substrate tie (latch-up, the anode's path to vss)
+    gate = _region(ly, L.gatpoly) & _region(ly, L.activ)
+    near = db.Region(diode.bbox().enlarged(round(5.0 / DBU), round(5.0 / DBU)))
+    assert not (near & gate).is_empty()
+    ptaps = _region(ly, L.activ) & _region(ly, L.psd)
+    assert not (near & ptaps).is_empty()
+
+
+def test_ant_unprotected_fault_has_no_diode() -> None:
+    ly = _layout("ant_unprotected")
+    assert _pcell_instances(ly, "dantenna") == []
+    assert _region(ly, L.recog_diode).is_empty()
+    assert (_region(ly, L.activ) - _region(_layout(), L.activ)).is_empty()
+    # every other device stays
+    for n in ("nmos", "pmos", "rppd", "cmim"):
+        assert len(_pcell_instances(ly, n)) == len(_pcell_instances(_layout(), n))

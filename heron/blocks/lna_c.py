@@ -5,8 +5,8 @@
          └── pb ─────┴── pb ── rbp ── gp
              rb                       cc (couples gate to gp)
              nb        rfin ─cin─ gate ─┬─ rf ─┬─ out ─cout─ rfout
-             men (g=en)                 mn (nmos)   (mn, mp drains at out)
-    vss ─────┴──────────────────────────┴──────────
+             men (g=en)             dant┤  mn (nmos)   (mn, mp drains at out)
+    vss ─────┴──────────────────────────┴──┴───────
 
 Current reuse: mn and mp both turn the input voltage into output current, so
 one current buys the gm of two devices. mn is self-biased through the feedback
@@ -17,7 +17,16 @@ mirror, not left to the inverter's trip point, which moves 4x over corners.
 
 Enable: en high closes men and lets the reference flow; en low opens it and
 mpu pulls pb, and through rbp gp, to vdd, so mp and the whole block are off.
-The MIM DC blocks let the ports sit at 0 V. No ideal element: every device is
+The MIM DC blocks let the ports sit at 0 V.
+
+Antenna protection: the gate net joins mn's gate to the MIM top plates of cin
+and cc (TopMetal1, about 860x mn's gate area; the kit's antenna deck allows
+200x without a diode). dant, a kit dantenna (n+ cathode on the gate, anode the
+substrate, i.e. vss), is reverse-biased at the gate's ~0.7 V and lets the
+deck allow 20000x. rf does not count as protection: the deck does not see
+through the rppd body (PolyRes, not GatPoly) to out's drain diffusion.
+
+No ideal element: every device is
 a kit device, and the same object writes the ngspice netlist, the LVS netlist
 and the layout, so they cannot drift.
 """
@@ -26,13 +35,14 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..devices import Cap, Device, Mos, Res, subckt
+from ..devices import Cap, Device, Diode, Mos, Res, subckt
 from ..sizing import Sizing, load_sizing
 
 NAME = "lna_c"
 PORTS = ("rfin", "rfout", "en", "vdd", "vss")
 DEVICE_KINDS = {"mn": "mos", "mp": "mos", "mb": "mos", "mpu": "mos", "men": "mos",
-                "rb": "res", "rbp": "res", "rf": "res", "cin": "cap", "cout": "cap", "cc": "cap"}
+                "rb": "res", "rbp": "res", "rf": "res", "cin": "cap", "cout": "cap", "cc": "cap",
+                "dant": "diode"}
 
 
 @dataclass(frozen=True)
@@ -60,6 +70,8 @@ class LnaC:
             Cap("cin", a="gate", b="rfin", size=z["cin"]),
             Cap("cout", a="out", b="rfout", size=z["cout"]),
             Cap("cc", a="gate", b="gp", size=z["cc"]),
+            # antenna protection of mn's gate: anode the substrate (vss), cathode the gate
+            Diode("dant", anode="vss", cathode="gate", size=z["dant"]),
         )
 
     def spice(self) -> str:
@@ -68,7 +80,7 @@ class LnaC:
                       header=f"{self.name}: schematic netlist written by heron from {self.sizing.path}")
 
     def cdl(self) -> str:
-        """LVS netlist (M/R/C element lines, as the kit's LVS reads them)."""
+        """LVS netlist (M/R/C/D element lines, as the kit's LVS reads them)."""
         return subckt(self.name, self.ports, self.devices(), cdl=True,
                       header=f"{self.name}: LVS netlist written by heron from {self.sizing.path}")
 
@@ -76,7 +88,7 @@ class LnaC:
         """The block's layout (klayout.db.Layout, top cell = self.name).
 
         `fault` plants a layout-only fault for the CI fault runs: "none",
-        "en_open", "mn_narrow", "m1_spacing".
+        "en_open", "mn_narrow", "m1_spacing", "ant_unprotected".
         """
         from ..layout.lna_c import draw
         return draw(self, fault=fault)

@@ -33,6 +33,10 @@ RF choices:
   it feeds.
 * rf sits between mn's right ptap and mp's NWell: its lower head on the gate
   stack, its upper head stacked to the out bus.
+* dant, the gate's antenna diode (dantenna), sits under the left end of the
+  gate stack, below its Metal1 band: its cathode joins the gate at Metal1 (so
+  it protects the gate from the first metal on), its anode is the substrate,
+  tied to vss by mn's ptaps 2 um away.
 * The bias column (rbp, rb, men + ptap, mb and mpu in their own NWell + ntap)
   is under mp's right end, between cc and cout; it is DC only.
 * Nothing but a cap's own plate connection is under a MIM.
@@ -42,7 +46,8 @@ Metal3, vdd on Metal5 (rails); en on Metal2 above the rails.
 
 Faults (layout only, everything else identical): en_open cuts the en wire
 between the pin and the men/mpu gates; mn_narrow draws mn at 0.8x W (same
-ng); m1_spacing adds one floating Metal1 square 0.10 um from a tie's Metal1.
+ng); m1_spacing adds one floating Metal1 square 0.10 um from a tie's Metal1;
+ant_unprotected leaves out the antenna diode and its Metal1 (DRC Ant.b).
 """
 
 from __future__ import annotations
@@ -56,7 +61,7 @@ import klayout.db as db
 from . import pcells as pc
 from .tech import LAYERS, METALS, RULES, MetalName
 
-FAULTS = ("none", "en_open", "mn_narrow", "m1_spacing")
+FAULTS = ("none", "en_open", "mn_narrow", "m1_spacing", "ant_unprotected")
 MN_NARROW_FACTOR = 0.8
 #: M1.b violation planted by the m1_spacing fault (rule minimum 0.18 um)
 M1_FAULT_GAP_UM = 0.10
@@ -80,6 +85,8 @@ DRN_FRAC = 0.67  # drain pads from two thirds up
 PIN_STACK_UM = 2.0  # RF pin stack width (TopMetal2 min width)
 RF_EXT_UM = 4.0  # Metal5 widening of a bottom plate towards its RF pin
 EN_W_UM = 0.3  # en wire (Metal1)
+DIODE_IN_UM = 0.3  # antenna diode's Activ from the gate stack's left end
+DIODE_BELOW_UM = 0.45  # its Activ top below the stack's Metal1 band (room for its Metal1 endcap)
 
 
 def _dn(v: float) -> float:
@@ -251,6 +258,8 @@ def draw(block, fault: str = "none") -> db.Layout:
                                _up(cc.mim_um.left_um + GATE_BRIDGE_UM), y_st_top))
     pc.rect(top, "Metal1", (rf.a_um.left_um, y_st_top - STACK_M1_UM, rf.a_um.right_um,
                             rf.a_um.top_um))
+    if fault != "ant_unprotected":
+        _antenna_diode(top, z["dant"], gate_stack, round(y_st_top - STACK_M1_UM, 4))
     # gp: stack under mp + cc's bottom plate widened up to it
     gp_stack = _gate_stack(top, mp, mp.gate_um.right_um, y_st_bot, y_st_top, "Metal5")
     pc.rect(top, "Metal5", (gp_stack.left_um, _up(cc.mim_um.top_um + 0.05),
@@ -398,6 +407,25 @@ def draw(block, fault: str = "none") -> db.Layout:
         x_r = round(t.left_um - M1_FAULT_GAP_UM, 4)
         pc.rect(top, "Metal1", (x_r - 0.4, _up(t.bottom_um + 0.5), x_r, _up(t.bottom_um + 0.9)))
     return ly
+
+
+def _antenna_diode(top: db.Cell, size, stack: pc.BoxUm, y_m1: float) -> pc.DiodePlacement:
+    """The gate's dantenna under the gate stack's left end, its cathode joined
+    to the stack's Metal1 band (y_m1 up) by a Metal1 strap; the anode is the
+    substrate (vss through the ties). Nothing else of the layout moves."""
+    if size.model != "dantenna":
+        raise ValueError(f"lna_c's layout draws the antenna diode as dantenna (n+ in the substrate), "
+                         f"not {size.model!r}; a dpantenna needs its own NWell tie: use dantenna")
+    x = _up(stack.left_um + DIODE_IN_UM)
+    y = _dn(y_m1 - DIODE_BELOW_UM - size.l_um)
+    if y < stack.bottom_um:
+        raise ValueError(f"antenna diode l={size.l_um} um does not fit under the gate stack "
+                         f"({stack.top_um - stack.bottom_um:.2f} um tall); keep it small")
+    d = pc.place_dantenna(top, x, y, size.w_um, size.l_um)
+    c = d.cathode_um  # M1.c1: Metal1 beyond the contacts by the endcap on all sides
+    e = RULES.m1_endcap_enc_cont_um
+    pc.rect(top, "Metal1", (_dn(c.left_um - e), _dn(c.bottom_um - e), _up(c.right_um + e), y_m1 + 0.1))
+    return d
 
 
 def _activ_w(kind: str, size) -> float:
