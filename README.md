@@ -136,5 +136,21 @@ Decisions:
   substrate capacitance this is most of the 3 dB that S11 loses from schematic
   to extracted. The extraction is kept as the kit gives it, and the stage is
   sized (55/95 um, not 80/136 um) so that S11 holds after it.
+- Antenna protection: the gate net joins mn's 7.15 um2 of gate to about
+  6,150 um2 of MIM top plates (cin, cc), which the kit's antenna deck (run with
+  DRC) refuses without a diode (Ant.b, ratio 200). A kit `dantenna` of the
+  PCell's minimum, 0.48 x 0.48 um (0.23 um2 against Ant.g's 0.16), sits under
+  mn's gate stack, joined to the gate at Metal1, anode in the substrate (vss);
+  it is a device of the block (netlist, LVS with its area and perimeter,
+  extraction) and costs 0.21 fF reverse-biased at the gate's 0.69 V (0.1 % of
+  the gate node's capacitance, left out of the hand analysis). The kit's
+  ngspice model of it steps its current 160x at -78 mV (a very soft breakdown
+  fit, nbv 48.9, puts ngspice's breakdown knee at -24 V): at tt C's off-state
+  gate sits on the step (no DC solution), at ss_hot the wake-up crawled across
+  it in 0.3 ps steps. The benches set nbv = 1 (`altermod`,
+  `heron/benches.py` DIODE_MODEL_FIX); the capacitance is unchanged.
+  The feedback rppd to the drains does not count as protection: the deck
+  does not connect through its body (PolyRes, not GatPoly). Layout fault
+  `ant_unprotected` (the same layout without the diode) must fail Ant.b.
 - Planted fault "feedback rppd at a third of its size": drawn at a third of its
   width, i.e. about three times its resistance; S11 and K catch it.
