@@ -16,6 +16,7 @@ from conftest import ROOT
 from heron import flow
 from heron.check import Miss, compare_misses, holds, judge, misses_markdown, read_misses, window_worst
 from heron.figures import ROW_FIELDS, Figures
+from heron.signoff import DRC_DECKS
 from heron.spec import load_spec
 
 S = load_spec(ROOT / "spec" / "spec.toml")
@@ -91,7 +92,9 @@ def test_zero_count_gate():
 
 def _fake_build(tmp_path, drc_n: int, lvs_ok: bool, tweak: dict | None = None):
     p = flow.BuildPaths(tmp_path, "lna_c")
-    p.drc.write_text(json.dumps({"violations": drc_n, "by_rule": {"M1.b": drc_n} if drc_n else {}}))
+    # a DRC run records its decks; the check refuses a run without the antenna deck
+    p.drc.write_text(json.dumps({"violations": drc_n, "by_rule": {"M1.b": drc_n} if drc_n else {},
+                                 "decks": list(DRC_DECKS)}))
     p.lvs.write_text(json.dumps({"match": lvs_ok, "reasons": [] if lvs_ok else ["net en unmatched"]}))
     p.pex.write_text("Xm1 a b c d sg13_lv_nmos w=1u l=0.13u\n")
     good = {r.name: (r.limit + 1 if r.kind in ("min", "window_min") else r.limit - 1) for r in S.rows}
@@ -108,6 +111,9 @@ def test_check_step_gates_drc_lvs_and_misses(tmp_path):
     assert flow.check("c", p, misses).failures == []
     p, misses = _fake_build(tmp_path, 1, True)          # one DRC item: fails
     assert any("DRC" in f for f in flow.check("c", p, misses).failures)
+    p, misses = _fake_build(tmp_path, 0, True)          # DRC without the antenna deck: fails
+    p.drc.write_text(json.dumps({"violations": 0, "by_rule": {}, "decks": ["main", "sg13g2_maximal"]}))
+    assert any("antenna" in f for f in flow.check("c", p, misses).failures)
     p, misses = _fake_build(tmp_path, 0, False)         # LVS mismatch: fails
     assert any("LVS" in f for f in flow.check("c", p, misses).failures)
     p, misses = _fake_build(tmp_path, 0, True, {"nf_db": S.row("nf_db").limit + EPS})
