@@ -161,3 +161,21 @@ def test_kit_model_steps_and_the_bench_fix_removes_the_step(kit, tmp_path):
     assert c_fixed == pytest.approx(dantenna_c_f(0.48, 0.48, V_GATE), rel=0.03)
     assert c_raw == pytest.approx(c_fixed, rel=0.2)  # the step's diffusion term aside
     assert 0.15e-15 < c_fixed < 0.3e-15
+
+
+def test_extraction_keeps_the_diode_as_a_kit_device():
+    """kpex maps the LVS class dantenna back to the kit's subcircuit (w and l from the
+    extracted area and perimeter): the extracted view simulates the same diode."""
+    from heron import flow
+    from heron.pex_reduce import spice_number
+    p = flow.paths("c")
+    if not p.pex.is_file():
+        pytest.fail(f"{p.pex} missing: run `make all` before the tests")
+    z = flow.block("c").sizing["dant"]
+    lines = [l.split() for l in p.pex.read_text().splitlines() if l.startswith("X") and " dantenna " in l]
+    assert len(lines) == 1, lines
+    x = lines[0]
+    assert x[1] == "vss" and x[3] == "dantenna"
+    params = dict(t.split("=") for t in x[4:])
+    assert spice_number(params["w"]) == pytest.approx(z.w_um * 1e-6, rel=1e-3)
+    assert spice_number(params["l"]) == pytest.approx(z.l_um * 1e-6, rel=1e-3)
