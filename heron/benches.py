@@ -32,15 +32,7 @@ class Deck:
     outputs: tuple[str, ...]
 
 
-# The kit's dantenna model (diodes.lib) fits its reverse leakage with a very soft breakdown
-# (darea nbv=48.9, dperim nbv=112.1). ngspice then matches bv/ibv with a knee at a negative
-# voltage (about -24 V), skips its reverse branch and steps the current 160x (0.2 to 37 pA)
-# at -3 n kT/q (-78 mV at 27 C): C's off-state gate sits on that step at tt (no DC solution:
-# the wake-up bench never starts) and crosses it at ss_hot (0.3 ps time steps). nbv = 1
-# (ngspice's default) keeps the measured bv and ibv, moves the knee to about -11 V and
-# leaves the junction capacitance as it is; tests/test_diode.py shows the step and its removal.
-DIODE_MODEL_FIX = ("altermod darea nbv=1", "altermod dperim nbv=1")
-_CONTROL = "\n".join((".control", *DIODE_MODEL_FIX, "set wr_singlescale", "set wr_vecnames"))
+_CONTROL = "\n".join((".control", "set wr_singlescale", "set wr_vecnames"))
 
 
 def _head(s: BenchSetup, bench: str) -> str:
@@ -50,7 +42,7 @@ def _head(s: BenchSetup, bench: str) -> str:
 .lib cornerMOSlv.lib {c.mos}
 .lib cornerRES.lib {c.res}
 .lib cornerCAP.lib {c.cap}
-* protection diodes (dantenna): no corner sections (cornerDIO.lib's differ only in the Schottky)
+* protection diodes (dantenna, dpantenna): no corner sections (cornerDIO.lib's differ only in the Schottky)
 .include diodes.lib
 .include {s.netlist_file}
 .temp {c.temp_c:g}

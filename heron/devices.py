@@ -236,7 +236,8 @@ class Cap:
 
 @dataclass(frozen=True)
 class Diode:
-    """A kit diode; for dantenna the anode is the substrate (p), the cathode the n+ Activ."""
+    """A kit diode: dantenna, anode the substrate (p), cathode the n+ Activ; dpantenna,
+    anode the p+ Activ, cathode its NWell."""
     name: str
     anode: str
     cathode: str

@@ -333,7 +333,7 @@ def circuit_c(z: dict, tables: GmIdTables, c: Corner) -> tuple[Circuit, float, f
         Cap("out", "rfout", cout),
         *mos(mn, "out", "gate", "0"), *mos(mp, "out", "gp", "0"),
     ]
-    # the antenna diode dant is left out: 0.21 fF at the gate's reverse bias (hand.dantenna_c_f;
+    # the antenna diode dant is left out: about 0.2 fF at its reverse bias (hand.antenna_diode_c_f;
     # less in band behind the kit model's ~1 Mohm series resistance), 0.1 % of the gate node's
     # ~180 fF (mn's 70 fF and mp's 119 fF through cc at tt)
     pdc = c.vdd_v * (mp.id_a + m.i_ref_a)

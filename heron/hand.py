@@ -95,13 +95,21 @@ def cmim_f(w_um: float, l_um: float, cap_section: str) -> float:
     return carea * w_um * l_um + cjsw * 2 * (w_um + l_um)
 
 
-def dantenna_c_f(w_um: float, l_um: float, v_rev_v: float) -> float:
-    """Junction capacitance of the kit's dantenna at a reverse bias (diodes.lib): the area
-    term (model darea, cj0 per um2) and the perimeter term (dperim, cj per um), each
-    C0 (1 + V/vj)^-m. Its series resistance (rs per area, ~1 Mohm here) hides most of it
-    in band; this is the low-frequency value, the most it can add."""
-    a = _model_text_params("diodes.lib", ".MODEL darea", "\n")
-    p = _model_text_params("diodes.lib", ".MODEL dperim", "\n")
+# diodes.lib: each protection diode is an area model and a perimeter model (and corners, cj=0)
+_DIODE_MODELS = {"dantenna": ("darea", "dperim"), "dpantenna": ("dparea", "dpperim")}
+
+
+def antenna_diode_c_f(model: str, w_um: float, l_um: float, v_rev_v: float) -> float:
+    """Junction capacitance of a kit protection diode at a reverse bias (diodes.lib): the
+    area term (per um2) and the perimeter term (per um), each C0 (1 + V/vj)^-m. Its series
+    resistance (rs per area, about 1 Mohm here) hides most of it in band; this is the
+    low-frequency value, the most it can add."""
+    if model not in _DIODE_MODELS:
+        raise ValueError(f"{model!r}: not a kit protection diode; use {' or '.join(_DIODE_MODELS)}")
+    area_name, perim_name = _DIODE_MODELS[model]
+    a = _model_text_params("diodes.lib", f".MODEL {area_name} ", "\n")
+    p = _model_text_params("diodes.lib", f".MODEL {perim_name} ", "\n")
     area_um2, perim_um = w_um * l_um, 2 * (w_um + l_um)
-    return (a["cj0"] * area_um2 * (1 + v_rev_v / a["vj"]) ** -a["m"]
+    c_area = a.get("cj0", a.get("cj"))  # darea names it cj0, dparea cj
+    return (c_area * area_um2 * (1 + v_rev_v / a["vj"]) ** -a["m"]
             + p["cj"] * perim_um * (1 + v_rev_v / p["vj"]) ** -p["m"])

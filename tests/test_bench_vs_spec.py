@@ -97,7 +97,7 @@ def test_decks_carry_the_corner_models_temperature_and_supply(tasks):
         if deck.name != "wakeup":                     # enable held high at the corner's supply
             assert _num(r"^Ven en 0 dc (\S+)$", t, where) == pytest.approx(c.vdd_v, rel=1e-9), where
         net = f"{BLOCK.name}.{'pex.' if view == 'extracted' else ''}spice"
-        # the block's netlist and the kit's diode models (the block's dantenna)
+        # the block's netlist and the kit's diode models (the block's dpantenna)
         assert sorted(re.findall(r"^\.include (\S+)$", t, re.M)) == sorted([net, "diodes.lib"]), where
         assert _one(r"^Xdut rfin rfout en vdd 0 (\S+)$", t, where).group(1) == BLOCK.name
 

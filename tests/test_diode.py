@@ -5,9 +5,11 @@ The ngspice line must name the kit's subcircuit (diodes.lib: `.subckt dantenna
 kit's LVS reads (terminals A C; A = w l and P = 2 (w + l) when a/p are
 missing, which is what its extractor measures on the drawn Activ).
 
-The kit's model in ngspice: its current steps at -3 n kT/q (the reason for the
-benches' DIODE_MODEL_FIX, heron/benches.py), the fix removes the step, and the
-junction capacitance is the one the hand formula reads from diodes.lib.
+The kit's models in ngspice: dantenna's current steps 160x at -3 n kT/q (its
+soft-breakdown fit), where a dantenna to vss on C's gate would sit when the
+block is off; that is why C uses dpantenna to vdd, which stays reverse-biased
+by 0.4 V or more and is smooth there. The junction capacitance is the one the
+hand formula reads from diodes.lib.
 """
 from __future__ import annotations
 
@@ -19,10 +21,9 @@ import pytest
 
 from conftest import ROOT
 from heron import ngspice
-from heron.benches import DIODE_MODEL_FIX
 from heron.blocks.lna_c import DEVICE_KINDS, LnaC
 from heron.devices import Diode, DiodeSize
-from heron.hand import dantenna_c_f
+from heron.hand import antenna_diode_c_f
 from heron.kit import LIMITS
 from heron.sizing import load_sizing
 from heron.units import InputError
@@ -59,9 +60,9 @@ def test_block_c_carries_the_diode_on_the_gate():
     b = LnaC.from_file(ROOT / "spec" / "sizing_c.toml")
     assert DEVICE_KINDS["dant"] == "diode"
     d = {x.name: x for x in b.devices()}["dant"]
-    assert (d.anode, d.cathode, d.size.model) == ("vss", "gate", "dantenna")
-    assert "Xdant vss gate dantenna " in b.spice()
-    assert "Ddant vss gate dantenna " in b.cdl()
+    assert (d.anode, d.cathode, d.size.model) == ("gate", "vdd", "dpantenna")
+    assert "Xdant gate vdd dpantenna " in b.spice()
+    assert "Ddant gate vdd dpantenna " in b.cdl()
     # small (the PCell's minimum) and counted by the antenna deck
     assert d.size.area_um2 > LIMITS.diode_area_min_um2
     assert (d.size.w_um, d.size.l_um) == (LIMITS.diode_w_min_um, LIMITS.diode_l_min_um)
@@ -133,16 +134,17 @@ def test_diode_limits_are_the_kits(kit):
 V_GATE = 0.69  # C's gate at tt (the output's DC level; schematic op 0.687 V)
 
 
-def _kit_diode(folder, fix: tuple[str, ...]) -> tuple[list[float], float]:
-    """The kit's dantenna alone at 27 C: reverse current over 66..90 mV (across
-    3 n kT/q = 78 mV) and the capacitance at V_GATE reverse (1 MHz)."""
+def _kit_diode(folder, model: str, v_from: float, v_to: float, v_step: float,
+               v_c: float) -> tuple[list[float], float]:
+    """One kit diode alone at 27 C: reverse current over v_from..v_to and its
+    capacitance at v_c reverse (1 MHz)."""
     deck = "\n".join([
-        "* the kit's dantenna alone: reverse I-V across 3 n kT/q, C at the gate's bias",
+        f"* the kit's {model} alone: reverse I-V and C",
         ".include diodes.lib", ".temp 27",
-        "Vk k 0 dc 0", "Xd 0 k dantenna w=0.48u l=0.48u",
-        f"Vc c 0 dc {V_GATE} ac 1", "Xc 0 c dantenna w=0.48u l=0.48u",
-        ".control", *fix, "set wr_singlescale", "set wr_vecnames",
-        "dc Vk 0.066 0.090 0.002", "let id = -i(vk)", "wrdata iv.txt id",
+        "Vk k 0 dc 0", f"Xd 0 k {model} w=0.48u l=0.48u",
+        f"Vc c 0 dc {v_c} ac 1", f"Xc 0 c {model} w=0.48u l=0.48u",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"dc Vk {v_from} {v_to} {v_step}", "let id = -i(vk)", "wrdata iv.txt id",
         "ac lin 1 1e6 1e6", "let cj = -imag(i(vc)) / (2 * pi * frequency)", "wrdata c.txt cj",
         ".endc", ".end", ""])
     r = ngspice.run(ngspice.prepare(folder, deck, {}, {}), ("iv.txt", "c.txt"))
@@ -150,21 +152,31 @@ def _kit_diode(folder, fix: tuple[str, ...]) -> tuple[list[float], float]:
     return iv, float(ngspice.read_wrdata(r.folder / "c.txt")["cj"][0].real)
 
 
-def test_kit_model_steps_and_the_bench_fix_removes_the_step(kit, tmp_path):
-    raw, c_raw = _kit_diode(tmp_path / "kit", ())
-    fixed, c_fixed = _kit_diode(tmp_path / "fixed", DIODE_MODEL_FIX)
-    jump = max(b / a for a, b in zip(raw, raw[1:]))
-    assert jump > 20, f"the kit's dantenna no longer steps ({jump:.1f}x): drop DIODE_MODEL_FIX"
-    assert max(b / a for a, b in zip(fixed, fixed[1:])) < 1.2, fixed
-    assert max(fixed) < 1e-12                        # sub-pA at these reverse biases
+def _jump(iv: list[float]) -> float:
+    return max(max(b / a, a / b) for a, b in zip(iv, iv[1:]))
+
+
+def test_dantenna_steps_near_zero_which_is_why_c_uses_dpantenna(kit, tmp_path):
+    """dantenna's current jumps across -3 n kT/q (78 mV at 27 C), where C's gate sat
+    with the block off (78.5 mV at tt: no DC solution for the wake-up bench): the
+    reason for dpantenna to vdd. If the kit's model loses the step, the choice may
+    be revisited (spec/sizing_c.toml [dant])."""
+    iv, _ = _kit_diode(tmp_path / "n", "dantenna", 0.066, 0.090, 0.002, V_GATE)
+    assert _jump(iv) > 20, f"the kit's dantenna no longer steps ({_jump(iv):.1f}x)"
+
+
+def test_dpantenna_is_smooth_where_c_biases_it(kit, tmp_path):
+    """Reverse bias vdd - V(gate): 0.43 V (ff_cold, on) to 1.26 V (off); 20 mV steps."""
+    iv, c = _kit_diode(tmp_path / "p", "dpantenna", 0.3, 1.4, 0.02, 1.2 - V_GATE)
+    assert _jump(iv) < 1.2, iv
+    assert max(iv) < 1e-11                            # pA leakage from vdd into the gate
     # the capacitance, which is what the RF figures see, is the hand formula's
-    assert c_fixed == pytest.approx(dantenna_c_f(0.48, 0.48, V_GATE), rel=0.03)
-    assert c_raw == pytest.approx(c_fixed, rel=0.2)  # the step's diffusion term aside
-    assert 0.15e-15 < c_fixed < 0.3e-15
+    assert c == pytest.approx(antenna_diode_c_f("dpantenna", 0.48, 0.48, 1.2 - V_GATE), rel=0.03)
+    assert 0.1e-15 < c < 0.5e-15
 
 
 def test_extraction_keeps_the_diode_as_a_kit_device():
-    """kpex maps the LVS class dantenna back to the kit's subcircuit (w and l from the
+    """kpex maps the LVS class dpantenna back to the kit's subcircuit (w and l from the
     extracted area and perimeter): the extracted view simulates the same diode."""
     from heron import flow
     from heron.pex_reduce import spice_number
@@ -172,10 +184,10 @@ def test_extraction_keeps_the_diode_as_a_kit_device():
     if not p.pex.is_file():
         pytest.fail(f"{p.pex} missing: run `make all` before the tests")
     z = flow.block("c").sizing["dant"]
-    lines = [l.split() for l in p.pex.read_text().splitlines() if l.startswith("X") and " dantenna " in l]
+    lines = [l.split() for l in p.pex.read_text().splitlines() if l.startswith("X") and " dpantenna " in l]
     assert len(lines) == 1, lines
     x = lines[0]
-    assert x[1] == "vss" and x[3] == "dantenna"
+    assert x[2] == "vdd" and x[3] == "dpantenna"
     params = dict(t.split("=") for t in x[4:])
     assert spice_number(params["w"]) == pytest.approx(z.w_um * 1e-6, rel=1e-3)
     assert spice_number(params["l"]) == pytest.approx(z.l_um * 1e-6, rel=1e-3)

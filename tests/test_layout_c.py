@@ -117,11 +117,11 @@ def test_only_the_five_ports_are_labelled() -> None:
 
 def test_every_device_is_drawn() -> None:
     ly = _layout()
-    counts = {n: len(_pcell_instances(ly, n)) for n in ("nmos", "pmos", "rppd", "cmim", "dantenna")}
+    counts = {n: len(_pcell_instances(ly, n)) for n in ("nmos", "pmos", "rppd", "cmim", "dpantenna")}
     devs = _block().devices()
     assert counts["rppd"] == sum(1 for d in devs if d.size.model == "rppd")
     assert counts["cmim"] == sum(1 for d in devs if d.size.model == "cap_cmim")
-    assert counts["dantenna"] == sum(1 for d in devs if d.size.model == "dantenna") == 1
+    assert counts["dpantenna"] == sum(1 for d in devs if d.size.model == "dpantenna") == 1
     # a device may be drawn as several PCells (finger groups): at least one each
     assert counts["nmos"] >= sum(1 for d in devs if getattr(d.size, "model", "") == "sg13_lv_nmos")
     assert counts["pmos"] >= sum(1 for d in devs if getattr(d.size, "model", "") == "sg13_lv_pmos")
@@ -231,7 +231,8 @@ def test_faults_change_nothing_else() -> None:
     """Each planted fault differs from the healthy layout only where planted."""
     good = _layout()
     for fault, changed in (("en_open", {L.metal1}), ("m1_spacing", {L.metal1}),
-                           ("ant_unprotected", {L.activ, L.cont, L.metal1, L.recog_diode})):
+                           ("ant_unprotected", {L.activ, L.cont, L.metal1, L.recog_diode, L.psd,
+                                                L.nwell})):
         bad = _layout(fault)
         for li in good.layer_indexes():
             info = good.get_info(li)
@@ -304,22 +305,27 @@ def test_antenna_diode_is_drawn_on_the_gate_net() -> None:
     assert not piece.interacting(poly).is_empty()
 
 
-def test_antenna_diode_sits_next_to_mn_in_the_substrate() -> None:
+def test_antenna_diode_sits_in_mps_nwell() -> None:
+    """dpantenna: p+ (psd) in an NWell that is one piece with mp's, so mp's ntaps
+    tie its cathode to vdd; within a few um of mn's gate stack and of an ntap."""
     ly = _layout()
     diode = _region(ly, L.activ) & _region(ly, L.recog_diode)
-    assert (diode & _region(ly, L.nwell)).is_empty()  # dantenna: n+ in the p substrate
-    assert (diode & _region(ly, L.psd)).is_empty()
-    # within a few um of mn's gate and of a substrate tie (latch-up, the anode's path to vss)
-    gate = _region(ly, L.gatpoly) & _region(ly, L.activ)
+    assert diode.count() == 1
+    assert (diode - _region(ly, L.psd)).is_empty()
+    nwell = _region(ly, L.nwell).interacting(diode)
+    assert nwell.count() == 1
+    pmos_gate = _region(ly, L.gatpoly) & _region(ly, L.activ) & nwell
+    assert pmos_gate.area() > 0                       # the same NWell as mp
+    ntaps = (_region(ly, L.activ) - _region(ly, L.psd)) & nwell
     near = db.Region(diode.bbox().enlarged(round(5.0 / DBU), round(5.0 / DBU)))
-    assert not (near & gate).is_empty()
-    ptaps = _region(ly, L.activ) & _region(ly, L.psd)
-    assert not (near & ptaps).is_empty()
+    assert not (near & ntaps).is_empty()
+    gate = _region(ly, L.gatpoly) & _region(ly, L.activ) - _region(ly, L.nwell)
+    assert not (db.Region(diode.bbox().enlarged(round(25.0 / DBU), round(25.0 / DBU))) & gate).is_empty()
 
 
 def test_ant_unprotected_fault_has_no_diode() -> None:
     ly = _layout("ant_unprotected")
-    assert _pcell_instances(ly, "dantenna") == []
+    assert _pcell_instances(ly, "dpantenna") == []
     assert _region(ly, L.recog_diode).is_empty()
     assert (_region(ly, L.activ) - _region(_layout(), L.activ)).is_empty()
     # every other device stays

@@ -97,7 +97,7 @@ def test_block_ports_and_devices():
     assert all(l[0] in "MRCD" for l in cdl.splitlines() if l and l[0] not in "*.")
     assert all(l[0] == "X" for l in spice.splitlines() if l and l[0] not in "*.")
     # only kit devices, no ideal element in the block
-    kit = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "dantenna")
+    kit = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "dantenna", "dpantenna")
     models = {l.split()[5] if l[0] in "XM" and len(l.split()) > 5 and l.split()[5].startswith("sg13") else
               next(t for t in l.split() if t in kit)
               for l in spice.splitlines() if l.startswith("X")}

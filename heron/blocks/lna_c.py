@@ -21,9 +21,11 @@ The MIM DC blocks let the ports sit at 0 V.
 
 Antenna protection: the gate net joins mn's gate to the MIM top plates of cin
 and cc (TopMetal1, about 860x mn's gate area; the kit's antenna deck allows
-200x without a diode). dant, a kit dantenna (n+ cathode on the gate, anode the
-substrate, i.e. vss), is reverse-biased at the gate's ~0.7 V and lets the
-deck allow 20000x. rf does not count as protection: the deck does not see
+200x without a diode). dant, a kit dpantenna (p+ anode on the gate, cathode
+the NWell, i.e. vdd), is reverse-biased by vdd - V(gate), 0.5 V on and 1.2 V
+off, and lets the deck allow 20000x. (A dantenna to vss would sit at 0.08 V
+when the block is off, on the kit model's current step at -3 n kT/q: no DC
+solution; tests/test_diode.py.) rf does not count as protection: the deck does not see
 through the rppd body (PolyRes, not GatPoly) to out's drain diffusion.
 
 No ideal element: every device is
@@ -88,8 +90,8 @@ class LnaC:
             Cap("cin", a="gate", b="rfin", size=z["cin"]),
             Cap("cout", a="out", b="rfout", size=z["cout"]),
             Cap("cc", a="gate", b="gp", size=z["cc"]),
-            # antenna protection of mn's gate: anode the substrate (vss), cathode the gate
-            Diode("dant", anode="vss", cathode="gate", size=z["dant"]),
+            # antenna protection of mn's gate: anode the gate (p+), cathode mp's NWell (vdd)
+            Diode("dant", anode="gate", cathode="vdd", size=z["dant"]),
         )
 
     def spice(self) -> str:

@@ -33,10 +33,10 @@ RF choices:
   it feeds.
 * rf sits between mn's right ptap and mp's NWell: its lower head on the gate
   stack, its upper head stacked to the out bus.
-* dant, the gate's antenna diode (dantenna), sits under the left end of the
-  gate stack, below its Metal1 band: its cathode joins the gate at Metal1 (so
-  it protects the gate from the first metal on), its anode is the substrate,
-  tied to vss by mn's ptaps 2 um away.
+* dant, the gate's antenna diode (dpantenna), sits right of the gate stack,
+  under the left end of mp's NWell (merged with it): its p+ anode joins the
+  stack's Metal1 band (so it protects the gate from the first metal on), its
+  cathode is the NWell, tied to vdd by mp's ntaps.
 * The bias column (rbp, rb, men + ptap, mb and mpu in their own NWell + ntap)
   is under mp's right end, between cc and cout; it is DC only.
 * Nothing but a cap's own plate connection is under a MIM.
@@ -85,8 +85,6 @@ DRN_FRAC = 0.67  # drain pads from two thirds up
 PIN_STACK_UM = 2.0  # RF pin stack width (TopMetal2 min width)
 RF_EXT_UM = 4.0  # Metal5 widening of a bottom plate towards its RF pin
 EN_W_UM = 0.3  # en wire (Metal1)
-DIODE_IN_UM = 0.3  # antenna diode's Activ from the gate stack's left end
-DIODE_BELOW_UM = 0.45  # its Activ top below the stack's Metal1 band (room for its Metal1 endcap)
 
 
 def _dn(v: float) -> float:
@@ -259,7 +257,8 @@ def draw(block, fault: str = "none") -> db.Layout:
     pc.rect(top, "Metal1", (rf.a_um.left_um, y_st_top - STACK_M1_UM, rf.a_um.right_um,
                             rf.a_um.top_um))
     if fault != "ant_unprotected":
-        _antenna_diode(top, z["dant"], gate_stack, round(y_st_top - STACK_M1_UM, 4))
+        _antenna_diode(top, z["dant"], gate_stack, round(y_st_top - STACK_M1_UM, 4), y_st_top,
+                       x_nw, _dn(y0 - RULES.nwell_enc_pactiv_um))
     # gp: stack under mp + cc's bottom plate widened up to it
     gp_stack = _gate_stack(top, mp, mp.gate_um.right_um, y_st_bot, y_st_top, "Metal5")
     pc.rect(top, "Metal5", (gp_stack.left_um, _up(cc.mim_um.top_um + 0.05),
@@ -409,22 +408,28 @@ def draw(block, fault: str = "none") -> db.Layout:
     return ly
 
 
-def _antenna_diode(top: db.Cell, size, stack: pc.BoxUm, y_m1: float) -> pc.DiodePlacement:
-    """The gate's dantenna under the gate stack's left end, its cathode joined
-    to the stack's Metal1 band (y_m1 up) by a Metal1 strap; the anode is the
-    substrate (vss through the ties). Nothing else of the layout moves."""
-    if size.model != "dantenna":
-        raise ValueError(f"lna_c's layout draws the antenna diode as dantenna (n+ in the substrate), "
-                         f"not {size.model!r}; a dpantenna needs its own NWell tie: use dantenna")
-    x = _up(stack.left_um + DIODE_IN_UM)
-    y = _dn(y_m1 - DIODE_BELOW_UM - size.l_um)
-    if y < stack.bottom_um:
-        raise ValueError(f"antenna diode l={size.l_um} um does not fit under the gate stack "
-                         f"({stack.top_um - stack.bottom_um:.2f} um tall); keep it small")
-    d = pc.place_dantenna(top, x, y, size.w_um, size.l_um)
-    c = d.cathode_um  # M1.c1: Metal1 beyond the contacts by the endcap on all sides
+def _antenna_diode(top: db.Cell, size, stack: pc.BoxUm, y_m1: float, y_top: float,
+                   x_nw: float, y_nw: float) -> pc.DiodePlacement:
+    """The gate's dpantenna just right of the gate stack, under the left end of
+    mp's NWell (left edge x_nw, bottom y_nw): its p+ anode joins the stack's
+    Metal1 band (y_m1..y_top) by a Metal1 strap, so it protects the gate from
+    the first metal on; its NWell is merged with mp's, which mp's ntaps tie to
+    vdd (the cathode). Nothing else of the layout moves."""
+    if size.model != "dpantenna":
+        raise ValueError(f"lna_c's layout draws the antenna diode as dpantenna (p+ in mp's NWell), "
+                         f"not {size.model!r}: a dantenna on this gate sits at the kit model's "
+                         f"step near 0 V when the block is off (spec/sizing_c.toml [dant])")
+    enc = RULES.nwell_enc_pactiv_um  # the PCell's NWell around its Activ
+    y = _dn((y_m1 + y_top) / 2 - size.l_um / 2)
+    d = pc.place_antenna_diode(top, "dpantenna", _up(x_nw + enc), y, size.w_um, size.l_um)
+    nw = d.nwell_um
+    if nw is None or nw.top_um >= y_nw:
+        raise ValueError(f"dpantenna l={size.l_um} um reaches into mp's NWell row; keep it small")
+    pc.rect(top, LAYERS.nwell, (x_nw, nw.bottom_um, nw.right_um, y_nw + 0.1))  # one NWell with mp's
+    t = d.terminal_um  # M1.c1: Metal1 beyond the contact by the endcap on all sides
     e = RULES.m1_endcap_enc_cont_um
-    pc.rect(top, "Metal1", (_dn(c.left_um - e), _dn(c.bottom_um - e), _up(c.right_um + e), y_m1 + 0.1))
+    pc.rect(top, "Metal1", (round(stack.right_um - 0.1, 4), min(y_m1, _dn(t.bottom_um - e)),
+                            _up(t.right_um + e), max(y_top, _up(t.top_um + e))))
     return d
 
 

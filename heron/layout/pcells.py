@@ -456,33 +456,46 @@ def place_cmim(cell: db.Cell, x_um: float, y_um: float, w_um: float, l_um: float
 # ---------------------------------------------------------------- diodes
 
 
+ANTENNA_DIODES = ("dantenna", "dpantenna")
+
+
 @dataclass(frozen=True)
 class DiodePlacement:
-    """dantenna: n+ Activ in the substrate (cathode) with Cont and Metal1 over
-    it. The anode is the substrate itself: no drawn terminal, the caller's
-    substrate ties (vss) are its connection, as the kit's LVS extracts it."""
+    """A kit protection diode: its Activ with Cont and Metal1 over it.
 
+    dantenna: n+ in the substrate; the Activ is the cathode, the anode the
+    substrate (the caller's ptaps, vss). dpantenna: p+ in the PCell's own
+    NWell; the Activ is the anode, the cathode the NWell (the caller merges it
+    with a tied NWell). The other terminal has no drawn shape, as the kit's LVS
+    extracts it."""
+
+    model: str
     w_um: float
     l_um: float
-    cathode_um: BoxUm  # Metal1 over the contact(s): join the protected net here
+    terminal_um: BoxUm  # Metal1 over the contact(s): join the protected net here
     activ_um: BoxUm  # the diode (its area and perimeter are what LVS compares)
     recog_um: BoxUm  # Recog.diode marker (99/31)
+    nwell_um: BoxUm | None  # dpantenna: the PCell's NWell around the Activ
     bbox_um: BoxUm
 
 
-def place_dantenna(cell: db.Cell, x_um: float, y_um: float, w_um: float,
-                   l_um: float) -> DiodePlacement:
-    """dantenna with its Activ from (x, y) to (x + w, y + l).
+def place_antenna_diode(cell: db.Cell, model: str, x_um: float, y_um: float, w_um: float,
+                        l_um: float) -> DiodePlacement:
+    """dantenna or dpantenna with its Activ from (x, y) to (x + w, y + l).
     The PCell draws a size below its minimum at the minimum without an error;
     refuse it here so the layout cannot drift from the netlist."""
-    dev = _pcell(cell.layout(), "dantenna", {"w": _unit(w_um), "l": _unit(l_um)})
+    if model not in ANTENNA_DIODES:
+        raise ValueError(f"{model!r} is not a kit protection diode; use {' or '.join(ANTENNA_DIODES)}")
+    dev = _pcell(cell.layout(), model, {"w": _unit(w_um), "l": _unit(l_um)})
     at = _place(cell, dev, x_um, y_um)
     activ = _bbox(dev, LAYERS.activ, at)
     if (activ.width(), activ.height()) != (_to_dbu(w_um), _to_dbu(l_um)):
-        raise ValueError(f"dantenna {w_um}x{l_um} um drawn as {_um(activ)}: below the PCell "
+        raise ValueError(f"{model} {w_um}x{l_um} um drawn as {_um(activ)}: below the PCell "
                          "minimum; enlarge it")
-    return DiodePlacement(w_um=w_um, l_um=l_um, cathode_um=_um(_bbox(dev, LAYERS.metal1, at)),
-                          activ_um=_um(activ), recog_um=_um(_bbox(dev, LAYERS.recog_diode, at)),
+    nwell = _um(_bbox(dev, LAYERS.nwell, at)) if model == "dpantenna" else None
+    return DiodePlacement(model=model, w_um=w_um, l_um=l_um,
+                          terminal_um=_um(_bbox(dev, LAYERS.metal1, at)), activ_um=_um(activ),
+                          recog_um=_um(_bbox(dev, LAYERS.recog_diode, at)), nwell_um=nwell,
                           bbox_um=_um(dev.bbox().moved(at)))
 
 

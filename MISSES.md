@@ -9,23 +9,21 @@ release is cut while a row stands under "First release".
 
 ## First release
 
-10 binding figure(s) not met, 121 item(s) not built.
+10 binding figure(s) not met, 118 item(s) not built.
 
 | block | view | corner | item | state | value | limit | brief |
 |---|---|---|---|---|---|---|---|
-| lna_c | extracted | ff_cold | s21_db | miss | 0.738078 | >= 9 | 15 |
-| lna_c | extracted | ss_hot | nf_db | miss | 10.3111 | <= 7.5 | 4 |
-| lna_c | extracted | ss_hot | s21_db | miss | -3.79236 | >= 9 | 15 |
-| lna_c | extracted | tt | nf_db | miss | 7.9011 | <= 7.5 | 4 |
-| lna_c | extracted | tt | s21_db | miss | -1.25625 | >= 9 | 15 |
-| lna_c | schematic | ff_cold | s21_db | miss | 1.36467 | >= 9 | 15 |
-| lna_c | schematic | ss_hot | nf_db | miss | 10.031 | <= 7.5 | 4 |
-| lna_c | schematic | ss_hot | s21_db | miss | -3.37177 | >= 9 | 15 |
-| lna_c | schematic | tt | nf_db | miss | 7.53955 | <= 7.5 | 4 |
-| lna_c | schematic | tt | s21_db | miss | -0.720822 | >= 9 | 15 |
+| lna_c | extracted | ff_cold | s21_db | miss | 0.737298 | >= 9 | 15 |
+| lna_c | extracted | ss_hot | nf_db | miss | 10.3119 | <= 7.5 | 4 |
+| lna_c | extracted | ss_hot | s21_db | miss | -3.79316 | >= 9 | 15 |
+| lna_c | extracted | tt | nf_db | miss | 7.90184 | <= 7.5 | 4 |
+| lna_c | extracted | tt | s21_db | miss | -1.25704 | >= 9 | 15 |
+| lna_c | schematic | ff_cold | s21_db | miss | 1.36417 | >= 9 | 15 |
+| lna_c | schematic | ss_hot | nf_db | miss | 10.0315 | <= 7.5 | 4 |
+| lna_c | schematic | ss_hot | s21_db | miss | -3.37231 | >= 9 | 15 |
+| lna_c | schematic | tt | nf_db | miss | 7.53994 | <= 7.5 | 4 |
+| lna_c | schematic | tt | s21_db | miss | -0.721341 | >= 9 | 15 |
 | - | - | - | comparison table | not built | `build/comparison.md` | - | - |
-| - | - | - | gm/ID tables | not built | `build/gmid/tables.json` | - | - |
-| - | - | - | hand analysis | not built | `build/hand/hand_analysis.md` | - | - |
 | lna_a | - | - | DRC | not built | `build/a/drc.json` | - | - |
 | lna_a | - | - | LEF | not built | `build/a/lna_a.lef` | - | - |
 | lna_a | - | - | LVS | not built | `build/a/lvs.json` | - | - |
@@ -139,7 +137,6 @@ release is cut while a row stands under "First release".
 | lna_c | - | - | LEF | not built | `build/c/lna_c.lef` | - | - |
 | lna_c | - | - | Verilog-A model | not built | `build/c/lna_c.va` | - | - |
 | lna_c | - | - | datasheet | not built | `build/c/datasheet.md` | - | - |
-| lna_c | - | - | fault: ant_unprotected | not built | `build/c/faults.json` | - | - |
 | lna_c | extracted | - | IIP3 two-tone bench | not built | `build/c/figures.json` | - | - |
 | lna_c | extracted | - | Monte Carlo 20-60 runs | not built | `build/c/mc.json` | - | - |
 | lna_c | schematic | - | IIP3 two-tone bench | not built | `build/c/figures.json` | - | - |

@@ -150,17 +150,17 @@ Decisions:
   sized (55/95 um, not 80/136 um) so that S11 holds after it.
 - Antenna protection: the gate net joins mn's 7.15 um2 of gate to about
   6,150 um2 of MIM top plates (cin, cc), which the kit's antenna deck (run with
-  DRC) refuses without a diode (Ant.b, ratio 200). A kit `dantenna` of the
-  PCell's minimum, 0.48 x 0.48 um (0.23 um2 against Ant.g's 0.16), sits under
-  mn's gate stack, joined to the gate at Metal1, anode in the substrate (vss);
-  it is a device of the block (netlist, LVS with its area and perimeter,
-  extraction) and costs 0.21 fF reverse-biased at the gate's 0.69 V (0.1 % of
-  the gate node's capacitance, left out of the hand analysis). The kit's
-  ngspice model of it steps its current 160x at -78 mV (a very soft breakdown
-  fit, nbv 48.9, puts ngspice's breakdown knee at -24 V): at tt C's off-state
-  gate sits on the step (no DC solution), at ss_hot the wake-up crawled across
-  it in 0.3 ps steps. The benches set nbv = 1 (`altermod`,
-  `heron/benches.py` DIODE_MODEL_FIX); the capacitance is unchanged.
+  DRC) refuses without a diode (Ant.b, ratio 200). A kit `dpantenna` of the
+  PCell's minimum, 0.48 x 0.48 um (0.23 um2 against Ant.g's 0.16), sits right
+  of mn's gate stack in the left end of mp's NWell, its p+ anode joined to the
+  gate at Metal1, its cathode the NWell (vdd through mp's ntaps); it is a
+  device of the block (netlist, LVS with its area and perimeter, extraction)
+  and costs about 0.2 fF, reverse-biased by 0.5 V on and 1.2 V off (0.1 % of
+  the gate node's capacitance, left out of the hand analysis). Not `dantenna`
+  to vss: the kit's ngspice model of it steps its current 160x at -78 mV (its
+  very soft breakdown fit), and with the block off C's gate sits at 78 mV:
+  no DC solution for the wake-up bench. `dpantenna` never comes near that
+  point, so the kit's models are used as they are (tests/test_diode.py).
   The feedback rppd to the drains does not count as protection: the deck
   does not connect through its body (PolyRes, not GatPoly). Layout fault
   `ant_unprotected` (the same layout without the diode) must fail Ant.b.

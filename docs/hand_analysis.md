@@ -206,7 +206,7 @@ With a 9 dB rear stage, 3 dB less LNA gain costs the receiver more than 3 dB mor
 | cin | cmim 70 x 70 um | as built (spec/sizing_c.toml, signed off) |
 | cout | cmim 70 x 70 um | as built (spec/sizing_c.toml, signed off) |
 | cc | cmim 35 x 35 um | as built (spec/sizing_c.toml, signed off) |
-| dant | dantenna 0.48 x 0.48 um | as built (spec/sizing_c.toml, signed off) |
+| dant | dpantenna 0.48 x 0.48 um | as built (spec/sizing_c.toml, signed off) |
 
 | corner | device | W (um) | ID (mA) | gm/ID (1/V) | VGS (V) | VDS (V) | fT (GHz) | gamma |
 |---|---|---|---|---|---|---|---|---|
