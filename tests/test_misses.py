@@ -70,7 +70,7 @@ def test_empty_build_lists_every_deliverable(tmp_path):
                       "fault: m1_spacing"):
             assert label in items, (name, label)
     a = {e.item for e in entries if e.block == "lna_a"}
-    assert {"fault: rf_third", "fault: l2_short"} <= a       # the brief's faults of A
+    assert {"fault: rf_third", "fault: l2_short", "spirals: layout, LVS, lumped model"} <= a
     assert ("-", "-", "-", "comparison table") in _keys(entries)
     nxt = [e for e in entries if e.section == "next"]
     assert nxt and all(e.block == "ota_tia" for e in nxt)
