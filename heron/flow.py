@@ -258,7 +258,7 @@ def misses_status(root: Path = ROOT) -> tuple[list, list[str]]:
     """(entries of the misses list, problems) from the build under root."""
     inv = inventory()
     entries, problems = status(inv, spec(), root, repo=ROOT)
-    for key, (cls, _) in BLOCKS.items():
+    for key in BLOCKS:
         if key not in dict(inv.blocks) or inv.name(key) != block(key).name:
             problems.append(f"block {key} ({block(key).name}) is built by the flow but not named in "
                             f"{inv.path} [blocks]; add it there")

@@ -24,8 +24,9 @@ Written by `make misses` (python -m heron misses) from the last full run: every
 binding figure measured and not met, with its value, and every deliverable of
 spec/deliverables.toml not built yet, with the output that will show it. CI
 measures again and fails when this list is out of date either way, or when a
-listed figure is worse than the value recorded here (tolerance: {tol}). No
-release is cut while a row stands under "First release".
+listed figure is worse than the value recorded here by more than
+{tol}.
+No release is cut while a row stands under "First release".
 """
 SECTION_TITLES = {"release": "First release",
                   "next": "Next release (printed; the first release does not wait for it)"}

@@ -4,8 +4,9 @@ Written by `make misses` (python -m heron misses) from the last full run: every
 binding figure measured and not met, with its value, and every deliverable of
 spec/deliverables.toml not built yet, with the output that will show it. CI
 measures again and fails when this list is out of date either way, or when a
-listed figure is worse than the value recorded here (tolerance: 0.05 dB for dB rows, 1 % of the value for the others). No
-release is cut while a row stands under "First release".
+listed figure is worse than the value recorded here by more than
+0.05 dB for dB rows, 1 % of the value for the others.
+No release is cut while a row stands under "First release".
 
 ## First release
 
