@@ -259,8 +259,9 @@ def misses_status(root: Path = ROOT) -> tuple[list, list[str]]:
     inv = inventory()
     entries, problems = status(inv, spec(), root, repo=ROOT)
     for key in BLOCKS:
-        if key not in dict(inv.blocks) or inv.name(key) != block(key).name:
-            problems.append(f"block {key} ({block(key).name}) is built by the flow but not named in "
+        name = block(key).name
+        if dict(inv.blocks).get(key) != name:
+            problems.append(f"block {key} ({name}) is built by the flow but not named in "
                             f"{inv.path} [blocks]; add it there")
     return entries, problems
 

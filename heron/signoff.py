@@ -86,22 +86,17 @@ def _tail(text: str, n: int = 15) -> str:
 # ---------------------------------------------------------------- DRC
 
 
-def drc_categories(lyrdb: Path) -> list[str]:
-    """Every rule category of a report, those without items too (what was checked)."""
+def read_drc_report(lyrdb: Path) -> tuple[list[str], dict[str, int]]:
+    """(every rule category, those without items too: what was checked;
+    items per category, categories without items left out)."""
     rdb = krdb.ReportDatabase("drc")
     rdb.load(str(lyrdb))
-    return [c.name().strip("'") for c in rdb.each_category()]
-
-
-def count_drc_items(lyrdb: Path) -> dict[str, int]:
-    """Items per category; categories without items are not listed."""
-    rdb = krdb.ReportDatabase("drc")
-    rdb.load(str(lyrdb))
+    cats = [c.name().strip("'") for c in rdb.each_category()]
     counts: dict[str, int] = {}
     for item in rdb.each_item():
         name = rdb.category_by_id(item.category_id()).name().strip("'")
         counts[name] = counts.get(name, 0) + 1
-    return dict(sorted(counts.items()))
+    return cats, dict(sorted(counts.items()))
 
 
 def run_drc(gds: Path, run_dir: Path, topcell: str, threads: int = 1) -> DrcResult:
@@ -135,8 +130,7 @@ def run_drc(gds: Path, run_dir: Path, topcell: str, threads: int = 1) -> DrcResu
         raise SignoffError(f"{script} left {', '.join(p.name for p in reports)} in {run_dir}, "
                            "expected one merged *_full.lyrdb; has the kit's runner changed?")
     lyrdb = full[0]
-    by_rule = count_drc_items(lyrdb)
-    cats = drc_categories(lyrdb)
+    cats, by_rule = read_drc_report(lyrdb)
     ant = tuple(c for c in cats if c.startswith("Ant."))
     if not ant:
         raise SignoffError(f"{lyrdb} holds no Ant.* rule: the antenna deck's results are missing; "
