@@ -4,6 +4,8 @@
 #               spirals' own sign-off (make spirals)
 #   make test   all + planted faults + the misses-list check + pytest (what CI runs)
 #   make misses write MISSES.md from the whole build (then review and commit it)
+#   make mc     fixed-seed Monte Carlo, MC_N (60) samples of every kind on both views
+#               (build/<block>/mc_full.json; CI's short run is build/<block>/mc.json)
 # Every step is `python -m heron STEP BLOCK`; outputs go to build/<block>/ only.
 
 export PDK := ihp-sg13g2
@@ -18,7 +20,7 @@ SPIRAL_KEYS := a
 
 SRC := $(wildcard heron/*.py heron/*/*.py) spec/spec.toml
 
-.PHONY: all test check faults misses misscheck milestone venv clean gmid hand spirals $(BLOCKS)
+.PHONY: all test check faults misses misscheck milestone venv clean gmid hand spirals mc $(BLOCKS)
 .DELETE_ON_ERROR:
 
 all: $(BLOCKS) hand spirals
@@ -51,12 +53,22 @@ build/$(1)/figures.json: build/$(1)/$(NAME_$(1)).spice build/$(1)/$(NAME_$(1)).p
 build/$(1)/faults.json: build/$(1)/figures.json
 	$(PY) -m heron faults $(1)
 
-$(1): build/$(1)/figures.json build/$(1)/drc.json build/$(1)/lvs.json
+# the short fixed-seed Monte Carlo CI runs (spec [montecarlo]: samples, ci_kinds; both views)
+build/$(1)/mc.json: build/$(1)/figures.json
+	$(PY) -m heron mc $(1)
+
+$(1): build/$(1)/figures.json build/$(1)/drc.json build/$(1)/lvs.json build/$(1)/mc.json
 	$(PY) -m heron check $(1)
 endef
 $(foreach b,$(BLOCKS),$(eval $(call BLOCK_RULES,$(b))))
 
 faults: $(foreach b,$(BLOCKS),build/$(b)/faults.json)
+
+# More Monte Carlo than CI runs: MC_N samples of every kind (mismatch and process) on
+# both views, printed and written to build/<block>/mc_full.json (make mc MC_N=200)
+MC_N ?= 60
+mc: $(foreach b,$(BLOCKS),build/$(b)/figures.json)
+	for b in $(BLOCKS); do $(PY) -m heron mc $$b --samples $(MC_N) --kinds all --out build/$$b/mc_full.json || exit 1; done
 
 # The spirals of a design, on their own: probe layout, DRC, LVS and coil check, extraction
 # with the lumped models in the coils' place, the models' figures, the probe's faults

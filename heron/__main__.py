@@ -6,6 +6,8 @@ first milestone's hand analysis, written to build/hand/. `python -m heron misses
 writes MISSES.md from the whole build (every block and deliverable);
 `--check` holds the committed MISSES.md to the build instead. `python -m heron
 spirals KEY` signs off the spirals of design KEY on their own (build/KEY/spirals.json).
+`python -m heron mc KEY` runs the fixed-seed Monte Carlo (build/KEY/mc.json: the spec's
+sample count of its CI kinds); `--samples N --kinds all --out FILE` runs more (make mc).
 """
 from __future__ import annotations
 
@@ -20,7 +22,7 @@ from .units import InputError
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="heron", description=__doc__)
     ap.add_argument("step", choices=["netlist", "gds", "drc", "lvs", "pex", "sim", "check", "misses",
-                                     "faults", "gmid", "hand", "spirals"])
+                                     "faults", "gmid", "hand", "spirals", "mc"])
     ap.add_argument("block", nargs="*", help="block key(s): " + ", ".join(flow.BLOCKS)
                     + " (every step but gmid needs one)")
     ap.add_argument("--short", action="store_true", help="gmid: 40 mV VGS step instead of 20 mV (CI)")
@@ -28,9 +30,16 @@ def main(argv: list[str] | None = None) -> int:
                     help="gmid: parallel ngspice runs (default: HERON_JOBS, else the cores)")
     ap.add_argument("--check", action="store_true",
                     help="misses: hold the committed MISSES.md to the build instead of writing it")
+    ap.add_argument("--samples", type=int, default=None,
+                    help="mc: samples of each kind (default: the spec's [montecarlo] samples)")
+    ap.add_argument("--kinds", default=None,
+                    help="mc: comma-separated kinds, or all (default: the spec's ci_kinds)")
+    ap.add_argument("--out", default=None, help="mc: the record to write (default: build/KEY/mc.json)")
     a = ap.parse_args(argv)
     if a.check and a.step != "misses":
         ap.error("--check applies to step misses only")
+    if a.step != "mc" and (a.samples is not None or a.kinds is not None or a.out is not None):
+        ap.error("--samples, --kinds and --out apply to step mc only")
     if a.step == "misses":
         if a.block:
             ap.error("step misses takes no block key: it reads every block's build")
@@ -78,6 +87,8 @@ def main(argv: list[str] | None = None) -> int:
                     print(f"FAIL: {f}")
                 print(f"{b.name} check: {'PASS' if not r.failures else 'FAIL'}")
                 status |= bool(r.failures)
+            elif a.step == "mc":
+                status |= _mc(b, p, a.samples, a.kinds, a.out)
             elif a.step == "faults":
                 from .faults import run_all
                 for r in run_all(key):
@@ -107,6 +118,31 @@ def _misses(check: bool) -> int:
         print(f"FAIL: {f}")
     print(f"misses list check: {'PASS' if not r.failures else 'FAIL'}")
     return 1 if r.failures else 0
+
+
+def _mc(b, p, samples: int | None, kinds: str | None, out: str | None) -> int:
+    """Fixed-seed Monte Carlo of one block; prints its summary (heron/montecarlo.py)."""
+    from pathlib import Path
+    from .montecarlo import summary_lines
+    s = flow.spec()
+    n = s.montecarlo.samples if samples is None else samples
+    if n < 2:
+        raise InputError(f"--samples {n}: a Monte Carlo needs two or more samples for its sigma")
+    names = (s.montecarlo.ci_kinds if kinds is None else
+             tuple(k.name for k in s.montecarlo.kinds) if kinds == "all" else tuple(kinds.split(",")))
+    known = {k.name for k in s.montecarlo.kinds}
+    bad = [k for k in names if k not in known]
+    if bad:
+        raise InputError(f"--kinds {kinds}: unknown kind(s) {', '.join(bad)}; {s.path} [montecarlo] has "
+                         f"{', '.join(sorted(known))} (or give all)")
+    dest = Path(out).resolve() if out else p.mc
+    if dest.suffix != ".json":
+        raise InputError(f"--out {out}: give a .json file; its run folders go beside it")
+    doc = flow.montecarlo(b, s, p, n, names, dest)
+    print(f"== {b.name}: fixed-seed Monte Carlo, {n} samples of {', '.join(names)} "
+          f"({dest.relative_to(flow.ROOT) if dest.resolve().is_relative_to(flow.ROOT) else dest}) ==")
+    print("\n".join(summary_lines(s, doc)))
+    return 0
 
 
 def _spirals(key: str) -> int:

@@ -9,7 +9,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from .spec import Corner, FreqWindow, Spec
+from .spec import Corner, FreqWindow, Spec, TwoToneBench
 
 K_BOLTZMANN = 1.380649e-23
 T0_K = 290.0   # IEEE reference temperature of noise figure
@@ -23,6 +23,7 @@ class BenchSetup:
     netlist_file: str     # file name inside the run folder
     corner: Corner
     z0_ohm: float
+    seed: int | None = None   # Monte Carlo: the sample's seed (.option seed); None: no draw
 
 
 @dataclass(frozen=True)
@@ -35,8 +36,18 @@ class Deck:
 _CONTROL = "\n".join((".control", "set wr_singlescale", "set wr_vecnames"))
 
 
-def _head(s: BenchSetup, bench: str) -> str:
+# Every bench but op (which reads the off state's nanoamperes: on the extracted
+# netlist, about 190 nodes near the supply, it added about 0.2 nA there).
+_RSHUNT = """* 1 Tohm from every node to ground keeps a floating node (a planted open) solvable;
+* it moves no figure (its noise is 1e-10 of the 50 ohm source's)
+.option rshunt=1e12
+"""
+
+
+def _head(s: BenchSetup, bench: str, rshunt: bool = True) -> str:
     c = s.corner
+    seed = "" if s.seed is None else ("* Monte Carlo sample: the sections' agauss/gauss draw from this seed\n"
+                                      f".option seed={s.seed}\n")
     return f"""* {s.block} {bench} bench, {s.view} view, corner {c.name}: {c.mos} {c.res} {c.cap}, {c.temp_c:g} C, {c.vdd_v:g} V
 * run by hand: PDK=ihp-sg13g2 ngspice deck.sp   (this folder's .spiceinit loads the kit)
 .lib cornerMOSlv.lib {c.mos}
@@ -46,10 +57,7 @@ def _head(s: BenchSetup, bench: str) -> str:
 .include diodes.lib
 .include {s.netlist_file}
 .temp {c.temp_c:g}
-* 1 Tohm from every node to ground keeps a floating node (a planted open) solvable;
-* it moves no figure (its noise is 1e-10 of the 50 ohm source's)
-.option rshunt=1e12
-Vdd vdd 0 dc {c.vdd_v:g}
+{seed}{_RSHUNT if rshunt else "* no rshunt: this bench reads nanoamperes (the off-state current)\n"}Vdd vdd 0 dc {c.vdd_v:g}
 Xdut rfin rfout en vdd 0 {s.block}
 """
 
@@ -95,8 +103,11 @@ wrdata noise.txt inoise_spectrum onoise_spectrum
 
 
 def op_deck(s: BenchSetup) -> Deck:
-    """Supply current with enable high (DC power) and with enable low (off state)."""
-    text = _head(s, "op") + f"""Ven en 0 dc {s.corner.vdd_v:g}
+    """Supply current with enable high (DC power) and with enable low (off state).
+
+    Without rshunt: its 1 Tohm per node would add its own current to the off state.
+    """
+    text = _head(s, "op", rshunt=False) + f"""Ven en 0 dc {s.corner.vdd_v:g}
 Rs rfin 0 {s.z0_ohm:g}
 RL rfout 0 {s.z0_ohm:g}
 {_CONTROL}
@@ -156,3 +167,57 @@ wrdata ac{port}.txt v(rfin) v(rfout)
 .end
 """
     return Deck(f"ac{port}", text, (f"ac{port}.txt",))
+
+
+# The IM3 products sit up to 90 dB below the tones: at the default reltol (1e-3) the
+# Newton tolerance moved lna_c's IM3 at -35 dBm (ff_cold) by 2 dB; 1e-4 agreed with
+# 1e-5 within 0.05 dB at the same run time.
+_RELTOL = """* IM3 lies up to 90 dB below the tones: a tighter Newton tolerance than the default 1e-3
+.option reltol=1e-4
+"""
+
+
+def twotone_name(power_dbm: float) -> str:
+    """Run folder of one power of the two-tone bench: twotone_m35 for -35 dBm."""
+    return f"twotone_{'m' if power_dbm < 0 else 'p'}{abs(power_dbm):g}".replace(".", "p")
+
+
+def twotone_deck(s: BenchSetup, tt: TwoToneBench, power_dbm: float) -> Deck:
+    """Two tones of `power_dbm` available power each, in series behind z0; the output at
+    the simulator's time points (at most t_step apart) for the spectrum in heron.measure."""
+    amp = tone_amplitude_v(power_dbm, s.z0_ohm)
+    text = _head(s, f"two-tone {power_dbm:g} dBm") + f"""Ven en 0 dc {s.corner.vdd_v:g}
+* two tones of {power_dbm:g} dBm available power each (EMF amplitude A: P = A^2 / (8 z0))
+V1 src1 0 dc 0 sin(0 {amp:.6g} {tt.f1_hz:.6g})
+V2 src src1 dc 0 sin(0 {amp:.6g} {tt.f2_hz:.6g})
+Rs src rfin {s.z0_ohm:g}
+RL rfout 0 {s.z0_ohm:g}
+{_RELTOL}{_CONTROL}
+save v(rfout)
+* steps capped at t_step; heron.measure puts the output on the t_step grid (6-point
+* interpolation: linearize's linear one would take 0.2 dB off each tone)
+tran {tt.t_step_s:.6g} {tt.t_stop_s:.6g} 0 {tt.t_step_s:.6g}
+wrdata twotone.txt v(rfout)
+.endc
+.end
+"""
+    return Deck(twotone_name(power_dbm), text, ("twotone.txt",))
+
+
+def tone_deck(s: BenchSetup, tt: TwoToneBench, f_hz: float, power_dbm: float) -> Deck:
+    """One tone of `power_dbm` available power for a compression sweep (P1dB): the
+    two-tone bench's settling time and step, then the shortest window of whole cycles."""
+    amp = tone_amplitude_v(power_dbm, s.z0_ohm)
+    name = "tone_" + twotone_name(power_dbm).split("_", 1)[1]
+    text = _head(s, f"single-tone {power_dbm:g} dBm") + f"""Ven en 0 dc {s.corner.vdd_v:g}
+Vs src 0 dc 0 sin(0 {amp:.6g} {f_hz:.6g})
+Rs src rfin {s.z0_ohm:g}
+RL rfout 0 {s.z0_ohm:g}
+{_RELTOL}{_CONTROL}
+save v(rfout)
+tran {tt.t_step_s:.6g} {tt.t_settle_s + tt.tone_window_s(f_hz):.6g} 0 {tt.t_step_s:.6g}
+wrdata tone.txt v(rfout)
+.endc
+.end
+"""
+    return Deck(name, text, ("tone.txt",))

@@ -74,6 +74,19 @@ def holds(kind: str, value: float | None, limit: float, strict: bool) -> bool:
     raise ValueError(f"unknown gate kind {kind!r}")
 
 
+# The two-tone bench's self-check (heron.measure.iip3_from_points): between every two
+# powers the tones must rise 1 dB/dB and the IM3 products 3 dB/dB, within these
+# windows (edges included), or the powers are not in the weakly nonlinear region and
+# the extrapolated IIP3 is refused.
+FUND_SLOPE_DB_PER_DB = (0.8, 1.2)
+IM3_SLOPE_DB_PER_DB = (2.5, 3.5)
+
+
+def in_window(value: float | None, low: float, high: float) -> bool:
+    """low <= value <= high, by the same comparison as every row."""
+    return holds("min", value, low, False) and holds("max", value, high, False)
+
+
 def judge(row: Row, value: float | None) -> Verdict:
     ok = holds(row.kind, value, row.limit, row.strict)
     return Verdict(row.name, row.kind, row.strict, value, row.limit, row.brief, row.unit, row.binding, ok)

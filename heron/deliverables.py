@@ -21,7 +21,7 @@ from .units import InputError
 KINDS = ("rows", "view", "iip3", "mc", "fault", "file")
 SECTIONS = ("release", "next")
 VIEWS = ("schematic", "extracted")
-#: the brief: "20 to 60 fixed-seed Monte Carlo runs, more via make mc"
+#: the specification: "20 to 60 fixed-seed Monte Carlo runs, more via make mc"
 MC_RUNS_MIN, MC_RUNS_MAX = 20, 60
 
 
@@ -161,6 +161,11 @@ def _op(row) -> str:
     return op[0] if row.strict and op != "==" else op
 
 
+def limit_text(row) -> str:
+    """A row's gate as printed: ">= 9", "< 1"."""
+    return f"{_op(row)} {row.limit:g}"
+
+
 def _load(path: Path) -> dict | list | None:
     return json.loads(path.read_text()) if path.is_file() else None
 
@@ -216,14 +221,24 @@ def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
             problems.append(f"{bname} {it.label}: planted but NOT caught ({rec[0].get('evidence')})")
         return True
     if it.kind == "mc":
-        mc = _load(root / out)
-        runs = None if mc is None else mc.get("views", {}).get(view, {}).get("runs")
-        if runs is None:
+        # every kind CI runs (spec [montecarlo] ci_kinds), on this view; each of its
+        # samples held like a corner (heron/montecarlo.py: RowStats.miss)
+        from .montecarlo import stats_from_record
+        mc = _load(root / out) or {}
+        recs = {k: mc.get("kinds", {}).get(k, {}).get("views", {}).get(view) for k in spec.montecarlo.ci_kinds}
+        if any(r is None for r in recs.values()):
             unbuilt()
             return False
-        if not MC_RUNS_MIN <= runs <= MC_RUNS_MAX:
-            problems.append(f"{bname} {view} Monte Carlo: {runs} runs in {out}, the brief asks "
-                            f"{MC_RUNS_MIN}-{MC_RUNS_MAX}")
+        for k, rec in recs.items():
+            if not MC_RUNS_MIN <= rec["runs"] <= MC_RUNS_MAX:
+                problems.append(f"{bname} {view} Monte Carlo {k}: {rec['runs']} runs in {out}, the "
+                                f"specification asks {MC_RUNS_MIN}-{MC_RUNS_MAX} (more via make mc, "
+                                f"which writes mc_full.json)")
+            for st in stats_from_record(rec):
+                if st.miss:
+                    r = spec.row(st.row)
+                    entries.append(Entry(it.section, bname, view, f"mc_{k}", st.row, "miss", value=st.worst,
+                                         limit=limit_text(r), brief="none" if r.brief is None else f"{r.brief:g}"))
         return True
     figs = _load(root / out)
     per_corner = (figs or {}).get("views", {}).get(view, {})
@@ -242,7 +257,7 @@ def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
     for c in corners:
         for r in spec.binding_rows:
             brief = "none" if r.brief is None else f"{r.brief:g}"
-            limit = f"{_op(r)} {r.limit:g}"
+            limit = limit_text(r)
             if c not in per_corner:
                 unbuilt(c, r.name, limit, brief)
                 continue

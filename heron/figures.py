@@ -5,8 +5,12 @@ from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 from .check import window_worst
-from .measure import finite_or_none, k_delta, nf_from_noise, read_op, read_sp, read_wakeup
+from .measure import finite_or_none, k_delta, nf_from_noise, read_op, read_sp, read_twotone, read_wakeup
 from .spec import Corner, FreqWindow, Spec
+
+#: every bench a corner runs; a Monte Carlo sample runs the small-signal ones
+BENCHES = ("sp", "noise", "op", "wakeup", "twotone")
+SMALL_SIGNAL = ("sp", "noise", "op")
 
 
 @dataclass(frozen=True)
@@ -43,23 +47,26 @@ def _worst(c, w: FreqWindow, sense: str) -> float | None:
     return finite_or_none(window_worst(c.f_hz, c.y, w.f_low_hz, w.f_high_hz, sense))
 
 
-def measure_corner(folder: Path, spec: Spec, corner: Corner, area_mm2: float | None) -> Figures:
-    """Read the four benches run in folder/{sp,noise,op,wakeup} into one Figures."""
+def measure_corner(folder: Path, spec: Spec, corner: Corner, area_mm2: float | None,
+                   benches: tuple[str, ...] = BENCHES) -> Figures:
+    """Read the benches run in folder/<bench> into one Figures (a row whose bench did
+    not run has no figure): sp, noise and op always, wakeup and twotone when named."""
     band, stab, _nf_sp = read_sp(folder / "sp")
     k, delta = k_delta(stab)
     _nf_t, nf_290 = nf_from_noise(folder / "noise", corner.temp_c, spec.z0_ohm)
     op = read_op(folder / "op", corner.vdd_v)
-    wk = read_wakeup(folder / "wakeup", spec, corner.vdd_v)
+    wk = read_wakeup(folder / "wakeup", spec, corner.vdd_v) if "wakeup" in benches else None
+    iip3 = read_twotone(folder, spec).iip3_dbm if "twotone" in benches else None
     b = spec.band
     return Figures(
         s21_db=_worst(band.db(2, 1), b, "min"),
         nf_db=_worst(nf_290, b, "max"),
         s11_db=_worst(band.db(1, 1), b, "max"),
         pdc_mw=op.pdc_w * 1e3,
-        wakeup_ns=None if wk.wakeup_s is None else wk.wakeup_s * 1e9,
+        wakeup_ns=None if wk is None or wk.wakeup_s is None else wk.wakeup_s * 1e9,
         k_min=_worst(k, spec.stability, "min"),
         delta_max=_worst(delta, spec.stability, "max"),
-        iip3_dbm=None,            # two-tone bench lands in a later issue
+        iip3_dbm=iip3,
         s22_db=_worst(band.db(2, 2), b, "max"),
         s12_db=_worst(band.db(1, 2), b, "max"),
         ioff_ua=op.idd_off_a * 1e6,

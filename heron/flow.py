@@ -50,6 +50,8 @@ class BuildPaths:
     def figures(self) -> Path: return self.root / "figures.json"
     @property
     def runs(self) -> Path: return self.root / "runs"
+    @property
+    def mc(self) -> Path: return self.root / "mc.json"
 
 
 def block(key: str):
@@ -184,15 +186,45 @@ def pex(b, gds: Path, run_dir: Path, out: Path) -> Path:
 
 
 def simulate(b, s: Spec, p: BuildPaths, views: tuple[str, ...] = VIEWS) -> dict:
+    """Every bench of both views at every corner -> figures.json: the rows per view and
+    corner ("views"), and the two-tone runs behind each IIP3 ("twotone")."""
+    from .measure import read_twotone
     area = area_mm2(p.gds, b.name) if p.gds.is_file() else None
-    out = {"views": {}}
+    out = {"views": {}, "twotone": {}}
     for view in views:
         net = p.spice if view == "schematic" else p.pex
         figs = simulate_view(b.name, view, net.read_text(), s, p.runs,
                              area_mm2=area if view == "extracted" else None)
         out["views"][view] = {c: f.as_dict() for c, f in figs.items()}
+        out["twotone"][view] = {c: read_twotone(p.runs / view / c, s).as_dict() for c in figs}
     p.figures.write_text(json.dumps(out, indent=2) + "\n")
     return out
+
+
+def montecarlo(b, s: Spec, p: BuildPaths, n: int, kinds: tuple[str, ...], out: Path,
+               views: tuple[str, ...] = VIEWS) -> dict:
+    """Fixed-seed Monte Carlo (heron/montecarlo.py): n samples of every kind on every view,
+    each held against the binding rows with the typical corner of figures.json as the
+    nominal; written to `out` (mc.json for CI's short run), run folders beside it."""
+    from . import montecarlo as mc
+    if not p.figures.is_file():
+        raise RuntimeError(f"{p.figures} missing: the Monte Carlo's nominal is the typical corner of "
+                           f"figures.json; run `make` (sim step) first")
+    figs = json.loads(p.figures.read_text())["views"]
+    root = out.with_suffix("")
+    doc = {"block": b.name, "corner": "tt", "seed_base": s.montecarlo.seed_base, "kinds": {}}
+    for kname in kinds:
+        kind = s.montecarlo.kind(kname)
+        corner = mc.mc_corner(s, kind)
+        doc["kinds"][kname] = {"sort": kind.sort, "why": kind.why, "views": {}}
+        for view in views:
+            net = p.spice if view == "schematic" else p.pex
+            samples = mc.run_samples(b.name, view, net.read_text(), s, corner, kname, mc.seeds(s, n), root)
+            nominal = Figures.from_dict(figs[view]["tt"])
+            corners = {c.name: Figures.from_dict(figs[view][c.name]) for c in s.corners}
+            doc["kinds"][kname]["views"][view] = mc.view_record(s, corner, samples, nominal, corners)
+    out.write_text(json.dumps(doc, indent=2) + "\n")
+    return doc
 
 
 # ---- check ---------------------------------------------------------------------
@@ -208,6 +240,22 @@ def verdicts(s: Spec, figures: dict) -> list[tuple[str, str, object]]:
             for row in s.rows:
                 out.append((view, c.name, judge(row, f.value(row.name))))
     return out
+
+
+def twotone_line(t: dict) -> str:
+    """One two-tone record of figures.json as printed."""
+    pts = t["points"]
+    fund = "/".join(f"{max(q['fund_dbm']):.1f}" for q in pts)
+    im3 = "/".join(f"{max(q['im3_dbm']):.1f}" for q in pts)
+
+    def sl(pairs) -> str:
+        return "/".join(f"{min(x):.2f}-{max(x):.2f}" for x in pairs)
+    head = (f"tones {fund} dBm, IM3 {im3} dBm; slopes tones {sl(t['fund_slopes'])}, "
+            f"IM3 {sl(t['im3_slopes'])} dB/dB; ")
+    if t["iip3_dbm"] is None:
+        return head + f"IIP3 refused: {t['refused']}"
+    lo, hi = t["iip3_side_dbm"]
+    return head + f"IIP3 {t['iip3_dbm']:.2f} dBm (low side {lo:.2f}, high side {hi:.2f})"
 
 
 @dataclass(frozen=True)
@@ -256,6 +304,16 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
             for v_view, v_corner, v in vs:
                 if v_view == view and v_corner == c.name:
                     say("   " + v.line())
+    say("-- two-tone IIP3 (stretch row; tones "
+        f"{s.twotone.f1_hz / 1e9:g}/{s.twotone.f2_hz / 1e9:g} GHz, IM3 {s.twotone.im3_low_hz / 1e9:g}/"
+        f"{s.twotone.im3_high_hz / 1e9:g} GHz, powers {', '.join(f'{x:g}' for x in s.twotone.powers_dbm)} dBm)")
+    for view, corners in figs.get("twotone", {}).items():
+        for cname, t in corners.items():
+            say(f"   {view:<9} {cname:<8} " + twotone_line(t))
+    if p.mc.is_file():
+        from .montecarlo import summary_lines
+        say(f"-- Monte Carlo ({p.mc.relative_to(ROOT) if p.mc.is_relative_to(ROOT) else p.mc})")
+        lines.extend(summary_lines(s, json.loads(p.mc.read_text())))
     missed = [(view, corner, v) for view, corner, v in vs if v.binding and not v.passed]
     say(f"== {b.name}: {len(missed)} binding figure(s) not met (held to MISSES.md by `heron misses --check`) ==")
     for view, corner, v in missed:

@@ -1,21 +1,23 @@
 """Figures from bench outputs: curves first, then one number per row.
 
 S-parameters, K and Delta, noise figure referred to 290 K, DC and off-state
-current, wake-up from the envelope of a tone riding through the enable step.
+current, wake-up from the envelope of a tone riding through the enable step,
+IIP3 from the two-tone runs' spectra, P1dB from a single-tone power sweep.
 Band rows are reduced by the window gates of heron.check so that the figure
 is the worst point in the window (S21 the band minimum, NF the band maximum).
 """
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .benches import K_BOLTZMANN, T0_K, tone_amplitude_v
-from .ngspice import read_wrdata
-from .spec import Spec
+from .benches import K_BOLTZMANN, T0_K, tone_amplitude_v, twotone_name
+from .check import FUND_SLOPE_DB_PER_DB, IM3_SLOPE_DB_PER_DB, in_window
+from .ngspice import SimError, read_wrdata
+from .spec import Spec, TwoToneBench
 
 
 @dataclass(frozen=True)
@@ -159,6 +161,151 @@ def read_wakeup(folder: Path, spec: Spec, vdd_v: float) -> Wakeup:
     return Wakeup(wake, final, off, t_half, pavg, tc, g)
 
 
+
+# ---- two tones: IIP3 -------------------------------------------------------------
+
+INTERP_POINTS = 6
+
+
+def resample(t: np.ndarray, v: np.ndarray, grid: np.ndarray) -> np.ndarray:
+    """v(t) at the grid's times by 6-point Lagrange interpolation of the simulator's own
+    time points. Linear interpolation (ngspice's linearize) takes (w h)^2 / 8 off a
+    tone's amplitude, 0.23 dB at 3.7 GHz with 20 ps steps; this keeps it below 0.001 dB."""
+    t, v, x = np.asarray(t, float), np.asarray(v, float), np.asarray(grid, float)
+    k = INTERP_POINTS
+    i = np.clip(np.searchsorted(t, x, side="right") - k // 2, 0, len(t) - k)
+    pts = i[:, None] + np.arange(k)[None, :]
+    tk, vk = t[pts], v[pts]
+    out = np.zeros_like(x)
+    for j in range(k):
+        w = np.ones_like(x)
+        for m in range(k):
+            if m != j:
+                w *= (x - tk[:, m]) / (tk[:, j] - tk[:, m])
+        out += w * vk[:, j]
+    return out
+
+
+def line_powers_dbm(t: np.ndarray, v: np.ndarray, t0_s: float, window_s: float, step_s: float,
+                    freqs_hz: tuple[float, ...], z0_ohm: float, where: str = "") -> tuple[float, ...]:
+    """Power (dBm into z0) of each line of a waveform, from the spectrum over
+    [t0, t0 + window) sampled every step_s: every line must be a whole number of
+    cycles in the window, so it falls on a bin and nothing leaks. The waveform is
+    the simulator's, its steps no longer than step_s (the deck's maximum step), put on
+    the grid by resample()."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    n = round(window_s / step_s)
+    if abs(n * step_s - window_s) > 1e-6 * step_s:
+        raise ValueError(f"the window {window_s:g} s is not a whole number of {step_s:g} s steps")
+    if t[0] > t0_s or t[-1] < t0_s + window_s - step_s * (1 - 1e-6):
+        raise SimError(f"{where}: the waveform spans {t[0]:.4g}-{t[-1]:.4g} s, not the window "
+                       f"{t0_s:.4g}-{t0_s + window_s:.4g} s; lengthen the transient")
+    inside = (t >= t0_s - step_s) & (t <= t0_s + window_s + step_s)
+    # wrdata prints 9 digits: a step of t_step reads up to 1e-5 of it long
+    if np.any(np.diff(t) <= 0) or np.max(np.diff(t[inside])) > step_s * 1.001:
+        raise SimError(f"{where}: time steps over the window exceed {step_s:g} s (or do not rise); "
+                       f"the deck's transient must cap its step at t_step")
+    x = resample(t, v, t0_s + step_s * np.arange(n))
+    spec = np.fft.rfft(x) / n
+    out = []
+    for f in freqs_hz:
+        m = f * window_s
+        if abs(m - round(m)) > 1e-6:
+            raise ValueError(f"{f:g} Hz is not a whole number of cycles in {window_s:g} s")
+        amp = 2 * abs(spec[round(m)])
+        out.append(10 * np.log10(max(amp, 1e-30) ** 2 / (2 * z0_ohm) / 1e-3))
+    return tuple(float(x) for x in out)
+
+
+@dataclass(frozen=True)
+class TwoTonePoint:
+    """Output powers of one two-tone run (dBm into the load)."""
+    power_dbm: float                   # available power of each input tone
+    fund_dbm: tuple[float, float]      # at f1, f2
+    im3_dbm: tuple[float, float]       # at 2 f1 - f2, 2 f2 - f1
+
+
+@dataclass(frozen=True)
+class TwoTone:
+    """The two-tone runs of one view and corner, the slopes that check them, and IIP3."""
+    points: tuple[TwoTonePoint, ...]
+    fund_slopes: tuple[tuple[float, float], ...]   # per pair of powers: (f1, f2), dB/dB
+    im3_slopes: tuple[tuple[float, float], ...]    # per pair of powers: (low, high product)
+    iip3_side_dbm: tuple[float, float]             # from the low and the high product
+    iip3_dbm: float | None                         # the worse side; None: refused
+    refused: str                                   # why the figure is refused ("" when not)
+
+    def as_dict(self) -> dict:
+        return asdict(self)
+
+
+def iip3_from_points(points: tuple[TwoTonePoint, ...]) -> TwoTone:
+    """IIP3 by extrapolation: lines of slope 1 (tones) and 3 (IM3) fitted through the
+    powers meet at Pin + (Pfund - Pim3) / 2, averaged over the powers; each IM3
+    product with its neighbouring tone (2f1-f2 with f1, 2f2-f1 with f2), the worse
+    side reported. Refused (None, with the reason) unless every slope between two
+    neighbouring powers is 1 +- 0.2 (tones) and 3 +- 0.5 (IM3): outside the weakly
+    nonlinear region the extrapolation gives a wrong figure."""
+    if len(points) < 2:
+        raise ValueError("IIP3 needs two or more powers: the slopes check the bench")
+    fund_sl, im3_sl, problems = [], [], []
+    for a, b in zip(points, points[1:]):
+        dp = b.power_dbm - a.power_dbm
+        fs = tuple((b.fund_dbm[i] - a.fund_dbm[i]) / dp for i in (0, 1))
+        ims = tuple((b.im3_dbm[i] - a.im3_dbm[i]) / dp for i in (0, 1))
+        fund_sl.append(fs)
+        im3_sl.append(ims)
+        between = f"between {a.power_dbm:g} and {b.power_dbm:g} dBm"
+        for label, s, win in (("tone f1", fs[0], FUND_SLOPE_DB_PER_DB), ("tone f2", fs[1], FUND_SLOPE_DB_PER_DB),
+                              ("IM3 2f1-f2", ims[0], IM3_SLOPE_DB_PER_DB),
+                              ("IM3 2f2-f1", ims[1], IM3_SLOPE_DB_PER_DB)):
+            if not in_window(s, *win):
+                problems.append(f"{label} slope {s:.3g} dB/dB {between}, outside {win[0]:g}-{win[1]:g}")
+    sides = tuple(float(np.mean([p.power_dbm + (p.fund_dbm[i] - p.im3_dbm[i]) / 2 for p in points]))
+                  for i in (0, 1))
+    refused = "; ".join(problems)
+    return TwoTone(tuple(points), tuple(fund_sl), tuple(im3_sl), sides,
+                   None if refused else finite_or_none(min(sides)), refused)
+
+
+def _waveform(path: Path, column: str) -> tuple[np.ndarray, np.ndarray]:
+    d = read_wrdata(path)
+    return np.real(d["time"]), np.real(d[column])
+
+
+def read_twotone(folder: Path, spec: Spec) -> TwoTone:
+    """The two-tone runs under folder (one twotone_<power> folder per power of [twotone])."""
+    tt = spec.twotone
+    pts = []
+    for p in tt.powers_dbm:
+        path = folder / twotone_name(p) / "twotone.txt"
+        t, v = _waveform(path, "v(rfout)")
+        lines = line_powers_dbm(t, v, tt.t_settle_s, tt.window_s, tt.t_step_s,
+                                (tt.f1_hz, tt.f2_hz, tt.im3_low_hz, tt.im3_high_hz), spec.z0_ohm, str(path))
+        pts.append(TwoTonePoint(p, lines[0:2], lines[2:4]))
+    return iip3_from_points(tuple(pts))
+
+
+def read_tone(folder: Path, tt: TwoToneBench, f_hz: float, z0_ohm: float) -> float:
+    """Output power (dBm) at f_hz of one single-tone run (tone.txt)."""
+    path = folder / "tone.txt"
+    t, v = _waveform(path, "v(rfout)")
+    return line_powers_dbm(t, v, tt.t_settle_s, tt.tone_window_s(f_hz), tt.t_step_s, (f_hz,), z0_ohm,
+                           str(path))[0]
+
+
+def p1db_dbm(powers_dbm: np.ndarray, pout_dbm: np.ndarray) -> float | None:
+    """Input 1 dB compression point: where the gain first falls 1 dB below its value at
+    the lowest power (linear interpolation in dB); None when the sweep never gets there."""
+    p = np.asarray(powers_dbm, float)
+    if np.any(np.diff(p) <= 0):
+        raise ValueError("the power sweep must rise strictly")
+    drop = (np.asarray(pout_dbm, float) - p)[0] - (np.asarray(pout_dbm, float) - p)
+    k = np.nonzero(drop >= 1.0)[0]
+    if not len(k) or k[0] == 0:
+        return None
+    i = int(k[0])
+    return float(np.interp(1.0, drop[i - 1:i + 1], p[i - 1:i + 1]))
 
 
 def finite_or_none(x: float | None) -> float | None:

@@ -2,12 +2,13 @@
 from __future__ import annotations
 
 import os
+import shutil
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import benches, ngspice
-from .figures import Figures, measure_corner
+from .figures import BENCHES, Figures, measure_corner
 from .spec import Corner, Spec
 
 
@@ -24,13 +25,25 @@ class BenchConditions:
     bench: str
     corner: Corner
     z0_ohm: float
+    seed: int | None = None      # Monte Carlo: the sample's seed
+    mc_kind: str = ""            # Monte Carlo: the kind (spec [montecarlo])
 
 
-def corner_decks(spec: Spec, setup: benches.BenchSetup) -> list[benches.Deck]:
-    return [benches.sp_deck(setup, spec.band, spec.stability),
-            benches.noise_deck(setup, spec.band),
-            benches.op_deck(setup),
-            benches.wakeup_deck(setup, spec)]
+def corner_decks(spec: Spec, setup: benches.BenchSetup,
+                 which: tuple[str, ...] = BENCHES) -> list[benches.Deck]:
+    """The decks of the benches named in `which` (heron.figures.BENCHES) for one setup."""
+    decks = []
+    if "sp" in which:
+        decks.append(benches.sp_deck(setup, spec.band, spec.stability))
+    if "noise" in which:
+        decks.append(benches.noise_deck(setup, spec.band))
+    if "op" in which:
+        decks.append(benches.op_deck(setup))
+    if "wakeup" in which:
+        decks.append(benches.wakeup_deck(setup, spec))
+    if "twotone" in which:
+        decks += [benches.twotone_deck(setup, spec.twotone, p) for p in spec.twotone.powers_dbm]
+    return decks
 
 
 def run_parallel(fn, items: list, n_jobs: int | None = None) -> list:
@@ -55,21 +68,37 @@ def run_decks(tasks: list[tuple[Path, benches.Deck, dict[str, str], object]]) ->
         folder, deck, files, cond = t
         r = ngspice.prepare(folder, deck.text, files, cond)
         ngspice.run(r, deck.outputs)
-    # longest first (the transient), so the pool drains evenly
-    run_parallel(one, sorted(tasks, key=lambda t: t[1].name != "wakeup"))
+    # longest first (the transients), so the pool drains evenly
+    run_parallel(one, sorted(tasks, key=lambda t: (t[1].name != "wakeup", not t[1].name.startswith("twotone"))))
+
+
+def drop_stale(folder: Path, keep: set[str]) -> None:
+    """Remove run folders under `folder` that this run does not write (a bench or a power
+    the spec no longer names), so nothing stale passes for a result."""
+    if folder.is_dir():
+        for sub in folder.iterdir():
+            if sub.is_dir() and sub.name not in keep:
+                shutil.rmtree(sub)
+
+
+def netlist_file(block: str, view: str) -> str:
+    return f"{block}.{'pex.' if view == 'extracted' else ''}spice"
 
 
 def simulate_view(block: str, view: str, netlist: str, spec: Spec, root: Path,
                   corners: tuple[Corner, ...] | None = None,
-                  area_mm2: float | None = None) -> dict[str, Figures]:
-    """All benches of one netlist view at the given corners; figures per corner name."""
+                  area_mm2: float | None = None,
+                  which: tuple[str, ...] = BENCHES) -> dict[str, Figures]:
+    """The benches `which` of one netlist view at the given corners; figures per corner name."""
     corners = corners or spec.corners
-    netfile = f"{block}.{'pex.' if view == 'extracted' else ''}spice"
+    netfile = netlist_file(block, view)
     tasks = []
     for c in corners:
         setup = benches.BenchSetup(block, view, netfile, c, spec.z0_ohm)
-        for d in corner_decks(spec, setup):
+        decks = corner_decks(spec, setup, which)
+        drop_stale(root / view / c.name, {d.name for d in decks})
+        for d in decks:
             cond = BenchConditions(block, view, d.name, c, spec.z0_ohm)
             tasks.append((root / view / c.name / d.name, d, {netfile: netlist}, cond))
     run_decks(tasks)
-    return {c.name: measure_corner(root / view / c.name, spec, c, area_mm2) for c in corners}
+    return {c.name: measure_corner(root / view / c.name, spec, c, area_mm2, which) for c in corners}

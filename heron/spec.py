@@ -29,6 +29,14 @@ OVERS = ("band", "stability", "dc", "step", "layout")
 MOS_SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 RES_SECTIONS = ("res_typ", "res_bcs", "res_wcs")
 CAP_SECTIONS = ("cap_typ", "cap_bcs", "cap_wcs")
+# Monte Carlo sections of the kit's corner libraries. A kind takes all three of one
+# sort: NOTES.md, loading a _stat and a _mismatch section together redefines the
+# device subcircuits and silently gives the nominal result.
+# Monte Carlo runs at the typical corner, so only the typical sections of each sort.
+MC_SECTIONS = {
+    "mismatch": {"mos": ("mos_tt_mismatch",), "res": ("res_typ_mismatch",), "cap": ("cap_typ_mismatch",)},
+    "stat": {"mos": ("mos_tt_stat",), "res": ("res_typ_stat",), "cap": ("cap_typ_stat",)},
+}
 # klayout-pex ships one typical SG13G2 stack: the only extraction corner there is.
 EXTRACTION_CORNERS = ("typ",)
 
@@ -82,6 +90,73 @@ class WakeupBench:
 
 
 @dataclass(frozen=True)
+class TwoToneBench:
+    """Two tones in band on a common grid (their spacing), IIP3 by extrapolation.
+
+    The transient runs t_settle, then one period of the spacing, which is the
+    window the spectrum is taken over: every tone and every product on the grid
+    falls on a bin of it.
+    """
+    f1_hz: float
+    f2_hz: float
+    powers_dbm: tuple[float, ...]    # available power of each tone, ascending
+    t_settle_s: float
+    t_step_s: float
+
+    @property
+    def spacing_hz(self) -> float:
+        return self.f2_hz - self.f1_hz
+
+    @property
+    def window_s(self) -> float:
+        return 1.0 / self.spacing_hz
+
+    @property
+    def t_stop_s(self) -> float:
+        return self.t_settle_s + self.window_s
+
+    @property
+    def im3_low_hz(self) -> float:
+        return 2 * self.f1_hz - self.f2_hz
+
+    @property
+    def im3_high_hz(self) -> float:
+        return 2 * self.f2_hz - self.f1_hz
+
+    def tone_window_s(self, f_hz: float) -> float:
+        """The shortest window on the t_step grid that holds whole cycles of f_hz (a
+        single-tone run: 10 ns for 3.7 GHz on a 20 ps grid)."""
+        import math
+        return 1.0 / math.gcd(round(f_hz), round(1.0 / self.t_step_s))
+
+
+@dataclass(frozen=True)
+class McKind:
+    """One kind of Monte Carlo: the kit sections that replace the typical corner's."""
+    name: str
+    sort: str           # "mismatch" or "stat" (see MC_SECTIONS)
+    mos: str
+    res: str
+    cap: str
+    why: str
+
+
+@dataclass(frozen=True)
+class MonteCarlo:
+    """Fixed-seed Monte Carlo at the typical corner: sample i runs with seed seed_base + i."""
+    seed_base: int
+    samples: int                 # the short run CI makes (make mc: MC_N)
+    kinds: tuple[McKind, ...]
+    ci_kinds: tuple[str, ...]    # the kinds CI runs, held in the misses list
+
+    def kind(self, name: str) -> McKind:
+        for k in self.kinds:
+            if k.name == name:
+                return k
+        raise KeyError(f"no Monte Carlo kind {name!r}; kinds are {', '.join(k.name for k in self.kinds)}")
+
+
+@dataclass(frozen=True)
 class Milestone:
     """The first milestone's record: the table as the hand analysis fixed it."""
     date: str
@@ -104,6 +179,8 @@ class Spec:
     z0_ohm: float
     vdd_v: float
     wakeup: WakeupBench
+    twotone: TwoToneBench
+    montecarlo: MonteCarlo
     corners: tuple[Corner, ...]
     rows: tuple[Row, ...]
     milestone: Milestone
@@ -186,7 +263,8 @@ def load_spec(path: str | Path) -> Spec:
     except tomllib.TOMLDecodeError as e:
         raise InputError(f"{name}: not valid TOML ({e}); fix the syntax at that line") from None
 
-    _only(doc, {"band", "stability", "ports", "supply", "wakeup", "corner", "row", "milestone"}, name)
+    _only(doc, {"band", "stability", "ports", "supply", "wakeup", "twotone", "montecarlo", "corner", "row",
+                "milestone"}, name)
     band = _window(_table(doc, "band", name), f"{name} [band]")
     stab = _window(_table(doc, "stability", name), f"{name} [stability]")
     ports = _table(doc, "ports", name)
@@ -274,8 +352,80 @@ def load_spec(path: str | Path) -> Spec:
     if len(set(have)) != len(have):
         raise InputError(f"{name}: a row appears twice ({have}); keep one of each")
     ms = _milestone(doc, name, rows, limit_text)
+    twotone = _twotone(_table(doc, "twotone", name), f"{name} [twotone]", band)
+    mc = _montecarlo(_table(doc, "montecarlo", name), f"{name} [montecarlo]")
     return Spec(path=name, band=band, stability=stab, z0_ohm=z0, vdd_v=vdd, wakeup=wakeup,
-                corners=tuple(corners), rows=tuple(rows), milestone=ms)
+                twotone=twotone, montecarlo=mc, corners=tuple(corners), rows=tuple(rows), milestone=ms)
+
+
+def _on_grid(x: float, step: float) -> bool:
+    """x is a whole multiple of step (to 1 ppm of a step)."""
+    n = round(x / step)
+    return n >= 1 and abs(x - n * step) <= 1e-6 * step
+
+
+def _twotone(tbl: dict, where: str, band: FreqWindow) -> TwoToneBench:
+    _only(tbl, {"f1", "f2", "powers", "t_settle", "t_step"}, where)
+    f1 = parse_quantity(_field(tbl, "f1", where), expect="Hz", where=f"{where} f1")
+    f2 = parse_quantity(_field(tbl, "f2", where), expect="Hz", where=f"{where} f2")
+    powers = _field(tbl, "powers", where)
+    if not isinstance(powers, list) or len(powers) < 2:
+        raise InputError(f"{where} powers: give two or more tone powers, e.g. [\"-35 dBm\", \"-30 dBm\"]; "
+                         f"the slopes between them check the bench")
+    p = tuple(parse_quantity(x, expect="dBm", where=f"{where} powers") for x in powers)
+    if any(b <= a for a, b in zip(p, p[1:])):
+        raise InputError(f"{where} powers: {list(powers)} must rise strictly; sort them, drop repeats")
+    settle = parse_quantity(_field(tbl, "t_settle", where), expect="s", where=f"{where} t_settle")
+    step = parse_quantity(_field(tbl, "t_step", where), expect="s", where=f"{where} t_step")
+    if not 0 < f1 < f2:
+        raise InputError(f"{where}: f1 must be below f2 and positive; swap or fix them")
+    tt = TwoToneBench(f1, f2, p, settle, step)
+    lo, hi = band.f_low_hz, band.f_high_hz
+    for label, f in (("2 f1 - f2", tt.im3_low_hz), ("f1", f1), ("f2", f2), ("2 f2 - f1", tt.im3_high_hz)):
+        if not lo <= f <= hi:
+            raise InputError(f"{where}: {label} = {f / 1e9:g} GHz lies outside the band "
+                             f"{lo / 1e9:g}-{hi / 1e9:g} GHz; both tones and both IM3 products must be "
+                             f"in band: move the tones or narrow their spacing")
+    if not (_on_grid(f1, tt.spacing_hz) and _on_grid(f2, tt.spacing_hz)):
+        raise InputError(f"{where}: f1 and f2 must be whole multiples of their spacing "
+                         f"({tt.spacing_hz / 1e6:g} MHz) so that one period of it holds whole periods of "
+                         f"both; move a tone onto that grid")
+    if settle < 0 or step <= 0 or not _on_grid(tt.window_s, step) or (settle and not _on_grid(settle, step)):
+        raise InputError(f"{where}: t_step must divide the window ({tt.window_s * 1e9:g} ns, one period of "
+                         f"the spacing) and t_settle; pick t_step so that both are whole multiples of it")
+    return tt
+
+
+def _montecarlo(tbl: dict, where: str) -> MonteCarlo:
+    _only(tbl, {"seed_base", "samples", "ci_kinds", "kind"}, where)
+    seed, n = _field(tbl, "seed_base", where), _field(tbl, "samples", where)
+    for key, v, least in (("seed_base", seed, 1), ("samples", n, 2)):
+        if not isinstance(v, int) or isinstance(v, bool) or v < least:
+            raise InputError(f"{where} {key}: {v!r} is not an integer >= {least}; give a count")
+    kinds, names = [], []
+    for i, k in enumerate(_field(tbl, "kind", where)):
+        w = f"{where} [[montecarlo.kind]] #{i + 1} ({k.get('name', '?')})"
+        _only(k, {"name", "sort", "mos", "res", "cap", "why"}, w)
+        sort = _field(k, "sort", w)
+        if sort not in MC_SECTIONS:
+            raise InputError(f"{w} sort: {sort!r}; use one of {', '.join(MC_SECTIONS)}")
+        for lib in ("mos", "res", "cap"):
+            v = _field(k, lib, w)
+            if v not in MC_SECTIONS[sort][lib]:
+                raise InputError(f"{w} {lib}: {v!r} is not a {sort} section; use one of "
+                                 f"{', '.join(MC_SECTIONS[sort][lib])} (a kind never mixes _stat and "
+                                 f"_mismatch sections: the kit then silently gives the nominal result)")
+        why = str(_field(k, "why", w))
+        if not why.strip():
+            raise InputError(f"{w} why: empty; say what this kind of variation stands for")
+        kinds.append(McKind(str(_field(k, "name", w)), sort, k["mos"], k["res"], k["cap"], " ".join(why.split())))
+        names.append(kinds[-1].name)
+    if not kinds or len(set(names)) != len(names):
+        raise InputError(f"{where}: give one or more [[montecarlo.kind]] with unique names (got {names})")
+    ci = _field(tbl, "ci_kinds", where)
+    if not isinstance(ci, list) or not ci or any(c not in names for c in ci):
+        raise InputError(f"{where} ci_kinds: {ci!r}; name one or more of the kinds {', '.join(names)}")
+    return MonteCarlo(seed, n, tuple(kinds), tuple(ci))
 
 
 def _milestone(doc: dict, name: str, rows: list[Row], limit_text: dict[str, str]) -> Milestone:

@@ -13,6 +13,10 @@ condition anywhere between the spec file and ngspice fails here.
   the band, port z0 and source/load resistances are the spec's z0;
 * wakeup: enable pwl edge, tone frequency, amplitude (available tone power
   P = A^2 / (8 z0), worked here), tstop and tstep are the spec's [wakeup];
+* two-tone: one deck per power of [twotone], tones f1 and f2 at that power
+  each, the transient t_settle plus one period of the spacing at t_step;
+* the op bench runs without rshunt (it reads the off state's nanoamperes),
+  every other bench with it;
 * the figure readers get each corner's own temperature, supply and z0;
 * every corner pairs with extraction corner 'typ', and klayout-pex runs with
   --pdk ihp-sg13g2 and no other technology or corner option;
@@ -42,7 +46,7 @@ from heron.spec import EXTRACTION_CORNERS, load_spec
 
 SPEC = load_spec(ROOT / "spec" / "spec.toml")
 BLOCK = LnaC.from_file(ROOT / "spec" / "sizing_c.toml")
-BENCHES = ("sp", "noise", "op", "wakeup")
+BENCHES = ("sp", "noise", "op", "wakeup") + tuple(benches.twotone_name(p) for p in SPEC.twotone.powers_dbm)
 EPS = 1e-3
 
 
@@ -135,6 +139,38 @@ def test_sweeps_and_ports_are_the_specs(tasks):
         elif deck.name == "wakeup":
             assert _num(r"^Rs src rfin (\S+)$", t, where) == pytest.approx(z0)
             assert _num(r"^RL rfout 0 (\S+)$", t, where) == pytest.approx(z0)
+        elif deck.name.startswith("twotone_"):
+            assert _num(r"^Rs src rfin (\S+)$", t, where) == pytest.approx(z0)
+            assert _num(r"^RL rfout 0 (\S+)$", t, where) == pytest.approx(z0)
+        else:
+            raise AssertionError(f"{where}: a bench this test does not know")
+        # rshunt everywhere but op (its 1 Tohm per node would add to the off-state current)
+        assert (".option rshunt=1e12" in t) is (deck.name != "op"), where
+
+
+def test_twotone_decks_are_the_specs_twotone_bench(tasks):
+    tt, z0 = SPEC.twotone, SPEC.z0_ohm
+    # the bench's own geometry, worked here: 3.69 and 3.7 GHz, IM3 at 3.68 and 3.71 GHz, 100 ns window
+    assert (tt.f1_hz, tt.f2_hz) == (3.69e9, 3.7e9)
+    assert (tt.im3_low_hz, tt.im3_high_hz, tt.window_s) == pytest.approx((3.68e9, 3.71e9, 100e-9))
+    assert SPEC.band.f_low_hz <= tt.im3_low_hz and tt.im3_high_hz <= SPEC.band.f_high_hz
+    seen = set()
+    for view, cname, _folder, deck, _cond in tasks:
+        if not deck.name.startswith("twotone_"):
+            continue
+        t, where = deck.text, f"{view}/{cname}/{deck.name}"
+        power = next(p for p in tt.powers_dbm if benches.twotone_name(p) == deck.name)
+        seen.add((view, cname, power))
+        amp = math.sqrt(8 * z0 * 1e-3 * 10 ** (power / 10))
+        m1 = _one(r"^V1 src1 0 dc 0 sin\(0 (\S+) (\S+)\)$", t, where)
+        m2 = _one(r"^V2 src src1 dc 0 sin\(0 (\S+) (\S+)\)$", t, where)
+        assert float(m1.group(1)) == pytest.approx(amp, rel=1e-5) == float(m2.group(1)), where
+        assert (float(m1.group(2)), float(m2.group(2))) == pytest.approx((tt.f1_hz, tt.f2_hz), rel=1e-9), where
+        m = _one(r"^tran (\S+) (\S+) 0 (\S+)$", t, where)
+        assert float(m.group(1)) == pytest.approx(tt.t_step_s) == float(m.group(3)), where
+        assert float(m.group(2)) == pytest.approx(tt.t_settle_s + 1 / (tt.f2_hz - tt.f1_hz)), where
+        assert _num(r"^Ven en 0 dc (\S+)$", t, where) == pytest.approx(SPEC.corner(cname).vdd_v)
+    assert seen == {(v, c.name, p) for v in flow.VIEWS for c in SPEC.corners for p in tt.powers_dbm}
 
 
 def test_wakeup_deck_is_the_specs_wakeup_bench(tasks):
@@ -176,17 +212,28 @@ def test_figures_read_each_corner_at_its_own_conditions(monkeypatch, tmp_path):
         calls["wakeup"] = (spec, vdd_v)
         return Wakeup(50e-9, 15.0, -10.0, 10e-9, 3.6e-3, f[:2], f[:2])
 
+    def two(folder, spec):
+        calls["twotone"] = (folder, spec)
+        return type("T", (), {"iip3_dbm": -3.0})()
+
     monkeypatch.setattr(figures, "read_sp", lambda folder: (sp, sp, Curve(f, np.full_like(f, 3.0))))
     monkeypatch.setattr(figures, "nf_from_noise", nf)
     monkeypatch.setattr(figures, "read_op", op)
     monkeypatch.setattr(figures, "read_wakeup", wk)
+    monkeypatch.setattr(figures, "read_twotone", two)
     for c in SPEC.corners:
         calls.clear()
         fig = figures.measure_corner(tmp_path, SPEC, c, None)
         assert calls["nf"] == (c.temp_c, SPEC.z0_ohm), c.name
         assert calls["op"] == (c.vdd_v,), c.name
         assert calls["wakeup"][0] is SPEC and calls["wakeup"][1] == c.vdd_v, c.name
+        assert calls["twotone"] == (tmp_path, SPEC) and fig.iip3_dbm == -3.0, c.name
         assert fig.pdc_mw == pytest.approx(c.vdd_v * 3.0), c.name
+        # a Monte Carlo sample runs the small-signal benches only: no wake-up, no IIP3
+        calls.clear()
+        fig = figures.measure_corner(tmp_path, SPEC, c, None, figures.SMALL_SIGNAL)
+        assert "wakeup" not in calls and "twotone" not in calls
+        assert fig.wakeup_ns is None and fig.iip3_dbm is None
 
 
 def test_every_corner_extracts_at_the_one_typical_stack(kit, monkeypatch, tmp_path):
@@ -250,3 +297,32 @@ def test_figures_json_names_the_spec_corners_and_rows():
         assert list(corners) == [c.name for c in SPEC.corners], view
         for cname, rows in corners.items():
             assert set(rows) == {r.name for r in SPEC.rows} == set(ROW_FIELDS), (view, cname)
+
+
+def test_monte_carlo_decks_are_the_specs_kinds_at_the_typical_corner(monkeypatch, tmp_path):
+    """Every kind of spec [montecarlo]: its three sections, the typical corner's temperature
+    and supply, seed_base + i for sample i, sp, noise and op only (captured, nothing runs)."""
+    from heron import montecarlo
+    seen: list = []
+    monkeypatch.setattr(montecarlo, "run_decks", lambda tasks: seen.extend(tasks))
+    monkeypatch.setattr(montecarlo, "measure_corner", lambda *a, **k: None)
+    tt, mcs = SPEC.corner("tt"), SPEC.montecarlo
+    for kind in mcs.kinds:
+        for view in flow.VIEWS:
+            seen.clear()
+            seeds = montecarlo.seeds(SPEC, 3)
+            assert seeds == (mcs.seed_base, mcs.seed_base + 1, mcs.seed_base + 2)
+            montecarlo.run_samples(BLOCK.name, view, BLOCK.spice(), SPEC, montecarlo.mc_corner(SPEC, kind),
+                                   kind.name, seeds, tmp_path)
+            assert sorted((c.seed, d.name) for _f, d, _files, c in seen) == sorted(
+                (s, b) for s in seeds for b in ("sp", "noise", "op"))
+            for folder, deck, files, cond in seen:
+                t, where = deck.text, f"{kind.name}/{view}/{folder.name}"
+                assert _one(r"^\.lib cornerMOSlv\.lib (\S+)$", t, where).group(1) == kind.mos
+                assert _one(r"^\.lib cornerRES\.lib (\S+)$", t, where).group(1) == kind.res
+                assert _one(r"^\.lib cornerCAP\.lib (\S+)$", t, where).group(1) == kind.cap
+                assert _num(r"^\.temp (\S+)$", t, where) == pytest.approx(tt.temp_c)
+                assert _num(r"^Vdd vdd 0 dc (\S+)$", t, where) == pytest.approx(tt.vdd_v)
+                assert int(_num(r"^\.option seed=(\S+)$", t, where)) == cond.seed
+                assert cond.mc_kind == kind.name and cond.corner.mos == kind.mos
+                assert list(files) == [f"{BLOCK.name}.{'pex.' if view == 'extracted' else ''}spice"]

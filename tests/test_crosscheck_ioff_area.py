@@ -5,6 +5,11 @@ mp's off current into mn, which sits diode-connected through rf. That pair,
 simulated alone from the block's own sizes, must give the block's off-state
 current within 15 % (the rest is junction leakage of the small bias devices).
 
+rshunt: the op bench runs without `.option rshunt` (1 Tohm from every node to
+ground, which the other benches keep). The same extracted deck with it reads
+more by the shunts' current, above zero and below the bound of every net of the
+netlist at the supply, N * vdd / 1 Tohm; the figure is the deck without it.
+
 area: the layout's bounding box holds at least the three MIM plates and, for
 a compact floorplan, at most 1.6 times them: catches a factor of 2 either way.
 """
@@ -50,6 +55,43 @@ wrdata pair.txt ioff
         pair = float(ngspice.read_wrdata(run.folder / "pair.txt")["ioff"][0].real)
         block = read_op(p.runs / "schematic" / c.name / "op", c.vdd_v).idd_off_a
         assert block == pytest.approx(pair, rel=0.15), (c.name, block, pair)
+
+
+def _nets(netlist: str) -> set[str]:
+    """Every net an element of a flat netlist touches (R, C, and X's pins before the model)."""
+    nets: set[str] = set()
+    for line in netlist.splitlines():
+        w = line.split()
+        if not w or w[0][0] in "*.+":
+            continue
+        if w[0][0] in "RC":
+            nets.update(w[1:3])
+        elif w[0][0] == "X":
+            pins = [x for x in w[1:] if "=" not in x]
+            nets.update(pins[:-1])
+    return nets
+
+
+def test_off_current_is_read_without_rshunt(kit, tmp_path):
+    """The extracted view at the typical corner: with rshunt the off state reads more by the
+    shunts' current, which the bound N * vdd / 1 Tohm over the netlist's nets holds."""
+    p, figs = _built()
+    s = flow.spec()
+    tt = s.corner("tt")
+    run = p.runs / "extracted" / "tt" / "op"
+    deck = (run / "deck.sp").read_text()
+    assert ".option rshunt" not in deck
+    with_shunt = deck.replace(".temp", ".option rshunt=1e12\n.temp", 1)
+    net = (run / f"{flow.block('c').name}.pex.spice").read_text()
+    r = ngspice.run(ngspice.prepare(tmp_path / "op_rshunt", with_shunt, {f"{flow.block('c').name}.pex.spice": net},
+                                    {}), ("op_off.txt",))
+    shunted = read_op(r.folder, tt.vdd_v).idd_off_a
+    plain = read_op(run, tt.vdd_v).idd_off_a
+    assert figs["views"]["extracted"]["tt"]["ioff_ua"] == pytest.approx(plain * 1e6, rel=1e-9)
+    bound = len(_nets(net)) * tt.vdd_v / 1e12
+    print(f"ioff {plain * 1e9:.3f} nA without rshunt, {shunted * 1e9:.3f} nA with it; "
+          f"shunts {(shunted - plain) * 1e9:.3f} nA, bound {bound * 1e9:.3f} nA ({len(_nets(net))} nets)")
+    assert 0 < shunted - plain <= bound
 
 
 def test_area_against_the_mim_plates():

@@ -198,13 +198,14 @@ def test_fault_planted_but_not_caught_is_a_problem(tmp_path):
 @pytest.mark.parametrize("runs,problem", [(MC_RUNS_MIN - 1, True), (MC_RUNS_MIN, False),
                                           (MC_RUNS_MAX, False), (MC_RUNS_MAX + 1, True), (0, True)])
 def test_monte_carlo_run_count(tmp_path, runs, problem):
+    """One view of every CI kind built with `runs` samples (no sample misses): the other view
+    stays unbuilt, and a count outside 20-60 is a problem (tests/test_mc.py has the rest)."""
     d = tmp_path / "build" / "c"
     d.mkdir(parents=True)
-    (d / "mc.json").write_text(json.dumps({"views": {"schematic": {"runs": runs}}}))
-    # the Monte Carlo's own test lands with its bench: stand in for it here
-    inv = replace(INV, items=tuple(replace(i, held_by="heron/deliverables.py") if i.kind == "mc" else i
-                                   for i in INV.items))
-    entries, problems = status(inv, S, tmp_path, repo=ROOT)
+    rec = {"runs": runs, "rows": {}}
+    (d / "mc.json").write_text(json.dumps(
+        {"kinds": {k: {"views": {"schematic": rec}} for k in S.montecarlo.ci_kinds}}))
+    entries, problems = status(INV, S, tmp_path, repo=ROOT)
     items = {(e.view, e.item) for e in entries if e.block == "lna_c"}
     assert ("schematic", "Monte Carlo 20-60 runs") not in items
     assert ("extracted", "Monte Carlo 20-60 runs") in items

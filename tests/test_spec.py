@@ -112,3 +112,24 @@ def test_quantity_parser():
         parse_quantity("3 furlongs", expect="Hz", where="x")
     with pytest.raises(InputError, match="cannot read"):
         parse_quantity("fast", expect="Hz", where="x")
+
+
+@pytest.mark.parametrize("f1,f2,ok", [
+    ("4.88 GHz", "4.89 GHz", True),     # 2 f2 - f1 = 4.90 GHz: on the band's upper edge
+    ("4.89 GHz", "4.9 GHz", False),     # 4.91 GHz: 10 MHz past it
+    ("2.535 GHz", "2.54 GHz", True),    # 2 f1 - f2 = 2.53 GHz, inside the lower edge
+    ("2.52 GHz", "2.525 GHz", True),    # 2.515 GHz: on the lower edge
+    ("2.515 GHz", "2.52 GHz", False),   # 2.51 GHz: 5 MHz below it
+])
+def test_twotone_products_at_the_band_edges(tmp_path, f1, f2, ok):
+    """Both IM3 products must lie in the band, its edges included."""
+    text = SPEC.read_text().replace('f1 = "3.69 GHz"', f'f1 = "{f1}"', 1).replace('f2 = "3.7 GHz"', f'f2 = "{f2}"', 1)
+    p = tmp_path / "spec.toml"
+    p.write_text(text)
+    if ok:
+        tt = load_spec(p).twotone
+        assert (tt.f1_hz, tt.f2_hz) == (parse_quantity(f1, expect="Hz", where="x"),
+                                        parse_quantity(f2, expect="Hz", where="x"))
+    else:
+        with pytest.raises(InputError, match="outside the band"):
+            load_spec(p)

@@ -97,3 +97,57 @@ name = "milestone record edited to follow a moved limit"
 find = 'limits = { s21_db = "9 dB"'
 replace = 'limits = { s21_db = "10 dB"'
 expect = ["s21_db", "milestone", "9 dB", "10 dB"]
+
+[[case]]
+name = "two-tone IM3 product out of band"
+find = 'f1 = "3.69 GHz"'
+replace = 'f1 = "2.6 GHz"'
+expect = ["[twotone]", "2 f1 - f2", "outside the band"]
+
+[[case]]
+name = "two tones off their common grid"
+find = 'f1 = "3.69 GHz"'
+replace = 'f1 = "3.63 GHz"'
+expect = ["[twotone]", "whole multiples of their spacing"]
+
+[[case]]
+name = "two-tone at one power only"
+find = 'powers = ["-35 dBm", "-30 dBm"]'
+replace = 'powers = ["-35 dBm"]'
+expect = ["[twotone] powers", "two or more"]
+
+[[case]]
+name = "two-tone powers not rising"
+find = 'powers = ["-35 dBm", "-30 dBm"]'
+replace = 'powers = ["-30 dBm", "-35 dBm"]'
+expect = ["[twotone] powers", "rise strictly"]
+
+[[case]]
+name = "two-tone power in dB"
+find = 'powers = ["-35 dBm", "-30 dBm"]'
+replace = 'powers = ["-35 dB", "-30 dBm"]'
+expect = ["[twotone] powers", "power_dbm"]
+
+[[case]]
+name = "two-tone step that does not divide the window"
+find = 't_step = "20 ps"'
+replace = 't_step = "3 ps"'
+expect = ["[twotone]", "t_step must divide"]
+
+[[case]]
+name = "Monte Carlo kind mixing stat and mismatch sections"
+find = 'mos = "mos_tt_mismatch"'
+replace = 'mos = "mos_tt_stat"'
+expect = ["[montecarlo]", "mismatch", "mos_tt_stat", "never mixes"]
+
+[[case]]
+name = "Monte Carlo sample count as a string"
+find = 'samples = 20'
+replace = 'samples = "20"'
+expect = ["[montecarlo] samples", "integer"]
+
+[[case]]
+name = "Monte Carlo CI kind unknown"
+find = 'ci_kinds = ["mismatch", "process"]'
+replace = 'ci_kinds = ["local"]'
+expect = ["[montecarlo] ci_kinds", "local"]

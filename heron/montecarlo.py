@@ -1,0 +1,167 @@
+"""Fixed-seed Monte Carlo at the typical corner: samples, their figures, per-row statistics.
+
+A kind (spec [montecarlo]) replaces the typical corner's model sections with
+the kit's Monte Carlo sections: `mismatch` (every device instance draws its
+own deviation) or `process` (one global draw, the `_stat` sections). Sample
+i runs sp, noise and op with `.option seed = seed_base + i`, each bench in a
+folder of its own (runs/<kind>/<view>/s<seed>/<bench>/, its seed in
+conditions.json), one thread a run; a sample's three benches share its seed,
+so they see the same draw.
+
+Every sample is held against the binding rows like a corner (heron.check.judge).
+A binding row that the nominal (the typical corner's figure of the same view,
+from figures.json) meets and a sample misses is a miss of the Monte Carlo; it
+goes to the misses list (heron/deliverables.py) with the worst sample's figure.
+The enable step, the two-tone bench and the area are not run per sample.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import benches
+from .check import judge
+from .figures import SMALL_SIGNAL, Figures, measure_corner
+from .simulate import BenchConditions, corner_decks, drop_stale, netlist_file, run_decks
+from .spec import Corner, McKind, Spec
+
+#: rows the small-signal benches measure (the rest: wake-up, IIP3 and area are not
+#: run per sample)
+MC_ROWS = ("s21_db", "nf_db", "s11_db", "pdc_mw", "k_min", "delta_max", "s22_db", "s12_db", "ioff_ua")
+
+
+def mc_corner(spec: Spec, kind: McKind) -> Corner:
+    """The typical corner with the kind's Monte Carlo sections in place of its own."""
+    tt = spec.corner("tt")
+    return Corner(name=f"mc_{kind.name}", mos=kind.mos, res=kind.res, cap=kind.cap, temp_c=tt.temp_c,
+                  vdd_v=tt.vdd_v, extraction=tt.extraction, why=kind.why)
+
+
+def seeds(spec: Spec, n: int) -> tuple[int, ...]:
+    if n < 1:
+        raise ValueError(f"Monte Carlo needs one sample or more, got {n}")
+    return tuple(range(spec.montecarlo.seed_base, spec.montecarlo.seed_base + n))
+
+
+def sample_folder(root: Path, kind: str, view: str, seed: int) -> Path:
+    return root / kind / view / f"s{seed:04d}"
+
+
+@dataclass(frozen=True)
+class McSample:
+    seed: int
+    figures: Figures
+
+
+def run_samples(block: str, view: str, netlist: str, spec: Spec, corner: Corner, kind: str,
+                seed_list: tuple[int, ...], root: Path) -> tuple[McSample, ...]:
+    """sp, noise and op of every seed at `corner` (its sections draw from the seed)."""
+    netfile = netlist_file(block, view)
+    drop_stale(root / kind / view, {sample_folder(root, kind, view, s).name for s in seed_list})
+    tasks = []
+    for seed in seed_list:
+        setup = benches.BenchSetup(block, view, netfile, corner, spec.z0_ohm, seed=seed)
+        for d in corner_decks(spec, setup, SMALL_SIGNAL):
+            cond = BenchConditions(block, view, d.name, corner, spec.z0_ohm, seed=seed, mc_kind=kind)
+            tasks.append((sample_folder(root, kind, view, seed) / d.name, d, {netfile: netlist}, cond))
+    run_decks(tasks)
+    return tuple(McSample(seed, measure_corner(sample_folder(root, kind, view, seed), spec, corner, None,
+                                               SMALL_SIGNAL)) for seed in seed_list)
+
+
+@dataclass(frozen=True)
+class RowStats:
+    """One row over the samples of one kind and view."""
+    row: str
+    unit: str
+    binding: bool
+    n: int                       # samples
+    mean: float | None           # over the samples with a figure
+    sigma: float | None          # sample standard deviation (n - 1)
+    worst: float | None          # the minimum of a minimum row, the maximum of a maximum row
+    worst_seed: int | None
+    fails: int                   # samples that fail the row's limit (no figure fails)
+    nominal: float | None        # the typical corner's figure of the same view
+    nominal_passes: bool
+
+    @property
+    def miss(self) -> bool:
+        """A binding row the nominal meets and a sample misses."""
+        return self.binding and self.nominal_passes and self.fails > 0
+
+    def line(self, limit: str) -> str:
+        def f(x):
+            return "-" if x is None else f"{x:.4g}"
+        state = "MISS" if self.miss else ("nominal misses" if self.binding and not self.nominal_passes
+                                          else ("stretch" if not self.binding else "ok"))
+        return (f"{self.row:<10} mean {f(self.mean):>9} sigma {f(self.sigma):>9} worst {f(self.worst):>9} "
+                f"(seed {self.worst_seed}) nominal {f(self.nominal):>9} {self.unit:<4} limit {limit:<8} "
+                f"fails {self.fails}/{self.n}  {state}")
+
+
+def row_stats(spec: Spec, samples: tuple[McSample, ...], nominal: Figures) -> tuple[RowStats, ...]:
+    out = []
+    for name in MC_ROWS:
+        r = spec.row(name)
+        vals = [(s.seed, s.figures.value(name)) for s in samples]
+        have = [(seed, v) for seed, v in vals if v is not None and math.isfinite(v)]
+        x = np.array([v for _, v in have], float)
+        if len(have):
+            pick = (np.argmin if r.kind in ("min", "window_min") else np.argmax)(x)
+            worst, worst_seed = float(x[pick]), int(have[pick][0])
+        else:
+            worst, worst_seed = None, None
+        out.append(RowStats(
+            row=name, unit=r.unit, binding=r.binding, n=len(samples),
+            mean=float(x.mean()) if len(x) else None,
+            sigma=float(x.std(ddof=1)) if len(x) > 1 else None,
+            worst=worst, worst_seed=worst_seed,
+            fails=sum(not judge(r, v).passed for _, v in vals),
+            nominal=nominal.value(name), nominal_passes=judge(r, nominal.value(name)).passed))
+    return tuple(out)
+
+
+def corner_span(corners: dict[str, Figures], row: str) -> list[float] | None:
+    """[lowest, highest] of a row over the named corners (None: a corner has no figure)."""
+    v = [f.value(row) for f in corners.values()]
+    return None if not v or any(x is None for x in v) else [min(v), max(v)]
+
+
+def view_record(spec: Spec, corner: Corner, samples: tuple[McSample, ...], nominal: Figures,
+                corners: dict[str, Figures] | None = None) -> dict:
+    """The mc.json record of one kind and view; `corners` (the spec's corners of the same
+    view) gives each row's span over them, printed beside the samples' spread."""
+    return {"runs": len(samples), "seeds": [s.seed for s in samples],
+            "sections": {"mos": corner.mos, "res": corner.res, "cap": corner.cap},
+            "temp_c": corner.temp_c, "vdd_v": corner.vdd_v,
+            "nominal": nominal.as_dict(),
+            "rows": {st.row: asdict(st) for st in row_stats(spec, samples, nominal)},
+            "corner_span": {r: corner_span(corners or {}, r) for r in MC_ROWS},
+            "samples": [{"seed": s.seed, "figures": s.figures.as_dict()} for s in samples]}
+
+
+def stats_from_record(rec: dict) -> tuple[RowStats, ...]:
+    return tuple(RowStats(**v) for v in rec["rows"].values())
+
+
+def summary_lines(spec: Spec, mc: dict) -> list[str]:
+    """The printed summary of an mc.json: per kind and view, every row's statistics."""
+    from .deliverables import limit_text
+    lines = []
+    for kind, k in mc["kinds"].items():
+        for view, rec in k["views"].items():
+            sec = rec["sections"]
+            lines.append(f"-- Monte Carlo {kind}, {view}: {rec['runs']} samples (seeds {rec['seeds'][0]}-"
+                         f"{rec['seeds'][-1]}), {sec['mos']} {sec['res']} {sec['cap']}, "
+                         f"{rec['temp_c']:g} C, {rec['vdd_v']:g} V")
+            span = rec.get("corner_span", {})
+            for st in stats_from_record(rec):
+                sp = span.get(st.row)
+                lines.append("   " + st.line(limit_text(spec.row(st.row)))
+                             + ("" if sp is None else f"  corners {sp[0]:.4g}..{sp[1]:.4g}"))
+            misses = [st.row for st in stats_from_record(rec) if st.miss]
+            lines.append(f"   binding rows the nominal meets and a sample misses: {', '.join(misses) or 'none'}")
+    return lines

@@ -10,7 +10,7 @@ No release is cut while a row stands under "First release".
 
 ## First release
 
-10 binding figure(s) not met, 118 item(s) not built.
+10 binding figure(s) not met, 114 item(s) not built.
 
 | block | view | corner | item | state | value | limit | brief |
 |---|---|---|---|---|---|---|---|
@@ -138,10 +138,6 @@ No release is cut while a row stands under "First release".
 | lna_c | - | - | LEF | not built | `build/c/lna_c.lef` | - | - |
 | lna_c | - | - | Verilog-A model | not built | `build/c/lna_c.va` | - | - |
 | lna_c | - | - | datasheet | not built | `build/c/datasheet.md` | - | - |
-| lna_c | extracted | - | IIP3 two-tone bench | not built | `build/c/figures.json` | - | - |
-| lna_c | extracted | - | Monte Carlo 20-60 runs | not built | `build/c/mc.json` | - | - |
-| lna_c | schematic | - | IIP3 two-tone bench | not built | `build/c/figures.json` | - | - |
-| lna_c | schematic | - | Monte Carlo 20-60 runs | not built | `build/c/mc.json` | - | - |
 
 ## Next release (printed; the first release does not wait for it)
 

@@ -3,8 +3,9 @@
 Low-noise amplifiers for a duty-cycled sensor radio on the open IHP SG13G2
 130 nm kit, 2.515-4.9 GHz, 1.2 V, 50 ohm. Each block is one typed Python
 object that writes its ngspice netlist, its LVS netlist and its GDS (klayout.db
-with the kit's SG13_dev PCells), so the views cannot drift. The brief is
-`../shared/brief.md`; the specification table is `spec/spec.toml`.
+with the kit's SG13_dev PCells), so the views cannot drift. The specification
+is the document "Specification: low-noise amplifiers for a duty-cycled sensor
+radio"; its table, and the benches' conditions, are `spec/spec.toml`.
 
 ## Two commands on a fresh machine
 
@@ -34,8 +35,9 @@ the installed one doubles sidewall coupling).
 | block object (devices, nets, ports) | `heron/blocks/lna_c.py`, `heron/devices.py` | `lna_c.spice`, `lna_c.cdl` |
 | layout | `heron/layout/lna_c.py` over `heron/layout/pcells.py` | `lna_c.gds` |
 | DRC (the kit's main, maximal and antenna decks; no density), LVS (pins paired by name), extraction | `heron/signoff.py` | `drc.json`, `lvs.json`, `lna_c.pex.spice` |
-| benches (sp, noise, op, enable step) | `heron/benches.py`, `heron/simulate.py` | `runs/<view>/<corner>/<bench>/` |
-| figures | `heron/measure.py`, `heron/figures.py` | `figures.json` |
+| benches (sp, noise, op, enable step, two-tone) | `heron/benches.py`, `heron/simulate.py` | `runs/<view>/<corner>/<bench>/` |
+| figures (IIP3 with its two-tone record) | `heron/measure.py`, `heron/figures.py` | `figures.json` |
+| fixed-seed Monte Carlo at typical (sp, noise, op a sample) | `heron/montecarlo.py` | `mc.json`, `mc/<kind>/<view>/s<seed>/<bench>/` |
 | pass/fail per block | `heron/check.py`, `heron/flow.py` | printed |
 | planted faults (declared in the block file, `PLANTED`) | `heron/planted.py`, `heron/faults.py` | `faults/`, `faults.json` |
 | misses list over every block and deliverable | `heron/deliverables.py` over `spec/deliverables.toml`, `heron/misses.py` | `MISSES.md` (`make misses`) |
@@ -243,6 +245,128 @@ planted fault not caught, a check file missing), and when a listed figure is
 worse than its recorded value by more than 0.05 dB (dB rows) or 1 % (the
 others); figures that improved are printed for `make misses` to record.
 Stretch rows are printed beside their limits and gate nothing.
+
+## Two-tone IIP3, Monte Carlo and the off-state current
+
+### Two-tone IIP3 (every corner of both views)
+
+`heron/benches.py` `twotone_deck`, read by `heron/measure.py` `read_twotone`;
+the conditions are `spec/spec.toml` `[twotone]`. Two tones of equal available
+power, 3.69 and 3.70 GHz, in series behind the 50 ohm source; the IM3
+products fall at 3.68 and 3.71 GHz, in band. Both tones sit on a grid of their
+spacing, so one period of it (100 ns) holds whole periods of every line: the
+spectrum is taken over that window after 10 ns of settling and every line
+falls on a bin. The simulator's steps are capped at 20 ps and its output is
+put on that grid by 6-point interpolation (ngspice's `linearize`, linear,
+takes 0.2 dB off each tone); the decks tighten `reltol` to 1e-4, because at
+the default the Newton tolerance moved an IM3 90 dB below its tones by 2 dB.
+One run per power, -35 and -30 dBm. IIP3 is the meeting point of lines of
+slope 1 and 3 fitted through the tones and the products (the mean over the
+powers of Pin + (Pfund - Pim3) / 2), each product with its neighbouring tone,
+the worse side reported. The bench checks itself: between every two powers
+the tones must rise 1 +- 0.2 dB/dB and the products 3 +- 0.5 dB/dB
+(`heron/check.py`), or the figure is refused with the reason printed, and the
+misses list keeps the bench unbuilt.
+
+**The spacing is a design decision.** A wide spacing shortens the run (an
+extracted transient costs about 50 times its schematic one) but reads a false
+IIP3: the beat between the tones modulates the bias of C (its feedback rppd,
+mirror and coupling caps have time constants of a few ns) only when it is slow
+enough to follow. C's schematic at ff_cold read 6.52, 6.62, 6.88, 8.20 and
+9.74 dBm at 5, 10, 20, 50 and 100 MHz; a single-tone sweep gives P1dB + 9.6 dB
+= 6.69 dBm. 10 MHz is within 0.15 dB of 5 MHz at every corner; 20 ps steps
+are within 0.02 dB of 10 and 5 ps; 10, 20 and 40 ns of settling within 0.07 dB.
+An extracted run takes about 50 s.
+
+Checks (`tests/test_iip3.py`): the spectrum and the extrapolation on
+waveforms worked in numpy; each slope just past each edge of its window, on one
+pair of powers while the others hold, refuses the figure and names the pair;
+the real decks on a memoryless cubic amplifier (`tests/cases/cubic_amp.spice`)
+read IIP3 1.20 dBm against the closed form's 1.249 and P1dB -8.44 against
+-8.386; and C's IIP3 against P1dB + 9.6 dB from a single-tone sweep of the same
+view, every corner of the schematic and the typical corner of the extraction,
+within 3 dB (a factor of 2 in amplitude, 6 dB, fails):
+
+| view | corner | IIP3 dBm | P1dB dBm | IIP3 - (P1dB + 9.6 dB) |
+|---|---|---|---|---|
+| schematic | tt | 5.29 | -3.95 | -0.36 |
+| schematic | ss_hot | 4.17 | -4.97 | -0.46 |
+| schematic | ff_cold | 6.64 | -2.81 | -0.15 |
+| extracted | tt | 5.41 | -3.80 | -0.39 |
+| extracted | ss_hot | 4.32 | not swept (about 1 minute of CI a corner) | |
+| extracted | ff_cold | 6.68 | not swept | |
+
+`iip3_dbm` is a stretch row (-10 dBm): printed beside its limit, gating nothing.
+
+### Fixed-seed Monte Carlo (typical corner)
+
+`heron/montecarlo.py`; the conditions are `spec/spec.toml` `[montecarlo]`.
+A kind replaces the typical corner's model sections with the kit's Monte Carlo
+sections, all three of one sort (NOTES.md: a `_stat` and a `_mismatch`
+section together silently give the nominal result; the loader refuses it):
+
+- **mismatch** (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch`):
+  local variation. Every device instance draws its own threshold, mobility,
+  width and length, rppd sheet and geometry, MIM area capacitance around the
+  typical process: what matching does to a block. No corner covers it, since a
+  corner moves every device of a kind together.
+- **process** (`mos_tt_stat`, `res_typ_stat`, `cap_typ_stat`): global
+  variation, one draw for the whole die, the spread the corner sections are
+  meant to bound.
+
+Sample i runs sp, noise and op with `.option seed = 1 + i`, each bench in a
+folder of its own (`build/c/mc/<kind>/<view>/s<seed>/<bench>/`, its seed and
+sections in `conditions.json`), one thread a run; a sample's benches share its
+seed, so they see one draw (sp's NF equals the noise bench's within 0.01 dB in
+each sample, a test holds it). Each sample is held against the binding rows
+like a corner: a binding row that the typical corner of the same view meets
+and a sample misses is a miss, listed in `MISSES.md` under the corner
+`mc_<kind>` with the worst sample's figure. Per row the summary gives the mean,
+sigma, the worst sample (the minimum of a minimum row, the maximum of a maximum
+row) with its seed, the count of samples that fail, and the span of the named
+corners beside it. The enable step, the two-tone bench and the area are not run
+per sample.
+
+CI runs 20 samples of both kinds on both views (`build/c/mc.json`, about 40 s
+on 2 cores); `make mc` runs 60 of every kind (`build/c/mc_full.json`, printed),
+`make mc MC_N=200` more. Why both kinds in CI: the binding check is meant to be
+the corners plus mismatch, with the corners bounding the global spread. The
+process kind shows that for C they do not bound S11: 22 of 60 extracted samples
+lie beyond the corners' worst S11 (-10.66 dB), the worst at -10.11 dB (seed 9),
+0.11 dB inside the limit. C's input match is 1/gm, so S11 worsens as the
+current falls (correlation -0.74 over the samples), and the named corners pair
+a low current (ss_hot) with the low rppd, which lowers the input resistance
+again: no named corner has low current at typical rppd. S22 and the off
+current also leave the corners' span. The corners bound S21, NF, power, K and
+|Delta|. Until the corner set covers such pairings, the process samples are held
+in CI like the mismatch ones.
+
+C, 60 samples a kind (`make mc`), extracted view:
+
+| row | nominal | mismatch mean / sigma / worst | process mean / sigma / worst | corners' span |
+|---|---|---|---|---|
+| S21 dB | -1.26 | -1.21 / 0.093 / -1.43 | -1.30 / 0.29 / -1.85 | -3.79 .. 0.74 |
+| NF dB | 7.90 | 7.87 / 0.058 / 8.01 | 7.93 / 0.18 / 8.29 | 5.84 .. 10.31 |
+| S11 dB | -10.75 | -10.73 / 0.053 / -10.61 | -10.77 / 0.26 / -10.11 | -10.75 .. -10.66 |
+| power mW | 3.37 | 3.37 / 0.055 / 3.51 | 3.37 / 0.14 / 3.70 | 2.64 .. 4.13 |
+| K | 1.71 | 1.71 / 0.0092 / 1.68 | 1.72 / 0.033 / 1.64 | 1.52 .. 1.98 |
+| \|Delta\| | 0.863 | 0.863 / 0.0010 / 0.865 | 0.863 / 0.0089 / 0.892 | 0.818 .. 0.899 |
+
+Measured about the kit's sections along the way: the mismatch sections are
+not centred on the nominal everywhere. 300 rppd instances of C's rb read
++0.23 % in the mean (sigma 0.53 %), 300 PMOS of mb's size +0.83 % in drain
+current (sigma 3.4 %). The shift is within a sigma of each device and is left
+as the kit gives it; over 60 samples C's means sit within 0.06 dB and 0.2 % of
+the nominal.
+
+### Off-state current
+
+The op bench runs without `.option rshunt` (every other bench keeps its 1 Tohm
+from each node to ground, which holds a planted open solvable): on the extracted
+netlist the shunts added 0.226 nA to the off state at tt (3.561 nA without,
+3.787 nA with), within the bound of its 309 nets at 1.2 V (0.37 nA). The
+schematic and the extraction now read the same 3.56 nA; a test holds both the
+figure and the bound.
 
 ## Block C: resistive-feedback complementary common-source stage
 
