@@ -249,3 +249,19 @@ def test_c_iip3_against_p1db_of_the_same_view(kit, tmp_path, view, corner):
     print(f"{view} {corner}: IIP3 {iip3:.2f} dBm, P1dB {p1} dBm, gain {np.round(pout - sweep, 2)}")
     assert p1 is not None, "no 1 dB compression within the sweep"
     assert abs(iip3 - (p1 + IIP3_P1DB_DB)) <= CROSS_TOL_DB, (iip3, p1)
+
+
+def test_the_bench_is_built_only_with_a_figure_at_every_corner(tmp_path):
+    """The misses list counts the two-tone bench of a view built when every corner has its
+    IIP3; one corner refused (no figure) leaves that view's bench unbuilt, the other built."""
+    from heron.deliverables import load_inventory, status
+    inv = load_inventory(ROOT / "spec" / "deliverables.toml")
+    good = {r.name: (r.limit + 1 if r.kind in ("min", "window_min") else r.limit - 1) for r in SPEC.rows}
+    doc = {"views": {v: {c.name: dict(good) for c in SPEC.corners} for v in flow.VIEWS}}
+    doc["views"]["extracted"]["ff_cold"]["iip3_dbm"] = None
+    d = tmp_path / "build" / "c"
+    d.mkdir(parents=True)
+    (d / "figures.json").write_text(json.dumps(doc))
+    entries, _ = status(inv, SPEC, tmp_path, repo=ROOT)
+    unbuilt = {e.view for e in entries if e.block == "lna_c" and e.item == "IIP3 two-tone bench"}
+    assert unbuilt == {"extracted"}

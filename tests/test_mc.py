@@ -277,3 +277,22 @@ def test_a_missing_kind_or_view_is_not_built(tmp_path):
     p.write_text(json.dumps(doc))
     entries, _ = _c_entries(tmp_path)
     assert [(e.view, e.state) for e in entries if e.item == "Monte Carlo 20-60 runs"] == [("extracted", "not built")]
+
+
+def test_a_miss_in_one_view_of_one_kind_is_listed_there_only(tmp_path):
+    """One sample of one kind misses S11 on the extracted view only: one entry, named by
+    view and kind; the same sample just inside the limit gives none."""
+    r = SPEC.row("s11_db")
+    for value, listed in ((r.limit + EPS, True), (r.limit - EPS, False)):
+        _fake_build(tmp_path, 20)
+        p = tmp_path / "build" / "c" / "mc.json"
+        doc = json.loads(p.read_text())
+        kind = SPEC.montecarlo.ci_kinds[-1]
+        bad = mc.view_record(SPEC, mc.mc_corner(SPEC, SPEC.montecarlo.kind(kind)),
+                             _samples(_one_past("s11_db", value)), _fig())
+        doc["kinds"][kind]["views"]["extracted"] = bad
+        p.write_text(json.dumps(doc))
+        entries, problems = _c_entries(tmp_path)
+        got = [(e.view, e.corner, e.item, e.value) for e in entries if e.corner.startswith("mc_")]
+        assert problems == []
+        assert got == ([("extracted", f"mc_{kind}", "s11_db", value)] if listed else []), got

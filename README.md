@@ -16,12 +16,17 @@ Run from the repository root, as root, on a machine of this project's kind
     apt-get update && apt-get install -y make git python3-venv && make test   # tests: main job + planted faults + misses-list check + pytest
 
 The first make target builds `.venv` from `requirements.txt`. CI runs
-`bash .ci/run`, which is the second command plus the misses list: about 12
-minutes on 2 cores (DRC 15 s, LVS 4 s, each extraction about 2 minutes, the
-extracted enable-step transients about 1.5 minutes a corner; the spirals' step
-about 40 s).
+`bash .ci/run`, which is the second command plus the misses list: 28 minutes
+on 2 cores (`taskset -c 0,1`, measured 1671 s). Of that: the extraction about
+3 minutes; the benches of both views at every corner 7.4 minutes (the
+extracted enable-step transients about 2 minutes a corner, the extracted
+two-tone runs about 50 s each); DRC 33 s, LVS 11 s; the Monte Carlo (20
+samples of two kinds on both views) 76 s; the planted faults about 8 minutes
+(one more extraction and enable step); pytest about 5 minutes, of which the
+single-tone sweep of the extracted view about 2. `make mc` (60 samples of each
+kind on both views) takes about 5 minutes on 2 cores once the build is there.
 
-Packages: the brief names none by version. klayout-pex needs Python 3.12 or
+Packages: the specification names none by version. klayout-pex needs Python 3.12 or
 newer, so the venv is built from `/usr/bin/python3` (3.13) rather than the
 `python3` on PATH (3.11); it holds the pip `klayout` module, `klayout-pex`,
 `scikit-rf`, `numpy` and `pytest`. Magic is not used for extraction (NOTES.md:
@@ -327,8 +332,8 @@ row) with its seed, the count of samples that fail, and the span of the named
 corners beside it. The enable step, the two-tone bench and the area are not run
 per sample.
 
-CI runs 20 samples of both kinds on both views (`build/c/mc.json`, about 40 s
-on 2 cores); `make mc` runs 60 of every kind (`build/c/mc_full.json`, printed),
+CI runs 20 samples of both kinds on both views (`build/c/mc.json`, 76 s on
+2 cores); `make mc` runs 60 of every kind (`build/c/mc_full.json`, printed),
 `make mc MC_N=200` more. Why both kinds in CI: the binding check is meant to be
 the corners plus mismatch, with the corners bounding the global spread. The
 process kind shows that for C they do not bound S11: 22 of 60 extracted samples
