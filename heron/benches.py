@@ -177,47 +177,51 @@ _RELTOL = """* IM3 lies up to 90 dB below the tones: a tighter Newton tolerance 
 """
 
 
+def _power_tag(power_dbm: float) -> str:
+    """m35 for -35 dBm, p2p5 for +2.5 dBm: a power in a folder name."""
+    return f"{'m' if power_dbm < 0 else 'p'}{abs(power_dbm):g}".replace(".", "p")
+
+
 def twotone_name(power_dbm: float) -> str:
     """Run folder of one power of the two-tone bench: twotone_m35 for -35 dBm."""
-    return f"twotone_{'m' if power_dbm < 0 else 'p'}{abs(power_dbm):g}".replace(".", "p")
+    return f"twotone_{_power_tag(power_dbm)}"
 
 
-def twotone_deck(s: BenchSetup, tt: TwoToneBench, power_dbm: float) -> Deck:
-    """Two tones of `power_dbm` available power each, in series behind z0; the output at
-    the simulator's time points (at most t_step apart) for the spectrum in heron.measure."""
-    amp = tone_amplitude_v(power_dbm, s.z0_ohm)
-    text = _head(s, f"two-tone {power_dbm:g} dBm") + f"""Ven en 0 dc {s.corner.vdd_v:g}
-* two tones of {power_dbm:g} dBm available power each (EMF amplitude A: P = A^2 / (8 z0))
-V1 src1 0 dc 0 sin(0 {amp:.6g} {tt.f1_hz:.6g})
-V2 src src1 dc 0 sin(0 {amp:.6g} {tt.f2_hz:.6g})
-Rs src rfin {s.z0_ohm:g}
+def _tones_deck(s: BenchSetup, tt: TwoToneBench, name: str, title: str, sources: str, t_stop_s: float,
+                out: str) -> Deck:
+    """An RF transient for a spectrum: `sources` drive node src behind z0 into a z0 load;
+    the output at the simulator's time points, at most t_step apart."""
+    text = _head(s, title) + f"""Ven en 0 dc {s.corner.vdd_v:g}
+{sources}Rs src rfin {s.z0_ohm:g}
 RL rfout 0 {s.z0_ohm:g}
 {_RELTOL}{_CONTROL}
 save v(rfout)
 * steps capped at t_step; heron.measure puts the output on the t_step grid (6-point
 * interpolation: linearize's linear one would take 0.2 dB off each tone)
-tran {tt.t_step_s:.6g} {tt.t_stop_s:.6g} 0 {tt.t_step_s:.6g}
-wrdata twotone.txt v(rfout)
+tran {tt.t_step_s:.6g} {t_stop_s:.6g} 0 {tt.t_step_s:.6g}
+wrdata {out} v(rfout)
 .endc
 .end
 """
-    return Deck(twotone_name(power_dbm), text, ("twotone.txt",))
+    return Deck(name, text, (out,))
+
+
+def twotone_deck(s: BenchSetup, tt: TwoToneBench, power_dbm: float) -> Deck:
+    """Two tones of `power_dbm` available power each, in series behind z0 (spectrum in
+    heron.measure.read_twotone)."""
+    amp = tone_amplitude_v(power_dbm, s.z0_ohm)
+    sources = f"""* two tones of {power_dbm:g} dBm available power each (EMF amplitude A: P = A^2 / (8 z0))
+V1 src1 0 dc 0 sin(0 {amp:.6g} {tt.f1_hz:.6g})
+V2 src src1 dc 0 sin(0 {amp:.6g} {tt.f2_hz:.6g})
+"""
+    return _tones_deck(s, tt, twotone_name(power_dbm), f"two-tone {power_dbm:g} dBm", sources,
+                       tt.t_stop_s, "twotone.txt")
 
 
 def tone_deck(s: BenchSetup, tt: TwoToneBench, f_hz: float, power_dbm: float) -> Deck:
     """One tone of `power_dbm` available power for a compression sweep (P1dB): the
     two-tone bench's settling time and step, then the shortest window of whole cycles."""
     amp = tone_amplitude_v(power_dbm, s.z0_ohm)
-    name = "tone_" + twotone_name(power_dbm).split("_", 1)[1]
-    text = _head(s, f"single-tone {power_dbm:g} dBm") + f"""Ven en 0 dc {s.corner.vdd_v:g}
-Vs src 0 dc 0 sin(0 {amp:.6g} {f_hz:.6g})
-Rs src rfin {s.z0_ohm:g}
-RL rfout 0 {s.z0_ohm:g}
-{_RELTOL}{_CONTROL}
-save v(rfout)
-tran {tt.t_step_s:.6g} {tt.t_settle_s + tt.tone_window_s(f_hz):.6g} 0 {tt.t_step_s:.6g}
-wrdata tone.txt v(rfout)
-.endc
-.end
-"""
-    return Deck(name, text, ("tone.txt",))
+    sources = f"Vs src 0 dc 0 sin(0 {amp:.6g} {f_hz:.6g})\n"
+    return _tones_deck(s, tt, f"tone_{_power_tag(power_dbm)}", f"single-tone {power_dbm:g} dBm", sources,
+                       tt.t_settle_s + tt.tone_window_s(f_hz), "tone.txt")

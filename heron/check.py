@@ -52,13 +52,14 @@ class Verdict:
             mark = "MISS"
         else:
             mark = "stretch: not measured" if self.value is None else "stretch: not met"
-        return (f"{self.row:<10} {v:>12} {self.unit:<4} limit {_op(self)} {self.limit:g} "
+        return (f"{self.row:<10} {v:>12} {self.unit:<4} limit {limit_text(self)} "
                 f"(brief {brief})  {mark}")
 
 
-def _op(v: Verdict) -> str:
-    op = {"min": ">=", "max": "<=", "window_min": ">=", "window_max": "<=", "zero": "=="}[v.kind]
-    return op[0] if v.strict and op != "==" else op
+def limit_text(gate) -> str:
+    """A gate as printed, from a Row or a Verdict (kind, strict, limit): ">= 9", "< 1"."""
+    op = {"min": ">=", "max": "<=", "window_min": ">=", "window_max": "<=", "zero": "=="}[gate.kind]
+    return f"{op[0] if gate.strict and op != '==' else op} {gate.limit:g}"
 
 
 def holds(kind: str, value: float | None, limit: float, strict: bool) -> bool:

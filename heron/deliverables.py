@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .check import judge
+from .check import judge, limit_text
 from .figures import Figures
 from .spec import Spec
 from .units import InputError
@@ -156,14 +156,9 @@ def load_inventory(path: str | Path) -> Inventory:
 
 # ---- what the build shows ------------------------------------------------------
 
-def _op(row) -> str:
-    op = {"min": ">=", "window_min": ">=", "max": "<=", "window_max": "<=", "zero": "=="}[row.kind]
-    return op[0] if row.strict and op != "==" else op
-
-
-def limit_text(row) -> str:
-    """A row's gate as printed: ">= 9", "< 1"."""
-    return f"{_op(row)} {row.limit:g}"
+def _figure_text(row) -> str:
+    """The specification's figure of a row as listed ("none" where it names none)."""
+    return "none" if row.brief is None else f"{row.brief:g}"
 
 
 def _load(path: Path) -> dict | list | None:
@@ -238,7 +233,7 @@ def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
                 if st.miss:
                     r = spec.row(st.row)
                     entries.append(Entry(it.section, bname, view, f"mc_{k}", st.row, "miss", value=st.worst,
-                                         limit=limit_text(r), brief="none" if r.brief is None else f"{r.brief:g}"))
+                                         limit=limit_text(r), brief=_figure_text(r)))
         return True
     figs = _load(root / out)
     per_corner = (figs or {}).get("views", {}).get(view, {})
@@ -256,7 +251,7 @@ def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
     built = False
     for c in corners:
         for r in spec.binding_rows:
-            brief = "none" if r.brief is None else f"{r.brief:g}"
+            brief = _figure_text(r)
             limit = limit_text(r)
             if c not in per_corner:
                 unbuilt(c, r.name, limit, brief)

@@ -804,7 +804,7 @@ def choose_a(spec: Spec, tables: GmIdTables) -> tuple[HandDesign, ChoicesA, tupl
     """Size A for every choice of A_GRID; keep the one whose worst-corner receiver NF is lowest
     among those that hold S11, K, |Delta| and the power row at every corner.
 
-    The receiver NF (Friis with the 9 dB rear stage of refs/001) weighs the
+    The receiver NF (Friis with the 9 dB rear stage of Zhao et al. 2020, section 2.2) weighs the
     first stage's noise against its gain as the radio sees them.
     """
     rows = {r: spec.row(r) for r in ("s11_db", "k_min", "delta_max", "pdc_mw")}
@@ -830,9 +830,9 @@ def choose_a(spec: Spec, tables: GmIdTables) -> tuple[HandDesign, ChoicesA, tupl
     return designs[best], pts[best].choices, tuple(pts)
 
 
-# ---- cascade view of a row's cost (Friis with the seed 001 example's rear stage) ----------
+# ---- cascade view of a row's cost (Friis with the rear stage of Zhao et al. 2020, section 2.2) ----------
 
-REAR_NF_DB = 9.0     # refs/001 section 2.2: the rear stage of the receiver example
+REAR_NF_DB = 9.0     # Zhao et al. 2020, section 2.2: the rear stage of the receiver example
 
 
 def system_nf_db(lna_nf_db: float, lna_gain_db: float, rear_nf_db: float = REAR_NF_DB) -> float:

@@ -128,7 +128,7 @@ def run_fault_on(b, root: Path, f: PlantedFault, healthy_figures: Path | None = 
             flow.pex(bad, p.gds, root / "pex", p.pex)
             figs = simulate_view(b.name, "extracted", p.pex.read_text(), s, p.runs,
                                  corners=(s.corner("tt"),), which=FAULT_BENCHES)
-            wake = figs["tt"].wakeup_ns
+            wake = figs["tt"].figures.wakeup_ns
             ok = not judge(s.row("wakeup_ns"), wake).passed
             ev.append(f"extracted wake-up {'none (did not wake)' if wake is None else f'{wake:.1f} ns'}"
                       f" -> {'fails' if ok else 'PASSES'}")
@@ -138,7 +138,7 @@ def run_fault_on(b, root: Path, f: PlantedFault, healthy_figures: Path | None = 
                                    f"({healthy_figures}); run the block's sims first")
             healthy = Figures.from_dict(json.loads(healthy_figures.read_text())["views"]["schematic"]["tt"])
             figs = simulate_view(b.name, "schematic", p.spice.read_text(), s, p.runs,
-                                 corners=(s.corner("tt"),), which=FAULT_BENCHES)["tt"]
+                                 corners=(s.corner("tt"),), which=FAULT_BENCHES)["tt"].figures
             rows = [s.row(arg)] if arg else list(s.binding_rows)
             broke = [r.name for r in rows
                      if judge(r, healthy.value(r.name)).passed and not judge(r, figs.value(r.name)).passed]

@@ -5,7 +5,7 @@ from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 from .check import window_worst
-from .measure import finite_or_none, k_delta, nf_from_noise, read_op, read_sp, read_twotone, read_wakeup
+from .measure import TwoTone, finite_or_none, k_delta, nf_from_noise, read_op, read_sp, read_twotone, read_wakeup
 from .spec import Corner, FreqWindow, Spec
 
 #: every bench a corner runs; a Monte Carlo sample runs the small-signal ones
@@ -47,18 +47,25 @@ def _worst(c, w: FreqWindow, sense: str) -> float | None:
     return finite_or_none(window_worst(c.f_hz, c.y, w.f_low_hz, w.f_high_hz, sense))
 
 
+@dataclass(frozen=True)
+class Measured:
+    """One view at one corner: its rows, and the two-tone record behind IIP3 (None: not run)."""
+    figures: Figures
+    twotone: TwoTone | None
+
+
 def measure_corner(folder: Path, spec: Spec, corner: Corner, area_mm2: float | None,
-                   benches: tuple[str, ...] = BENCHES) -> Figures:
-    """Read the benches run in folder/<bench> into one Figures (a row whose bench did
-    not run has no figure): sp, noise and op always, wakeup and twotone when named."""
+                   benches: tuple[str, ...] = BENCHES) -> Measured:
+    """Read the benches run in folder/<bench> (a row whose bench did not run has no
+    figure): sp, noise and op always, wakeup and twotone when named."""
     band, stab, _nf_sp = read_sp(folder / "sp")
     k, delta = k_delta(stab)
     _nf_t, nf_290 = nf_from_noise(folder / "noise", corner.temp_c, spec.z0_ohm)
     op = read_op(folder / "op", corner.vdd_v)
     wk = read_wakeup(folder / "wakeup", spec, corner.vdd_v) if "wakeup" in benches else None
-    iip3 = read_twotone(folder, spec).iip3_dbm if "twotone" in benches else None
+    two = read_twotone(folder, spec) if "twotone" in benches else None
     b = spec.band
-    return Figures(
+    return Measured(Figures(
         s21_db=_worst(band.db(2, 1), b, "min"),
         nf_db=_worst(nf_290, b, "max"),
         s11_db=_worst(band.db(1, 1), b, "max"),
@@ -66,9 +73,9 @@ def measure_corner(folder: Path, spec: Spec, corner: Corner, area_mm2: float | N
         wakeup_ns=None if wk is None or wk.wakeup_s is None else wk.wakeup_s * 1e9,
         k_min=_worst(k, spec.stability, "min"),
         delta_max=_worst(delta, spec.stability, "max"),
-        iip3_dbm=iip3,
+        iip3_dbm=None if two is None else two.iip3_dbm,
         s22_db=_worst(band.db(2, 2), b, "max"),
         s12_db=_worst(band.db(1, 2), b, "max"),
         ioff_ua=op.idd_off_a * 1e6,
         area_mm2=area_mm2,
-    )
+    ), two)

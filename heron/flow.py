@@ -188,15 +188,14 @@ def pex(b, gds: Path, run_dir: Path, out: Path) -> Path:
 def simulate(b, s: Spec, p: BuildPaths, views: tuple[str, ...] = VIEWS) -> dict:
     """Every bench of both views at every corner -> figures.json: the rows per view and
     corner ("views"), and the two-tone runs behind each IIP3 ("twotone")."""
-    from .measure import read_twotone
     area = area_mm2(p.gds, b.name) if p.gds.is_file() else None
     out = {"views": {}, "twotone": {}}
     for view in views:
         net = p.spice if view == "schematic" else p.pex
-        figs = simulate_view(b.name, view, net.read_text(), s, p.runs,
-                             area_mm2=area if view == "extracted" else None)
-        out["views"][view] = {c: f.as_dict() for c, f in figs.items()}
-        out["twotone"][view] = {c: read_twotone(p.runs / view / c, s).as_dict() for c in figs}
+        got = simulate_view(b.name, view, net.read_text(), s, p.runs,
+                            area_mm2=area if view == "extracted" else None)
+        out["views"][view] = {c: m.figures.as_dict() for c, m in got.items()}
+        out["twotone"][view] = {c: m.twotone.as_dict() for c, m in got.items()}
     p.figures.write_text(json.dumps(out, indent=2) + "\n")
     return out
 

@@ -301,8 +301,8 @@ def p1db_dbm(powers_dbm: np.ndarray, pout_dbm: np.ndarray) -> float | None:
     if np.any(np.diff(p) <= 0):
         raise ValueError("the power sweep must rise strictly")
     drop = (np.asarray(pout_dbm, float) - p)[0] - (np.asarray(pout_dbm, float) - p)
-    k = np.nonzero(drop >= 1.0)[0]
-    if not len(k) or k[0] == 0:
+    k = np.nonzero(drop >= 1.0)[0]      # never the first point: its drop is 0
+    if not len(k):
         return None
     i = int(k[0])
     return float(np.interp(1.0, drop[i - 1:i + 1], p[i - 1:i + 1]))

@@ -196,7 +196,7 @@ def report(spec: Spec, designs: tuple[HandDesign, ...], decisions: tuple[Decisio
         cells = [f"{_f(row, t)} / {_f(row, w)} ({c})" for t, w, c in (_worst(x, r) for x in designs)]
         say(f"| {row} | {' | '.join(cells)} |")
     say("")
-    say(f"## The cascade: receiver NF behind each LNA (Friis, rear stage {REAR_NF_DB:g} dB as in refs/001)")
+    say(f"## The cascade: receiver NF behind each LNA (Friis, rear stage {REAR_NF_DB:g} dB as in Zhao et al. 2020, section 2.2)")
     say("")
     say("| block | corner | S21 (dB) | NF (dB) | receiver NF (dB) |")
     say("|---|---|---|---|---|")
@@ -293,7 +293,7 @@ def levers_text(spec: Spec, tables: GmIdTables, a: HandDesign, chosen: ChoicesA)
     try:
         st = size_a(spec, tables, replace(chosen, stacked=True))
         f_tt, f_ss = st.at("tt").figures, st.at("ss_hot").figures
-        out.append(f"Current reuse across the stages (refs/000: the cascode's current reused by the first "
+        out.append(f"Current reuse across the stages (Liu and Li 2025, section 3: the cascode's current reused by the first "
                    f"stage), the same choices with the first stage stacked on the cascode: S21 {f_tt.s21_db:.1f} / "
                    f"{f_ss.s21_db:.1f} dB, NF {f_tt.nf_db:.2f} / {f_ss.nf_db:.2f} dB, S11 {f_tt.s11_db:.1f} / "
                    f"{f_ss.s11_db:.1f} dB (tt / ss_hot); {'; '.join(st.at('ss_hot').notes)} at ss_hot. "
@@ -301,7 +301,7 @@ def levers_text(spec: Spec, tables: GmIdTables, a: HandDesign, chosen: ChoicesA)
                    f"the whole current through the input pair multiplies its gate capacitance (with Miller) "
                    f"beyond what L1 can absorb over 2.5-4.9 GHz.")
     except Unbuildable as e:
-        out.append(f"Current reuse across the stages (refs/000: the cascode's current reused by the first "
+        out.append(f"Current reuse across the stages (Liu and Li 2025, section 3: the cascode's current reused by the first "
                    f"stage): stacking the first stage on the cascode gives both stages the whole current, but "
                    f"four devices must then fit the lowest supply, which forces gm/ID "
                    f"{stack_gm_id(tables, min(c.vdd_v for c in spec.corners)):g} /V for all of them; the input "

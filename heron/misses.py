@@ -18,7 +18,7 @@ from pathlib import Path
 from .deliverables import Entry, Inventory
 from .spec import Spec
 
-HEADER = """# Misses: what the brief asks for that is not built or not met
+HEADER = """# Misses: what the specification asks for that is not built or not met
 
 Written by `make misses` (python -m heron misses) from the last full run: every
 binding figure measured and not met, with its value, and every deliverable of
@@ -30,7 +30,7 @@ No release is cut while a row stands under "First release".
 """
 SECTION_TITLES = {"release": "First release",
                   "next": "Next release (printed; the first release does not wait for it)"}
-COLUMNS = ("block", "view", "corner", "item", "state", "value", "limit", "brief")
+COLUMNS = ("block", "view", "corner", "item", "state", "value", "limit", "specification")
 _STATE_ORDER = {"miss": 0, "not built": 1}
 
 

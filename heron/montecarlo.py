@@ -23,7 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from . import benches
-from .check import judge
+from .check import judge, limit_text
 from .figures import SMALL_SIGNAL, Figures, measure_corner
 from .simulate import BenchConditions, corner_decks, drop_stale, netlist_file, run_decks
 from .spec import Corner, McKind, Spec
@@ -69,7 +69,7 @@ def run_samples(block: str, view: str, netlist: str, spec: Spec, corner: Corner,
             tasks.append((sample_folder(root, kind, view, seed) / d.name, d, {netfile: netlist}, cond))
     run_decks(tasks)
     return tuple(McSample(seed, measure_corner(sample_folder(root, kind, view, seed), spec, corner, None,
-                                               SMALL_SIGNAL)) for seed in seed_list)
+                                               SMALL_SIGNAL).figures) for seed in seed_list)
 
 
 @dataclass(frozen=True)
@@ -95,8 +95,12 @@ class RowStats:
     def line(self, limit: str) -> str:
         def f(x):
             return "-" if x is None else f"{x:.4g}"
-        state = "MISS" if self.miss else ("nominal misses" if self.binding and not self.nominal_passes
-                                          else ("stretch" if not self.binding else "ok"))
+        if not self.binding:
+            state = "stretch"
+        elif not self.nominal_passes:
+            state = "nominal misses"
+        else:
+            state = "MISS" if self.miss else "ok"
         return (f"{self.row:<10} mean {f(self.mean):>9} sigma {f(self.sigma):>9} worst {f(self.worst):>9} "
                 f"(seed {self.worst_seed}) nominal {f(self.nominal):>9} {self.unit:<4} limit {limit:<8} "
                 f"fails {self.fails}/{self.n}  {state}")
@@ -149,7 +153,6 @@ def stats_from_record(rec: dict) -> tuple[RowStats, ...]:
 
 def summary_lines(spec: Spec, mc: dict) -> list[str]:
     """The printed summary of an mc.json: per kind and view, every row's statistics."""
-    from .deliverables import limit_text
     lines = []
     for kind, k in mc["kinds"].items():
         for view, rec in k["views"].items():

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import benches, ngspice
-from .figures import BENCHES, Figures, measure_corner
+from .figures import BENCHES, Measured, measure_corner
 from .spec import Corner, Spec
 
 
@@ -88,8 +88,9 @@ def netlist_file(block: str, view: str) -> str:
 def simulate_view(block: str, view: str, netlist: str, spec: Spec, root: Path,
                   corners: tuple[Corner, ...] | None = None,
                   area_mm2: float | None = None,
-                  which: tuple[str, ...] = BENCHES) -> dict[str, Figures]:
-    """The benches `which` of one netlist view at the given corners; figures per corner name."""
+                  which: tuple[str, ...] = BENCHES) -> dict[str, Measured]:
+    """The benches `which` of one netlist view at the given corners; what they measured per
+    corner name."""
     corners = corners or spec.corners
     netfile = netlist_file(block, view)
     tasks = []

@@ -8,6 +8,7 @@ factor of 2 (6 dB). Errors name the file, the row and the fix.
 from __future__ import annotations
 
 import hashlib
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -126,7 +127,6 @@ class TwoToneBench:
     def tone_window_s(self, f_hz: float) -> float:
         """The shortest window on the t_step grid that holds whole cycles of f_hz (a
         single-tone run: 10 ns for 3.7 GHz on a 20 ps grid)."""
-        import math
         return 1.0 / math.gcd(round(f_hz), round(1.0 / self.t_step_s))
 
 

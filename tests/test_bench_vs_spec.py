@@ -223,7 +223,7 @@ def test_figures_read_each_corner_at_its_own_conditions(monkeypatch, tmp_path):
     monkeypatch.setattr(figures, "read_twotone", two)
     for c in SPEC.corners:
         calls.clear()
-        fig = figures.measure_corner(tmp_path, SPEC, c, None)
+        fig = figures.measure_corner(tmp_path, SPEC, c, None).figures
         assert calls["nf"] == (c.temp_c, SPEC.z0_ohm), c.name
         assert calls["op"] == (c.vdd_v,), c.name
         assert calls["wakeup"][0] is SPEC and calls["wakeup"][1] == c.vdd_v, c.name
@@ -231,7 +231,9 @@ def test_figures_read_each_corner_at_its_own_conditions(monkeypatch, tmp_path):
         assert fig.pdc_mw == pytest.approx(c.vdd_v * 3.0), c.name
         # a Monte Carlo sample runs the small-signal benches only: no wake-up, no IIP3
         calls.clear()
-        fig = figures.measure_corner(tmp_path, SPEC, c, None, figures.SMALL_SIGNAL)
+        got = figures.measure_corner(tmp_path, SPEC, c, None, figures.SMALL_SIGNAL)
+        fig = got.figures
+        assert got.twotone is None
         assert "wakeup" not in calls and "twotone" not in calls
         assert fig.wakeup_ns is None and fig.iip3_dbm is None
 
@@ -305,7 +307,7 @@ def test_monte_carlo_decks_are_the_specs_kinds_at_the_typical_corner(monkeypatch
     from heron import montecarlo
     seen: list = []
     monkeypatch.setattr(montecarlo, "run_decks", lambda tasks: seen.extend(tasks))
-    monkeypatch.setattr(montecarlo, "measure_corner", lambda *a, **k: None)
+    monkeypatch.setattr(montecarlo, "measure_corner", lambda *a, **k: figures.Measured(None, None))
     tt, mcs = SPEC.corner("tt"), SPEC.montecarlo
     for kind in mcs.kinds:
         for view in flow.VIEWS:

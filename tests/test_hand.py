@@ -10,7 +10,7 @@ from heron.hand import (RSH_GATPOLY_OHM_SQ, db10, friis, gate_resistance_ohm, nf
 
 
 def test_friis_example_of_the_noise_cancelling_paper():
-    # refs/001: 1.995 and 7.943 with a gain of 100 give 2.064, about 3.15 dB
+    # Zhao et al. 2020, section 2.2: 1.995 and 7.943 with a gain of 100 give 2.064, about 3.15 dB
     f = friis(1.995, 7.943, 100.0)
     assert f == pytest.approx(2.064, abs=5e-4)
     assert db10(f) == pytest.approx(3.15, abs=0.005)

@@ -14,13 +14,12 @@ reproducing the nominal figures, the statistics and the misses they give.
     sample on the failing side of each row (the minimum of S21, the maximum of
     NF), the count of samples that fail, and a miss only where the nominal meets
     the row; one sample just past a limit among twenty, each side, is named.
-(d) the misses list takes a Monte Carlo miss with its worst sample, and holds the
-    run count to 20-60 (19 and 61 are problems, 20 and 60 are not).
+(d) the misses list takes a Monte Carlo miss with its worst sample, in the view and
+    kind that has it (tests/test_misses.py holds the run count to 20-60).
 """
 from __future__ import annotations
 
 import json
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -29,7 +28,7 @@ import pytest
 from conftest import ROOT
 from heron import flow
 from heron import montecarlo as mc
-from heron.deliverables import MC_RUNS_MAX, MC_RUNS_MIN, load_inventory, status
+from heron.deliverables import load_inventory, status
 from heron.figures import Figures
 from heron.measure import nf_from_noise, read_sp
 from heron.spec import load_spec
@@ -257,15 +256,6 @@ def test_no_miss_no_entry(tmp_path):
     _fake_build(tmp_path, 20)
     entries, problems = _c_entries(tmp_path)
     assert problems == [] and not [e for e in entries if e.corner.startswith("mc_")]
-
-
-@pytest.mark.parametrize("runs,ok", [(MC_RUNS_MIN - 1, False), (MC_RUNS_MIN, True),
-                                     (MC_RUNS_MAX, True), (MC_RUNS_MAX + 1, False)])
-def test_the_run_count_is_held_to_20_60(tmp_path, runs, ok):
-    _fake_build(tmp_path, runs)
-    _entries, problems = _c_entries(tmp_path)
-    named = [p for p in problems if "Monte Carlo" in p]
-    assert (named == []) is ok, named
 
 
 def test_a_missing_kind_or_view_is_not_built(tmp_path):

@@ -1,4 +1,4 @@
-# Misses: what the brief asks for that is not built or not met
+# Misses: what the specification asks for that is not built or not met
 
 Written by `make misses` (python -m heron misses) from the last full run: every
 binding figure measured and not met, with its value, and every deliverable of
@@ -12,7 +12,7 @@ No release is cut while a row stands under "First release".
 
 10 binding figure(s) not met, 114 item(s) not built.
 
-| block | view | corner | item | state | value | limit | brief |
+| block | view | corner | item | state | value | limit | specification |
 |---|---|---|---|---|---|---|---|
 | lna_c | extracted | ff_cold | s21_db | miss | 0.737298 | >= 9 | 15 |
 | lna_c | extracted | ss_hot | nf_db | miss | 10.3119 | <= 7.5 | 4 |
@@ -143,7 +143,7 @@ No release is cut while a row stands under "First release".
 
 0 binding figure(s) not met, 2 item(s) not built.
 
-| block | view | corner | item | state | value | limit | brief |
+| block | view | corner | item | state | value | limit | specification |
 |---|---|---|---|---|---|---|---|
 | ota_tia | - | - | CMFB start-up: resistive vs switched-capacitor | not built | `build/ota/cmfb_startup.md` | - | - |
 | ota_tia | - | - | OTA TIA | not built | `build/ota/figures.json` | - | - |

@@ -87,12 +87,12 @@ nodal model (noise included), and decides each binding row once; the report is
 2026-12-16 and recorded in `spec/spec.toml` `[milestone]` (the loader stops on
 any later change of a limit or a revision reason):
 
-| row | brief | limit in force | why (short) |
+| row | specification | limit in force | why (short) |
 |---|---|---|---|
 | S21 | 15 dB | 9 dB | none of A, B, C reaches 15 dB at ss_hot within 6 mW; A, the best, 7.9 dB (10.7 dB at tt); moved by the most a revision may |
 | NF | 4 dB | 7.5 dB | none holds 4 dB at ss_hot (85 C); A's design point has the lowest receiver NF behind a 9 dB rear stage: 7.45 dB |
 | wake-up | 100 ns | 60 ns | tightened: every estimate at most 27 ns, twice that is 53 ns |
-| S11, power, K, Delta | | as the brief | held at the worst corner |
+| S11, power, K, Delta | | as the specification | held at the worst corner |
 
 Inductance is only compared against the closed forms of Mohan et al. (JSSC
 1999: modified Wheeler, current sheet, monomial; no field solver). Their

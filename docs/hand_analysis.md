@@ -35,7 +35,7 @@ x: does not hold the limit in force before the decision at that corner (or not w
 | s22_db | -1.1 / -1.0 (ss_hot) | -12.0 / -4.4 (ss_hot) | -20.4 / -19.3 (ff_cold) |
 | s12_db | -58.4 / -57.7 (ss_hot) | -20.3 / -18.3 (ss_hot) | -10.7 / -9.8 (ss_hot) |
 
-## The cascade: receiver NF behind each LNA (Friis, rear stage 9 dB as in refs/001)
+## The cascade: receiver NF behind each LNA (Friis, rear stage 9 dB as in Zhao et al. 2020, section 2.2)
 
 | block | corner | S21 (dB) | NF (dB) | receiver NF (dB) |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ With a 9 dB rear stage, 3 dB less LNA gain costs the receiver more than 3 dB mor
 ## Levers tried for gain per milliwatt
 
 - Current reuse inside the first stage: mp1 adds 15.8 mS to mn1's 13.3 mS on the same 1.73 mA (A's first stage, as C's).
-- Current reuse across the stages (refs/000: the cascode's current reused by the first stage): stacking the first stage on the cascode gives both stages the whole current, but four devices must then fit the lowest supply, which forces gm/ID 11.5 /V for all of them; the input pair at the whole 3.77 mA has gm1 = 91 mS and, with Miller, C_in1 = 5.06 pF: L1 = z0^2 C_in1 = 12.6 nH, beyond a spiral under 400 um and beyond a match over 2.5-4.9 GHz. Rejected; with a smaller input pair it is the lever the A design can still try.
+- Current reuse across the stages (Liu and Li 2025, section 3: the cascode's current reused by the first stage): stacking the first stage on the cascode gives both stages the whole current, but four devices must then fit the lowest supply, which forces gm/ID 11.5 /V for all of them; the input pair at the whole 3.77 mA has gm1 = 91 mS and, with Miller, C_in1 = 5.06 pF: L1 = z0^2 C_in1 = 12.6 nH, beyond a spiral under 400 um and beyond a match over 2.5-4.9 GHz. Rejected; with a smaller input pair it is the lever the A design can still try.
 - A bias that holds gm over the corners: every current of A comes from one enable-gated mirror with an rppd reference (as C), not from a self-biased trip point (C's first sizing moved its power 4x over corners): A's power stays within 3.71-5.61 mW.
 - The spirals' Q: A's estimates use the stated Q at 4 GHz (table below); at Q = 6 (the pessimistic value, a simulated 3.9 nH coil) A's ss_hot S21 falls from 7.9 to 7.1 dB and its NF rises from 7.45 to 7.63 dB.
 - A's choices were swept over the grid below; the design kept is the one whose worst-corner receiver NF is lowest among those that hold S11, K, |Delta| and the power row at every corner:
