@@ -53,7 +53,7 @@ class Verdict:
         else:
             mark = "stretch: not measured" if self.value is None else "stretch: not met"
         return (f"{self.row:<10} {v:>12} {self.unit:<4} limit {limit_text(self)} "
-                f"(brief {brief})  {mark}")
+                f"(specification {brief})  {mark}")
 
 
 def limit_text(gate) -> str:

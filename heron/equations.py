@@ -354,7 +354,7 @@ def estimate_c(z: dict, tables: GmIdTables, spec: Spec) -> tuple[Estimate, ...]:
 
 
 def size_c(spec: Spec, tables: GmIdTables, built: dict) -> HandDesign:
-    """C by the brief's equations: Zin = 1/gm, Av = RF/Rs, F = 1 + 4/Av + gamma.
+    """C by the specification's equations: Zin = 1/gm, Av = RF/Rs, F = 1 + 4/Av + gamma.
 
     The stage drives the 50 ohm load directly, so the gain is bounded by
     gm (RL || ro) with gm ~ 1/Rs for the match: the equations show why C
@@ -373,7 +373,7 @@ def size_c(spec: Spec, tables: GmIdTables, built: dict) -> HandDesign:
     eqs = (f"C as built: gm = gm_n + gm_p = {gm * 1e3:.1f} mS at {mn.id_a * 1e3:.2f} mA "
            f"(gm/ID {mn.gm_id_per_v:.1f} / {mp.gm_id_per_v:.1f} /V), RF = {rf:.0f} ohm, "
            f"load 50 ohm || ro = {rl:.1f} ohm",
-           f"Zin = (RF + RL)/(1 + gm RL) = {(rf + rl) / (1 + gm * rl):.1f} ohm (brief: Zin = 1/gm = "
+           f"Zin = (RF + RL)/(1 + gm RL) = {(rf + rl) / (1 + gm * rl):.1f} ohm (specification: Zin = 1/gm = "
            f"{1 / gm:.1f} ohm at RL >> RF)",
            f"Av = (gm RF - 1) RL/(RF + RL) = {av:.2f} ({20 * math.log10(av):.1f} dB): into 50 ohm the gain is "
            f"bounded by gm RL ~ RL/Zin ~ 1; reaching 15 dB needs gm RL = 5.6, i.e. gm ~ {5.6 / rl * 1e3:.0f} mS and "

@@ -6,7 +6,7 @@ build/hand/: the report hand_analysis.md and the sizing files sizing_a.toml and
 sizing_b.toml. `make milestone` copies them to docs/ and spec/ for review and
 commit; a test holds the committed report to what the code writes.
 
-The rules of the decision, as the issue and the brief set them:
+The rules of the decision, as the issue and the specification set them:
 * a row is confirmed when at least one topology holds it at its worst corner
   while it also holds the power row;
 * a row is loosened only when none of the three can hold it at its worst
@@ -67,7 +67,7 @@ def _worst(d: HandDesign, row: Row) -> tuple[float, float, str]:
 
 
 def decide(spec: Spec, designs: tuple[HandDesign, ...]) -> tuple[Decision, ...]:
-    # the decision starts from the brief's table (the limits before the milestone), so that
+    # the decision starts from the specification's table (the limits before the milestone), so that
     # rerunning it after the spec has recorded the outcome gives the same outcome
     pdc = spec.row("pdc_mw")
     power_ok = {d.block: holds(pdc.kind, _worst(d, pdc)[1], pdc.brief, pdc.strict) for d in designs}
@@ -172,7 +172,7 @@ def report(spec: Spec, designs: tuple[HandDesign, ...], decisions: tuple[Decisio
     say("")
     say("Estimates are band worst (S21 minimum, NF and S11 maximum), typical / worst corner (which).")
     say("")
-    say("| row | brief | A tt / worst | B tt / worst | C tt / worst | decision | limit in force |")
+    say("| row | specification | A tt / worst | B tt / worst | C tt / worst | decision | limit in force |")
     say("|---|---|---|---|---|---|---|")
     for d in decisions:
         cells = []
@@ -180,7 +180,7 @@ def report(spec: Spec, designs: tuple[HandDesign, ...], decisions: tuple[Decisio
             cells.append(f"{_f(d.row, p.tt)} / {_f(d.row, p.worst)} ({p.worst_corner})"
                          + ("" if p.holds else " x"))
         say(f"| {d.row} | {d.brief:g} | {' | '.join(cells)} | {d.verdict} | {d.limit_after:g} "
-            f"(brief {d.brief:g}) |")
+            f"(specification {d.brief:g}) |")
     say("")
     say("x: does not hold the limit in force before the decision at that corner (or not within the power row).")
     say("")
@@ -285,7 +285,7 @@ def _size_text(z) -> str:
 
 
 def levers_text(spec: Spec, tables: GmIdTables, a: HandDesign, chosen: ChoicesA) -> list[str]:
-    """The brief's levers for gain per milliwatt, each with what it buys here (numbers from the model)."""
+    """The specification's levers for gain per milliwatt, each with what it buys here (numbers from the model)."""
     tt, ss = a.at("tt"), a.at("ss_hot").figures
     dv = {b.name: b for b in tt.devices}
     out = [f"Current reuse inside the first stage: mp1 adds {dv['mp'].gm_s * 1e3:.1f} mS to mn1's "
@@ -378,9 +378,9 @@ def write_hand(root: Path) -> HandRun:
 
 
 def decision_lines(r: HandRun) -> list[str]:
-    out = [f"{'row':<10} {'brief':>7} {'A worst':>9} {'B worst':>9} {'C worst':>9}  decision -> limit in force"]
+    out = [f"{'row':<10} {'spec':>7} {'A worst':>9} {'B worst':>9} {'C worst':>9}  decision -> limit in force"]
     for d in r.decisions:
         w = {p.block: p.worst for p in d.per_block}
         out.append(f"{d.row:<10} {d.brief:>7g} {w['lna_a']:>9.3g} {w['lna_b']:>9.3g} {w['lna_c']:>9.3g}  "
-                   f"{d.verdict} -> {d.limit_after:g} {d.unit} (brief {d.brief:g})")
+                   f"{d.verdict} -> {d.limit_after:g} {d.unit} (specification {d.brief:g})")
     return out

@@ -1,4 +1,4 @@
-"""The spec and sizing files: every row of the brief present, bad input stopped with file, row and fix."""
+"""The spec and sizing files: every row of the specification present, bad input stopped with file, row and fix."""
 from __future__ import annotations
 
 import re

@@ -8,15 +8,15 @@ gm/ID tables of `python -m heron gmid` and the spiral formulas of heron/spiral.p
 
 Estimates are band worst (S21 minimum, NF and S11 maximum), typical / worst corner (which).
 
-| row | brief | A tt / worst | B tt / worst | C tt / worst | decision | limit in force |
+| row | specification | A tt / worst | B tt / worst | C tt / worst | decision | limit in force |
 |---|---|---|---|---|---|---|
-| s21_db | 15 | 10.7 / 7.9 (ss_hot) x | -1.5 / -8.8 (ss_hot) x | -0.6 / -3.2 (ss_hot) x | loosened | 9 (brief 15) |
-| nf_db | 4 | 5.76 / 7.45 (ss_hot) x | 7.08 / 11.06 (ss_hot) x | 7.46 / 9.93 (ss_hot) x | loosened | 7.5 (brief 4) |
-| s11_db | -10 | -11.8 / -11.2 (ss_hot) | -14.3 / -8.7 (ss_hot) x | -13.3 / -13.1 (ff_cold) | confirmed | -10 (brief -10) |
-| pdc_mw | 6 | 4.62 / 5.61 (ff_cold) | 2.73 / 5.74 (ff_cold) | 3.58 / 4.38 (ff_cold) | confirmed | 6 (brief 6) |
-| wakeup_ns | 100 | 22 / 27 (ss_hot) | 14 / 22 (ss_hot) | 19 / 24 (ss_hot) | tightened | 60 (brief 100) |
-| k_min | 1 | 1.69 / 1.05 (ff_cold) | 2.18 / 1.97 (ss_hot) | 1.52 / 1.29 (ff_cold) | confirmed | 1 (brief 1) |
-| delta_max | 1 | 0.95 / 0.96 (ff_cold) | 0.88 / 0.94 (ff_cold) | 0.87 / 0.91 (ff_cold) | confirmed | 1 (brief 1) |
+| s21_db | 15 | 10.7 / 7.9 (ss_hot) x | -1.5 / -8.8 (ss_hot) x | -0.6 / -3.2 (ss_hot) x | loosened | 9 (specification 15) |
+| nf_db | 4 | 5.76 / 7.45 (ss_hot) x | 7.08 / 11.06 (ss_hot) x | 7.46 / 9.93 (ss_hot) x | loosened | 7.5 (specification 4) |
+| s11_db | -10 | -11.8 / -11.2 (ss_hot) | -14.3 / -8.7 (ss_hot) x | -13.3 / -13.1 (ff_cold) | confirmed | -10 (specification -10) |
+| pdc_mw | 6 | 4.62 / 5.61 (ff_cold) | 2.73 / 5.74 (ff_cold) | 3.58 / 4.38 (ff_cold) | confirmed | 6 (specification 6) |
+| wakeup_ns | 100 | 22 / 27 (ss_hot) | 14 / 22 (ss_hot) | 19 / 24 (ss_hot) | tightened | 60 (specification 100) |
+| k_min | 1 | 1.69 / 1.05 (ff_cold) | 2.18 / 1.97 (ss_hot) | 1.52 / 1.29 (ff_cold) | confirmed | 1 (specification 1) |
+| delta_max | 1 | 0.95 / 0.96 (ff_cold) | 0.88 / 0.94 (ff_cold) | 0.87 / 0.91 (ff_cold) | confirmed | 1 (specification 1) |
 
 x: does not hold the limit in force before the decision at that corner (or not within the power row).
 
@@ -189,7 +189,7 @@ With a 9 dB rear stage, 3 dB less LNA gain costs the receiver more than 3 dB mor
 ## C: resistive-feedback complementary CS into 50 ohm (as built)
 
 - C as built: gm = gm_n + gm_p = 38.2 mS at 2.82 mA (gm/ID 7.4 / 6.1 /V), RF = 115 ohm, load 50 ohm || ro = 44.3 ohm
-- Zin = (RF + RL)/(1 + gm RL) = 59.1 ohm (brief: Zin = 1/gm = 26.2 ohm at RL >> RF)
+- Zin = (RF + RL)/(1 + gm RL) = 59.1 ohm (specification: Zin = 1/gm = 26.2 ohm at RL >> RF)
 - Av = (gm RF - 1) RL/(RF + RL) = 0.94 (-0.5 dB): into 50 ohm the gain is bounded by gm RL ~ RL/Zin ~ 1; reaching 15 dB needs gm RL = 5.6, i.e. gm ~ 126 mS and a match lost (Zin ~ 1/gm = 8 ohm)
 - F = 1 + 4/Av + gamma with Av = RF/Rs = 2.30, gamma = 1.18: 5.9 dB at low frequency
 
