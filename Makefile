@@ -57,7 +57,13 @@ build/$(1)/faults.json: build/$(1)/figures.json
 build/$(1)/mc.json: build/$(1)/figures.json
 	$(PY) -m heron mc $(1)
 
-$(1): build/$(1)/figures.json build/$(1)/drc.json build/$(1)/lvs.json build/$(1)/mc.json
+# a block's out-of-reach record (spec/attempts/KEY/record.toml): its design attempts
+# re-simulated at schematic level at every corner, the record held to their figures
+build/$(1)/attempts.json: $(wildcard spec/attempts/$(1)/*.toml) $(SRC) | .venv/ok
+	$(PY) -m heron attempts $(1)
+
+$(1): build/$(1)/figures.json build/$(1)/drc.json build/$(1)/lvs.json build/$(1)/mc.json \
+		$(if $(wildcard spec/attempts/$(1)/record.toml),build/$(1)/attempts.json)
 	$(PY) -m heron check $(1)
 endef
 $(foreach b,$(BLOCKS),$(eval $(call BLOCK_RULES,$(b))))

@@ -8,6 +8,8 @@ writes MISSES.md from the whole build (every block and deliverable);
 spirals KEY` signs off the spirals of design KEY on their own (build/KEY/spirals.json).
 `python -m heron mc KEY` runs the fixed-seed Monte Carlo (build/KEY/mc.json: the spec's
 sample count of its CI kinds); `--samples N --kinds all --out FILE` runs more (make mc).
+`python -m heron attempts KEY` re-simulates the design attempts of the block's
+out-of-reach record (spec/attempts/KEY/record.toml) and holds the record to them.
 """
 from __future__ import annotations
 
@@ -22,7 +24,7 @@ from .units import InputError
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="heron", description=__doc__)
     ap.add_argument("step", choices=["netlist", "gds", "drc", "lvs", "pex", "sim", "check", "misses",
-                                     "faults", "gmid", "hand", "spirals", "mc"])
+                                     "faults", "gmid", "hand", "spirals", "mc", "attempts"])
     ap.add_argument("block", nargs="*", help="block key(s): " + ", ".join(flow.BLOCKS)
                     + " (every step but gmid needs one)")
     ap.add_argument("--short", action="store_true", help="gmid: 40 mV VGS step instead of 20 mV (CI)")
@@ -85,10 +87,12 @@ def main(argv: list[str] | None = None) -> int:
                 print("\n".join(r.lines))
                 for f in r.failures:
                     print(f"FAIL: {f}")
-                print(f"{b.name} check: {'PASS' if not r.failures else 'FAIL'}")
+                print(f"{b.name} check: {r.summary}")
                 status |= bool(r.failures)
             elif a.step == "mc":
                 status |= _mc(b, p, a.samples, a.kinds, a.out)
+            elif a.step == "attempts":
+                status |= _attempts(key, b, p)
             elif a.step == "faults":
                 from .faults import run_all
                 for r in run_all(key):
@@ -116,7 +120,7 @@ def _misses(check: bool) -> int:
     print("\n".join(r.lines))
     for f in r.failures:
         print(f"FAIL: {f}")
-    print(f"misses list check: {'PASS' if not r.failures else 'FAIL'}")
+    print(f"misses list check: {'up to date' if not r.failures else 'FAIL'}")
     return 1 if r.failures else 0
 
 
@@ -143,6 +147,20 @@ def _mc(b, p, samples: int | None, kinds: str | None, out: str | None) -> int:
           f"({dest.relative_to(flow.ROOT) if dest.resolve().is_relative_to(flow.ROOT) else dest}) ==")
     print("\n".join(summary_lines(s, doc)))
     return 0
+
+
+def _attempts(key: str, b, p) -> int:
+    """The block's out-of-reach record: its attempts re-simulated, the record held (heron/attempts.py)."""
+    from .attempts import lines
+    s = flow.spec()
+    rec, results, failures = flow.attempts(key, s, p)
+    print(f"== {b.name}: out-of-reach record {rec.path}: {len(rec.attempts)} attempts at schematic level, "
+          f"every corner ({p.attempts.relative_to(flow.ROOT)}) ==")
+    print("\n".join(lines(rec, results, s)))
+    for f in failures:
+        print(f"FAIL: {f}")
+    print(f"{b.name} out-of-reach record: {'holds' if not failures else 'FAIL'}")
+    return 1 if failures else 0
 
 
 def _spirals(key: str) -> int:
@@ -180,15 +198,16 @@ def _gmid(short: bool, jobs: int | None) -> int:
 
 
 def _hand() -> int:
-    """The first milestone's hand analysis: sizes A, B, C, decides each binding row, writes build/hand/."""
-    from .milestone import decision_lines, write_hand
+    """The first milestone's hand analysis: sizes A, B, C, estimates each binding row, writes build/hand/."""
+    from .milestone import distance_lines, write_hand
     try:
         r = write_hand(flow.ROOT)
     except (InputError, NoKit, FileNotFoundError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    print("== first milestone: hand analysis of A, B and C (worst corner per row) ==")
-    print("\n".join(decision_lines(r)))
+    print("== first milestone: hand analysis of A, B and C, distance to the specification's table "
+          "(worst corner per row) ==")
+    print("\n".join(distance_lines(r)))
     print("report and sizing files: build/hand/ (make milestone copies them to docs/ and spec/)")
     return 0
 

@@ -38,26 +38,26 @@ class Verdict:
     strict: bool
     value: float | None
     limit: float
-    brief: float | None
+    target: bool        # limit is our target: the specification names the row without a figure
     unit: str
     binding: bool
     passed: bool
 
     def line(self) -> str:
         v = "not measured" if self.value is None else f"{self.value:.4g}"
-        brief = "none" if self.brief is None else f"{self.brief:g}"
-        if self.passed:
-            mark = "PASS"
-        elif self.binding:
-            mark = "MISS"
+        if self.binding:
+            mark = "met" if self.passed else "MISS"
+        elif self.passed:
+            mark = "stretch: met"
         else:
             mark = "stretch: not measured" if self.value is None else "stretch: not met"
-        return (f"{self.row:<10} {v:>12} {self.unit:<4} limit {limit_text(self)} "
-                f"(specification {brief})  {mark}")
+        gate = (f"target {limit_text(self)} (the specification names no figure)" if self.target
+                else f"limit {limit_text(self)} (the specification's figure)")
+        return f"{self.row:<10} {v:>12} {self.unit:<4} {gate}  {mark}"
 
 
 def limit_text(gate) -> str:
-    """A gate as printed, from a Row or a Verdict (kind, strict, limit): ">= 9", "< 1"."""
+    """A gate as printed, from a Row or a Verdict (kind, strict, limit): ">= 15", "< 1"."""
     op = {"min": ">=", "max": "<=", "window_min": ">=", "window_max": "<=", "zero": "=="}[gate.kind]
     return f"{op[0] if gate.strict and op != '==' else op} {gate.limit:g}"
 
@@ -90,6 +90,6 @@ def in_window(value: float | None, low: float, high: float) -> bool:
 
 def judge(row: Row, value: float | None) -> Verdict:
     ok = holds(row.kind, value, row.limit, row.strict)
-    return Verdict(row.name, row.kind, row.strict, value, row.limit, row.brief, row.unit, row.binding, ok)
+    return Verdict(row.name, row.kind, row.strict, value, row.limit, row.target, row.unit, row.binding, ok)
 
 

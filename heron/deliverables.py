@@ -1,10 +1,15 @@
-"""The brief's deliverables (spec/deliverables.toml) and what the build shows of each.
+"""The specification's deliverables (spec/deliverables.toml) and what the build shows of each.
 
 Every item names the flow output that shows it built (`shown_by`, a path with
 {key}, {name} and {view} filled in) and the file of the check that holds it
 once built (`held_by`). `status()` reads the build and returns one entry per
-thing not built or not met; heron/check.py turns them into MISSES.md and holds
+thing not built or not met; heron/misses.py turns them into MISSES.md and holds
 the committed list to them.
+
+A binding figure not met is a "miss", or "out of reach" where the block's
+record (spec/attempts/<key>/record.toml, heron/attempts.py) marks the row so
+and holds against its attempts' figures. DRC and LVS count as built only when
+they pass: a report with violations or a mismatch reads as not built.
 """
 from __future__ import annotations
 
@@ -18,7 +23,7 @@ from .figures import Figures
 from .spec import Spec
 from .units import InputError
 
-KINDS = ("rows", "view", "iip3", "mc", "fault", "file")
+KINDS = ("rows", "view", "iip3", "mc", "fault", "file", "drc", "lvs")
 SECTIONS = ("release", "next")
 VIEWS = ("schematic", "extracted")
 #: the specification: "20 to 60 fixed-seed Monte Carlo runs, more via make mc"
@@ -27,10 +32,10 @@ MC_RUNS_MIN, MC_RUNS_MAX = 20, 60
 
 @dataclass(frozen=True)
 class Item:
-    """One deliverable of the brief, expanded over its blocks and views by status()."""
+    """One deliverable of the specification, expanded over its blocks and views by status()."""
     kind: str                  # one of KINDS
     label: str                 # its name in MISSES.md ("rows": the row names are used)
-    what: str                  # the brief's words, short
+    what: str                  # the specification's words, short
     section: str               # "release": the first release waits for it; "next": it does not
     blocks: tuple[str, ...]    # block keys; () for a project-wide item
     views: tuple[str, ...]     # () where views do not apply
@@ -54,11 +59,19 @@ class Ratchet:
 
 
 @dataclass(frozen=True)
+class Reach:
+    """Where a block's out-of-reach record and its attempts' figures are ({key} filled in)."""
+    record: str      # repository file (heron/attempts.py)
+    shown_by: str    # flow output: the attempts simulated
+
+
+@dataclass(frozen=True)
 class Inventory:
     path: str
     blocks: tuple[tuple[str, str], ...]    # key -> block name
     items: tuple[Item, ...]
     ratchet: Ratchet
+    reach: Reach
 
     def name(self, key: str) -> str:
         return dict(self.blocks)[key]
@@ -72,11 +85,11 @@ class Entry:
     view: str                  # "-" where views do not apply
     corner: str                # "-" where corners do not apply
     item: str                  # row name or item label
-    state: str                 # "miss" | "not built"
-    value: float | None = None  # "miss": the measured figure (None: no figure)
+    state: str                 # "miss" | "out of reach" | "not built"
+    value: float | None = None  # "miss", "out of reach": the measured figure (None: no figure)
     shown_by: str = ""         # "not built": the output that will show it
-    limit: str = ""            # "miss" and unbuilt rows: the gate, e.g. ">= 9"
-    brief: str = ""            # the brief's figure
+    limit: str = ""            # figure rows: the gate, e.g. ">= 15"
+    specification: str = ""    # the specification's figure
 
     @property
     def key(self) -> tuple[str, str, str, str]:
@@ -97,9 +110,14 @@ def load_inventory(path: str | Path) -> Inventory:
         raise InputError(f"{name}: deliverables file not found; pass spec/deliverables.toml") from None
     except tomllib.TOMLDecodeError as e:
         raise InputError(f"{name}: not valid TOML ({e}); fix the syntax at that line") from None
-    extra = set(doc) - {"ratchet", "blocks", "item"}
+    extra = set(doc) - {"ratchet", "blocks", "item", "reach"}
     if extra:
-        raise InputError(f"{name}: unknown table(s) {', '.join(sorted(extra))}; allowed: ratchet, blocks, item")
+        raise InputError(f"{name}: unknown table(s) {', '.join(sorted(extra))}; allowed: ratchet, blocks, "
+                         f"reach, item")
+    rc = doc.get("reach")
+    if not isinstance(rc, dict) or set(rc) != {"record", "shown_by"} or not all(
+            isinstance(v, str) and "{key}" in v for v in rc.values()):
+        raise InputError(f"{name} [reach]: give record and shown_by, each a path with {{key}}")
     rt = doc.get("ratchet")
     if not isinstance(rt, dict) or set(rt) != {"db", "relative"}:
         raise InputError(f"{name} [ratchet]: give exactly db (dB) and relative (a fraction)")
@@ -150,30 +168,75 @@ def load_inventory(path: str | Path) -> Inventory:
         seen.add(ident)
         items.append(it)
     if not items:
-        raise InputError(f"{name}: no [[item]]; the inventory lists every deliverable of the brief")
-    return Inventory(name, tuple(blocks.items()), tuple(items), Ratchet(float(rt["db"]), float(rt["relative"])))
+        raise InputError(f"{name}: no [[item]]; the inventory lists every deliverable of the specification")
+    return Inventory(name, tuple(blocks.items()), tuple(items), Ratchet(float(rt["db"]), float(rt["relative"])),
+                     Reach(rc["record"], rc["shown_by"]))
 
 
 # ---- what the build shows ------------------------------------------------------
 
 def _figure_text(row) -> str:
     """The specification's figure of a row as listed ("none" where it names none)."""
-    return "none" if row.brief is None else f"{row.brief:g}"
+    return "none" if row.figure is None else f"{row.figure:g}"
 
 
 def _load(path: Path) -> dict | list | None:
     return json.loads(path.read_text()) if path.is_file() else None
 
 
+def out_of_reach(inv: Inventory, spec: Spec, root: Path, repo: Path, problems: list[str],
+                 only: str | None = None) -> dict[str, frozenset[str]]:
+    """block name -> the rows its record marks out of reach, for every block (or the block
+    named `only`) whose record holds against its attempts' figures; a record that does not
+    hold is a problem."""
+    from . import attempts as at
+    out: dict[str, frozenset[str]] = {}
+    for key, bname in inv.blocks:
+        if only is not None and bname != only:
+            continue
+        rec_path = repo / inv.reach.record.format(key=key)
+        if not rec_path.is_file():
+            continue
+        try:
+            rec = at.load_record(rec_path, spec)
+        except InputError as e:
+            problems.append(str(e))
+            continue
+        if rec.block != bname:
+            problems.append(f"{rec_path}: block = {rec.block!r}, but {key} is {bname}; fix the record")
+            continue
+        got = at.load_results(root / inv.reach.shown_by.format(key=key))
+        if got is None:
+            problems.append(f"{bname}: out-of-reach record {inv.reach.record.format(key=key)} but its attempts "
+                            f"are not simulated ({inv.reach.shown_by.format(key=key)}); run "
+                            f"`python -m heron attempts {key}`")
+            continue
+        bad = at.check(rec, got[0], spec, inv.ratchet.tolerance)
+        if bad:
+            problems += bad
+            continue
+        out[bname] = frozenset(r.row for r in rec.rows)
+    return out
+
+
 def status(inv: Inventory, spec: Spec, root: Path, repo: Path | None = None) -> tuple[list[Entry], list[str]]:
     """(entries: every binding figure not met and every item not built; problems:
-    things built but broken, e.g. a fault not caught or a check file missing).
+    things built but broken, e.g. a fault not caught, a check file missing, an
+    out-of-reach record that does not hold).
 
-    root: where the flow outputs (shown_by) are; repo: where the checks (held_by) are."""
+    root: where the flow outputs (shown_by) are; repo: where the checks (held_by) and
+    the out-of-reach records are."""
     repo = root if repo is None else repo
     entries: list[Entry] = []
     problems: list[str] = []
     corners = [c.name for c in spec.corners]
+    reach_cache: dict[str, frozenset[str]] = {}
+
+    def reach(bname: str) -> frozenset[str]:
+        """The block's rows out of reach, its record read and held once, when a miss asks."""
+        if bname not in reach_cache:
+            reach_cache[bname] = out_of_reach(inv, spec, root, repo, problems, only=bname).get(bname, frozenset())
+        return reach_cache[bname]
 
     for it in inv.items:
         for key in it.blocks or ("",):
@@ -181,7 +244,7 @@ def status(inv: Inventory, spec: Spec, root: Path, repo: Path | None = None) -> 
             for view in it.views or ("",):
                 out = it.shown_by.format(key=key, name=bname, view=view)
                 vname = view or "-"
-                built = _item(it, spec, root, out, bname, vname, corners, entries, problems)
+                built = _item(it, spec, root, out, bname, vname, corners, entries, problems, reach)
                 if built and not (repo / it.held_by).is_file():
                     problems.append(f"{bname} {vname} {it.label}: built ({out}) but its check "
                                     f"{it.held_by} is missing; write the check or fix held_by "
@@ -189,12 +252,38 @@ def status(inv: Inventory, spec: Spec, root: Path, repo: Path | None = None) -> 
     return entries, problems
 
 
+def signoff_failure(kind: str, rec: dict) -> str | None:
+    """Why a DRC or LVS record does not pass (None: it passes)."""
+    if kind == "drc":
+        from .signoff import DRC_DECKS
+        if rec.get("violations") != 0:
+            top = sorted(rec.get("by_rule", {}).items(), key=lambda x: -x[1])[:5]
+            return f"{rec.get('violations')} DRC item(s): " + ", ".join(f"{k}={v}" for k, v in top)
+        if set(rec.get("decks", [])) != set(DRC_DECKS) or not rec.get("antenna_rules"):
+            return f"decks {rec.get('decks')} ran; sign-off needs {list(DRC_DECKS)} with the antenna rules"
+        return None
+    if not rec.get("match"):
+        return "LVS mismatch: " + "; ".join(rec.get("reasons", [])[:3])
+    return None
+
+
 def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
-          corners: list[str], entries: list[Entry], problems: list[str]) -> bool:
+          corners: list[str], entries: list[Entry], problems: list[str],
+          reach=lambda bname: frozenset()) -> bool:
     """Append this item's entries; True when something of it is built."""
-    def unbuilt(corner: str = "-", item: str | None = None, limit: str = "", brief: str = "") -> None:
+    def unbuilt(corner: str = "-", item: str | None = None, limit: str = "", figure: str = "") -> None:
         entries.append(Entry(it.section, bname, view, corner, item or it.label, "not built",
-                             shown_by=out, limit=limit, brief=brief))
+                             shown_by=out, limit=limit, specification=figure))
+
+    if it.kind in ("drc", "lvs"):
+        rec = _load(root / out)
+        if not isinstance(rec, dict):
+            unbuilt()
+            return False
+        if signoff_failure(it.kind, rec) is not None:
+            unbuilt()      # built only when it passes; heron check prints why
+            return False
+        return True
 
     if it.kind == "file":
         if (root / out).is_file():
@@ -233,7 +322,7 @@ def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
                 if st.miss:
                     r = spec.row(st.row)
                     entries.append(Entry(it.section, bname, view, f"mc_{k}", st.row, "miss", value=st.worst,
-                                         limit=limit_text(r), brief=_figure_text(r)))
+                                         limit=limit_text(r), specification=_figure_text(r)))
         return True
     figs = _load(root / out)
     per_corner = (figs or {}).get("views", {}).get(view, {})
@@ -251,14 +340,15 @@ def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
     built = False
     for c in corners:
         for r in spec.binding_rows:
-            brief = _figure_text(r)
+            figure = _figure_text(r)
             limit = limit_text(r)
             if c not in per_corner:
-                unbuilt(c, r.name, limit, brief)
+                unbuilt(c, r.name, limit, figure)
                 continue
             built = True
             v = Figures.from_dict(per_corner[c]).value(r.name)
             if not judge(r, v).passed:
-                entries.append(Entry(it.section, bname, view, c, r.name, "miss", value=v,
-                                     limit=limit, brief=brief))
+                entries.append(Entry(it.section, bname, view, c, r.name,
+                                     "out of reach" if r.name in reach(bname) else "miss", value=v,
+                                     limit=limit, specification=figure))
     return built

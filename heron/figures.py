@@ -64,18 +64,21 @@ def measure_corner(folder: Path, spec: Spec, corner: Corner, area_mm2: float | N
     op = read_op(folder / "op", corner.vdd_v)
     wk = read_wakeup(folder / "wakeup", spec, corner.vdd_v) if "wakeup" in benches else None
     two = read_twotone(folder, spec) if "twotone" in benches else None
-    b = spec.band
+    curves = {"s21_db": band.db(2, 1), "nf_db": nf_290, "s11_db": band.db(1, 1), "s22_db": band.db(2, 2),
+              "s12_db": band.db(1, 2), "k_min": k, "delta_max": delta}
+    # each curve reduced over the window its row names, at the end its kind makes the worst
+    w = {n: _worst(c, spec.window(spec.row(n).over), spec.row(n).sense) for n, c in curves.items()}
     return Measured(Figures(
-        s21_db=_worst(band.db(2, 1), b, "min"),
-        nf_db=_worst(nf_290, b, "max"),
-        s11_db=_worst(band.db(1, 1), b, "max"),
+        s21_db=w["s21_db"],
+        nf_db=w["nf_db"],
+        s11_db=w["s11_db"],
         pdc_mw=op.pdc_w * 1e3,
         wakeup_ns=None if wk is None or wk.wakeup_s is None else wk.wakeup_s * 1e9,
-        k_min=_worst(k, spec.stability, "min"),
-        delta_max=_worst(delta, spec.stability, "max"),
+        k_min=w["k_min"],
+        delta_max=w["delta_max"],
         iip3_dbm=None if two is None else two.iip3_dbm,
-        s22_db=_worst(band.db(2, 2), b, "max"),
-        s12_db=_worst(band.db(1, 2), b, "max"),
+        s22_db=w["s22_db"],
+        s12_db=w["s12_db"],
         ioff_ua=op.idd_off_a * 1e6,
         area_mm2=area_mm2,
     ), two)

@@ -14,8 +14,8 @@ from pathlib import Path
 
 from .blocks.lna_c import LnaC
 from . import misses as ml
-from .check import judge
-from .deliverables import Inventory, load_inventory, status
+from .check import judge, limit_text
+from .deliverables import Inventory, load_inventory, signoff_failure, status
 from .figures import Figures
 from .simulate import simulate_view
 from .spec import Spec, load_spec
@@ -52,6 +52,8 @@ class BuildPaths:
     def runs(self) -> Path: return self.root / "runs"
     @property
     def mc(self) -> Path: return self.root / "mc.json"
+    @property
+    def attempts(self) -> Path: return self.root / "attempts.json"
 
 
 def block(key: str):
@@ -226,6 +228,26 @@ def montecarlo(b, s: Spec, p: BuildPaths, n: int, kinds: tuple[str, ...], out: P
     return doc
 
 
+def attempts(key: str, s: Spec, p: BuildPaths) -> tuple[object, dict, list[str]]:
+    """The block's out-of-reach record (heron/attempts.py): every attempt re-simulated at
+    schematic level at every corner, the record held to their figures; attempts.json."""
+    from . import attempts as at
+    rec_path = ROOT / inventory().reach.record.format(key=key)
+    rec = at.load_record(rec_path.relative_to(ROOT), s)
+    cls, _ = BLOCKS[key]
+    results = at.simulate(cls, rec, s, p.root / "attempts")
+    failures = at.check(rec, results, s, inventory().ratchet.tolerance)
+    p.attempts.write_text(json.dumps(at.results_to_json(rec, results, failures), indent=2) + "\n")
+    return rec, results, failures
+
+
+def reach_record(key: str, s: Spec):
+    """The block's out-of-reach record, or None when it has none."""
+    from . import attempts as at
+    path = ROOT / inventory().reach.record.format(key=key)
+    return at.load_record(path.relative_to(ROOT), s) if path.is_file() else None
+
+
 # ---- check ---------------------------------------------------------------------
 
 def verdicts(s: Spec, figures: dict) -> list[tuple[str, str, object]]:
@@ -261,6 +283,7 @@ def twotone_line(t: dict) -> str:
 class CheckResult:
     lines: list[str]
     failures: list[str]
+    summary: str = ""     # the closing line: never "PASS" while a binding figure misses
 
 
 def check(key: str, p: BuildPaths | None = None) -> CheckResult:
@@ -269,24 +292,28 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
     s = spec()
     lines, failures = [], []
     say = lines.append
+    say(f"== {b.name}: the table, every limit the specification's figure ({SPEC_FILE.relative_to(ROOT)}, "
+        f"held to it by heron/spec.py) ==")
+    for r in s.rows:
+        say(f"   {r.name:<10} {'binding' if r.binding else 'stretch':<8} "
+            + (f"target {limit_text(r)} {r.unit}".strip() + " (the specification names no figure)" if r.target else
+               f"limit {limit_text(r)} {r.unit}".strip() + " (the specification's figure)") + f"  {r.what}")
     say(f"== {b.name}: sign-off ==")
     d = json.loads(p.drc.read_text())
-    from .signoff import DRC_DECKS
     decks = d.get("decks", [])
     ant = sum(v for k, v in d["by_rule"].items() if k.startswith("Ant."))
     n_ant = len(d.get("antenna_rules", []))
     say(f"DRC (kit decks {', '.join(decks) or 'none recorded'}; no density; {d.get('rules_checked', 0)} rules, "
         f"{n_ant} of them antenna rules Ant.*): {d['violations']} violations, {ant} on antenna rules"
         + (": " + ", ".join(f"{k}={v}" for k, v in d["by_rule"].items()) if d["violations"] else ""))
-    if d["violations"] != 0:
-        failures.append(f"DRC: {d['violations']} violations")
-    if set(decks) != set(DRC_DECKS) or not n_ant:
-        failures.append(f"DRC ran decks {decks} ({n_ant} antenna rules), sign-off needs {list(DRC_DECKS)} "
-                        f"with the antenna rules: re-run `make` (drc step)")
+    why = signoff_failure("drc", d)
+    if why:
+        failures.append(f"DRC: {why}: re-run `make` (drc step) once fixed")
     lv = json.loads(p.lvs.read_text())
     say(f"LVS: {'match' if lv['match'] else 'MISMATCH'}" + ("" if lv["match"] else ": " + "; ".join(lv["reasons"][:5])))
-    if not lv["match"]:
-        failures.append("LVS mismatch")
+    why = signoff_failure("lvs", lv)
+    if why:
+        failures.append(why)
     pex_text = p.pex.read_text() if p.pex.is_file() else ""
     n_dev = len(re.findall(r"^X\S*\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim|dantenna|dpantenna)\b",
                            pex_text, re.M | re.I))
@@ -313,11 +340,31 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
         from .montecarlo import summary_lines
         say(f"-- Monte Carlo ({p.mc.relative_to(ROOT) if p.mc.is_relative_to(ROOT) else p.mc})")
         lines.extend(summary_lines(s, json.loads(p.mc.read_text())))
+    rec = reach_record(key, s)
+    if rec is not None:
+        from . import attempts as at
+        say(f"-- out of reach by record ({rec.path}): {', '.join(r.row for r in rec.rows)}; "
+            f"{len(rec.attempts)} design attempts, schematic, every corner ({p.attempts.name})")
+        got = at.load_results(p.attempts)
+        if got is None:
+            failures.append(f"{p.attempts} missing: run `python -m heron attempts {key}`")
+        else:
+            lines.extend(at.lines(rec, got[0], s))
+            failures += at.check(rec, got[0], s, inventory().ratchet.tolerance)
+    reach = {r.row for r in rec.rows} if rec is not None else set()
     missed = [(view, corner, v) for view, corner, v in vs if v.binding and not v.passed]
-    say(f"== {b.name}: {len(missed)} binding figure(s) not met (held to MISSES.md by `heron misses --check`) ==")
+    say(f"== {b.name}: {len(missed)} binding figure(s) not met, {sum(v.row in reach for _, _, v in missed)} "
+        f"of them out of reach by record (held to MISSES.md by `heron misses --check`) ==")
     for view, corner, v in missed:
-        say(f"   {view:<9} {corner:<8} {v.line()}")
-    return CheckResult(lines, failures)
+        say(f"   {view:<9} {corner:<8} {v.line()}" + ("  (out of reach)" if v.row in reach else ""))
+    if failures:
+        summary = f"FAIL ({len(failures)} failure(s) below)"
+    elif missed:
+        summary = (f"sign-off and records hold; {len(missed)} binding figure(s) NOT MET "
+                   f"(held by the misses list)")
+    else:
+        summary = "PASS: sign-off holds and every binding figure is met"
+    return CheckResult(lines, failures, summary)
 
 
 # ---- the misses list -----------------------------------------------------------
@@ -334,11 +381,24 @@ def misses_status(root: Path = ROOT) -> tuple[list, list[str]]:
     return entries, problems
 
 
+def reach_notes(s: Spec) -> tuple[str, ...]:
+    """One line per row out of reach: its best figure over the attempts, and the record."""
+    out = []
+    for key in BLOCKS:
+        rec = reach_record(key, s)
+        for rr in (rec.rows if rec else ()):
+            r = s.row(rr.row)
+            out.append(f"{block(key).name} {rr.row}: best {rr.best:g} {r.unit} (attempt {rr.best_attempt}, "
+                       f"its worst corner) against the specification's {r.limit:g} {r.unit}; "
+                       f"{len(rec.attempts)} attempts, analysis in `{rec.path}`")
+    return tuple(out)
+
+
 def write_misses(misses_file: Path = MISSES_FILE, root: Path = ROOT) -> list:
     entries, problems = misses_status(root)
     if problems:
         raise RuntimeError("not written: something built is broken:\n  " + "\n  ".join(problems))
-    misses_file.write_text(ml.markdown(entries, inventory()))
+    misses_file.write_text(ml.markdown(entries, inventory(), reach_notes(spec())))
     return entries
 
 
@@ -348,9 +408,7 @@ def check_misses(misses_file: Path = MISSES_FILE, root: Path = ROOT) -> CheckRes
     entries, problems = misses_status(root)
     lines = []
     for sec, title in ml.SECTION_TITLES.items():
-        n_miss = sum(e.state == "miss" and e.section == sec for e in entries)
-        n_unbuilt = sum(e.state == "not built" and e.section == sec for e in entries)
-        lines.append(f"misses list, {title}: {n_miss} binding figure(s) not met, {n_unbuilt} item(s) not built")
+        lines.append(f"misses list, {title}: " + ml.count_line([e for e in entries if e.section == sec]))
     if not misses_file.is_file():
         return CheckResult(lines, problems + [f"{misses_file.name} missing; write it with `make misses`"])
     try:

@@ -8,7 +8,7 @@ noise 4kT*gamma*gm, noiseless load (as in a two-port noise figure):
     F = 1 + [ (1 + gm Rs)^2 Rs/RF + (1 + Rs/RF)^2 gamma gm Rs ] / (gm Rs - Rs/RF)^2
 
 The output conductance drops out. At the textbook match gm = 1/Rs with
-RF >> Rs, where the voltage gain is Av = RF/Rs, this is the brief's
+RF >> Rs, where the voltage gain is Av = RF/Rs, this is the specification's
 F = 1 + 4/Av + gamma.
 """
 from __future__ import annotations
@@ -34,8 +34,8 @@ def nf_shunt_feedback(gm_s: float, rf_ohm: float, rs_ohm: float, gamma: float) -
     return 1.0 + ((1 + a) ** 2 * r + (1 + r) ** 2 * gamma * a) / (a - r) ** 2
 
 
-def nf_brief(av: float, gamma: float) -> float:
-    """The brief's matched-stage form F = 1 + 4/Av + gamma."""
+def nf_matched_form(av: float, gamma: float) -> float:
+    """The specification's matched-stage form F = 1 + 4/Av + gamma."""
     return 1.0 + 4.0 / av + gamma
 
 

@@ -1,8 +1,10 @@
 """Where the IHP SG13G2 kit is, and the device limits the generator holds sizes to.
 
 The kit is read from $PDK_ROOT/ihp-sg13g2 whatever $PDK says (the machine's
-default PDK may be another kit). A missing kit raises NoKit, whose message
-starts with "nokit" so that a test reports it instead of passing silently.
+default PDK may be another kit). HERON_KIT may name the kit, and only this one is
+accepted: the devices, models, rule decks and limits below are SG13G2's. A
+missing or other kit raises NoKit, whose message starts with "nokit" so that a
+test reports it instead of passing silently.
 """
 from __future__ import annotations
 
@@ -19,6 +21,10 @@ class NoKit(RuntimeError):
 
 
 def kit_root() -> Path:
+    name = os.environ.get("HERON_KIT", PDK_NAME)
+    if name != PDK_NAME:
+        raise NoKit(f"nokit: kit {name!r} (HERON_KIT) is not one heron can use: its devices, models, rule decks "
+                    f"and limits are {PDK_NAME}'s; unset HERON_KIT or set it to {PDK_NAME}")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise NoKit("nokit: PDK_ROOT is not set; export PDK_ROOT to the folder holding ihp-sg13g2")

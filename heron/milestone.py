@@ -1,20 +1,16 @@
-"""The first milestone: the hand analysis of A, B and C decides each binding row once.
+"""The first milestone's report: the hand analysis of A, B and C against the specification's table.
 
-`python -m heron hand` sizes the three topologies (heron.equations), decides
-every binding row (confirm, loosen or tighten, by the rules below), and writes
-build/hand/: the report hand_analysis.md and the sizing files sizing_a.toml and
-sizing_b.toml. `make milestone` copies them to docs/ and spec/ for review and
-commit; a test holds the committed report to what the code writes.
+`python -m heron hand` sizes the three topologies (heron.equations), estimates
+each binding row at every corner and writes build/hand/: the report
+hand_analysis.md and the sizing files sizing_a.toml and sizing_b.toml. `make
+milestone` copies them to docs/ and spec/ for review and commit; a test holds
+the committed report to what the code writes.
 
-The rules of the decision, as the issue and the specification set them:
-* a row is confirmed when at least one topology holds it at its worst corner
-  while it also holds the power row;
-* a row is loosened only when none of the three can hold it at its worst
-  corner within the power row, by the smallest step the best of them
-  supports, at most a factor of 2 (6 dB);
-* a row the duty-cycled radio gains from (wake-up) is tightened where every
-  topology's worst-corner estimate, times the hand model's error factor,
-  stays under the tighter limit; never by more than a factor of 2.
+The report states every binding row as the specification writes it and, per
+topology, the estimated distance to it at typical and at the worst corner. It
+revises nothing: every limit is the specification's figure, for good, and
+closing a distance is the design's work (the misses list shows it). A faster
+wake-up than the limit may stand in it as a design target, never as a limit.
 """
 from __future__ import annotations
 
@@ -31,10 +27,9 @@ from .gmid import GmIdTables
 from .spec import Row, Spec
 
 # The slew-plus-settling wake-up model reads C's simulated wake-up short (the
-# report prints both); a tighter wake-up limit must hold this many times the
-# hand estimate.
+# report prints both): the wake-up design target is this many times the worst
+# estimate, rounded up to 10 ns. A target, never a limit.
 WAKEUP_HAND_FACTOR = 2.0
-TIGHTEN_ROWS = ("wakeup_ns",)   # the rows the duty-cycled radio gains from by tightening
 SIM_VIEW = "schematic"
 
 
@@ -44,80 +39,53 @@ class TopologyRow:
     tt: float
     worst: float
     worst_corner: str
-    holds: bool          # at the limit in force before the decision, at the worst corner
+    margin_tt: float       # distance to the specification's figure, positive where it holds
+    margin_worst: float
+    holds: bool            # at the worst corner, within the power row
 
 
 @dataclass(frozen=True)
-class Decision:
+class Distance:
+    """One binding row: the specification's figure and each topology's distance to it."""
     row: str
     unit: str
-    brief: float
-    limit_before: float
-    limit_after: float
-    verdict: str         # confirmed | loosened | tightened
-    reason: str
+    figure: float
+    sense: str             # "min": the figure is a minimum; "max": a maximum
+    strict: bool
     per_block: tuple[TopologyRow, ...]
 
 
 def _worst(d: HandDesign, row: Row) -> tuple[float, float, str]:
     vals = [(e.figures.value(row.name), e.corner) for e in d.estimates]
-    pick = min if row.kind in ("min", "window_min") else max
+    pick = min if row.sense == "min" else max
     v, c = pick(vals, key=lambda x: x[0])
     return d.at("tt").figures.value(row.name), v, c
 
 
-def decide(spec: Spec, designs: tuple[HandDesign, ...]) -> tuple[Decision, ...]:
-    # the decision starts from the specification's table (the limits before the milestone), so that
-    # rerunning it after the spec has recorded the outcome gives the same outcome
+def margin(row: Row, value: float) -> float:
+    """How far a figure sits on the passing side of its row's limit (negative: short by)."""
+    return value - row.limit if row.sense == "min" else row.limit - value
+
+
+def distances(spec: Spec, designs: tuple[HandDesign, ...]) -> tuple[Distance, ...]:
+    """Every binding row at the specification's figure, each topology's distance to it."""
     pdc = spec.row("pdc_mw")
-    power_ok = {d.block: holds(pdc.kind, _worst(d, pdc)[1], pdc.brief, pdc.strict) for d in designs}
+    power_ok = {d.block: holds(pdc.kind, _worst(d, pdc)[1], pdc.limit, pdc.strict) for d in designs}
     out = []
     for row in spec.binding_rows:
-        before = row.brief
         per = []
         for d in designs:
             tt, worst, corner = _worst(d, row)
-            per.append(TopologyRow(d.block, tt, worst, corner,
-                                   holds(row.kind, worst, before, row.strict) and power_ok[d.block]))
-        holders = [p.block for p in per if p.holds]
-        new, verdict = before, "confirmed"
-        if not holders:
-            best = (max if row.kind in ("min", "window_min") else min)(per, key=lambda p: p.worst)
-            step = 0.5 if row.unit == "dB" else 0.1 * abs(before)
-            if row.kind in ("min", "window_min"):
-                reach = math.floor(best.worst / step) * step
-                if row.strict and reach >= best.worst:
-                    reach -= step       # K > 1 is not held at K = 1
-                cap = before - 6 if row.unit == "dB" else before / 2
-                new = max(reach, cap)
-            else:
-                reach = math.ceil(best.worst / step) * step
-                if row.strict and reach <= best.worst:
-                    reach += step
-                cap = before + 6 if row.unit == "dB" else before * 2
-                new = min(reach, cap)
-            verdict = "loosened"
-            reason = (f"none of A, B, C holds it at its worst corner within {pdc.brief:g} mW; the best, "
-                      f"{best.block}, reaches {best.worst:.3g} {row.unit} at {best.worst_corner}; the limit moves "
-                      + (f"to that, rounded to the next {step:g} {row.unit}" if new == reach else
-                         f"by the most a revision may ({abs(cap - before):g} {row.unit}), short of it: the rest "
-                         f"stands as a miss until the design closes it"))
-        elif row.name in TIGHTEN_ROWS:
-            need = WAKEUP_HAND_FACTOR * max(p.worst for p in per)
-            cand = max(before / 2, math.ceil(need / 10) * 10)
-            if cand < before:
-                new, verdict = cand, "tightened"
-                reason = (f"held by {', '.join(holders)}; every topology's worst-corner estimate times "
-                          f"{WAKEUP_HAND_FACTOR:g} (the hand model's error on C) is at most {need:.0f} ns: the "
-                          f"limit tightens to {cand:g} ns (at most 2x), which halves the energy each wake "
-                          f"spends before the gain is there")
-            else:
-                reason = (f"held by {', '.join(holders)}; {WAKEUP_HAND_FACTOR:g}x the worst estimate "
-                          f"({need:.0f} ns) leaves no room to tighten it")
-        else:
-            reason = f"held at the worst corner by {', '.join(holders)}"
-        out.append(Decision(row.name, row.unit, row.brief, before, new, verdict, reason, tuple(per)))
+            per.append(TopologyRow(d.block, tt, worst, corner, margin(row, tt), margin(row, worst),
+                                   holds(row.kind, worst, row.limit, row.strict) and power_ok[d.block]))
+        out.append(Distance(row.name, row.unit, row.limit, row.sense, row.strict, tuple(per)))
     return tuple(out)
+
+
+def wakeup_target_ns(dist: tuple[Distance, ...]) -> tuple[float, float]:
+    """(the worst wake-up estimate of any topology, the design target it supports)."""
+    w = max(p.worst for d in dist if d.row == "wakeup_ns" for p in d.per_block)
+    return w, math.ceil(WAKEUP_HAND_FACTOR * w / 10) * 10
 
 
 # ---- sizing files ---------------------------------------------------------------------
@@ -158,34 +126,44 @@ def _f(row: str, v: float | None) -> str:
     return "n/a" if v is None else format(v, ROW_FMT.get(row, ".3g"))
 
 
-def report(spec: Spec, designs: tuple[HandDesign, ...], decisions: tuple[Decision, ...],
-           c_sim: dict | None, levers: list[str], date: str) -> str:
+def _gate(d: Distance) -> str:
+    op = (">" if d.strict else ">=") if d.sense == "min" else ("<" if d.strict else "<=")
+    return f"{op} {d.figure:g} {d.unit}".rstrip()
+
+
+def report(spec: Spec, designs: tuple[HandDesign, ...], dist: tuple[Distance, ...],
+           c_sim: dict | None, levers: list[str]) -> str:
     L = []
     say = L.append
     say("# First milestone: hand analysis of A, B and C")
     say("")
     say(f"Written by `python -m heron hand` (heron/milestone.py, heron/equations.py) from {_spec_name(spec)}, the")
     say("gm/ID tables of `python -m heron gmid` and the spiral formulas of heron/spiral.py. Do not edit: run")
-    say(f"`make milestone`. The table was fixed on {date}; spec/spec.toml records it.")
+    say("`make milestone`. The table is the specification's (spec/spec.toml holds it, heron/spec.py refuses "
+        "any other figure).")
     say("")
-    say("## Decision, one line per binding row")
+    say("## The specification's table, and each topology's distance to it")
     say("")
-    say("Estimates are band worst (S21 minimum, NF and S11 maximum), typical / worst corner (which).")
+    say("Every binding row stands at the specification's figure, for good. Estimates are band worst (S21 "
+        "minimum, NF and S11 maximum), typical / worst corner (which); in brackets the distance to the "
+        "figure, positive where the estimate holds it (dB, mW, ns; K and abs(Delta) as numbers). Closing a "
+        "negative distance is the design's work; the misses list shows what stands.")
     say("")
-    say("| row | specification | A tt / worst | B tt / worst | C tt / worst | decision | limit in force |")
-    say("|---|---|---|---|---|---|---|")
-    for d in decisions:
-        cells = []
-        for p in d.per_block:
-            cells.append(f"{_f(d.row, p.tt)} / {_f(d.row, p.worst)} ({p.worst_corner})"
-                         + ("" if p.holds else " x"))
-        say(f"| {d.row} | {d.brief:g} | {' | '.join(cells)} | {d.verdict} | {d.limit_after:g} "
-            f"(specification {d.brief:g}) |")
+    say("| row | specification | A tt / worst | B tt / worst | C tt / worst | held at the worst corner by |")
+    say("|---|---|---|---|---|---|")
+    for d in dist:
+        cells = [f"{_f(d.row, p.tt)} ({p.margin_tt:+.3g}) / {_f(d.row, p.worst)} ({p.margin_worst:+.3g}) "
+                 f"{p.worst_corner}" for p in d.per_block]
+        held = ", ".join(p.block for p in d.per_block if p.holds) or "none"
+        say(f"| {d.row} | {_gate(d)} | {' | '.join(cells)} | {held} |")
     say("")
-    say("x: does not hold the limit in force before the decision at that corner (or not within the power row).")
+    say("Held: the worst-corner estimate holds the figure and the same design holds the power row there.")
     say("")
-    for d in decisions:
-        say(f"- **{d.row}** {d.verdict}: {d.reason}.")
+    w, target = wakeup_target_ns(dist)
+    say(f"Wake-up design target (not a limit): {target:g} ns. The worst estimate of any topology is {w:.0f} ns; "
+        f"{WAKEUP_HAND_FACTOR:g}x that (the hand model's error on C), rounded up to 10 ns, is a faster wake the "
+        f"designs aim for, since each wake spends energy before the gain is there. The limit stays the "
+        f"specification's {spec.row('wakeup_ns').limit:g} ns.")
     say("")
     say("## Stretch rows (estimated, gating nothing)")
     say("")
@@ -341,23 +319,23 @@ def c_sim_figures(path: Path) -> dict | None:
 @dataclass(frozen=True)
 class HandRun:
     designs: tuple[HandDesign, ...]
-    decisions: tuple[Decision, ...]
+    distances: tuple[Distance, ...]
     report: str
     sizing_files: tuple[tuple[str, str], ...]     # (file name, text)
 
 
-def run(spec: Spec, tables: GmIdTables, c_sizing: dict, c_sim: dict | None, date: str) -> HandRun:
+def run(spec: Spec, tables: GmIdTables, c_sizing: dict, c_sim: dict | None) -> HandRun:
     a, chosen, grid = choose_a(spec, tables)
     b = size_b(spec, tables)
     c = size_c(spec, tables, c_sizing)
     designs = (a, b, c)
-    dec = decide(spec, designs)
-    text = report(spec, designs, dec, c_sim, levers_text(spec, tables, a, chosen) + [
+    dist = distances(spec, designs)
+    text = report(spec, designs, dist, c_sim, levers_text(spec, tables, a, chosen) + [
         "A's choices were swept over the grid below; the design kept is the one whose worst-corner receiver "
         "NF is lowest among those that hold S11, K, |Delta| and the power row at every corner:", ""]
-        + grid_table(grid, chosen), date)
+        + grid_table(grid, chosen))
     files = tuple((f"sizing_{x.block[-1]}.toml", sizing_toml(x, _spec_name(spec))) for x in (a, b))
-    return HandRun(designs, dec, text, files)
+    return HandRun(designs, dist, text, files)
 
 
 def write_hand(root: Path) -> HandRun:
@@ -368,7 +346,7 @@ def write_hand(root: Path) -> HandRun:
     tables = load_tables(root / "build" / "gmid" / "tables.json")
     c_sizing = dict(flow.block("c").sizing.sizes)
     c_sim = c_sim_figures(flow.paths("c").figures)
-    r = run(spec, tables, c_sizing, c_sim, spec.milestone.date)
+    r = run(spec, tables, c_sizing, c_sim)
     out = root / "build" / "hand"
     out.mkdir(parents=True, exist_ok=True)
     (out / "hand_analysis.md").write_text(r.report)
@@ -377,10 +355,10 @@ def write_hand(root: Path) -> HandRun:
     return r
 
 
-def decision_lines(r: HandRun) -> list[str]:
-    out = [f"{'row':<10} {'spec':>7} {'A worst':>9} {'B worst':>9} {'C worst':>9}  decision -> limit in force"]
-    for d in r.decisions:
-        w = {p.block: p.worst for p in d.per_block}
-        out.append(f"{d.row:<10} {d.brief:>7g} {w['lna_a']:>9.3g} {w['lna_b']:>9.3g} {w['lna_c']:>9.3g}  "
-                   f"{d.verdict} -> {d.limit_after:g} {d.unit} (specification {d.brief:g})")
+def distance_lines(r: HandRun) -> list[str]:
+    """Each binding row at the specification's figure, and each topology's worst-corner distance to it."""
+    out = [f"{'row':<10} {'spec':>9} {'A worst':>16} {'B worst':>16} {'C worst':>16}   (distance: + holds)"]
+    for d in r.distances:
+        w = {p.block: f"{p.worst:.3g} ({p.margin_worst:+.3g})" for p in d.per_block}
+        out.append(f"{d.row:<10} {_gate(d):>9} {w['lna_a']:>16} {w['lna_b']:>16} {w['lna_c']:>16}")
     return out

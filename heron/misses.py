@@ -1,8 +1,10 @@
 """The misses list (MISSES.md): written from the build, read back, and held to it.
 
-One list: every binding figure measured and not met ("miss", with its value)
-and every deliverable of spec/deliverables.toml not built yet ("not built",
-with the output that will show it). Items of the next release stand under a
+One list: every binding figure measured and not met ("miss", with its value;
+"out of reach" where the block's record shows the row cannot be met, with the
+best figure its attempts reached) and every deliverable of
+spec/deliverables.toml not built yet ("not built", with the output that will
+show it). Items of the next release stand under a
 heading of their own. The check fails when the committed list differs from
 the build either way (a new miss or unbuilt item not listed, a listed one now
 built or met, a state that changed) and when a listed figure is worse than
@@ -21,26 +23,32 @@ from .spec import Spec
 HEADER = """# Misses: what the specification asks for that is not built or not met
 
 Written by `make misses` (python -m heron misses) from the last full run: every
-binding figure measured and not met, with its value, and every deliverable of
-spec/deliverables.toml not built yet, with the output that will show it. CI
-measures again and fails when this list is out of date either way, or when a
-listed figure is worse than the value recorded here by more than
-{tol}.
-No release is cut while a row stands under "First release".
+binding figure measured and not met, with its value, against the specification's
+figure; every deliverable of spec/deliverables.toml not built yet, with the output
+that will show it. A row is "out of reach" only where the block's record
+(spec/attempts/<block key>/record.toml) holds the analysis and three design
+attempts, re-simulated by CI, and names their best figure. CI measures again and
+fails when this list is out of date either way, or when a listed figure is worse
+than the value recorded here by more than {tol}.
+No release is cut while a row stands under "First release" in any state but
+"out of reach".
 """
 SECTION_TITLES = {"release": "First release",
                   "next": "Next release (printed; the first release does not wait for it)"}
 COLUMNS = ("block", "view", "corner", "item", "state", "value", "limit", "specification")
-_STATE_ORDER = {"miss": 0, "not built": 1}
+_STATE_ORDER = {"miss": 0, "out of reach": 1, "not built": 2}
+FIGURE_STATES = ("miss", "out of reach")
 
 
 def _value(e: Entry) -> str:
-    if e.state == "miss":
+    if e.state in FIGURE_STATES:
         return "no figure" if e.value is None else f"{e.value:.6g}"
     return f"`{e.shown_by}`"
 
 
-def markdown(entries: list[Entry], inv: Inventory) -> str:
+def markdown(entries: list[Entry], inv: Inventory, reach_notes: tuple[str, ...] = ()) -> str:
+    """reach_notes: one line per row out of reach (its best figure and record), printed
+    under the first release's table."""
     tol = f"{inv.ratchet.db:g} dB for dB rows, {inv.ratchet.relative * 100:g} % of the value for the others"
     out = [HEADER.format(tol=tol)]
     for sec, title in SECTION_TITLES.items():
@@ -50,15 +58,24 @@ def markdown(entries: list[Entry], inv: Inventory) -> str:
         if not rows:
             out.append("Nothing: every item is built and every binding figure met.\n")
             continue
-        n_miss = sum(e.state == "miss" for e in rows)
-        out.append(f"{n_miss} binding figure(s) not met, {len(rows) - n_miss} item(s) not built.\n")
+        out.append(count_line(rows) + "\n")
         out.append("| " + " | ".join(COLUMNS) + " |")
         out.append("|" + "---|" * len(COLUMNS))
         for e in rows:
-            cells = (e.block, e.view, e.corner, e.item, e.state, _value(e), e.limit or "-", e.brief or "-")
+            cells = (e.block, e.view, e.corner, e.item, e.state, _value(e), e.limit or "-", e.specification or "-")
             out.append("| " + " | ".join(cells) + " |")
         out.append("")
+        if sec == "release" and reach_notes:
+            out.append("Out of reach, by record (the best figure of the attempts, each at its worst corner):\n")
+            out += [f"- {n}" for n in reach_notes]
+            out.append("")
     return "\n".join(out)
+
+
+def count_line(rows: list[Entry]) -> str:
+    n = {s: sum(e.state == s for e in rows) for s in _STATE_ORDER}
+    return (f"{n['miss']} binding figure(s) not met, {n['out of reach']} out of reach (recorded), "
+            f"{n['not built']} item(s) not built.")
 
 
 @dataclass(frozen=True)
@@ -88,7 +105,7 @@ def read(path: Path) -> list[Listed]:
         if len(cells) != len(COLUMNS) or section is None or cells[4] not in _STATE_ORDER:
             raise ValueError(f"{path}:{n}: not a misses row ({line.strip()}); regenerate with `make misses`")
         value = None
-        if cells[4] == "miss" and cells[5] != "no figure":
+        if cells[4] in FIGURE_STATES and cells[5] != "no figure":
             try:
                 value = float(cells[5])
             except ValueError:
@@ -111,7 +128,8 @@ def compare(entries: list[Entry], listed: list[Listed], inv: Inventory, spec: Sp
     failures, improved = [], []
     for k in sorted(set(now) - set(was)):
         e = now[k]
-        what = "a binding figure not met" if e.state == "miss" else "not built"
+        what = {"miss": "a binding figure not met", "out of reach": "a binding figure out of reach"}.get(
+            e.state, "not built")
         failures.append(f"{' / '.join(k)}: {what}, not in MISSES.md; record it with `make misses`")
     for k in sorted(set(was) - set(now)):
         failures.append(f"MISSES.md lists {' / '.join(k)} ({was[k].state}), which is now built and met: "
@@ -122,7 +140,7 @@ def compare(entries: list[Entry], listed: list[Listed], inv: Inventory, spec: Sp
             failures.append(f"{' / '.join(k)}: listed as {x.state} ({x.section}), now {e.state} "
                             f"({e.section}); update it with `make misses`")
             continue
-        if e.state != "miss":
+        if e.state not in FIGURE_STATES:
             continue
         row = spec.row(e.item)
         if x.value is None:

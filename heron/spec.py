@@ -1,13 +1,16 @@
 """The spec file (spec/spec.toml) read into one frozen, typed Spec.
 
-Every row of the brief's table must be present; units are checked against the
-unit the row's name carries (s21_db is in dB, pdc_mw in mW, ...). A limit that
-differs from the brief's figure needs a written reason and stays within a
-factor of 2 (6 dB). Errors name the file, the row and the fix.
+Every row of the specification's table must be present, and each as the
+specification writes it: its figure, its kind (a minimum stays a minimum), its
+window and its strictness (SPECIFICATION below). A limit never changes: a spec
+file that differs from the table in any of these is refused, naming the row and
+the specification's figure. Stretch rows the specification names without a
+figure carry our target instead, printed and gating nothing. Units are checked
+against the unit the row's name carries (s21_db is in dB, pdc_mw in mW, ...).
+Errors name the file, the row and the fix.
 """
 from __future__ import annotations
 
-import hashlib
 import math
 import tomllib
 from dataclasses import dataclass
@@ -15,14 +18,46 @@ from pathlib import Path
 
 from .units import InputError, parse_quantity
 
-# The brief's table: row name -> unit. Binding rows first, then stretch rows.
-BINDING_ROWS: dict[str, str] = {
-    "s21_db": "dB", "nf_db": "dB", "s11_db": "dB", "pdc_mw": "mW",
-    "wakeup_ns": "ns", "k_min": "", "delta_max": "",
-}
-STRETCH_ROWS: dict[str, str] = {
-    "iip3_dbm": "dBm", "s22_db": "dB", "s12_db": "dB", "ioff_ua": "uA", "area_mm2": "mm2",
-}
+@dataclass(frozen=True)
+class TableRow:
+    """One row of the specification's table, as it writes it."""
+    name: str
+    unit: str
+    kind: str                # min | max | window_min | window_max
+    over: str                # the window the figure is taken over
+    strict: bool             # > / < (K > 1, |Delta| < 1) instead of >= / <=
+    figure: float | None     # the specification's figure; None: named without one
+    binding: bool
+
+
+# The specification's table ("Binding rows at 2.515 to 4.9 GHz, 1.2 V, 50 ohm: S21 at
+# least 15 dB; NF at most 4 dB; S11 at most -10 dB; DC power at most 6 mW; S21 within
+# 1 dB of final at most 100 ns after enable; K > 1 and |Delta| < 1 from 0.1 to 20 GHz.
+# Stretch: IIP3 of -10 dBm or better, S22, S12, off-state current, area."), for good:
+# every limit in force is its figure and no row is ever eased.
+SPECIFICATION: tuple[TableRow, ...] = (
+    TableRow("s21_db", "dB", "window_min", "band", False, 15.0, True),
+    TableRow("nf_db", "dB", "window_max", "band", False, 4.0, True),
+    TableRow("s11_db", "dB", "window_max", "band", False, -10.0, True),
+    TableRow("pdc_mw", "mW", "max", "dc", False, 6.0, True),
+    TableRow("wakeup_ns", "ns", "max", "step", False, 100.0, True),
+    TableRow("k_min", "", "window_min", "stability", True, 1.0, True),
+    TableRow("delta_max", "", "window_max", "stability", True, 1.0, True),
+    TableRow("iip3_dbm", "dBm", "min", "band", False, -10.0, False),
+    TableRow("s22_db", "dB", "window_max", "band", False, None, False),
+    TableRow("s12_db", "dB", "window_max", "band", False, None, False),
+    TableRow("ioff_ua", "uA", "max", "dc", False, None, False),
+    TableRow("area_mm2", "mm2", "max", "layout", False, None, False),
+)
+TABLE = {r.name: r for r in SPECIFICATION}
+# the specification's conditions: "2.515 to 4.9 GHz, 1.2 V, 50 ohm", stability "from 0.1 to 20 GHz"
+SPEC_BAND_HZ = (2.515e9, 4.9e9)
+SPEC_STABILITY_HZ = (0.1e9, 20e9)
+SPEC_VDD_V = 1.2
+SPEC_Z0_OHM = 50.0
+
+BINDING_ROWS: dict[str, str] = {r.name: r.unit for r in SPECIFICATION if r.binding}
+STRETCH_ROWS: dict[str, str] = {r.name: r.unit for r in SPECIFICATION if not r.binding}
 ROW_UNITS = {**BINDING_ROWS, **STRETCH_ROWS}
 
 KINDS = ("min", "max", "window_min", "window_max", "zero")
@@ -72,10 +107,19 @@ class Row:
     kind: str            # one of KINDS
     over: str            # one of OVERS
     strict: bool         # > / < instead of >= / <=
-    brief: float | None  # the brief's figure (None: the brief names no figure)
-    limit: float         # the limit in force
+    limit: float         # the specification's figure, or our target (target = True)
     binding: bool
-    revision_reason: str
+    target: bool = False  # the specification names the row without a figure: limit is our target
+
+    @property
+    def figure(self) -> float | None:
+        """The specification's figure of this row (None: it names the row without one)."""
+        return None if self.target else self.limit
+
+    @property
+    def sense(self) -> str:
+        """Which end of a curve is its worst: "min" for a minimum row, "max" for a maximum."""
+        return "min" if self.kind in ("min", "window_min") else "max"
 
 
 @dataclass(frozen=True)
@@ -157,21 +201,6 @@ class MonteCarlo:
 
 
 @dataclass(frozen=True)
-class Milestone:
-    """The first milestone's record: the table as the hand analysis fixed it."""
-    date: str
-    report: str
-    limits: tuple[tuple[str, str], ...]        # row -> limit as written ("15 dB")
-    reasons: tuple[tuple[str, str], ...]       # row -> digest of its revision_reason ("" for none)
-
-
-def reason_digest(text: str) -> str:
-    """12 hex digits of the SHA-256 of a revision reason, whitespace normalised ("" for none)."""
-    t = " ".join(text.split())
-    return hashlib.sha256(t.encode()).hexdigest()[:12] if t else ""
-
-
-@dataclass(frozen=True)
 class Spec:
     path: str
     band: FreqWindow
@@ -183,7 +212,6 @@ class Spec:
     montecarlo: MonteCarlo
     corners: tuple[Corner, ...]
     rows: tuple[Row, ...]
-    milestone: Milestone
 
     def row(self, name: str) -> Row:
         for r in self.rows:
@@ -201,6 +229,14 @@ class Spec:
     @property
     def binding_rows(self) -> tuple[Row, ...]:
         return tuple(r for r in self.rows if r.binding)
+
+    def window(self, over: str) -> FreqWindow:
+        """The frequency window a row's `over` names (band or stability)."""
+        if over == "band":
+            return self.band
+        if over == "stability":
+            return self.stability
+        raise KeyError(f"{self.path}: {over!r} is not a frequency window; band or stability")
 
 
 def _table(doc: dict, key: str, path: str) -> dict:
@@ -234,25 +270,6 @@ def _window(tbl: dict, where: str) -> FreqWindow:
     return FreqWindow(lo, hi, n)
 
 
-def _check_revision(row: Row, where: str) -> None:
-    """A limit may move from the brief once, with a reason, by 2x (6 dB) at most."""
-    if row.brief is None or row.limit == row.brief:
-        if row.revision_reason and row.brief is not None:
-            raise InputError(f"{where}: revision_reason given but limit equals the brief's figure; "
-                             f"drop the reason or revise the limit")
-        return
-    if not row.revision_reason.strip():
-        raise InputError(f"{where}: limit {row.limit:g} differs from the brief's {row.brief:g} "
-                         f"without a revision_reason; write the engineering reason or restore the limit")
-    if row.unit in ("dB", "dBm"):
-        ok = abs(row.limit - row.brief) <= 6.0
-    else:
-        ok = row.brief != 0 and 0.5 <= row.limit / row.brief <= 2.0
-    if not ok:
-        raise InputError(f"{where}: limit {row.limit:g} {row.unit} is more than a factor of 2 "
-                         f"(6 dB) from the brief's {row.brief:g}; a revision may move it by 2x at most")
-
-
 def load_spec(path: str | Path) -> Spec:
     p = Path(path)
     name = str(path)
@@ -263,8 +280,8 @@ def load_spec(path: str | Path) -> Spec:
     except tomllib.TOMLDecodeError as e:
         raise InputError(f"{name}: not valid TOML ({e}); fix the syntax at that line") from None
 
-    _only(doc, {"band", "stability", "ports", "supply", "wakeup", "twotone", "montecarlo", "corner", "row",
-                "milestone"}, name)
+    _only(doc, {"band", "stability", "ports", "supply", "wakeup", "twotone", "montecarlo", "corner", "row"},
+          name)
     band = _window(_table(doc, "band", name), f"{name} [band]")
     stab = _window(_table(doc, "stability", name), f"{name} [stability]")
     ports = _table(doc, "ports", name)
@@ -310,52 +327,19 @@ def load_spec(path: str | Path) -> Spec:
     if len(corners) < 3:
         raise InputError(f"{name}: {len(corners)} corner(s); typical and at least two extremes are required")
 
-    rows, limit_text = [], {}
-    for i, r in enumerate(doc.get("row", [])):
-        rname = r.get("name", "?")
-        where = f"{name} [[row]] {rname}"
-        _only(r, {"name", "what", "kind", "over", "strict", "brief", "limit", "binding",
-                  "revision_reason"}, where)
-        if rname not in ROW_UNITS:
-            raise InputError(f"{where}: unknown row; the brief's rows are {', '.join(ROW_UNITS)}")
-        unit = ROW_UNITS[rname]
-        kind, over = _field(r, "kind", where), _field(r, "over", where)
-        if kind not in KINDS:
-            raise InputError(f"{where} kind: {kind!r} unknown; use one of {', '.join(KINDS)}")
-        if over not in OVERS:
-            raise InputError(f"{where} over: {over!r} unknown; use one of {', '.join(OVERS)}")
-        brief_txt = _field(r, "brief", where)
-        brief = None if brief_txt == "none" else parse_quantity(
-            brief_txt, expect=unit, where=f"{where} brief")
-        binding = _field(r, "binding", where)
-        if not isinstance(binding, bool):
-            raise InputError(f"{where} binding: give true or false")
-        want_binding = rname in BINDING_ROWS
-        if binding != want_binding:
-            raise InputError(f"{where} binding: the brief makes this row "
-                             f"{'binding' if want_binding else 'stretch'}; set binding = "
-                             f"{str(want_binding).lower()}")
-        if binding and brief is None:
-            raise InputError(f"{where} brief: a binding row carries the brief's figure")
-        row = Row(name=rname, what=str(_field(r, "what", where)), unit=unit, kind=kind, over=over,
-                  strict=bool(r.get("strict", False)), brief=brief,
-                  limit=parse_quantity(_field(r, "limit", where), expect=unit, where=f"{where} limit"),
-                  binding=binding, revision_reason=str(r.get("revision_reason", "")))
-        _check_revision(row, where)
-        rows.append(row)
-        limit_text[rname] = " ".join(str(r["limit"]).split())
+    rows = [_row(r, name) for r in doc.get("row", [])]
     have = [r.name for r in rows]
     missing = [n for n in ROW_UNITS if n not in have]
     if missing:
-        raise InputError(f"{name}: missing row(s) {', '.join(missing)}; every row of the brief's "
+        raise InputError(f"{name}: missing row(s) {', '.join(missing)}; every row of the specification's "
                          f"table stays in the spec file")
     if len(set(have)) != len(have):
         raise InputError(f"{name}: a row appears twice ({have}); keep one of each")
-    ms = _milestone(doc, name, rows, limit_text)
+    _hold_conditions(name, band, stab, vdd, z0)
     twotone = _twotone(_table(doc, "twotone", name), f"{name} [twotone]", band)
     mc = _montecarlo(_table(doc, "montecarlo", name), f"{name} [montecarlo]")
     return Spec(path=name, band=band, stability=stab, z0_ohm=z0, vdd_v=vdd, wakeup=wakeup,
-                twotone=twotone, montecarlo=mc, corners=tuple(corners), rows=tuple(rows), milestone=ms)
+                twotone=twotone, montecarlo=mc, corners=tuple(corners), rows=tuple(rows))
 
 
 def _on_grid(x: float, step: float) -> bool:
@@ -428,28 +412,86 @@ def _montecarlo(tbl: dict, where: str) -> MonteCarlo:
     return MonteCarlo(seed, n, tuple(kinds), tuple(ci))
 
 
-def _milestone(doc: dict, name: str, rows: list[Row], limit_text: dict[str, str]) -> Milestone:
-    """The table is fixed at the first milestone: every limit and revision must equal the record."""
-    where = f"{name} [milestone]"
-    m = _table(doc, "milestone", name)
-    _only(m, {"date", "report", "limits", "reasons"}, where)
-    date, report = str(_field(m, "date", where)), str(_field(m, "report", where))
-    limits, reasons = _field(m, "limits", where), _field(m, "reasons", where)
-    if not isinstance(limits, dict) or not isinstance(reasons, dict):
-        raise InputError(f"{where}: limits and reasons must be inline tables of row = value")
-    for r in rows:
-        fix = (f"the table was fixed at the first milestone on {date} ({report}); restore the recorded "
-               f"value: a limit changes once, at that milestone")
-        if r.name not in limits or r.name not in reasons:
-            raise InputError(f"{where}: row {r.name} is not in the record; {fix}")
-        rec = " ".join(str(limits[r.name]).split())
-        if limit_text[r.name] != rec:
-            raise InputError(f"{name} [[row]] {r.name}: limit {limit_text[r.name]!r} differs from the "
-                             f"milestone's {rec!r}; {fix}")
-        if reason_digest(r.revision_reason) != reasons[r.name]:
-            raise InputError(f"{name} [[row]] {r.name}: revision_reason differs from the milestone's record "
-                             f"(digest {reasons[r.name] or 'none'}); {fix}")
-    extra = (set(limits) | set(reasons)) - {r.name for r in rows}
-    if extra:
-        raise InputError(f"{where}: record names unknown row(s) {', '.join(sorted(extra))}; remove them")
-    return Milestone(date, report, tuple(sorted(limits.items())), tuple(sorted(reasons.items())))
+def _as_specified(r: TableRow) -> str:
+    """A row as the specification writes it: "s21_db >= 15 dB", "k_min > 1"."""
+    if r.figure is None:
+        return f"{r.name}, named without a figure"
+    op = {"min": ">", "max": "<"}[r.kind.split("_")[-1]] + ("" if r.strict else "=")
+    return f"the specification's {r.name} {op} {r.figure:g}{' ' + r.unit if r.unit else ''}"
+
+
+_KIND_WORDS = {"min": "a minimum", "max": "a maximum", "window_min": "a minimum over a window",
+               "window_max": "a maximum over a window"}
+
+
+def _row(r: dict, name: str) -> Row:
+    """One [[row]], held to the specification's table: its figure, kind, window and strictness."""
+    rname = r.get("name", "?")
+    where = f"{name} [[row]] {rname}"
+    _only(r, {"name", "what", "kind", "over", "strict", "limit", "target", "binding"}, where)
+    if rname not in TABLE:
+        raise InputError(f"{where}: unknown row; the specification's rows are {', '.join(ROW_UNITS)}")
+    spec_row = TABLE[rname]
+    unit = spec_row.unit
+    where = f"{where} ({_as_specified(spec_row)})"
+    kind, over = _field(r, "kind", where), _field(r, "over", where)
+    if kind not in KINDS:
+        raise InputError(f"{where} kind: {kind!r} unknown; use one of {', '.join(KINDS)}")
+    if over not in OVERS:
+        raise InputError(f"{where} over: {over!r} unknown; use one of {', '.join(OVERS)}")
+    if kind != spec_row.kind:
+        raise InputError(f"{where} kind: {kind!r}, but the specification makes this row "
+                         f"{_KIND_WORDS[spec_row.kind]}; write kind = \"{spec_row.kind}\"")
+    if over != spec_row.over:
+        raise InputError(f"{where} over: {over!r}, but the specification holds this row over "
+                         f"{spec_row.over!r} (the window its figure is taken over); write over = "
+                         f"\"{spec_row.over}\"")
+    strict = r.get("strict", False)
+    if not isinstance(strict, bool):
+        raise InputError(f"{where} strict: {strict!r} is not a boolean; write strict = true or strict = false "
+                         f"(no quotes)")
+    if strict != spec_row.strict:
+        op = {"min": ">", "max": "<"}["min" if kind.endswith("min") else "max"]
+        raise InputError(f"{where} strict: {str(strict).lower()}, but the specification writes this row "
+                         + (f"with {op!r} (strict)" if spec_row.strict else "with a bound that holds at the figure")
+                         + f"; write strict = {str(spec_row.strict).lower()}")
+    binding = _field(r, "binding", where)
+    if not isinstance(binding, bool):
+        raise InputError(f"{where} binding: {binding!r} is not a boolean; write true or false (no quotes)")
+    if binding != spec_row.binding:
+        raise InputError(f"{where} binding: the specification makes this row "
+                         f"{'binding' if spec_row.binding else 'stretch'}; set binding = "
+                         f"{str(spec_row.binding).lower()}")
+    if spec_row.figure is None:
+        # named by the specification without a figure: our target, printed, gating nothing
+        if "limit" in r or "target" not in r:
+            raise InputError(f"{where}: the specification names this row without a figure; give our "
+                             f"target as target = \"...\" (not limit)")
+        limit = parse_quantity(r["target"], expect=unit, where=f"{where} target")
+        is_target = True
+    else:
+        if "target" in r:
+            raise InputError(f"{where} target: the specification gives this row a figure "
+                             f"({spec_row.figure:g} {unit}); write limit = \"{spec_row.figure:g} {unit}\" "
+                             f"instead of a target")
+        limit = parse_quantity(_field(r, "limit", where), expect=unit, where=f"{where} limit")
+        if limit != spec_row.figure:
+            raise InputError(f"{where} limit: {limit:g} {unit} differs from the specification's figure "
+                             f"{spec_row.figure:g} {unit}; a limit never changes: restore "
+                             f"limit = \"{spec_row.figure:g}{' ' + unit if unit else ''}\"")
+        is_target = False
+    return Row(name=rname, what=str(_field(r, "what", where)), unit=unit, kind=kind, over=over,
+               strict=strict, limit=limit, binding=binding, target=is_target)
+
+
+def _hold_conditions(name: str, band: FreqWindow, stab: FreqWindow, vdd: float, z0: float) -> None:
+    """The table's conditions are the specification's too: its band, stability window, supply, ports."""
+    for where, got, want, unit, scale in (
+            (f"{name} [band]", (band.f_low_hz, band.f_high_hz), SPEC_BAND_HZ, "GHz", 1e9),
+            (f"{name} [stability]", (stab.f_low_hz, stab.f_high_hz), SPEC_STABILITY_HZ, "GHz", 1e9),
+            (f"{name} [supply] vdd", (vdd,), (SPEC_VDD_V,), "V", 1.0),
+            (f"{name} [ports] z0", (z0,), (SPEC_Z0_OHM,), "ohm", 1.0)):
+        if any(abs(g - w) > 1e-9 * abs(w) for g, w in zip(got, want)):
+            txt = "-".join(f"{x / scale:g}" for x in want)
+            raise InputError(f"{where}: {'-'.join(f'{x / scale:g}' for x in got)} {unit} differs from the "
+                             f"specification's {txt} {unit}; restore it")

@@ -280,7 +280,7 @@ def test_gates_use_the_spec_limits():
         figs = {"views": {v: {c.name: dict(values) for c in SPEC.corners} for v in flow.VIEWS}}
         for view, corner, v in flow.verdicts(SPEC, figs):
             r = SPEC.row(v.row)
-            assert v.limit == r.limit and v.brief == r.brief and v.strict == r.strict, r.name
+            assert v.limit == r.limit and v.target == r.target and v.strict == r.strict, r.name
             assert v.passed is (inside_or_out == 0), (view, corner, r.name, values[r.name], r.limit)
     for r in rows:
         inside, outside = _sides(r)

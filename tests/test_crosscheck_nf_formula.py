@@ -1,7 +1,7 @@
 """NF of block C from the `noise` bench against the shunt-feedback formula, fed independent numbers.
 
 heron.hand.nf_shunt_feedback(gm, RF, Rs, gamma) is the low-frequency two-port
-noise factor of a resistive shunt-feedback stage (it reduces to the brief's
+noise factor of a resistive shunt-feedback stage (it reduces to the specification's
 F = 1 + 4/Av + gamma at gm Rs = 1, RF >> Rs). Its inputs come from runs that
 share nothing with the noise bench but the kit and the sizing file:
 
@@ -26,7 +26,7 @@ share nothing with the noise bench but the kit and the sizing file:
   set by the full gm of mp while its signal sees the divided one, so the
   stage's gamma is gamma_eff = (gamma_n gm_n + gamma_p gm_p) / gm, with gm
   the effective sum above (this keeps the noise current 4kT sum(gamma gm)
-  exact; the brief's (gm_n + gm_p) denominator would give a 2 % lower gamma
+  exact; the specification's (gm_n + gm_p) denominator would give a 2 % lower gamma
   and an F - 1 lower by 1 %).
 * RF: a DC run of the rppd alone, both ends biased at the block's gate/output
   DC level, R = dV / I; cc and cin: an .ac run of each cap_cmim alone.

@@ -69,7 +69,7 @@ def _ac_runs(root: Path, window) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
 
 
 def _network_2v(f: np.ndarray, v1: np.ndarray, v2: np.ndarray) -> skrf.Network:
-    """The brief's rule: with a 1 V EMF through z0, S_k,port = 2 V_k - delta."""
+    """The rule used here: with a 1 V EMF through z0, S_k,port = 2 V_k - delta."""
     s = np.empty((len(f), 2, 2), complex)
     s[:, :, 0] = 2 * v1 - np.array([1, 0])
     s[:, :, 1] = 2 * v2 - np.array([0, 1])

@@ -44,7 +44,7 @@ def test_every_block_fault_is_drawable_and_caught_by_a_named_check():
                 b.sizing[f.device]  # the device exists
             for p in f.pins:
                 assert p in b.ports, (key, f.name, p)
-        # the brief's kinds: a mis-sized device, a net opened, a spacing cut
+        # the specification's kinds: a mis-sized device, a net opened, a spacing cut
         kinds = {c.split(":")[0] for f in b.planted_faults for c in f.caught_by}
         assert {"drc", "lvs", "spec"} <= kinds, key
 

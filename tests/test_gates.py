@@ -108,17 +108,20 @@ def _fake_build(tmp_path, drc_n: int, lvs_ok: bool, tweak: dict | None = None,
 def test_check_step_gates_drc_lvs(tmp_path):
     assert flow.check("c", _fake_build(tmp_path, 0, True)).failures == []
     r = flow.check("c", _fake_build(tmp_path, 1, True))      # one antenna item: fails, named
-    assert any("DRC: 1 violations" in f for f in r.failures)
+    assert any("DRC: 1 DRC item(s): Ant.b_TopMetal1=1" in f for f in r.failures)
     assert any("1 on antenna rules" in line for line in r.lines)
     r = flow.check("c", _fake_build(tmp_path, 0, False))     # LVS mismatch: fails
     assert any("LVS" in f for f in r.failures)
     for missing in DRC_DECKS:                                 # zero items from fewer decks: fails
         r = flow.check("c", _fake_build(tmp_path, 0, True, decks=tuple(d for d in DRC_DECKS if d != missing)))
-        assert any("DRC ran decks" in f and missing in f for f in r.failures), missing
+        assert any("sign-off needs" in f and missing in f for f in r.failures), missing
     # a binding row not met is printed by the check; the misses list holds it (test_misses.py)
     r = flow.check("c", _fake_build(tmp_path, 0, True, {"nf_db": S.row("nf_db").limit + EPS}))
     assert r.failures == []
     assert any("nf_db" in line and "MISS" in line for line in r.lines)
+    assert "NOT MET" in r.summary and "PASS" not in r.summary      # never PASS beside a miss
+    assert not any("PASS" in line and "MISS" in line for line in r.lines)
+    assert "PASS" in flow.check("c", _fake_build(tmp_path, 0, True)).summary
 
 
 def test_figures_fields_are_the_spec_rows():

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT
 from heron.blocks.lna_c import LnaC
-from heron.hand import (RSH_GATPOLY_OHM_SQ, db10, friis, gate_resistance_ohm, nf_brief,
+from heron.hand import (RSH_GATPOLY_OHM_SQ, db10, friis, gate_resistance_ohm, nf_matched_form,
                         nf_shunt_feedback)
 
 
@@ -16,14 +16,14 @@ def test_friis_example_of_the_noise_cancelling_paper():
     assert db10(f) == pytest.approx(3.15, abs=0.005)
 
 
-def test_feedback_nf_reduces_to_the_briefs_form():
+def test_feedback_nf_reduces_to_the_specifications_form():
     # gm = 1/Rs and RF >> Rs: Av = RF/Rs and F -> 1 + 4/Av + gamma
     for av in (50, 100, 200):
         for gamma in (0.67, 1.0, 1.5):
             general = nf_shunt_feedback(1 / 50, av * 50, 50, gamma)
-            assert general - 1 == pytest.approx(nf_brief(av, gamma) - 1, rel=0.12)
+            assert general - 1 == pytest.approx(nf_matched_form(av, gamma) - 1, rel=0.12)
     # and is not fooled by a factor of 2 in F - 1
-    assert nf_shunt_feedback(1 / 50, 5000, 50, 1.0) - 1 < 0.6 * 2 * (nf_brief(100, 1.0) - 1)
+    assert nf_shunt_feedback(1 / 50, 5000, 50, 1.0) - 1 < 0.6 * 2 * (nf_matched_form(100, 1.0) - 1)
 
 
 def test_gate_resistance_of_c_is_negligible():

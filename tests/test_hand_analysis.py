@@ -1,13 +1,14 @@
-"""The first milestone: the hand analysis as code, its decision, and the fixed table.
+"""The first milestone's report: the hand analysis as code against the specification's table.
 
 * C's hand estimate against C's simulated schematic figures at typical (S21 and
   NF within 2 dB, S11 within 3 dB, power within 20 %); a hand model with its
   transconductances halved falls outside, so a factor of 2 is caught;
 * the committed report (docs/hand_analysis.md) and sizing files
   (spec/sizing_a.toml, spec/sizing_b.toml) are what the code writes now;
-* the spec's limits are the decision's, and the milestone's record holds them;
-* the decision rules, each just inside and just past its edge, on made-up
-  estimates (no simulator).
+* the report states every binding row at the specification's figure and each
+  topology's distance to it, with the right sign on each side of the figure, on
+  made-up estimates (no simulator); the wake-up design target is a target, never
+  a limit.
 """
 from __future__ import annotations
 
@@ -21,7 +22,7 @@ from heron import equations, flow
 from heron.blocks import lna_a, lna_b
 from heron.equations import Estimate, HandDesign, HandFigures, circuit_c, estimate_c
 from heron.gmid import load_tables
-from heron.milestone import WAKEUP_HAND_FACTOR, c_sim_figures, decide, run
+from heron.milestone import WAKEUP_HAND_FACTOR, c_sim_figures, distances, run, wakeup_target_ns
 from heron.sizing import load_sizing
 from heron.smallsignal import Vccs
 from heron.spec import load_spec
@@ -71,7 +72,7 @@ def test_c_hand_estimate_against_simulation(kit):
 @pytest.fixture(scope="module")
 def hand_run():
     sizing = dict(flow.block("c").sizing.sizes)
-    return run(SPEC, _tables(), sizing, _c_sim(), SPEC.milestone.date)
+    return run(SPEC, _tables(), sizing, _c_sim())
 
 
 _NUM = re.compile(r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
@@ -104,18 +105,16 @@ def test_committed_report_and_sizing_files_are_what_the_code_writes(kit, hand_ru
         assert not diff, f"spec/{name} differs from the hand analysis's:\n" + "\n".join(diff[:10])
 
 
-def test_spec_limits_are_the_decision(kit, hand_run):
-    for d in hand_run.decisions:
-        row = SPEC.row(d.row)
-        assert row.limit == pytest.approx(d.limit_after), (d.row, row.limit, d.limit_after)
-        assert (d.verdict == "confirmed") == (row.limit == row.brief), d.row
-        assert (row.revision_reason.strip() != "") == (d.verdict != "confirmed"), d.row
-    # the record in the spec names the report and holds the limits in force
-    ms = dict(SPEC.milestone.limits)
-    assert SPEC.milestone.report == "docs/hand_analysis.md"
-    assert f"fixed on {SPEC.milestone.date}" in hand_run.report
-    for r in SPEC.rows:
-        assert ms[r.name].split()[0] == f"{r.limit:g}", r.name
+def test_report_states_the_specifications_table(kit, hand_run):
+    figures = {"s21_db": ">= 15 dB", "nf_db": "<= 4 dB", "s11_db": "<= -10 dB", "pdc_mw": "<= 6 mW",
+               "wakeup_ns": "<= 100 ns", "k_min": "> 1", "delta_max": "< 1"}
+    for row, gate in figures.items():
+        assert f"| {row} | {gate} |" in hand_run.report, row
+    assert [d.row for d in hand_run.distances] == list(figures)
+    for d in hand_run.distances:
+        assert d.figure == SPEC.row(d.row).limit
+    assert "Wake-up design target (not a limit)" in hand_run.report
+    assert "loosen" not in hand_run.report and "revis" not in hand_run.report
 
 
 def test_sizing_files_load_as_blocks_a_and_b():
@@ -126,7 +125,7 @@ def test_sizing_files_load_as_blocks_a_and_b():
     assert {type(a[n]).__name__ for n in ("l1", "l2", "l3")} == {"SpiralSize"}
 
 
-# ---- decision rules on made-up estimates -----------------------------------------------
+# ---- distances on made-up estimates ---------------------------------------------------
 
 def _design(block: str, **worst) -> HandDesign:
     """A design whose every corner reads the same figures (typical = worst)."""
@@ -137,52 +136,35 @@ def _design(block: str, **worst) -> HandDesign:
     return HandDesign(block, block, (), tuple(Estimate(c.name, f, ()) for c in SPEC.corners), ())
 
 
-def _decide(**worst_a) -> dict:
-    bad = dict(s21_db=0.0, nf_db=9.0, s11_db=-5.0, k_min=0.5)     # B and C hold none of these
-    ds = (_design("lna_a", **worst_a), _design("lna_b", **bad), _design("lna_c", **bad))
-    return {d.row: d for d in decide(SPEC, ds)}
+def _dist(**worst_a) -> dict:
+    ds = (_design("lna_a", **worst_a), _design("lna_b"), _design("lna_c"))
+    return {d.row: {p.block: p for p in d.per_block} for d in distances(SPEC, ds)}
 
 
-@pytest.mark.parametrize("row,inside,past,new_past", [
-    ("s21_db", 15.0, 14.99, 14.5),      # a minimum: held at 15, loosened to the next 0.5 dB below
-    ("nf_db", 4.0, 4.01, 4.5),          # a maximum: held at 4, loosened to the next 0.5 dB above
-    ("s11_db", -10.0, -9.99, -9.5),
-    ("k_min", 1.0001, 1.0, 0.9),        # strict: K = 1 is not K > 1
+@pytest.mark.parametrize("row,inside,past", [
+    ("s21_db", 15.0, 14.99),       # a minimum: held at 15, short just below
+    ("nf_db", 4.0, 4.01),          # a maximum: held at 4, short just above
+    ("s11_db", -10.0, -9.99),
+    ("pdc_mw", 6.0, 6.01),
+    ("wakeup_ns", 100.0, 100.1),
+    ("k_min", 1.0001, 1.0),        # strict: K = 1 is not K > 1
+    ("delta_max", 0.9999, 1.0),
 ])
-def test_a_row_held_is_confirmed_and_one_just_missed_is_loosened(row, inside, past, new_past):
-    d = _decide(**{row: inside})[row]
-    assert (d.verdict, d.limit_after) == ("confirmed", SPEC.row(row).brief)
-    d = _decide(**{row: past})[row]
-    assert d.verdict == "loosened" and d.limit_after == pytest.approx(new_past)
-
-
-def test_a_loosening_stops_at_a_factor_of_2():
-    d = _decide(s21_db=8.0)["s21_db"]
-    assert d.limit_after == 9.0 and "the most a revision may" in d.reason
-    d = _decide(s21_db=9.0)["s21_db"]
-    assert d.limit_after == 9.0 and "rounded" in d.reason
-    ds = tuple(_design(b, pdc_mw=20.0) for b in ("lna_a", "lna_b", "lna_c"))
-    assert {x.row: x for x in decide(SPEC, ds)}["pdc_mw"].limit_after == 12.0   # 2x, not 20 mW
+def test_distance_has_the_sign_of_the_gate(row, inside, past):
+    p = _dist(**{row: inside})[row]["lna_a"]
+    assert p.holds and p.margin_worst >= 0
+    p = _dist(**{row: past})[row]["lna_a"]
+    assert not p.holds and p.margin_worst <= 0
+    assert p.margin_worst == pytest.approx(-abs(past - SPEC.row(row).limit))
 
 
 def test_a_design_over_the_power_row_holds_nothing():
-    d = _decide(pdc_mw=6.01)
-    assert d["s21_db"].verdict == "loosened"          # A's 16 dB does not count: it spends 6.01 mW
-    assert _decide(pdc_mw=6.0)["s21_db"].verdict == "confirmed"
+    assert not _dist(pdc_mw=6.01)["s21_db"]["lna_a"].holds      # 16 dB does not count at 6.01 mW
+    assert _dist(pdc_mw=6.0)["s21_db"]["lna_a"].holds
 
 
-def test_wakeup_tightens_by_the_hand_factor_and_at_most_2x():
-    lim = SPEC.row("wakeup_ns").brief
-    # worst estimate 27 ns in every topology: 2 x 27 = 54 -> 60 ns
-    ds = tuple(_design(b, wakeup_ns=27.0) for b in ("lna_a", "lna_b", "lna_c"))
-    d = {x.row: x for x in decide(SPEC, ds)}["wakeup_ns"]
-    assert (d.verdict, d.limit_after) == ("tightened", 60.0)
-    # 10 ns: twice is 20, but a revision stops at half the brief's figure
-    ds = tuple(_design(b, wakeup_ns=10.0) for b in ("lna_a", "lna_b", "lna_c"))
-    assert {x.row: x for x in decide(SPEC, ds)}["wakeup_ns"].limit_after == lim / 2
-    # an estimate whose double reaches the limit leaves it where it is
-    ds = tuple(_design(b, wakeup_ns=lim / WAKEUP_HAND_FACTOR - 0.5) for b in ("lna_a", "lna_b", "lna_c"))
-    assert {x.row: x for x in decide(SPEC, ds)}["wakeup_ns"].verdict == "confirmed"
-    # one slow topology holds the others back
-    ds = (_design("lna_a", wakeup_ns=48.0),) + tuple(_design(b, wakeup_ns=10.0) for b in ("lna_b", "lna_c"))
-    assert {x.row: x for x in decide(SPEC, ds)}["wakeup_ns"].verdict == "confirmed"
+def test_wakeup_target_is_the_hand_factor_over_the_worst_estimate():
+    ds = (_design("lna_a", wakeup_ns=27.0), _design("lna_b", wakeup_ns=10.0), _design("lna_c", wakeup_ns=12.0))
+    w, target = wakeup_target_ns(distances(SPEC, ds))
+    assert (w, target) == (27.0, 60.0) and WAKEUP_HAND_FACTOR == 2.0
+    assert SPEC.row("wakeup_ns").limit == 100.0      # the target moves no limit

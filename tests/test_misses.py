@@ -143,7 +143,7 @@ def test_out_of_date_either_way_fails(tmp_path):
     # power (a maximum, mW): 1.5 % higher fails, 0.5 % passes
     ("pdc_mw", 6.4, 6.4 * 1.015, True), ("pdc_mw", 6.4, 6.4 * 1.005, False),
     # wake-up (a maximum, ns): 1.5 % longer fails, 0.5 % passes
-    ("wakeup_ns", 70.0, 71.05, True), ("wakeup_ns", 70.0, 70.35, False),
+    ("wakeup_ns", 110.0, 111.15, True), ("wakeup_ns", 110.0, 110.5, False),
     # K (a strict minimum, no unit): 1.5 % lower fails, 0.5 % passes
     ("k_min", 0.9, 0.9 * 0.985, True), ("k_min", 0.9, 0.9 * 0.995, False),
 ])
@@ -164,7 +164,7 @@ def test_ratchet(tmp_path, row, recorded, now, fails):
 
 
 def test_ratchet_lost_figure_fails(tmp_path):
-    _figures(tmp_path, "c", tweak={"wakeup_ns": 80.0})
+    _figures(tmp_path, "c", tweak={"wakeup_ns": 120.0})
     rec, _ = _status(tmp_path)
     listed = _roundtrip(tmp_path, rec)
     _figures(tmp_path, "c", tweak={"wakeup_ns": None})
@@ -277,3 +277,22 @@ def test_misses_file_errors_name_the_line(tmp_path):
     f.write_text("## Later\n")
     with pytest.raises(ValueError, match="unknown heading"):
         ml.read(f)
+
+
+@pytest.mark.parametrize("drc,lvs,built", [
+    ({"violations": 0}, {"match": True}, {"DRC", "LVS"}),
+    ({"violations": 1, "by_rule": {"M1.b": 1}}, {"match": True}, {"LVS"}),           # one item: not built
+    ({"violations": 44, "by_rule": {"Ant.b_TopMetal1": 44}}, {"match": True}, {"LVS"}),
+    ({"violations": 0}, {"match": False, "reasons": ["pin rfin swapped"]}, {"DRC"}),  # a mismatch: not built
+    ({"violations": 0, "decks": ["main"]}, {"match": True}, {"LVS"}),                # decks missing: not built
+])
+def test_drc_and_lvs_count_as_built_only_when_they_pass(tmp_path, drc, lvs, built):
+    from heron.signoff import DRC_DECKS
+    d = tmp_path / "build" / "c"
+    d.mkdir(parents=True)
+    rec = {"by_rule": {}, "decks": list(DRC_DECKS), "antenna_rules": ["Ant.a"], **drc}
+    (d / "drc.json").write_text(json.dumps(rec))
+    (d / "lvs.json").write_text(json.dumps({"reasons": [], **lvs}))
+    entries, problems = _status(tmp_path)
+    unbuilt = {e.item for e in entries if e.block == "lna_c" and e.state == "not built"}
+    assert {"DRC", "LVS"} - unbuilt == built

@@ -9,27 +9,62 @@ import pytest
 from conftest import CASES, ROOT
 from heron.blocks.lna_c import DEVICE_KINDS, LnaC
 from heron.sizing import load_sizing
-from heron.spec import BINDING_ROWS, ROW_UNITS, load_spec
+from heron.spec import (BINDING_ROWS, ROW_UNITS, SPEC_BAND_HZ, SPEC_STABILITY_HZ, SPEC_VDD_V, SPEC_Z0_OHM,
+                        SPECIFICATION, TABLE, load_spec)
 from heron.units import InputError, parse_quantity
 
 SPEC = ROOT / "spec" / "spec.toml"
 
 
-def test_spec_holds_every_row_of_the_brief():
+SPECIFICATION_TEXT = ROOT / "tests" / "fixtures" / "specification.md"
+
+
+def _specification_text() -> str:
+    """The specification, word for word (a committed copy, held to the shared document)."""
+    text = SPECIFICATION_TEXT.read_text()
+    shared = ROOT.parent / "shared" / "specification.md"
+    assert shared.is_file(), f"{shared} missing: CI copies the shared folder beside the project"
+    assert shared.read_text() == text, f"{SPECIFICATION_TEXT.relative_to(ROOT)} differs from {shared}: copy it again"
+    return " ".join(text.split())
+
+
+def test_the_code_table_is_the_specifications_words():
+    """heron.spec.SPECIFICATION, which the loader holds the spec file to, against the text."""
+    t = _specification_text()
+    m = re.search(r"Binding rows at ([\d.]+) to ([\d.]+) GHz, ([\d.]+) V, (\d+) ohm: S21 at least (\d+) dB; "
+                  r"NF at most (\d+) dB; S11 at most (-\d+) dB; DC power at most (\d+) mW; S21 within 1 dB of "
+                  r"final at most (\d+) ns after enable; K > (\d+) and \|Δ\| < (\d+) from ([\d.]+) to (\d+) GHz\. "
+                  r"Stretch: IIP3 of (-\d+) dBm or better, S22, S12, off-state current, area\.", t)
+    assert m, "the specification's table sentence was not found; read it again"
+    f_lo, f_hi, vdd, z0, s21, nf, s11, pdc, wake, k, delta, st_lo, st_hi, iip3 = map(float, m.groups())
+    assert SPEC_BAND_HZ == (f_lo * 1e9, f_hi * 1e9) and SPEC_STABILITY_HZ == (st_lo * 1e9, st_hi * 1e9)
+    assert (SPEC_VDD_V, SPEC_Z0_OHM) == (vdd, z0)
+    want = {"s21_db": ("window_min", "band", False, s21), "nf_db": ("window_max", "band", False, nf),
+            "s11_db": ("window_max", "band", False, s11), "pdc_mw": ("max", "dc", False, pdc),
+            "wakeup_ns": ("max", "step", False, wake), "k_min": ("window_min", "stability", True, k),
+            "delta_max": ("window_max", "stability", True, delta), "iip3_dbm": ("min", "band", False, iip3),
+            "s22_db": ("window_max", "band", False, None), "s12_db": ("window_max", "band", False, None),
+            "ioff_ua": ("max", "dc", False, None), "area_mm2": ("max", "layout", False, None)}
+    assert {r.name: (r.kind, r.over, r.strict, r.figure) for r in SPECIFICATION} == want
+    assert {r.name for r in SPECIFICATION if r.binding} == set(list(want)[:7])
+
+
+def test_spec_file_holds_every_row_at_the_specifications_figure():
     s = load_spec(SPEC)
     assert {r.name for r in s.rows} == set(ROW_UNITS)
-    binding = {r.name: r for r in s.rows if r.binding}
-    assert set(binding) == set(BINDING_ROWS)
-    # the brief's binding figures, word for word
-    assert (binding["s21_db"].brief, binding["s21_db"].kind) == (15.0, "window_min")
-    assert (binding["nf_db"].brief, binding["nf_db"].kind) == (4.0, "window_max")
-    assert (binding["s11_db"].brief, binding["s11_db"].kind) == (-10.0, "window_max")
-    assert (binding["pdc_mw"].brief, binding["pdc_mw"].kind) == (6.0, "max")
-    assert (binding["wakeup_ns"].brief, binding["wakeup_ns"].kind) == (100.0, "max")
-    assert (binding["k_min"].brief, binding["k_min"].strict) == (1.0, True)
-    assert (binding["delta_max"].brief, binding["delta_max"].strict) == (1.0, True)
-    assert s.row("iip3_dbm").brief == -10.0 and not s.row("iip3_dbm").binding
-    # the band, ports and supply of the brief
+    assert {r.name for r in s.rows if r.binding} == set(BINDING_ROWS)
+    for r in s.rows:
+        t = TABLE[r.name]
+        assert (r.kind, r.over, r.strict, r.binding) == (t.kind, t.over, t.strict, t.binding), r.name
+        if t.figure is None:
+            assert r.target and r.figure is None, r.name        # our target, gating nothing
+        else:
+            assert not r.target and r.limit == t.figure, r.name
+    # every binding limit in force, as the specification writes it
+    assert {r.name: r.limit for r in s.binding_rows} == {
+        "s21_db": 15.0, "nf_db": 4.0, "s11_db": -10.0, "pdc_mw": 6.0, "wakeup_ns": 100.0, "k_min": 1.0,
+        "delta_max": 1.0}
+    assert s.row("iip3_dbm").limit == -10.0 and not s.row("iip3_dbm").binding
     assert (s.band.f_low_hz, s.band.f_high_hz) == (2.515e9, 4.9e9)
     assert (s.stability.f_low_hz, s.stability.f_high_hz) == (0.1e9, 20e9)
     assert (s.z0_ohm, s.vdd_v) == (50.0, 1.2)
@@ -38,10 +73,33 @@ def test_spec_holds_every_row_of_the_brief():
     assert len(s.corners) >= 3
 
 
-def test_limits_in_force_equal_the_brief_until_revised():
-    for r in load_spec(SPEC).rows:
-        if r.brief is not None:
-            assert r.limit == r.brief or r.revision_reason.strip(), r.name
+# One mutated spec file per way a row may differ from the specification's table; each is
+# spec/spec.toml with one line changed, and the loader refuses it naming the row and the figure.
+MUTATED = {
+    "spec_s21_limit_14p9.toml": ("s21_db", ["14.9 dB", "specification's figure 15 dB", "restore"]),
+    "spec_nf_limit_4p1.toml": ("nf_db", ["4.1 dB", "specification's figure 4 dB", "restore"]),
+    "spec_nf_as_minimum.toml": ("nf_db", ["kind", "a maximum", "nf_db <= 4 dB", 'kind = "window_max"']),
+    "spec_s11_over_stability.toml": ("s11_db", ["over", "'band'", "s11_db <= -10 dB", 'over = "band"']),
+    "spec_k_not_strict.toml": ("k_min", ["strict", "k_min > 1", "strict = true"]),
+    "spec_k_strict_as_string.toml": ("k_min", ["strict", "not a boolean", "no quotes"]),
+    "spec_delta_strict_string_false.toml": ("delta_max", ["strict", "not a boolean", "no quotes"]),
+}
+
+
+@pytest.mark.parametrize("case", sorted(MUTATED))
+def test_a_mutated_spec_file_is_refused_naming_row_and_figure(case):
+    path = CASES / case
+    ours, theirs = SPEC.read_text().splitlines(), path.read_text().splitlines()
+    changed = [(a, b) for a, b in zip(ours, theirs) if a != b]
+    assert len(ours) == len(theirs) and len(changed) == 1, \
+        f"{case} must be spec/spec.toml with one line changed; copy spec.toml again and change that line"
+    row, expect = MUTATED[case]
+    with pytest.raises(InputError) as e:
+        load_spec(path)
+    msg = str(e.value)
+    assert str(path) in msg and f"[[row]] {row}" in msg, msg
+    for want in expect:
+        assert want in msg, (want, msg)
 
 
 CASES_SPEC = tomllib.loads((CASES / "spec_mutations.toml").read_text())["case"]
@@ -133,3 +191,25 @@ def test_twotone_products_at_the_band_edges(tmp_path, f1, f2, ok):
     else:
         with pytest.raises(InputError, match="outside the band"):
             load_spec(p)
+
+
+def _step(env_extra: dict, *args: str):
+    import os
+    import subprocess
+    import sys
+    env = dict(os.environ, **env_extra)
+    return subprocess.run([sys.executable, "-m", "heron", *args], cwd=ROOT, env=env, capture_output=True,
+                          text=True)
+
+
+@pytest.mark.parametrize("env_extra,words", [
+    ({"HERON_KIT": "nokit"}, ["nokit", "kit 'nokit'", "HERON_KIT", "ihp-sg13g2"]),
+    ({"PDK_ROOT": "/nokit"}, ["nokit", "no ihp-sg13g2 kit under $PDK_ROOT (/nokit)"]),
+])
+def test_a_step_with_the_kit_named_nokit_stops_naming_it(env_extra, words):
+    """The layout step draws with the kit's PCells: without the kit it stops, exit 2, naming it."""
+    r = _step(env_extra, "gds", "c")
+    assert r.returncode == 2, (r.returncode, r.stdout, r.stderr)
+    for w in words:
+        assert w in r.stderr, (w, r.stderr)
+    assert "Traceback" not in r.stderr

@@ -16,8 +16,8 @@ expect = ["pdc_mw", "limit", "current", "power"]
 
 [[case]]
 name = "unknown unit"
-find = 'limit = "60 ns"'
-replace = 'limit = "60 fortnights"'
+find = 'limit = "100 ns"'
+replace = 'limit = "100 fortnights"'
 expect = ["wakeup_ns", "unknown unit"]
 
 [[case]]
@@ -33,26 +33,16 @@ replace = 'extraction = "cmax"'
 expect = ["tt", "extraction", "cmax"]
 
 [[case]]
-name = "limit moved without a reason"
+name = "limit tightened"
 find = 'limit = "6 mW"'
 replace = 'limit = "5 mW"'
-expect = ["pdc_mw", "revision_reason"]
-
-[[case]]
-name = "limit moved by more than 2x (6 dB)"
-find = '''limit = "-10 dB"
-binding = true
-revision_reason = ""'''
-replace = '''limit = "-16.5 dB"
-binding = true
-revision_reason = "hand analysis says so"'''
-expect = ["s11_db", "factor of 2"]
+expect = ["pdc_mw", "differs from the specification's figure 6 mW", "restore"]
 
 [[case]]
 name = "stretch row made binding"
-find = '''limit = "1 uA"
+find = '''target = "1 uA"
 binding = false'''
-replace = '''limit = "1 uA"
+replace = '''target = "1 uA"
 binding = true'''
 expect = ["ioff_ua", "stretch"]
 
@@ -74,29 +64,51 @@ find = 'points = 400'
 replace = 'points = 0'
 expect = ["[stability]", "points"]
 
-# The table is fixed at the first milestone: a limit or a revision reason that
-# differs from the [milestone] record stops the run, even with a written reason.
+# A limit never changes, whatever reason is written beside it.
 [[case]]
-name = "limit moved after the milestone"
+name = "limit eased with a reason"
 find = '''limit = "-10 dB"
+binding = true'''
+replace = '''limit = "-8 dB"
 binding = true
-revision_reason = ""'''
-replace = '''limit = "-12 dB"
-binding = true
-revision_reason = "tighter after layout"'''
-expect = ["s11_db", "milestone", "2026-12-16", "restore"]
+revision_reason = "layout parasitics"'''
+expect = ["s11_db", "revision_reason"]
 
 [[case]]
-name = "revision reason edited after the milestone"
-find = "Moved by the\nmost a revision may"
-replace = "Moved by the\nmost a revision could"
-expect = ["s21_db", "revision_reason", "milestone"]
+name = "a row with a figure given a target"
+find = 'limit = "-10 dBm"'
+replace = 'target = "-12 dBm"'
+expect = ["iip3_dbm", "target", "-10 dBm"]
 
 [[case]]
-name = "milestone record edited to follow a moved limit"
-find = 'limits = { s21_db = "9 dB"'
-replace = 'limits = { s21_db = "10 dB"'
-expect = ["s21_db", "milestone", "9 dB", "10 dB"]
+name = "a row named without a figure given a limit"
+find = 'target = "-20 dB"'
+replace = 'limit = "-20 dB"'
+expect = ["s12_db", "without a figure", "target"]
+
+[[case]]
+name = "K a minimum turned into a maximum"
+find = '''kind = "window_min"
+over = "stability"'''
+replace = '''kind = "window_max"
+over = "stability"'''
+expect = ["k_min", "kind", "the specification's k_min > 1"]
+
+[[case]]
+name = "power held over the band"
+find = '''kind = "max"
+over = "dc"
+limit = "6 mW"'''
+replace = '''kind = "max"
+over = "band"
+limit = "6 mW"'''
+expect = ["pdc_mw", "over", "dc"]
+
+[[case]]
+name = "band narrowed"
+find = 'f_high = "4.9 GHz"'
+replace = 'f_high = "4.5 GHz"'
+expect = ["[band]", "specification's 2.515-4.9 GHz"]
 
 [[case]]
 name = "two-tone IM3 product out of band"

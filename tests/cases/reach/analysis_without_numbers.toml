@@ -1,0 +1,26 @@
+# An out-of-reach record the tests hold to made-up attempt figures (tests/test_attempts.py):
+# S21 marked out of reach for lna_c, three attempts within the power row.
+block = "lna_c"
+held = ["pdc_mw"]
+
+[[attempt]]
+name = "gain"
+sizing = "gain.toml"
+why = "the most gm the power row allows"
+
+[[attempt]]
+name = "nf"
+sizing = "nf.toml"
+why = "the lowest noise the power row allows"
+
+[[attempt]]
+name = "balanced"
+sizing = "balanced.toml"
+why = "match, stability and wake-up held, then gain"
+
+[[row]]
+name = "s21_db"
+analysis = """The stage cannot give the gain into the load that the table asks for at the power it may
+draw, because its input match ties its feedback resistor to its transconductance and so its gain."""
+best = "9 dB"
+best_attempt = "gain"

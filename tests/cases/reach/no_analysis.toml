@@ -1,0 +1,25 @@
+# An out-of-reach record the tests hold to made-up attempt figures (tests/test_attempts.py):
+# S21 marked out of reach for lna_c, three attempts within the power row.
+block = "lna_c"
+held = ["pdc_mw"]
+
+[[attempt]]
+name = "gain"
+sizing = "gain.toml"
+why = "the most gm the power row allows"
+
+[[attempt]]
+name = "nf"
+sizing = "nf.toml"
+why = "the lowest noise the power row allows"
+
+[[attempt]]
+name = "balanced"
+sizing = "balanced.toml"
+why = "match, stability and wake-up held, then gain"
+
+[[row]]
+name = "s21_db"
+analysis = "out of reach"
+best = "9 dB"
+best_attempt = "gain"

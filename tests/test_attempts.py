@@ -1,0 +1,158 @@
+"""Out of reach: a row is marked so only by a record that holds against its attempts.
+
+The record's gates, each just past and just inside: fewer than three attempts,
+an analysis missing or without numbers, a best figure that is not the best of
+the attempts (by value, and by the attempt named), an attempt that meets the row
+at every corner, an attempt that breaks a held row at one corner. Made-up figures
+(no simulator); the committed records are held to CI's simulation of their
+attempts in test_committed_records_hold.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES, ROOT
+from heron import attempts as at
+from heron import flow
+from heron.deliverables import out_of_reach
+from heron.figures import Figures, ROW_FIELDS
+from heron.spec import load_spec
+from heron.units import InputError
+
+S = load_spec(ROOT / "spec" / "spec.toml")
+INV = flow.inventory()
+TOL = INV.ratchet.tolerance
+REACH = CASES / "reach"
+
+
+def _fig(**kw) -> Figures:
+    base = dict.fromkeys(ROW_FIELDS)
+    base.update(s21_db=5.0, nf_db=6.0, s11_db=-12.0, pdc_mw=5.0, wakeup_ns=30.0, k_min=1.5, delta_max=0.9)
+    base.update(kw)
+    return Figures(**base)
+
+
+def _results(gain_worst: float = 9.0, tweak: dict | None = None) -> dict[str, dict[str, Figures]]:
+    """Three attempts at every corner; gain's worst corner (ss_hot) reads gain_worst."""
+    out = {}
+    for a, s21 in (("gain", 10.0), ("nf", 6.0), ("balanced", 7.0)):
+        out[a] = {c.name: _fig(s21_db=s21) for c in S.corners}
+    out["gain"]["ss_hot"] = _fig(s21_db=gain_worst)
+    for (a, c), f in (tweak or {}).items():
+        out[a][c] = f
+    return out
+
+
+def _check(case: str, results=None) -> list[str]:
+    return at.check(at.load_record(REACH / case, S), results or _results(), S, TOL)
+
+
+def test_a_good_record_holds():
+    assert _check("good.toml") == []
+
+
+@pytest.mark.parametrize("case,words", [
+    ("two_attempts.toml", ["2 design attempt(s)", "3 recorded attempts"]),
+    ("no_analysis.toml", ["s21_db", "analysis is missing"]),
+    ("analysis_without_numbers.toml", ["s21_db", "no numbers"]),
+    ("best_not_best.toml", ["s21_db", "best = 8 dB", "is 9 dB (gain"]),
+    ("best_from_other_attempt.toml", ["s21_db", "(nf)", "(gain, its worst corner)"]),
+])
+def test_a_broken_record_fails_naming_row_and_fix(case, words):
+    bad = _check(case)
+    assert bad, case
+    text = " ".join(bad)
+    for w in words:
+        assert w in text, (w, text)
+
+
+def test_best_within_the_ratchet_holds_and_just_past_fails():
+    # recorded 9 dB: the attempts' best at 9.04 dB holds (the ratchet's 0.05 dB), at 9.06 dB it does not
+    assert _check("good.toml", _results(9.04)) == []
+    assert any("best = 9 dB" in x for x in _check("good.toml", _results(9.06)))
+    # the best is the attempt's worst corner, not its typical (gain reads 10 dB elsewhere)
+    assert _check("good.toml", _results(9.0)) == []
+
+
+def test_an_attempt_that_meets_the_row_everywhere_means_it_is_not_out_of_reach():
+    r = _results()
+    r["nf"] = {c.name: _fig(s21_db=15.0) for c in S.corners}           # 15 dB at every corner: met
+    bad = _check("good.toml", r)
+    assert any("attempt nf meets s21_db at every corner" in x for x in bad), bad
+    r["nf"]["tt"] = _fig(s21_db=14.99)                                   # one corner just short: a miss
+    assert not any("meets s21_db" in x for x in _check("good.toml", r))
+
+
+@pytest.mark.parametrize("pdc,fails", [(6.01, True), (6.0, False)])
+def test_an_attempt_breaking_a_held_row_at_one_corner_fails(pdc, fails):
+    r = _results(tweak={("balanced", "ff_cold"): _fig(s21_db=7.0, pdc_mw=pdc)})
+    bad = _check("good.toml", r)
+    assert bool([x for x in bad if "pdc_mw" in x and "ff_cold" in x and "balanced" in x]) is fails, bad
+
+
+def test_an_attempt_missing_a_corner_fails():
+    r = _results()
+    del r["balanced"]["ss_hot"]
+    assert any("attempt balanced: not simulated at every corner" in x for x in _check("good.toml", r))
+
+
+def test_a_malformed_record_stops_with_file_and_fix(tmp_path):
+    good = (REACH / "good.toml").read_text()
+    for find, repl, words in (
+            ('name = "s21_db"', 'name = "s22_db"', ["s22_db", "not a binding row"]),
+            ('held = ["pdc_mw"]', 'held = ["power"]', ["held", "power"]),
+            ('best = "9 dB"', 'best = "9 mW"', ["best"]),
+            ('block = "lna_c"\n', '', ["block"])):
+        p = tmp_path / "record.toml"
+        p.write_text(good.replace(find, repl, 1))
+        with pytest.raises(InputError) as e:
+            at.load_record(p, S)
+        assert str(p) in str(e.value) and all(w in str(e.value) for w in words), str(e.value)
+
+
+def _repo_with(tmp_path: Path, case: str, results: dict) -> tuple[Path, Path]:
+    """A repository holding the case as lna_c's record and a build holding its attempts."""
+    repo, root = tmp_path / "repo", tmp_path / "root"
+    rec = repo / INV.reach.record.format(key="c")
+    rec.parent.mkdir(parents=True)
+    rec.write_text((REACH / case).read_text())
+    out = root / INV.reach.shown_by.format(key="c")
+    out.parent.mkdir(parents=True)
+    out.write_text(json.dumps(at.results_to_json(at.load_record(rec, S), results, [])))
+    return repo, root
+
+
+def test_the_misses_list_marks_a_row_out_of_reach_only_while_its_record_holds(tmp_path):
+    repo, root = _repo_with(tmp_path, "good.toml", _results())
+    problems: list[str] = []
+    assert out_of_reach(INV, S, root, repo, problems) == {"lna_c": frozenset({"s21_db"})} and problems == []
+    repo, root = _repo_with(tmp_path / "b", "two_attempts.toml", _results())
+    assert out_of_reach(INV, S, root, repo, problems) == {}
+    assert any("2 design attempt(s)" in p for p in problems)
+    # a record without its attempts simulated is a problem, and marks nothing
+    problems = []
+    (root / INV.reach.shown_by.format(key="c")).unlink()
+    assert out_of_reach(INV, S, root, repo, problems) == {} and "not simulated" in problems[0]
+
+
+def test_committed_records_hold():
+    """Every committed record against CI's simulation of its attempts (build/<key>/attempts.json)."""
+    found = 0
+    for key, bname in INV.blocks:
+        rec_path = ROOT / INV.reach.record.format(key=key)
+        if not rec_path.is_file():
+            continue
+        found += 1
+        rec = at.load_record(rec_path, S)
+        assert rec.block == bname and len(rec.attempts) >= at.MIN_ATTEMPTS
+        got = at.load_results(ROOT / INV.reach.shown_by.format(key=key))
+        assert got is not None, f"run `python -m heron attempts {key}` (make does)"
+        assert at.check(rec, got[0], S, TOL) == []
+        for a in rec.attempts:                                   # each attempt is a sizing of the block
+            cls, _ = flow.BLOCKS[key]
+            assert cls.from_file(a.sizing).name == bname
+    assert found >= 1, "block C's record (spec/attempts/c/record.toml) is missing"

@@ -76,23 +76,30 @@ Every run folder holds its deck, the netlist it includes, the kit's
 there and run `PDK=ihp-sg13g2 ngspice deck.sp`. `HERON_JOBS` sets how many
 ngspice runs go at once (default: the machine's cores).
 
-## The first milestone: hand analysis, and the table fixed
+## The first milestone: hand analysis against the specification's table
 
 `python -m heron hand` (part of `make all`) sizes A, B and C from the spec file
 and the gm/ID tables, estimates every row at every corner with a small-signal
-nodal model (noise included), and decides each binding row once; the report is
-`docs/hand_analysis.md` and the sizing files `spec/sizing_a.toml` and
-`spec/sizing_b.toml`. The model reads C's simulated figures within 0.4 dB
-(S21, NF, S11) and 5 % (power); a test holds it there. The decision, fixed on
-2026-12-16 and recorded in `spec/spec.toml` `[milestone]` (the loader stops on
-any later change of a limit or a revision reason):
+nodal model (noise included), and reports each binding row as the specification
+writes it with each topology's distance to it at typical and at the worst
+corner; the report is `docs/hand_analysis.md` and the sizing files
+`spec/sizing_a.toml` and `spec/sizing_b.toml`. The model reads C's simulated
+figures within 0.4 dB (S21, NF, S11) and 5 % (power); a test holds it there.
+The report revises nothing: every limit in force is the specification's figure,
+for good. Its distances at the worst corner (estimates; + holds, - short by):
 
-| row | specification | limit in force | why (short) |
-|---|---|---|---|
-| S21 | 15 dB | 9 dB | none of A, B, C reaches 15 dB at ss_hot within 6 mW; A, the best, 7.9 dB (10.7 dB at tt); moved by the most a revision may |
-| NF | 4 dB | 7.5 dB | none holds 4 dB at ss_hot (85 C); A's design point has the lowest receiver NF behind a 9 dB rear stage: 7.45 dB |
-| wake-up | 100 ns | 60 ns | tightened: every estimate at most 27 ns, twice that is 53 ns |
-| S11, power, K, Delta | | as the specification | held at the worst corner |
+| row | specification | A | B | C |
+|---|---|---|---|---|
+| S21 | >= 15 dB | 7.9 (-7.1), ss_hot | -8.8 (-23.8) | -3.2 (-18.2) |
+| NF | <= 4 dB | 7.45 (-3.45), ss_hot | 11.1 (-7.1) | 9.9 (-5.9) |
+| S11 | <= -10 dB | -11.2 (+1.2) | -8.7 (-1.3) | -13.1 (+3.1) |
+| power | <= 6 mW | 5.61 (+0.39) | 5.74 (+0.26) | 4.38 (+1.62) |
+| wake-up | <= 100 ns | 27 (+73) | 22 (+78) | 24 (+76) |
+
+A faster wake-up, 60 ns (twice the worst estimate), stands in the report as a
+design target, never as a limit. The hand sizing of A is where A's design
+starts, not the design: closing the distance is the design's work, and the
+misses list shows what stands.
 
 Inductance is only compared against the closed forms of Mohan et al. (JSSC
 1999: modified Wheeler, current sheet, monomial; no field solver). Their
@@ -226,30 +233,63 @@ fault will plant) drops |Z| across l3 at 4 GHz from 137 ohm to milliohms.
 
 ## Specification and the misses list
 
-`spec/spec.toml` carries every row of the brief's table: the brief's figure,
-the limit in force and a revision field (a limit may move once, with a written
-reason, by a factor of 2 / 6 dB at most; three moved at the first milestone,
-above). Corners: `tt`
-(typical, 27 C, 1.2 V), `ss_hot` (mos_ss, res_bcs, cap_wcs, 85 C, 1.14 V: worst
-gain and noise) and `ff_cold` (mos_ff, res_wcs, cap_bcs, -40 C, 1.26 V: worst
-power, match and stability); the file gives the reasons. klayout-pex has one
-typical SG13G2 stack, so every device corner pairs with extraction corner `typ`.
+`spec/spec.toml` carries every row of the specification's table, each at the
+specification's figure: S21 >= 15 dB, NF <= 4 dB, S11 <= -10 dB, power <= 6 mW,
+wake-up <= 100 ns, K > 1 and |Delta| < 1 (0.1-20 GHz); IIP3 >= -10 dBm as a
+stretch row. A limit never changes. `heron/spec.py` holds the file to the table
+written once in code (`SPECIFICATION`, which a test holds to the specification's
+words): a row whose limit, kind (a minimum stays a minimum), window (`over`,
+which the figure code also uses to take each figure) or strictness differs is
+refused, naming the row and the specification's figure; so is a band, stability
+window, supply or port impedance other than the specification's. Stretch rows the
+specification names without a figure (S22, S12, off-state current, area) carry
+our `target`, printed as a target and gating nothing. `tests/cases/` holds one
+mutated spec file per way (S21 at 14.9 dB, NF at 4.1 dB, NF as a minimum, S11
+over the stability window, K not strict, strict written as a string), each
+refused. Corners: `tt` (typical, 27 C, 1.2 V), `ss_hot` (mos_ss, res_bcs,
+cap_wcs, 85 C, 1.14 V: worst gain and noise) and `ff_cold` (mos_ff, res_wcs,
+cap_bcs, -40 C, 1.26 V: worst power, match and stability); the file gives the
+reasons. klayout-pex has one typical SG13G2 stack, so every device corner pairs
+with extraction corner `typ`.
 
-`MISSES.md` is the one list of what stands between the build and the brief:
-every binding figure measured and not met (with its value), and every
-deliverable of `spec/deliverables.toml` not built yet (with the output that
-will show it). The inventory names each deliverable of the brief (the table
-for A, B and C in both views at every corner, post-layout re-simulation, the
-IIP3 and Monte Carlo benches, DRC, LVS, LEF, Verilog-A model and datasheet of
-each block, the brief's planted faults, the comparison table, and under a
-heading of its own the next release's OTA), its flow output and the file of
-the check that holds it. `make misses` writes the list from the whole build;
-`python -m heron misses --check` (part of `make test`) fails when the
-committed list is out of date either way, when something built is broken (a
-planted fault not caught, a check file missing), and when a listed figure is
-worse than its recorded value by more than 0.05 dB (dB rows) or 1 % (the
-others); figures that improved are printed for `make misses` to record.
-Stretch rows are printed beside their limits and gate nothing.
+`MISSES.md` is the one list of what stands between the build and the
+specification. Each line is in one of three states:
+
+- **miss**: a binding figure measured and not met, with its value and limit;
+- **out of reach**: a miss of a row the block's record shows cannot be met
+  (below), with its value; the row's best figure is printed under the table;
+- **not built**: a deliverable of `spec/deliverables.toml` not built yet, with
+  the output that will show it. DRC and LVS count as built only when they pass
+  (zero items from every deck; a match).
+
+The inventory names each deliverable of the specification (the table for A, B
+and C in both views at every corner, post-layout re-simulation, the IIP3 and
+Monte Carlo benches, DRC, LVS, LEF, Verilog-A model and datasheet of each block,
+the specification's planted faults, the comparison table, and under a heading of
+its own the next release's OTA), its flow output and the file of the check that
+holds it. `make misses` writes the list from the whole build; `python -m heron
+misses --check` (part of `make test`) fails when the committed list is out of
+date either way, when something built is broken (a planted fault not caught, a
+check file missing, an out-of-reach record that does not hold), and when a
+listed figure is worse than its recorded value by more than 0.05 dB (dB rows) or
+1 % (the others); figures that improved are printed for `make misses` to record.
+No release is cut while the list holds a row in any state but "out of reach".
+`heron check` prints every figure beside its limit ("met" or "MISS") and closes
+with PASS only when sign-off holds and every binding figure is met.
+
+### Out of reach: recorded, never assumed
+
+A block may mark a binding row out of reach only with a committed record,
+`spec/attempts/<key>/record.toml` (`heron/attempts.py`): the analysis of the
+mechanism with its numbers, three or more design attempts (each a sizing file
+of the block beside the record, each holding the record's `held` rows at every
+corner) and the row's best figure, the best over the attempts of each one's
+worst corner. `python -m heron attempts KEY` (part of `make`) re-simulates
+every attempt at schematic level at every corner (sp, noise, op and the enable
+step) into `build/<key>/attempts.json` and prints their figures; the check
+fails when a marked row lacks its analysis, has fewer than three attempts,
+names a best figure that is not the best of its attempts, or when an attempt
+meets the row at every corner (then it is not out of reach: size the block so).
 
 ## Two-tone IIP3, Monte Carlo and the off-state current
 
@@ -384,7 +424,7 @@ sizing). The enable pin gates the reference; en low pulls mp's gate to vdd.
 MIM DC blocks let the ports sit at 0 V.
 
 Sizing choice: into a 50 ohm load this stage cannot reach 15 dB at 6 mW
-(gm x 50 ohm || RF stays below 3 at 4 mA), so it trades as the brief expects
+(gm x 50 ohm || RF stays below 3 at 4 mA), so it trades as the specification expects
 (F = 1 + 4/Av + gamma): the feedback resistor is chosen for the match, so S11,
 K, Delta, power and wake-up hold at every corner, and S21 and NF stand in the
 misses list. A variant sized for NF held NF but lost S11 and K (K < 1 above

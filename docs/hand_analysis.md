@@ -2,31 +2,25 @@
 
 Written by `python -m heron hand` (heron/milestone.py, heron/equations.py) from spec/spec.toml, the
 gm/ID tables of `python -m heron gmid` and the spiral formulas of heron/spiral.py. Do not edit: run
-`make milestone`. The table was fixed on 2026-12-16; spec/spec.toml records it.
+`make milestone`. The table is the specification's (spec/spec.toml holds it, heron/spec.py refuses any other figure).
 
-## Decision, one line per binding row
+## The specification's table, and each topology's distance to it
 
-Estimates are band worst (S21 minimum, NF and S11 maximum), typical / worst corner (which).
+Every binding row stands at the specification's figure, for good. Estimates are band worst (S21 minimum, NF and S11 maximum), typical / worst corner (which); in brackets the distance to the figure, positive where the estimate holds it (dB, mW, ns; K and abs(Delta) as numbers). Closing a negative distance is the design's work; the misses list shows what stands.
 
-| row | specification | A tt / worst | B tt / worst | C tt / worst | decision | limit in force |
-|---|---|---|---|---|---|---|
-| s21_db | 15 | 10.7 / 7.9 (ss_hot) x | -1.5 / -8.8 (ss_hot) x | -0.6 / -3.2 (ss_hot) x | loosened | 9 (specification 15) |
-| nf_db | 4 | 5.76 / 7.45 (ss_hot) x | 7.08 / 11.06 (ss_hot) x | 7.46 / 9.93 (ss_hot) x | loosened | 7.5 (specification 4) |
-| s11_db | -10 | -11.8 / -11.2 (ss_hot) | -14.3 / -8.7 (ss_hot) x | -13.3 / -13.1 (ff_cold) | confirmed | -10 (specification -10) |
-| pdc_mw | 6 | 4.62 / 5.61 (ff_cold) | 2.73 / 5.74 (ff_cold) | 3.58 / 4.38 (ff_cold) | confirmed | 6 (specification 6) |
-| wakeup_ns | 100 | 22 / 27 (ss_hot) | 14 / 22 (ss_hot) | 19 / 24 (ss_hot) | tightened | 60 (specification 100) |
-| k_min | 1 | 1.69 / 1.05 (ff_cold) | 2.18 / 1.97 (ss_hot) | 1.52 / 1.29 (ff_cold) | confirmed | 1 (specification 1) |
-| delta_max | 1 | 0.95 / 0.96 (ff_cold) | 0.88 / 0.94 (ff_cold) | 0.87 / 0.91 (ff_cold) | confirmed | 1 (specification 1) |
+| row | specification | A tt / worst | B tt / worst | C tt / worst | held at the worst corner by |
+|---|---|---|---|---|---|
+| s21_db | >= 15 dB | 10.7 (-4.35) / 7.9 (-7.12) ss_hot | -1.5 (-16.5) / -8.8 (-23.8) ss_hot | -0.6 (-15.6) / -3.2 (-18.2) ss_hot | none |
+| nf_db | <= 4 dB | 5.76 (-1.76) / 7.45 (-3.45) ss_hot | 7.08 (-3.08) / 11.06 (-7.06) ss_hot | 7.46 (-3.46) / 9.93 (-5.93) ss_hot | none |
+| s11_db | <= -10 dB | -11.8 (+1.82) / -11.2 (+1.17) ss_hot | -14.3 (+4.28) / -8.7 (-1.25) ss_hot | -13.3 (+3.35) / -13.1 (+3.12) ff_cold | lna_a, lna_c |
+| pdc_mw | <= 6 mW | 4.62 (+1.38) / 5.61 (+0.386) ff_cold | 2.73 (+3.27) / 5.74 (+0.257) ff_cold | 3.58 (+2.42) / 4.38 (+1.62) ff_cold | lna_a, lna_b, lna_c |
+| wakeup_ns | <= 100 ns | 22 (+78.5) / 27 (+73.3) ss_hot | 14 (+85.9) / 22 (+78.2) ss_hot | 19 (+81.5) / 24 (+76) ss_hot | lna_a, lna_b, lna_c |
+| k_min | > 1 | 1.69 (+0.69) / 1.05 (+0.0484) ff_cold | 2.18 (+1.18) / 1.97 (+0.965) ss_hot | 1.52 (+0.518) / 1.29 (+0.289) ff_cold | lna_a, lna_b, lna_c |
+| delta_max | < 1 | 0.95 (+0.0539) / 0.96 (+0.0425) ff_cold | 0.88 (+0.116) / 0.94 (+0.0555) ff_cold | 0.87 (+0.128) / 0.91 (+0.0936) ff_cold | lna_a, lna_b, lna_c |
 
-x: does not hold the limit in force before the decision at that corner (or not within the power row).
+Held: the worst-corner estimate holds the figure and the same design holds the power row there.
 
-- **s21_db** loosened: none of A, B, C holds it at its worst corner within 6 mW; the best, lna_a, reaches 7.88 dB at ss_hot; the limit moves by the most a revision may (6 dB), short of it: the rest stands as a miss until the design closes it.
-- **nf_db** loosened: none of A, B, C holds it at its worst corner within 6 mW; the best, lna_a, reaches 7.45 dB at ss_hot; the limit moves to that, rounded to the next 0.5 dB.
-- **s11_db** confirmed: held at the worst corner by lna_a, lna_c.
-- **pdc_mw** confirmed: held at the worst corner by lna_a, lna_b, lna_c.
-- **wakeup_ns** tightened: held by lna_a, lna_b, lna_c; every topology's worst-corner estimate times 2 (the hand model's error on C) is at most 53 ns: the limit tightens to 60 ns (at most 2x), which halves the energy each wake spends before the gain is there.
-- **k_min** confirmed: held at the worst corner by lna_a, lna_b, lna_c.
-- **delta_max** confirmed: held at the worst corner by lna_a, lna_b, lna_c.
+Wake-up design target (not a limit): 60 ns. The worst estimate of any topology is 27 ns; 2x that (the hand model's error on C), rounded up to 10 ns, is a faster wake the designs aim for, since each wake spends energy before the gain is there. The limit stays the specification's 100 ns.
 
 ## Stretch rows (estimated, gating nothing)
 
