@@ -17,6 +17,15 @@ def _um(x: float) -> str:
     return f"{x:.6g}u"
 
 
+def _positive_um(where: str, field: str, v: object) -> None:
+    """A size is a finite, positive number of micrometres: checked before any kit limit, so that
+    zero or a sign slip is named as such and not answered with another limit's fix."""
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not (math.isfinite(v) and v > 0):
+        shown = f"{v:g} um" if isinstance(v, (int, float)) and not isinstance(v, bool) else repr(v)
+        raise InputError(f"{where} {field}: {shown} must be positive; give the size in um, "
+                         f"e.g. {field} = \"2 um\"")
+
+
 @dataclass(frozen=True)
 class MosSize:
     """sg13_lv_nmos / sg13_lv_pmos: total width, length, gate fingers."""
@@ -26,16 +35,33 @@ class MosSize:
     ng: int
 
     def check(self, where: str) -> None:
-        if self.model not in LIMITS.mos_models:
+        k = LIMITS
+        if self.model not in k.mos_models:
             raise InputError(f"{where} model: {self.model!r} is not a 1.2 V kit MOS; use "
-                             f"{' or '.join(LIMITS.mos_models)}")
-        if self.l_um < LIMITS.mos_l_min_um:
-            raise InputError(f"{where} l: {self.l_um} um is below Lmin {LIMITS.mos_l_min_um} um; lengthen it")
-        if not isinstance(self.ng, int) or self.ng < 1:
-            raise InputError(f"{where} ng: {self.ng!r} is not a finger count >= 1")
-        if self.w_um / self.ng < LIMITS.mos_w_finger_min_um:
+                             f"{' or '.join(k.mos_models)}")
+        _positive_um(where, "w", self.w_um)
+        _positive_um(where, "l", self.l_um)
+        if not isinstance(self.ng, int) or isinstance(self.ng, bool) or self.ng < 1:
+            raise InputError(f"{where} ng: {self.ng!r} is not a finger count >= 1; write e.g. ng = 4")
+        if self.ng > k.mos_ng_max:
+            raise InputError(f"{where} ng: {self.ng} fingers is above the kit PCell's {k.mos_ng_max}; "
+                             f"use wider fingers (up to {k.mos_w_finger_max_um:g} um) or split the device")
+        if self.l_um < k.mos_l_min_um:
+            raise InputError(f"{where} l: {self.l_um} um is below Lmin {k.mos_l_min_um} um; lengthen it")
+        if self.l_um > k.mos_l_max_um:
+            raise InputError(f"{where} l: {self.l_um:g} um is above {k.mos_l_max_um:g} um, the longest MOS "
+                             f"the kit's PCell draws; shorten it (give the size in um)")
+        if self.w_um > k.mos_w_max_um:
+            raise InputError(f"{where} w: {self.w_um:g} um is above {k.mos_w_max_um:g} um ({k.mos_ng_max} "
+                             f"fingers of {k.mos_w_finger_max_um:g} um), the widest device the layout "
+                             f"draws; narrow it or split it into several devices (sizes are in um)")
+        if self.w_um / self.ng < k.mos_w_finger_min_um:
             raise InputError(f"{where}: finger width {self.w_um / self.ng:.3f} um is below "
-                             f"{LIMITS.mos_w_finger_min_um} um; use fewer fingers")
+                             f"{k.mos_w_finger_min_um} um; use fewer fingers")
+        if self.w_um / self.ng > k.mos_w_finger_max_um:
+            raise InputError(f"{where}: finger width {self.w_um / self.ng:.3g} um is above the kit PCell's "
+                             f"{k.mos_w_finger_max_um:g} um; use more fingers "
+                             f"(ng >= {math.ceil(self.w_um / k.mos_w_finger_max_um)})")
 
     @property
     def finger_w_um(self) -> float:
@@ -50,9 +76,17 @@ class ResSize:
     model: str = "rppd"
 
     def check(self, where: str) -> None:
-        if self.w_um < LIMITS.rppd_w_min_um or self.l_um < LIMITS.rppd_l_min_um:
+        k = LIMITS
+        _positive_um(where, "w", self.w_um)
+        _positive_um(where, "l", self.l_um)
+        if self.w_um < k.rppd_w_min_um or self.l_um < k.rppd_l_min_um:
             raise InputError(f"{where}: rppd {self.w_um} x {self.l_um} um is below the kit minimum "
-                             f"{LIMITS.rppd_w_min_um} x {LIMITS.rppd_l_min_um} um; enlarge it")
+                             f"{k.rppd_w_min_um} x {k.rppd_l_min_um} um; enlarge it")
+        for field, v, hi in (("w", self.w_um, k.rppd_w_max_um), ("l", self.l_um, k.rppd_l_max_um)):
+            if v > hi:
+                raise InputError(f"{where} {field}: rppd {field} {v:g} um is above {hi:g} um, the kit "
+                                 f"PCell's maximum; shorten it or use a wider, shorter resistor "
+                                 f"(sizes are in um)")
 
 
 @dataclass(frozen=True)
@@ -63,6 +97,8 @@ class CapSize:
     model: str = "cap_cmim"
 
     def check(self, where: str) -> None:
+        _positive_um(where, "w", self.w_um)
+        _positive_um(where, "l", self.l_um)
         if min(self.w_um, self.l_um) < LIMITS.cmim_side_min_um:
             raise InputError(f"{where}: cmim side below {LIMITS.cmim_side_min_um} um (MIM.a); enlarge it")
         if self.w_um * self.l_um > LIMITS.cmim_area_max_um2:
@@ -93,6 +129,8 @@ class DiodeSize:
         if self.model not in k.diode_models:
             raise InputError(f"{where} model: {self.model!r} is not a kit protection diode; use "
                              f"{' or '.join(k.diode_models)}")
+        _positive_um(where, "w", self.w_um)
+        _positive_um(where, "l", self.l_um)
         # the PCell draws a smaller diode at its minimum without a word: the layout
         # would then differ from the netlist, so stop here instead
         if self.w_um < k.diode_w_min_um or self.l_um < k.diode_l_min_um:
@@ -102,6 +140,10 @@ class DiodeSize:
             raise InputError(f"{where}: {self.model} area {self.area_um2:.3g} um2 is not above "
                              f"{k.diode_area_min_um2:g} um2 (Ant.g): the antenna deck would not count it; "
                              f"enlarge it")
+        for field, v, hi in (("w", self.w_um, k.diode_w_max_um), ("l", self.l_um, k.diode_l_max_um)):
+            if v > hi:
+                raise InputError(f"{where} {field}: {self.model} {field} {v:g} um is above {hi:g} um, the "
+                                 f"kit PCell's maximum; shrink it (sizes are in um)")
 
 
 def _unit_hint(v: float) -> str:

@@ -57,8 +57,12 @@ def tool(name: str) -> str:
 
 @dataclass(frozen=True)
 class KitLimits:
-    """Device limits of the SG13G2 PCells and models, in one place.
+    """Device limits of the SG13G2 PCells and models, and the operating conditions the
+    specification may ask for, in one place: every size and condition read from the
+    project's files is held to these (heron/devices.py, heron/spec.py).
 
+    Each limit says where it comes from: a kit rule, or a project choice (a plausible range
+    that catches a unit slip, or what the layout can draw).
     Sources: the PCell defaults (Wmin/Lmin of nmos, pmos, rppd, cmim) and the
     DRC deck (MIM.g: at most 5625 um2 per MIM device). Protection diodes: the
     PCells' minimum (dantenna_minW/minL in sg13g2_pycell_lib/sg13g2_tech.json;
@@ -72,14 +76,30 @@ class KitLimits:
     """
     mos_l_min_um: float = 0.13        # sg13_lv_nmos/pmos Lmin
     mos_w_finger_min_um: float = 0.15  # Wmin per finger
+    # MOS upper limits: the kit's PCell parameter limits (nmos_maxL, nmos_maxW, nmos_maxNG, the
+    # same for pmos). maxW is held per finger, as the PCell draws each finger w/ng wide (our RF
+    # devices use 2.5 um fingers, up to 55 of them). L at most 10 um is also the longest device the
+    # SG13G2 Process Specification measures (sections 2.1 and 2.2: W x L = 10 x 10 um).
+    mos_l_max_um: float = 10.0
+    mos_w_finger_max_um: float = 10.0
+    mos_ng_max: int = 100
+    # project choice: what the layout can draw as one device, maxNG fingers of maxW (1 mm of gate;
+    # the widest device of the designs is 137.5 um)
+    mos_w_max_um: float = 1000.0
     rppd_w_min_um: float = 0.5
     rppd_l_min_um: float = 0.5
+    # the kit's rppd PCell limits (rppd_maxW, rppd_maxL: 1 mm each); 1 mm of rppd is about 260 kohm
+    # at 1 um width, far past any resistor of these designs
+    rppd_w_max_um: float = 1000.0
+    rppd_l_max_um: float = 1000.0
     cmim_side_min_um: float = 1.14    # MIM.a
     cmim_area_max_um2: float = 5625.0  # MIM.g
     mos_models: tuple[str, ...] = ("sg13_lv_nmos", "sg13_lv_pmos")
     diode_w_min_um: float = 0.48      # dantenna/dpantenna PCell minW (and minL)
     diode_l_min_um: float = 0.48
     diode_area_min_um2: float = 0.16  # Ant.g; has_diode needs area > 0.16 um2
+    diode_w_max_um: float = 1000.0    # dantenna/dpantenna PCell maxW (and maxL): 1 mm
+    diode_l_max_um: float = 1000.0
     diode_models: tuple[str, ...] = ("dantenna", "dpantenna")
     # TopMetal2 spiral (inductor2). TM2.bR (5 um space beside lines wider than 5 um)
     # is not checked inside the IND marker, which the LVS needs anyway: TM2.b holds there.
@@ -97,6 +117,29 @@ class KitLimits:
     spiral_d_in_min_frac: float = 0.2  # of d_out
     spiral_models: tuple[str, ...] = ("inductor2",)  # the element the kit's LVS extracts
     spiral_shapes: tuple[str, ...] = ("octagon",)
+    # Operating conditions (spec/spec.toml [supply] and every [[corner]]).
+    # Supply: 1.2 V +-10 %, the range the kit characterises its 1.2 V core at (the standard-cell
+    # library's slow corner 1.08 V / 125 degC and fast corner 1.32 V / -40 degC); the SG13G2
+    # Process Specification (sections 2.1 and 2.2) rates the thin-oxide MOS at VGS <= 1.65 V.
+    vdd_min_v: float = 1.08
+    vdd_max_v: float = 1.32
+    # Temperature: the range over which the kit's temperature coefficients are extracted
+    # (SG13G2 Process Specification, section 1.2 Process Control: -40 degC < T < 125 degC).
+    temp_min_c: float = -40.0
+    temp_max_c: float = 125.0
+    # project choices, not kit rules: a port impedance of an RF system (50 and 75 ohm systems,
+    # 100 ohm differential) lies well inside 1 .. 1000 ohm; outside it is a slip (0, a sign, kohm).
+    z0_min_ohm: float = 1.0
+    z0_max_ohm: float = 1000.0
+    # Frequencies of the band and the stability window: the 1.2 V MOS of these designs work from
+    # MHz to some tens of GHz; a value outside 1 MHz .. 100 GHz is a unit slip (Hz for GHz).
+    f_min_hz: float = 1e6
+    f_max_hz: float = 100e9
+    # Bench tones (wake-up tone, two-tone powers): a small signal, at least 10 dB under the
+    # specification's -10 dBm IIP3 figure; below -100 dBm (about 3 uV on 50 ohm) a tone is lost
+    # under the transient's tolerances.
+    tone_dbm_min: float = -100.0
+    tone_dbm_max: float = -20.0
 
 
 LIMITS = KitLimits()

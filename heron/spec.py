@@ -13,6 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .kit import LIMITS
 from .units import InputError, parse_quantity
 
 # The brief's table: row name -> unit. Binding rows first, then stretch rows.
@@ -222,6 +223,12 @@ def _only(tbl: dict, allowed: set[str], where: str) -> None:
                          f"allowed: {', '.join(sorted(allowed))}")
 
 
+def _within(v: float, lo: float, hi: float, unit: str, where: str, what: str, fix: str) -> None:
+    """A physical value inside its range (heron/kit.py LIMITS, which says where each comes from)."""
+    if not lo <= v <= hi:
+        raise InputError(f"{where}: {v:g} {unit} is outside {lo:g} .. {hi:g} {unit} ({what}); {fix}")
+
+
 def _window(tbl: dict, where: str) -> FreqWindow:
     _only(tbl, {"f_low", "f_high", "points"}, where)
     lo = parse_quantity(_field(tbl, "f_low", where), expect="Hz", where=f"{where} f_low")
@@ -231,6 +238,9 @@ def _window(tbl: dict, where: str) -> FreqWindow:
         raise InputError(f"{where} points: {n!r} is not a count >= 2; give an integer")
     if not 0 < lo < hi:
         raise InputError(f"{where}: f_low must be below f_high and positive; swap or fix them")
+    for key, f in (("f_low", lo), ("f_high", hi)):
+        _within(f / 1e9, LIMITS.f_min_hz / 1e9, LIMITS.f_max_hz / 1e9, "GHz", f"{where} {key}",
+                "a plausible frequency for the kit's 1.2 V MOS", 'check the unit, e.g. "2.5 GHz"')
     return FreqWindow(lo, hi, n)
 
 
@@ -270,9 +280,12 @@ def load_spec(path: str | Path) -> Spec:
     ports = _table(doc, "ports", name)
     _only(ports, {"z0"}, f"{name} [ports]")
     z0 = parse_quantity(_field(ports, "z0", f"{name} [ports]"), expect="ohm", where=f"{name} [ports] z0")
+    _within(z0, LIMITS.z0_min_ohm, LIMITS.z0_max_ohm, "ohm", f"{name} [ports] z0",
+            "the port impedance of an RF system", 'give a positive impedance, e.g. "50 ohm"')
     supply = _table(doc, "supply", name)
     _only(supply, {"vdd"}, f"{name} [supply]")
     vdd = parse_quantity(_field(supply, "vdd", f"{name} [supply]"), expect="V", where=f"{name} [supply] vdd")
+    _vdd_in_rating(vdd, f"{name} [supply] vdd")
 
     wk = _table(doc, "wakeup", name)
     w = f"{name} [wakeup]"
@@ -282,6 +295,16 @@ def load_spec(path: str | Path) -> Spec:
     q = {k: parse_quantity(_field(wk, k, w), expect=u, where=f"{w} {k}") for k, u in wake_units.items()}
     wakeup = WakeupBench(q["tone"], q["tone_power"], q["t_enable"], q["t_rise"], q["t_stop"],
                          q["t_step"], q["settle"], q["final_window"])
+    for k, eg in (("t_enable", "10 ns"), ("t_rise", "0.1 ns"), ("t_stop", "160 ns"), ("t_step", "5 ps"),
+                  ("final_window", "40 ns"), ("settle", "1 dB")):
+        if not q[k] > 0:
+            raise InputError(f"{w} {k}: {wk[k]!r} must be positive; give it with its unit, "
+                             f"e.g. {k} = \"{eg}\"")
+    if not band.f_low_hz <= wakeup.tone_hz <= band.f_high_hz:
+        raise InputError(f"{w} tone: {wakeup.tone_hz / 1e9:g} GHz lies outside the band "
+                         f"{band.f_low_hz / 1e9:g}-{band.f_high_hz / 1e9:g} GHz; the wake-up is measured on "
+                         f"an in-band tone: move the tone into the band (e.g. its centre)")
+    _tone_power(wakeup.tone_dbm, f"{w} tone_power")
     if wakeup.t_enable_s + wakeup.final_window_s >= wakeup.t_stop_s:
         raise InputError(f"{w}: t_stop must exceed t_enable + final_window; lengthen t_stop")
 
@@ -297,11 +320,14 @@ def load_spec(path: str | Path) -> Spec:
         why = _field(c, "why", where)
         if not str(why).strip():
             raise InputError(f"{where} why: empty; say why this corner is an extreme")
+        temp = parse_quantity(_field(c, "temp", where), expect="degC", where=f"{where} temp")
+        _within(temp, LIMITS.temp_min_c, LIMITS.temp_max_c, "degC", f"{where} temp",
+                "the temperature range of the kit's models", 'give it in degC, e.g. "85 degC"')
+        cvdd = parse_quantity(_field(c, "vdd", where), expect="V", where=f"{where} vdd")
+        _vdd_in_rating(cvdd, f"{where} vdd")
         corners.append(Corner(
             name=str(_field(c, "name", where)), mos=c["mos"], res=c["res"], cap=c["cap"],
-            temp_c=parse_quantity(_field(c, "temp", where), expect="degC", where=f"{where} temp"),
-            vdd_v=parse_quantity(_field(c, "vdd", where), expect="V", where=f"{where} vdd"),
-            extraction=c["extraction"], why=" ".join(str(why).split())))
+            temp_c=temp, vdd_v=cvdd, extraction=c["extraction"], why=" ".join(str(why).split())))
     names = [c.name for c in corners]
     if "tt" not in names:
         raise InputError(f"{name}: no [[corner]] named 'tt'; the typical corner must be named tt")
@@ -358,6 +384,16 @@ def load_spec(path: str | Path) -> Spec:
                 twotone=twotone, montecarlo=mc, corners=tuple(corners), rows=tuple(rows), milestone=ms)
 
 
+def _vdd_in_rating(v: float, where: str) -> None:
+    _within(v, LIMITS.vdd_min_v, LIMITS.vdd_max_v, "V", where, "the 1.2 V devices' supply, 1.2 V +-10 %",
+            'give the supply in V, e.g. "1.2 V"')
+
+
+def _tone_power(p: float, where: str) -> None:
+    _within(p, LIMITS.tone_dbm_min, LIMITS.tone_dbm_max, "dBm", where,
+            "a small-signal tone, well under the specification's IIP3", 'give e.g. "-40 dBm"')
+
+
 def _on_grid(x: float, step: float) -> bool:
     """x is a whole multiple of step (to 1 ppm of a step)."""
     n = round(x / step)
@@ -373,6 +409,8 @@ def _twotone(tbl: dict, where: str, band: FreqWindow) -> TwoToneBench:
         raise InputError(f"{where} powers: give two or more tone powers, e.g. [\"-35 dBm\", \"-30 dBm\"]; "
                          f"the slopes between them check the bench")
     p = tuple(parse_quantity(x, expect="dBm", where=f"{where} powers") for x in powers)
+    for x in p:
+        _tone_power(x, f"{where} powers")
     if any(b <= a for a, b in zip(p, p[1:])):
         raise InputError(f"{where} powers: {list(powers)} must rise strictly; sort them, drop repeats")
     settle = parse_quantity(_field(tbl, "t_settle", where), expect="s", where=f"{where} t_settle")

@@ -63,12 +63,12 @@ def test_bad_spec_stops_with_file_row_and_fix(case, tmp_path):
 
 def test_sizing_unknown_parameter_names_device_and_parameter():
     with pytest.raises(InputError, match=r"sizing_c_unknown_param.toml \[mn\].*wf"):
-        load_sizing(CASES / "sizing_c_unknown_param.toml", block="lna_c", devices={"mn": "mos"})
+        load_sizing(CASES / "sizing_c_unknown_param.toml", block="lna_c", devices={"mn": "nmos"})
 
 
 def test_sizing_wrong_unit_names_device_and_field():
     with pytest.raises(InputError, match=r"\[mn\] w.*frequency.*length"):
-        load_sizing(CASES / "sizing_c_wrong_unit.toml", block="lna_c", devices={"mn": "mos"})
+        load_sizing(CASES / "sizing_c_wrong_unit.toml", block="lna_c", devices={"mn": "nmos"})
 
 
 def test_sizing_missing_device_and_kit_limits(tmp_path):

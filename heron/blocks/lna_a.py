@@ -14,8 +14,18 @@ the first stage turns the cascode off too.
 """
 from __future__ import annotations
 
+from pathlib import Path
+
+from ..sizing import Sizing, load_sizing
+
 NAME = "lna_a"
 PORTS = ("rfin", "rfout", "en", "vdd", "vss")
-DEVICE_KINDS = {"mn1": "mos", "mp1": "mos", "mb": "mos", "mpu": "mos", "men": "mos", "m2": "mos",
-                "m3": "mos", "rb": "res", "rbp": "res", "rf": "res", "c1": "cap", "cc": "cap",
+# MOS slots by polarity: the circuit fixes it (a PMOS model in mn1's place is refused)
+DEVICE_KINDS = {"mn1": "nmos", "mp1": "pmos", "mb": "pmos", "mpu": "pmos", "men": "nmos", "m2": "nmos",
+                "m3": "nmos", "rb": "res", "rbp": "res", "rf": "res", "c1": "cap", "cc": "cap",
                 "c2": "cap", "l1": "spiral", "l2": "spiral", "l3": "spiral"}
+
+
+def from_file(path: str | Path) -> Sizing:
+    """Block A's sizing file (spec/sizing_a.toml), every device checked (heron/sizing.py)."""
+    return load_sizing(path, block=NAME, devices=DEVICE_KINDS)

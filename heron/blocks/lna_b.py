@@ -18,7 +18,17 @@ every branch turns off: the enable gates the bias.
 """
 from __future__ import annotations
 
+from pathlib import Path
+
+from ..sizing import Sizing, load_sizing
+
 NAME = "lna_b"
 PORTS = ("rfin", "rfout", "en", "vdd", "vss")
-DEVICE_KINDS = {"m1": "mos", "mf": "mos", "m2": "mos", "m3": "mos", "rl": "res", "rs": "res",
+# every MOS of B is an NMOS (the follower mf too: drain at vdd)
+DEVICE_KINDS = {"m1": "nmos", "mf": "nmos", "m2": "nmos", "m3": "nmos", "rl": "res", "rs": "res",
                 "rg": "res", "cin": "cap", "cout": "cap", "cfb": "cap"}
+
+
+def from_file(path: str | Path) -> Sizing:
+    """Block B's sizing file (spec/sizing_b.toml), every device checked (heron/sizing.py)."""
+    return load_sizing(path, block=NAME, devices=DEVICE_KINDS)

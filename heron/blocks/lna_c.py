@@ -43,7 +43,8 @@ from ..sizing import Sizing, load_sizing
 
 NAME = "lna_c"
 PORTS = ("rfin", "rfout", "en", "vdd", "vss")
-DEVICE_KINDS = {"mn": "mos", "mp": "mos", "mb": "mos", "mpu": "mos", "men": "mos",
+# MOS slots by polarity: the circuit fixes it (a PMOS model in mn's place is refused)
+DEVICE_KINDS = {"mn": "nmos", "mp": "pmos", "mb": "pmos", "mpu": "pmos", "men": "nmos",
                 "rb": "res", "rbp": "res", "rf": "res", "cin": "cap", "cout": "cap", "cc": "cap",
                 "dant": "diode"}
 

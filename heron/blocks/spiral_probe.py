@@ -35,9 +35,10 @@ from pathlib import Path
 
 from ..devices import Device, Mos, Spiral, SpiralSize, subckt
 from ..planted import PlantedFault
-from ..sizing import Sizing, load_sizing, load_spirals
+from ..sizing import Sizing, block_of, load_sizing, load_spirals
+from ..units import InputError
 
-DEVICE_KINDS = {"mt": "mos"}
+DEVICE_KINDS = {"mt": "nmos"}
 SIZING = Path("spec") / "sizing_spiral_probe.toml"
 #: the drawn width of the `<s0>_wide` fault: 10 % wider than the netlist says
 WIDE_SCALE = 1.10
@@ -51,7 +52,7 @@ class SpiralProbe:
 
     def __post_init__(self) -> None:
         if not 1 <= len(self.spirals) <= 3:
-            raise ValueError(f"{self.design}_spirals: the probe takes one to three spirals, "
+            raise InputError(f"{self.design}_spirals: the probe takes one to three spirals, "
                              f"got {len(self.spirals)}; split them over two probes")
 
     @property
@@ -84,11 +85,11 @@ class SpiralProbe:
 
     @classmethod
     def from_files(cls, design_sizing: str | Path, probe_sizing: str | Path = SIZING) -> "SpiralProbe":
-        import tomllib
-        design = tomllib.loads(Path(design_sizing).read_text()).get("block", "")
+        design = block_of(design_sizing)
         spirals = load_spirals(design_sizing)
         if not spirals:
-            raise ValueError(f"{design_sizing}: no spiral (model inductor2) to probe")
+            raise InputError(f"{design_sizing}: no spiral (model inductor2) to probe; pass the sizing "
+                             f"file of a design with spirals (spec/sizing_a.toml)")
         return cls(design, spirals, load_sizing(probe_sizing, block="spiral_probe", devices=DEVICE_KINDS))
 
     def spiral_devices(self) -> tuple[Spiral, ...]:

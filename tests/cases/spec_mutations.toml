@@ -151,3 +151,77 @@ name = "Monte Carlo CI kind unknown"
 find = 'ci_kinds = ["mismatch", "process"]'
 replace = 'ci_kinds = ["local"]'
 expect = ["[montecarlo] ci_kinds", "local"]
+
+# Ranges (heron/kit.py LIMITS): a condition outside what the kit's devices and models
+# are rated and fitted for, or no plausible value at all, stops the run.
+[[case]]
+name = "corner supply ten times the rating (a decimal slip)"
+find = 'vdd = "1.14 V"'
+replace = 'vdd = "11.4 V"'
+expect = ["[[corner]]", "ss_hot", "vdd", "11.4 V", "1.08 .. 1.32 V", "give the supply in V"]
+
+[[case]]
+name = "corner supply negative (a sign slip)"
+find = 'vdd = "1.14 V"'
+replace = 'vdd = "-1.14 V"'
+expect = ["[[corner]]", "ss_hot", "vdd", "-1.14 V", "1.08 .. 1.32 V", "give the supply in V"]
+
+[[case]]
+name = "nominal supply ten times the rating"
+find = 'vdd = "1.2 V"'
+replace = 'vdd = "12 V"'
+expect = ["[supply] vdd", "12 V", "1.08 .. 1.32 V", "give the supply in V"]
+
+[[case]]
+name = "corner at 1000 degC"
+find = 'temp = "85 degC"'
+replace = 'temp = "1000 degC"'
+expect = ["[[corner]]", "ss_hot", "temp", "1000 degC", "-40 .. 125 degC", "give it in degC"]
+
+[[case]]
+name = "port impedance zero"
+find = 'z0 = "50 ohm"'
+replace = 'z0 = "0 ohm"'
+expect = ["[ports] z0", "0 ohm", "1 .. 1000 ohm", "give a positive impedance"]
+
+[[case]]
+name = "port impedance negative"
+find = 'z0 = "50 ohm"'
+replace = 'z0 = "-50 ohm"'
+expect = ["[ports] z0", "-50 ohm", "1 .. 1000 ohm", "give a positive impedance"]
+
+[[case]]
+name = "wake-up tone outside the band"
+find = 'tone = "3.7 GHz"'
+replace = 'tone = "7.4 GHz"'
+expect = ["[wakeup] tone", "7.4 GHz", "outside the band", "move the tone into the band"]
+
+[[case]]
+name = "wake-up tone no small signal"
+find = 'tone_power = "-40 dBm"'
+replace = 'tone_power = "0 dBm"'
+expect = ["[wakeup] tone_power", "0 dBm", "-100 .. -20 dBm", "small-signal"]
+
+[[case]]
+name = "wake-up time step zero"
+find = 't_step = "5 ps"'
+replace = 't_step = "0 ps"'
+expect = ["[wakeup] t_step", "must be positive", "with its unit"]
+
+[[case]]
+name = "two-tone powers no small signal"
+find = 'powers = ["-35 dBm", "-30 dBm"]'
+replace = 'powers = ["-5 dBm", "0 dBm"]'
+expect = ["[twotone] powers", "-5 dBm", "-100 .. -20 dBm"]
+
+[[case]]
+name = "band edge in Hz instead of GHz"
+find = 'f_low = "2.515 GHz"'
+replace = 'f_low = "2.515 Hz"'
+expect = ["[band] f_low", "0.001 .. 100 GHz", "check the unit"]
+
+[[case]]
+name = "stability window past 100 GHz"
+find = 'f_high = "20 GHz"'
+replace = 'f_high = "200 GHz"'
+expect = ["[stability] f_high", "200 GHz", "0.001 .. 100 GHz", "check the unit"]

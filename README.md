@@ -36,7 +36,7 @@ the installed one doubles sidewall coupling).
 
 | step | file | output in `build/c/` |
 |---|---|---|
-| spec and sizing files read and checked | `heron/spec.py`, `heron/sizing.py` | |
+| spec and sizing files read and checked (ranges: `heron/kit.py` `LIMITS`) | `heron/spec.py`, `heron/sizing.py` | |
 | block object (devices, nets, ports) | `heron/blocks/lna_c.py`, `heron/devices.py` | `lna_c.spice`, `lna_c.cdl` |
 | layout | `heron/layout/lna_c.py` over `heron/layout/pcells.py` | `lna_c.gds` |
 | DRC (the kit's main, maximal and antenna decks; no density), LVS (pins paired by name), extraction | `heron/signoff.py` | `drc.json`, `lvs.json`, `lna_c.pex.spice` |
@@ -234,6 +234,20 @@ above). Corners: `tt`
 gain and noise) and `ff_cold` (mos_ff, res_wcs, cap_bcs, -40 C, 1.26 V: worst
 power, match and stability); the file gives the reasons. klayout-pex has one
 typical SG13G2 stack, so every device corner pairs with extraction corner `typ`.
+
+Every physical value read from the spec and sizing files is held to a range
+(`LIMITS` in `heron/kit.py`, each limit with its source): supply 1.08 to 1.32 V
+(1.2 V +-10 %, [supply] and every corner), temperature -40 to 125 degC (the range
+the kit's temperature behaviour is fitted over), z0 1 to 1000 ohm, the band and
+the stability window within 1 MHz to 100 GHz, the wake-up tone inside the band,
+bench tones -100 to -20 dBm, bench times positive; MOS L 0.13 to 10 um, finger
+width 0.15 to 10 um, at most 100 fingers and 1000 um in all, rppd w and l 0.5 to
+1000 um, MIM sides from 1.14 um and at most 5625 um2, protection diodes 0.48 to
+1000 um. A zero or negative size is refused as such. Each block's `DEVICE_KINDS`
+names its MOS slots `nmos` or `pmos`, and a model of the other polarity is
+refused. An empty file, a file that is not TOML and a TOML file that is not a
+table of devices are refused too; every refusal names the file, the table or
+device and the fix (`tests/test_inputs.py`, cases in `tests/cases/`).
 
 `MISSES.md` is the one list of what stands between the build and the brief:
 every binding figure measured and not met (with its value), and every
