@@ -279,14 +279,15 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
         f"{n_ant} of them antenna rules Ant.*): {d['violations']} violations, {ant} on antenna rules"
         + (": " + ", ".join(f"{k}={v}" for k, v in d["by_rule"].items()) if d["violations"] else ""))
     if d["violations"] != 0:
-        failures.append(f"DRC: {d['violations']} violations")
+        failures.append(f"DRC: {d['violations']} violations: "
+                        + ", ".join(f"{k}={v}" for k, v in d["by_rule"].items()))
     if set(decks) != set(DRC_DECKS) or not n_ant:
         failures.append(f"DRC ran decks {decks} ({n_ant} antenna rules), sign-off needs {list(DRC_DECKS)} "
                         f"with the antenna rules: re-run `make` (drc step)")
     lv = json.loads(p.lvs.read_text())
     say(f"LVS: {'match' if lv['match'] else 'MISMATCH'}" + ("" if lv["match"] else ": " + "; ".join(lv["reasons"][:5])))
     if not lv["match"]:
-        failures.append("LVS mismatch")
+        failures.append("LVS mismatch: " + "; ".join(lv["reasons"][:5]))
     pex_text = p.pex.read_text() if p.pex.is_file() else ""
     n_dev = len(re.findall(r"^X\S*\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim|dantenna|dpantenna)\b",
                            pex_text, re.M | re.I))
