@@ -257,13 +257,13 @@ def signoff_failure(kind: str, rec: dict) -> str | None:
     if kind == "drc":
         from .signoff import DRC_DECKS
         if rec.get("violations") != 0:
-            top = sorted(rec.get("by_rule", {}).items(), key=lambda x: -x[1])[:5]
-            return f"{rec.get('violations')} DRC item(s): " + ", ".join(f"{k}={v}" for k, v in top)
+            top = sorted(rec.get("by_rule", {}).items(), key=lambda x: -x[1])
+            return f"{rec.get('violations')} violations: " + ", ".join(f"{k}={v}" for k, v in top)
         if set(rec.get("decks", [])) != set(DRC_DECKS) or not rec.get("antenna_rules"):
             return f"decks {rec.get('decks')} ran; sign-off needs {list(DRC_DECKS)} with the antenna rules"
         return None
     if not rec.get("match"):
-        return "LVS mismatch: " + "; ".join(rec.get("reasons", [])[:3])
+        return "LVS mismatch: " + "; ".join(rec.get("reasons", [])[:5])
     return None
 
 

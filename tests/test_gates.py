@@ -108,7 +108,7 @@ def _fake_build(tmp_path, drc_n: int, lvs_ok: bool, tweak: dict | None = None,
 def test_check_step_gates_drc_lvs(tmp_path):
     assert flow.check("c", _fake_build(tmp_path, 0, True)).failures == []
     r = flow.check("c", _fake_build(tmp_path, 1, True))      # one antenna item: fails, named
-    assert any("DRC: 1 DRC item(s): Ant.b_TopMetal1=1" in f for f in r.failures)
+    assert any("DRC: 1 violations: Ant.b_TopMetal1=1" in f for f in r.failures)
     assert any("1 on antenna rules" in line for line in r.lines)
     r = flow.check("c", _fake_build(tmp_path, 0, False))     # LVS mismatch: fails
     assert any("LVS" in f for f in r.failures)
