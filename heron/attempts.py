@@ -4,18 +4,23 @@ A block may mark a binding row "out of reach" only with a committed record,
 spec/attempts/<key>/record.toml, that holds:
 
 * the analysis of each such row: the mechanism, with numbers;
-* three or more design attempts, each a sizing file of the block in the same
-  folder, each holding the record's `held` rows (the constraint the claim is
-  made under, e.g. the power row) at every corner;
-* each row's best figure: the best, over the attempts, of the attempt's worst
-  corner, and the attempt that gives it.
+* design attempts, each a sizing file of the block in the same folder, each
+  holding the record's `held` rows (the constraint every claim is made under,
+  e.g. the power row) at every corner;
+* per row, the rows an attempt must also hold at every corner for its figure of
+  this row to count (`holding`: NF out of reach while the match and stability
+  hold; an attempt that buys NF by giving up the match does not disprove it),
+  and three or more attempts that count;
+* each row's best figure: the best, over the attempts that count, of the
+  attempt's worst corner, and the attempt that gives it.
 
 CI re-simulates every attempt at schematic level at every corner (sp, noise, op
 and the enable step: every binding row; `python -m heron attempts KEY` writes
 build/<key>/attempts.json) and `check()` holds the record to those figures: it
-fails when a row lacks its analysis, has fewer than three attempts, names a
-best figure that is not the best of its attempts, or when an attempt meets the
-row at every corner (then the row is not out of reach: size the block so).
+fails when a row lacks its analysis, has fewer than three attempts that count,
+names a best figure that is not the best of them, or when an attempt that counts
+meets the row at every corner (then the row is not out of reach: size the block
+so).
 The misses list (heron/deliverables.py) shows such a row as "out of reach"
 rather than "miss" only while the record holds.
 """
@@ -23,14 +28,13 @@ from __future__ import annotations
 
 import json
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .check import holds
 from .figures import Figures
 from .spec import Spec
-from .units import InputError, parse_quantity
+from .units import InputError, parse_quantity, read_toml
 
 RECORD = "record.toml"
 MIN_ATTEMPTS = 3
@@ -51,8 +55,9 @@ class Attempt:
 class ReachRow:
     row: str
     analysis: str
-    best: float          # the best figure over the attempts (worst corner of each)
+    best: float          # the best figure over the attempts that count (worst corner of each)
     best_attempt: str
+    holding: tuple[str, ...] = ()   # rows an attempt must hold at every corner to count for this one
 
 
 @dataclass(frozen=True)
@@ -74,13 +79,8 @@ def record_path(repo: Path, key: str) -> Path:
 def load_record(path: str | Path, spec: Spec) -> Record:
     """Read a record; malformed input stops with the file, the field and the fix."""
     name = str(path)
-    try:
-        doc = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise InputError(f"{name}: no out-of-reach record here; write one (heron/attempts.py says what it "
-                         f"holds) or mark no row out of reach") from None
-    except tomllib.TOMLDecodeError as e:
-        raise InputError(f"{name}: not valid TOML ({e}); fix the syntax at that line") from None
+    doc = read_toml(Path(path), "write the out-of-reach record (heron/attempts.py says what it holds) "
+                                "or mark no row out of reach")
     extra = set(doc) - {"block", "held", "attempt", "row"}
     if extra:
         raise InputError(f"{name}: unknown field(s) {', '.join(sorted(extra))}; allowed: block, held, "
@@ -109,18 +109,24 @@ def load_record(path: str | Path, spec: Spec) -> Record:
     rows = []
     for i, r in enumerate(doc.get("row", [])):
         where = f"{name} [[row]] {r.get('name', '#' + str(i + 1))}"
-        if set(r) - {"name", "analysis", "best", "best_attempt"}:
-            raise InputError(f"{where}: unknown field(s) {', '.join(sorted(set(r) - {'name', 'analysis', 'best', 'best_attempt'}))}; "
-                             f"a row takes name, analysis, best and best_attempt")
+        fields = {"name", "analysis", "best", "best_attempt", "holding"}
+        if set(r) - fields:
+            raise InputError(f"{where}: unknown field(s) {', '.join(sorted(set(r) - fields))}; "
+                             f"a row takes {', '.join(sorted(fields))}")
         rname = r.get("name")
         if rname not in binding:
             raise InputError(f"{where}: {rname!r} is not a binding row; only a binding row can be out of reach")
         for k in ("analysis", "best", "best_attempt"):
             if not isinstance(r.get(k), str):
                 raise InputError(f"{where}: missing {k}; add it (a string)")
+        holding = r.get("holding", [])
+        if not isinstance(holding, list) or any(h not in binding or h == rname for h in holding):
+            raise InputError(f"{where} holding: {holding!r}; give a list of other binding rows, e.g. "
+                             f"[\"s11_db\", \"k_min\"] (the rows an attempt must hold to count for this one)")
         unit = spec.row(rname).unit
         rows.append(ReachRow(rname, r["analysis"].strip(),
-                             parse_quantity(r["best"], expect=unit, where=f"{where} best"), r["best_attempt"]))
+                             parse_quantity(r["best"], expect=unit, where=f"{where} best"), r["best_attempt"],
+                             tuple(holding)))
     return Record(name, block, tuple(held), tuple(attempts), tuple(rows))
 
 
@@ -150,6 +156,9 @@ def simulate(cls, record: Record, spec: Spec, root: Path) -> dict[str, dict[str,
     from .simulate import simulate_view
     out = {}
     for a in record.attempts:
+        if not Path(a.sizing).is_file():
+            raise InputError(f"{record.path} attempt {a.name}: sizing file {a.sizing} not found beside the "
+                             f"record; add it or drop the attempt")
         b = cls.from_file(a.sizing)
         got = simulate_view(b.name, VIEW, b.spice(), spec, root / a.name, which=ATTEMPT_BENCHES)
         out[a.name] = {c: m.figures for c, m in got.items()}
@@ -193,24 +202,34 @@ def check(record: Record, results: dict[str, dict[str, Figures]], spec: Spec, to
                                f"record holds every attempt to (held); re-size the attempt within it")
     complete = {a: per for a, per in results.items()
                 if a in {x.name for x in record.attempts} and all(c in per for c in corners)}
+
+    def holds_everywhere(per: dict[str, Figures], row: str) -> bool:
+        r = spec.row(row)
+        return all(holds(r.kind, per[c].value(row), r.limit, r.strict) for c in corners)
+
     for rr in record.rows:
         w = f"{where} [[row]] {rr.row}"
         r = spec.row(rr.row)
         if len(re.findall(r"\d+(?:\.\d+)?", rr.analysis)) < MIN_NUMBERS or len(rr.analysis.split()) < 20:
             bad.append(f"{w}: the analysis is missing or has no numbers; state the mechanism with its "
                        f"figures (what the row needs, what the block can give, and why)")
-        for a, per in complete.items():
-            if all(holds(r.kind, per[c].value(rr.row), r.limit, r.strict) for c in corners):
+        counting = {a: per for a, per in complete.items() if all(holds_everywhere(per, h) for h in rr.holding)}
+        if len(counting) < MIN_ATTEMPTS:
+            held = f" while holding {', '.join(rr.holding)}" if rr.holding else ""
+            bad.append(f"{w}: {len(counting)} attempt(s) count{held} ({', '.join(counting) or 'none'}); a row is "
+                       f"out of reach only after {MIN_ATTEMPTS} recorded attempts that count: add attempts")
+        for a, per in counting.items():
+            if holds_everywhere(per, rr.row):
                 bad.append(f"{w}: attempt {a} meets {rr.row} at every corner, so the row is not out of "
                            f"reach: size the block so and drop the row from the record")
-        best = best_of(spec, rr.row, complete)
+        best = best_of(spec, rr.row, counting)
         if best is None:
-            bad.append(f"{w}: no attempt has a figure at every corner; its best cannot be checked")
+            bad.append(f"{w}: no attempt that counts has a figure at every corner; its best cannot be checked")
             continue
         name, value = best
         if abs(rr.best - value) > tolerance(r.unit, value) or rr.best_attempt != name:
             bad.append(f"{w}: best = {rr.best:g} {r.unit} ({rr.best_attempt}), but the best of the attempts "
-                       f"is {value:.4g} {r.unit} ({name}, its worst corner); write best = "
+                       f"that count is {value:.4g} {r.unit} ({name}, its worst corner); write best = "
                        f"\"{value:.3g} {r.unit}\", best_attempt = \"{name}\"")
     return bad
 
@@ -228,8 +247,9 @@ def lines(record: Record, results: dict[str, dict[str, Figures]], spec: Spec) ->
             out.append(f"   {a.name:<10} {c.name:<8} {cells}")
     for rr in record.rows:
         r = spec.row(rr.row)
-        out.append(f"   out of reach: {rr.row} best {rr.best:g} {r.unit} ({rr.best_attempt}, worst corner) against "
-                   f"the specification's {r.limit:g} {r.unit}")
+        held = f", with {', '.join(rr.holding)} held" if rr.holding else ""
+        out.append(f"   out of reach: {rr.row} best {rr.best:g} {r.unit} ({rr.best_attempt}, its worst corner{held}) "
+                   f"against the specification's {r.limit:g} {r.unit}")
     return out
 
 

@@ -14,14 +14,13 @@ they pass: a report with violations or a mismatch reads as not built.
 from __future__ import annotations
 
 import json
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .check import judge, limit_text
 from .figures import Figures
 from .spec import Spec
-from .units import InputError
+from .units import InputError, read_toml
 
 KINDS = ("rows", "view", "iip3", "mc", "fault", "file", "drc", "lvs")
 SECTIONS = ("release", "next")
@@ -104,12 +103,7 @@ def _strs(v, where: str, field: str) -> tuple[str, ...]:
 
 def load_inventory(path: str | Path) -> Inventory:
     name = str(path)
-    try:
-        doc = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise InputError(f"{name}: deliverables file not found; pass spec/deliverables.toml") from None
-    except tomllib.TOMLDecodeError as e:
-        raise InputError(f"{name}: not valid TOML ({e}); fix the syntax at that line") from None
+    doc = read_toml(Path(path), "pass spec/deliverables.toml")
     extra = set(doc) - {"ratchet", "blocks", "item", "reach"}
     if extra:
         raise InputError(f"{name}: unknown table(s) {', '.join(sorted(extra))}; allowed: ratchet, blocks, "

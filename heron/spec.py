@@ -12,12 +12,11 @@ Errors name the file, the row and the fix.
 from __future__ import annotations
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .kit import LIMITS
-from .units import InputError, parse_quantity
+from .units import InputError, parse_quantity, read_toml
 
 @dataclass(frozen=True)
 class TableRow:
@@ -283,12 +282,7 @@ def _window(tbl: dict, where: str) -> FreqWindow:
 def load_spec(path: str | Path) -> Spec:
     p = Path(path)
     name = str(path)
-    try:
-        doc = tomllib.loads(p.read_text())
-    except FileNotFoundError:
-        raise InputError(f"{name}: spec file not found; pass the path of spec/spec.toml") from None
-    except tomllib.TOMLDecodeError as e:
-        raise InputError(f"{name}: not valid TOML ({e}); fix the syntax at that line") from None
+    doc = read_toml(p, "pass the path of spec/spec.toml")
 
     _only(doc, {"band", "stability", "ports", "supply", "wakeup", "twotone", "montecarlo", "corner", "row"},
           name)

@@ -13,6 +13,18 @@ class InputError(ValueError):
     """Bad input in a project file; the message names the file, the row and the fix."""
 
 
+def read_toml(path, missing: str) -> dict:
+    """A project file read as TOML; `missing` is the fix printed when it is not there."""
+    import tomllib
+    from pathlib import Path
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise InputError(f"{path}: not found; {missing}") from None
+    except tomllib.TOMLDecodeError as e:
+        raise InputError(f"{path}: not valid TOML ({e}); fix the syntax at that line") from None
+
+
 # unit -> (dimension, factor to the dimension's base unit)
 _UNITS: dict[str, tuple[str, float]] = {
     "Hz": ("frequency", 1.0), "kHz": ("frequency", 1e3), "MHz": ("frequency", 1e6),

@@ -19,3 +19,21 @@ def kit():
         return kit_root()
     except NoKit as e:
         pytest.fail(str(e))
+
+
+def inventory_without_records():
+    """The committed inventory with no out-of-reach record in reach: for fake builds that test
+    the gates themselves (a planted S21 miss stays a miss, whatever C's record holds)."""
+    from dataclasses import replace
+
+    from heron import flow
+    from heron.deliverables import Reach
+    inv = flow.load_inventory(flow.DELIVERABLES_FILE)
+    return replace(inv, reach=Reach("tests/cases/reach/absent/{key}/record.toml", inv.reach.shown_by))
+
+
+@pytest.fixture
+def no_reach_records(monkeypatch):
+    """The flow's steps read no out-of-reach record (see inventory_without_records)."""
+    from heron import flow
+    monkeypatch.setattr(flow, "inventory", inventory_without_records)

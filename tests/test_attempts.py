@@ -156,3 +156,52 @@ def test_committed_records_hold():
             cls, _ = flow.BLOCKS[key]
             assert cls.from_file(a.sizing).name == bname
     assert found >= 1, "block C's record (spec/attempts/c/record.toml) is missing"
+
+
+NF_ROW = '''
+[[attempt]]
+name = "matched"
+sizing = "matched.toml"
+why = "a third attempt that holds the match"
+
+[[row]]
+name = "nf_db"
+holding = ["s11_db", "k_min"]
+analysis = """With the input matched (S11 <= -10 dB), the shunt-feedback stage's NF at 85 C needs
+gm >= 64 mS, and the 0.433 pF the match allows at 4.9 GHz holds gm to 56.5 mS at 6 mW: 5.2 dB."""
+best = "6 dB"
+best_attempt = "balanced"
+'''
+
+
+def _nf_record(tmp_path: Path, best: str = "5.8 dB", attempt: str = "balanced") -> at.Record:
+    p = tmp_path / "record.toml"
+    p.write_text((REACH / "good.toml").read_text() + NF_ROW.replace('"6 dB"', f'"{best}"')
+                 .replace('"balanced"', f'"{attempt}"'))
+    return at.load_record(p, S)
+
+
+def _nf_results(nf_attempt_s11: float, n_matched: int = 3) -> dict:
+    """gain, balanced and matched hold the match at NF 6 dB; 'nf' meets NF (3 dB) with S11 as given."""
+    r = _results()
+    r["nf"] = {c.name: _fig(s21_db=6.0, nf_db=3.0, s11_db=nf_attempt_s11) for c in S.corners}
+    r["matched"] = {c.name: _fig(s21_db=6.5, nf_db=6.5) for c in S.corners}
+    r["balanced"] = {c.name: _fig(s21_db=7.0, nf_db=5.8) for c in S.corners}
+    if n_matched < 3:
+        r["gain"] = {c.name: _fig(s21_db=10.0 if c.name != "ss_hot" else 9.0, s11_db=-9.0) for c in S.corners}
+    return r
+
+
+def test_a_row_held_with_others_counts_only_the_attempts_that_hold_them(tmp_path):
+    rec = _nf_record(tmp_path)
+    # 'nf' meets NF by giving up the match (S11 -1 dB): it does not count, NF stays out of reach
+    assert at.check(rec, _nf_results(-1.0), S, TOL) == []
+    # ... unless it holds the match: then NF is not out of reach
+    bad = at.check(rec, _nf_results(-10.0), S, TOL)
+    assert any("attempt nf meets nf_db at every corner" in x for x in bad), bad
+    # two attempts left that hold S11 and K: too few to show the row out of reach
+    bad = at.check(rec, _nf_results(-1.0, n_matched=2), S, TOL)
+    assert any("2 attempt(s) count while holding s11_db, k_min" in x for x in bad), bad
+    # the best is taken over the attempts that count only (nf's 3 dB is not it)
+    assert any("best = 3 dB" in x and "is 5.8 dB (balanced" in x
+               for x in at.check(_nf_record(tmp_path, "3 dB", "nf"), _nf_results(-1.0), S, TOL))

@@ -23,6 +23,11 @@ S = load_spec(ROOT / "spec" / "spec.toml")
 EPS = 1e-3
 
 
+@pytest.fixture(autouse=True)
+def _no_records(no_reach_records):
+    """Fake builds here test the gates: no out-of-reach record turns a planted miss into another state."""
+
+
 def test_min_row_s21():
     r = S.row("s21_db")                      # S21 >= 15 dB
     assert not judge(r, r.limit - EPS).passed

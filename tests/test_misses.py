@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, inventory_without_records
 from heron import flow
 from heron import misses as ml
 from heron.deliverables import MC_RUNS_MAX, MC_RUNS_MIN, load_inventory, status
@@ -21,7 +21,9 @@ from heron.spec import load_spec
 from heron.units import InputError
 
 S = load_spec(ROOT / "spec" / "spec.toml")
-INV = load_inventory(ROOT / "spec" / "deliverables.toml")
+# no out-of-reach record in reach: these fake builds test the list itself (tests/test_attempts.py
+# has the records)
+INV = inventory_without_records()
 
 
 def _good() -> dict:

@@ -126,8 +126,9 @@ def _build(root: Path, planted: dict[tuple[str, str], dict] | None = None) -> fl
 
 
 @pytest.fixture
-def spec_figures(monkeypatch):
-    """The flow's steps read the spec through flow.spec(): here, the specification's figures."""
+def spec_figures(monkeypatch, no_reach_records):
+    """The flow's steps read the spec through flow.spec(): here, the specification's figures;
+    and no out-of-reach record, so that every planted miss stays a miss."""
     monkeypatch.setattr(flow, "spec", lambda: SPEC)
     return SPEC
 
@@ -475,7 +476,7 @@ def test_one_drc_item_through_the_drc_and_check_steps(tmp_path, monkeypatch, spe
 
 # ---- (f) one LVS pin pair swapped among five ports -----------------------------
 
-def test_one_pin_pair_swapped_among_five_is_a_named_mismatch(kit, tmp_path):
+def test_one_pin_pair_swapped_among_five_is_a_named_mismatch(kit, tmp_path, no_reach_records):
     from heron.faults import run_fault_on
     b = flow.block("c")
     assert b.ports == ("rfin", "rfout", "en", "vdd", "vss")

@@ -16,16 +16,14 @@ from heron.units import InputError, parse_quantity
 SPEC = ROOT / "spec" / "spec.toml"
 
 
-SPECIFICATION_TEXT = ROOT / "tests" / "fixtures" / "specification.md"
+# The specification, word for word, beside the project (CI copies the shared folder there; it
+# is not committed: it is the user's text, quoted by the command that copied it).
+SPECIFICATION_TEXT = ROOT.parent / "shared" / "specification.md"
 
 
 def _specification_text() -> str:
-    """The specification, word for word (a committed copy, held to the shared document)."""
-    text = SPECIFICATION_TEXT.read_text()
-    shared = ROOT.parent / "shared" / "specification.md"
-    assert shared.is_file(), f"{shared} missing: CI copies the shared folder beside the project"
-    assert shared.read_text() == text, f"{SPECIFICATION_TEXT.relative_to(ROOT)} differs from {shared}: copy it again"
-    return " ".join(text.split())
+    assert SPECIFICATION_TEXT.is_file(), f"{SPECIFICATION_TEXT} missing: copy the shared folder beside the project"
+    return " ".join(SPECIFICATION_TEXT.read_text().split())
 
 
 def test_the_code_table_is_the_specifications_words():
