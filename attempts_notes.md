@@ -1,76 +1,142 @@
-# Block C (lna_c) against the brief's table: three sizing attempts and the analysis
+# Block C (lna_c) against the specification's table: five sizing attempts and the analysis
 
 The claim tested: a resistive shunt-feedback stage whose output drives the 50 ohm load
 directly and whose input is matched to 50 ohm (Zin ~ 1/gm) cannot reach S21 >= 15 dB within
 6 mW at every corner, and probably not NF <= 4 dB either. The figures that count are the
-brief's: S21 >= 15 dB (band minimum, 2.515-4.9 GHz), NF <= 4 dB (band maximum), S11 <= -10 dB,
-DC power <= 6 mW, wake-up <= 100 ns, K > 1 and |Delta| < 1 over 0.1-20 GHz, at tt, ss_hot and
-ff_cold of spec/spec.toml. (spec/spec.toml in this worktree still carries the eased limits,
-9 dB, 7.5 dB and 60 ns; they are not used here.)
+specification's: S21 >= 15 dB (band minimum, 2.515-4.9 GHz), NF <= 4 dB (band maximum),
+S11 <= -10 dB, DC power <= 6 mW, wake-up <= 100 ns, K > 1 and |Delta| < 1 over 0.1-20 GHz,
+at tt, ss_hot and ff_cold of spec/spec.toml (which carries these limits).
 
 **Verdict.**
 
 - **S21: out of reach.** No sizing of this topology reaches 15 dB within 6 mW, matched or
-  not. The best worst-corner S21 of the three attempts is **9.07 dB** (gain.toml, ss_hot),
-  and only with the input match given up (S11 -1.1 dB). With S11 <= -10 dB held, the best is
-  **0.79 dB** (balanced.toml, ss_hot). The first wall is the input capacitance, not the
-  current. At |Av| = 5.6 the Miller term needs a pair fT of 130-150 GHz. The kit's nmos
-  peaks at 80 GHz and its pmos at 37 GHz (tt, L = 0.13 um). Even with unlimited current, a
-  matched stage gets at most about 8.7 dB by hand at tt (7.3 dB at ss_hot).
+  not. The best worst-corner S21 of the five attempts is **9.07 dB** (gain.toml, ss_hot),
+  and only with the input match given up (S11 -1.1 dB). With S11 <= -10 dB, K > 1 and
+  |Delta| < 1 held at every corner, the best is **1.72 dB** (matched_gain.toml, ss_hot;
+  balanced.toml reads 0.79 dB). The first wall is the input capacitance, not the current.
+  At |Av| = 5.6 the Miller term needs a pair fT of 130-150 GHz. The kit's nmos peaks at
+  80 GHz and its pmos at 37 GHz (tt, L = 0.13 um). Even with unlimited current, a matched
+  stage gets at most about 8.7 dB by hand at tt (7.3 dB at ss_hot).
 - **NF: 4 dB is reachable only without the match.** **nf.toml meets NF <= 4 dB at every
   corner within 6 mW: 2.49 dB at its worst corner (ss_hot), 1.94 dB at tt, 1.41 dB at
   ff_cold, with at most 5.86 mW.** It does so with S11 -1.3 dB and K 0.1, so it fails the
-  match and stability rows. With S11 <= -10 dB held, NF 4 dB is out of reach at ss_hot:
+  match and stability rows. With S11 <= -10 dB, K > 1 and |Delta| < 1 held at every corner
+  (and power <= 6 mW), NF 4 dB is out of reach at ss_hot:
   - the hand bound is 5.2 dB at 6 mW (6.6 dB at the current this mirror gives ss_hot);
-  - the simulated balanced.toml reads 7.19 dB;
-  - the best the sweep found holding S11 alone, with K left free, was 6.46 dB (mn 85 um,
-    mp 120 um, rf 155 ohm: S11 -10.4 dB, K 0.89).
-- **None of the three attempts meets the whole table.** Table (e) lists the rows each one
+  - the best of the three attempts that hold those rows is **6.71 dB** (matched_nf.toml,
+    ss_hot), 0.1 dB over the 6.6 dB hand bound at the current this mirror gives
+    ss_hot; balanced.toml reads 7.19 dB and matched_gain.toml 6.72 dB;
+  - in the first pass, the best point holding S11 alone, with K left free, was 6.46 dB
+    (mn 85 um, mp 120 um, rf 155 ohm: S11 -10.4 dB, K 0.89).
+- **Three attempts hold the match and stability rows at every corner**: balanced,
+  matched_nf and matched_gain hold S11 <= -10 dB, K > 1, |Delta| < 1, power <= 6 mW and
+  wake-up <= 100 ns at tt, ss_hot and ff_cold.
+- **None of the five attempts meets the whole table.** Table (e) lists the rows each one
   misses.
 
 ## How the attempts were found
 
-The topology and device list are unchanged (heron/blocks/lna_c.py); only sizes change. A scratch
-sweep script (not committed) wrote sizing files and ran the project's own benches at all three
+The topology and device list are unchanged (heron/blocks/lna_c.py); only sizes change. Scratch
+sweep scripts (not committed) wrote sizing files and ran the project's own benches at all three
 corners through `heron.simulate.simulate_view` on the schematic view: sp, noise and op for the
-sweep, plus wakeup for the finalists.
+sweep, plus wakeup for the finalists. There is no random draw; every limit on work is a count.
+At most 4 ngspice runs at once (HERON_JOBS=4), one thread each.
 
 - **Power trim.** For every point, rb was trimmed so that ff_cold (1.26 V, -40 C, the corner
-  that draws the most) sat at 5.85 mW. This took at most 6 op runs at ff_cold per point.
+  that draws the most) sat at 5.80-5.90 mW. This took at most 6 runs at ff_cold per point.
+
+First pass (gain.toml, nf.toml, balanced.toml):
+
 - **Swept.** mn width 50-450 um, mp width 35-374 um (2.5 um fingers), the mirror ratio mp:mb
   (20-64), rf 105 ohm - 30 kohm (and its width), the MIM sizes of cin, cout and cc, rbp, and L
   (0.13/0.15 um).
 - **Count.** About 265 sized points in ten bounded grids (32, 48, 48, 48, 26, 27, 10, 5, 8 and 4
-  points) plus the finalists. There is no random draw.
-- **Threads.** At most 4 ngspice runs at once (HERON_JOBS=4), one thread each.
+  points) plus the finalists.
 
-Observations that hold over the sweep:
+Second pass (matched_nf.toml, matched_gain.toml), every point holding S11, K, |Delta| and power:
 
-- **Mirror spread.** With ff_cold at 5.85-5.89 mW, the mirror (rb/mb) gives 4.7-4.9 mW at tt
-  and only 3.6-3.9 mW at ss_hot. The supply current spread is ff_cold/ss_hot = 1.45-1.5: the
+- **Edge search.** Near the match the figures improve monotonically with rf until K
+  (20 GHz, ff_cold) or S11 (4.9 GHz, ff_cold) fails, so each point's rf was set to the edge:
+  the largest rf (drawn l = 0.5 um, width by secant, at most 7-8 tries) with K >= 1.004,
+  S11 <= -10.03 dB and |Delta| <= 0.99 at every corner.
+- **Grids (points).** Mirror diode L x fingers, 12; one-at-a-time sensitivities around
+  balanced.toml, 23; mirror L x fingers with wake-up, 9; grid 1 (mn 4 x mp 3 x rf 3 x cc 2),
+  72; grid 2 (antenna diode 4 x rf 4 x mn/mp 3), 48; grid 3 at the K edge (mn 4 x mp 3 x
+  cc 2), 24; grid 4 at the K edge (mn 4 x mp 4), 16; ff_cold power 4.0 / 5.0 / 5.85 mW, 3;
+  rf length 4, rbp x cc 6, short rbp 3; grid 5 at the K / S11 edge (mb fingers 3 x rbp 2 x
+  mn/mp 3), 18; antenna diode 4 x mn 3, 12; grid 6 (mb fingers 3 x cout 3 x mn 2), 18;
+  grid 7 (small devices, rf 220-350 ohm, the Rin > 50 ohm side), 18.
+- **Coordinate searches.** Six, each a fixed number of passes over fixed steps (mn, mp, mb
+  fingers, mb L, rbp width, cc, cout), three with S21 as objective and three with NF,
+  started from different points (one nmos-heavy, mn 120 / mp 65 um): 22, 25, 26, 28, 14 and
+  15 points.
+- **Count.** About 425 sized points. With the rb trims and the edge searches this was 708
+  three-corner runs of sp, noise and op, 576 single-corner (ff_cold) runs, and about 60
+  runs with the wake-up bench. Finalists: rf width rounded to the 5 nm grid, 7 points.
+
+Observations that hold over the sweeps:
+
+- **Mirror spread.** With ff_cold at 5.8-5.9 mW, the mirror (rb/mb) gives 4.7-4.9 mW at tt
+  and only 3.6-3.7 mW at ss_hot. The supply current spread is ff_cold/ss_hot = 1.45-1.5: the
   slow, hot corner has about 3.1-3.4 mA to work with, against the 5.26 mA that 6 mW would
-  allow at 1.14 V. ss_hot is the worst corner for S21 and NF in every attempt.
+  allow at 1.14 V. ss_hot is the worst corner for S21 and NF in every attempt. Drawing mb
+  long (L 0.3-4 um) moved ss_hot's power by at most +4 % (3.59 -> 3.72 mW): the spread is
+  the supply's and the diode's, and this device list has nothing that cancels it.
 - **S11 vs K.** Raising rf, mn or mp raises S21 and lowers NF until S11 (at 4.9 GHz, ff_cold)
-  or K (at 20 GHz, ff_cold) fails. Near the match, K fails first (balanced.toml).
+  or K (at 20 GHz, ff_cold) fails. K falls monotonically with frequency (1.43 at 1 GHz,
+  1.02 at 20 GHz for balanced.toml at ff_cold) as the input turns capacitive; ss_hot keeps
+  K 1.37-1.38 in every matched attempt. So ff_cold's loop gain is pinned by K and S11, and
+  ss_hot gets what the corner spread leaves: 3.6-4.1 dB less S21 than ff_cold.
+- **What moved the edge.** Every lever traded S21 for K at about 0.1 of K per dB of S21, or
+  worse (rf, mn, mp, cc, L of mn or mp), except three:
+  - a damping branch on the input: with mp's bias feed rbp cut to ~150 ohm and the mirror
+    diode mb drawn long (L 1 um, 4-5 fingers, ~85-105 fF of gate), rbp in series with mb's
+    gate capacitance hangs on the input through cc (a short at 20 GHz). Its loss is about
+    4.7 mS at 20 GHz but 0.9 mS at 4.9 GHz. With cc and cout re-set it lifted the best
+    S21 at the edge by about 0.45 dB (1.28 -> 1.73 dB);
+  - rf drawn short (l 0.5 um): 35 % of its R is the contact term, which the res corners
+    do not move (its own temperature coefficient, -950 ppm/K, moves it -5.5 / +6.4 % at
+    ss_hot / ff_cold, against -9 / +9 % for the body), so rf is 2 % lower at ff_cold for
+    the same R at tt; the model also gives the contact term about half the noise per ohm of
+    the body. At the edge, l 0.5 against 4 um: 0.14 dB more S21, 0.09 dB less NF;
+  - a smaller cout (60 um) moves the S11 edge out by 0.2 dB for 0.01 dB of S21.
+  An antenna diode (dant) grown to 10-25 um also damps the input, but costs more S21 than
+  the K it buys is worth (0.05-0.6 dB at the S11 edge).
+- **Power.** At the edge, 4.0 / 5.0 / 5.85 mW at ff_cold gave 0.76 / 1.08 / 1.28 dB of S21
+  (mn 80 / mp 95 um, two-finger mirror). The current helps, but slowly: K and S11 bind, not the power row.
+- **S21 and NF are one trade on the matched edge.** The S21 and NF searches, started from
+  different points, ended in the same region (mn 80-90 um, mp 87-95 um, mb 4-5 fingers at
+  L 1 um, rbp ~150 ohm, rf 160-170 ohm). Along the edge NF falls as S21 rises (0.5-0.7 dB
+  of NF per dB of S21): both are set by gm at ss_hot. matched_nf.toml and matched_gain.toml
+  differ by 0.02 dB of S21 and 0.01 dB of NF; no matched sizing found trades one for the
+  other.
 - **Open loop.** Opening the loop (rf of several kohm) buys about 8 dB of S21 at ss_hot and
   takes NF below 3 dB. The price is S11 near -1 dB and K near 0.1.
 
-## The three files (spec/attempts/c/)
+## The five files (spec/attempts/c/)
 
-| file | mn | mp | mb (ratio) | rb | rf | cin / cout / cc |
-|---|---|---|---|---|---|---|
-| gain.toml | 130 um, 52 f | 140 um, 56 f | 2.5 um (56:1) | 1 x 24.3 um, ~6.3 kohm | 0.5 x 23.2 um, ~12 kohm | 75 / 75 / 75 um (8.5 pF each) |
-| nf.toml | 220 um, 88 f | 160 um, 64 f | 2.5 um (64:1) | 1 x 30 um, ~7.8 kohm | 0.5 x 23.2 um, ~12 kohm | 75 / 75 / 75 um |
-| balanced.toml | 70 um, 28 f | 90 um, 36 f | 2.5 um (36:1) | 1 x 12.3 um, ~3.2 kohm | 4 x 2.15 um, ~156 ohm | 75 / 75 / 35 um (8.5 / 8.5 / 1.84 pF) |
+| file | mn | mp | mb (L, mp:mb current) | rb | rbp | rf | cin / cout / cc |
+|---|---|---|---|---|---|---|---|
+| gain.toml | 130 um, 52 f | 140 um, 56 f | 2.5 um, 1 f (0.13 um, 56:1) | 1 x 24.3 um, ~6.3 kohm | 0.5 x 0.9 um, ~0.6 kohm | 0.5 x 23.2 um, ~12 kohm | 75 / 75 / 75 um (8.5 pF each) |
+| nf.toml | 220 um, 88 f | 160 um, 64 f | 2.5 um, 1 f (0.13 um, 64:1) | 1 x 30 um, ~7.8 kohm | 0.5 x 0.9 um, ~0.6 kohm | 0.5 x 23.2 um, ~12 kohm | 75 / 75 / 75 um |
+| balanced.toml | 70 um, 28 f | 90 um, 36 f | 2.5 um, 1 f (0.13 um, 36:1) | 1 x 12.3 um, ~3.2 kohm | 0.5 x 0.9 um, ~0.6 kohm | 4 x 2.15 um, ~156 ohm | 75 / 75 / 35 um (8.5 / 8.5 / 1.84 pF) |
+| matched_nf.toml | 85 um, 34 f | 95 um, 38 f | 10 um, 4 f (1 um, ~53:1) | 1 x 20.34 um, ~5.3 kohm | 1.3 x 0.5 um, ~150 ohm | 1.215 x 0.5 um, ~164 ohm | 75 / 75 / 60 um (8.5 / 8.5 / 5.4 pF) |
+| matched_gain.toml | 85 um, 34 f | 95 um, 38 f | 12.5 um, 5 f (1 um, ~42:1) | 1 x 16.27 um, ~4.25 kohm | 1.3 x 0.5 um, ~150 ohm | 1.18 x 0.5 um, ~168 ohm | 75 / 60 / 60 um (8.5 / 5.4 / 5.4 pF) |
 
-Shared by all three files:
+(rppd as w x l; mp:mb is the current ratio at tt from the op.) Shared by all five files:
 
-- every MOS at L = 0.13 um, with 2.5 um fingers;
-- mpu 1 um, men 2 um, rbp 0.5 x 0.9 um (~0.6 kohm), dant dpantenna 0.48 x 0.48 um, as in the
-  baseline;
-- every MIM at most 5625 um2, every rppd at least 0.5 um wide.
+- mn and mp at L = 0.13 um, every MOS in 2.5 um fingers except mpu (1 um) and men (2 um);
+- mpu 1 um, men 2 um, dant dpantenna 0.48 x 0.48 um, as in the baseline;
+- every MIM at most 5625 um2, every rppd at least 0.5 um wide and long.
 
-Each file loads with `LnaC.from_file`; every field carries a comment giving its reason.
+Each file loads with `LnaC.from_file`; every field carries a comment giving its reason, and the
+header of each says what was traded.
+
+What the two new files trade against balanced.toml: K margin (1.018 -> 1.005-1.006 at ff_cold,
+20 GHz), S11 margin (-11.56 -> -10.05 / -10.06 dB at ff_cold, 4.9 GHz) and wake-up margin
+(28.6 -> 89.7 / 77.0 ns at ss_hot) for +0.9 dB of S21 and -0.5 dB of NF at ss_hot.
+matched_gain.toml adds one more step: a fifth mb finger (more damping) and cout 60 um (S11
+margin), for 0.02 dB of S21 over matched_nf.toml at 0.01 dB of NF.
 
 ## (a) Gain of a matched shunt-feedback stage into 50 ohm
 
@@ -183,11 +249,11 @@ NF (dB) of the matched stage by gm:
 - **Without the match it is reachable.** The stage's NF tends to 1 + gamma/(gm Rs), and
   nf.toml reads 2.49 dB at ss_hot.
 
-## (e) Simulated figures of the three attempts (schematic view, project benches)
+## (e) Simulated figures of the five attempts (schematic view, project benches)
 
 Runs: `simulate_view("lna_c", "schematic", ..., which=("sp", "noise", "op", "wakeup"))` on each
-committed file. The NF is from the noise bench, referred to 290 K. Bold marks a miss against the
-brief's figure.
+committed file, every corner (the benches `heron.attempts` runs for a record). The NF is from the
+noise bench, referred to 290 K. Bold marks a miss against the specification's figure.
 
 | attempt | corner | S21 min (dB) | NF max (dB) | S11 max (dB) | P (mW) | wake-up (ns) | K min | abs(Delta) max | S22 max (dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -200,6 +266,24 @@ brief's figure.
 | balanced | tt | **3.02** | **5.34** | -11.69 | 4.692 | 24.0 | 1.172 | 0.841 | -19.9 |
 | balanced | ss_hot | **0.79** | **7.19** | -11.56 | 3.586 | 28.6 | 1.379 | 0.785 | -19.0 |
 | balanced | ff_cold | **4.86** | 3.77 | -11.56 | 5.887 | 20.3 | 1.018 | 0.885 | -19.1 |
+| matched_nf | tt | **3.76** | **5.05** | -10.33 | 4.867 | 76.3 | 1.160 | 0.858 | -19.9 |
+| matched_nf | ss_hot | **1.70** | **6.71** | -10.33 | 3.677 | 89.7 | 1.370 | 0.801 | -19.0 |
+| matched_nf | ff_cold | **5.35** | 3.67 | -10.05 | 5.871 | 64.1 | 1.006 | 0.899 | -18.9 |
+| matched_gain | tt | **3.78** | **5.08** | -10.27 | 4.827 | 64.1 | 1.164 | 0.894 | -17.8 |
+| matched_gain | ss_hot | **1.72** | **6.72** | -10.21 | 3.637 | 77.0 | 1.381 | 0.853 | -17.2 |
+| matched_gain | ff_cold | **5.35** | 3.71 | -10.06 | 5.829 | 53.5 | 1.005 | 0.923 | -17.0 |
+
+Worst corner of each attempt:
+
+| attempt | S21 min (dB) | NF max (dB) | S11 max (dB) | P max (mW) | wake-up max (ns) | K min | abs(Delta) max |
+|---|---|---|---|---|---|---|---|
+| gain | **9.07** (ss_hot) | 2.58 (ss_hot) | **-1.09** | 5.859 | **none in 160 ns** | **0.109** | 0.666 |
+| nf | **8.40** (ss_hot) | 2.49 (ss_hot) | **-1.33** | 5.857 | **none in 160 ns** | **0.098** | 0.681 |
+| balanced | **0.79** (ss_hot) | **7.19** (ss_hot) | -11.56 | 5.887 | 28.6 | 1.018 | 0.885 |
+| matched_nf | **1.70** (ss_hot) | **6.71** (ss_hot) | -10.05 | 5.871 | 89.7 | 1.006 | 0.899 |
+| matched_gain | **1.72** (ss_hot) | **6.72** (ss_hot) | -10.06 | 5.829 | 77.0 | 1.005 | 0.923 |
+
+(The figures of gain, nf and balanced are the same as in the first pass, re-simulated.)
 
 Wake-up of gain and nf:
 
@@ -213,13 +297,33 @@ Wake-up of gain and nf:
 - **Stability in 50 ohm.** K < 1 here means potential instability only; with 50 ohm at both
   ports the stage settles.
 
+Wake-up of matched_nf and matched_gain:
+
+- **Slower than balanced.** mb drawn long and wide, and cc at 5.4 pF, slow the bias: 64-90 ns
+  against balanced.toml's 20-29 ns. ss_hot is the slowest corner.
+- **Long run.** At 160 ns matched_nf's ss_hot supply current was still 2.3 % under the op
+  bench's, so the bench's final value (mean over 120-160 ns) is not quite final. A scratch copy
+  of the deck run to 600 ns gave 92.5 ns at ss_hot (bench 89.7 ns) and 76.8 ns at tt (bench
+  76.3 ns) for matched_nf, 77.3 ns at ss_hot (bench 77.0 ns) for matched_gain. In each case the
+  envelope over the last 40 ns was flat (0.0005 dB peak-to-peak) and the supply current matched
+  the op bench. Both hold 100 ns, matched_nf by 7.5 ns.
+
 S21 across the band at ss_hot (2.515 / 3.7 / 4.9 GHz):
 
 - gain: 10.70 / 9.95 / 9.07 dB;
 - nf: 10.90 / 9.68 / 8.40 dB;
-- balanced: 0.93 / 0.88 / 0.79 dB.
+- balanced: 0.93 / 0.88 / 0.79 dB;
+- matched_nf: 2.01 / 1.88 / 1.70 dB;
+- matched_gain: 2.06 / 1.92 / 1.72 dB.
 
 The open-loop attempts fall about 1.6-2.5 dB over the band: the input pole Rs (Cgs + (1 + |Av|) Cgd).
+
+The matched attempts against the hand analysis: taking S21 as gm Rs - 1, matched_nf has
+44 / 51 / 57 mS at ss_hot / tt / ff_cold, and (d)'s formula gives NF 6.46-6.89 / 4.84-5.22 /
+3.50-3.81 dB (gamma 0.85-1.1); the simulator reads 6.71 / 5.05 / 3.67 dB. Its ss_hot stage
+current (3.16 mA, op) is close to the 3.07 mA for which (c) and (d) bound a matched stage at
+46 mS, 2.3 dB of S21 and NF >= 6.6 dB: the second pass came within 0.6 dB of the S21 bound and
+0.1 dB of the NF bound at that current.
 
 Rows missed:
 
@@ -230,21 +334,39 @@ Rows missed:
 - **balanced.toml:** S21 (all corners) and NF at tt and ss_hot (3.77 dB passes at ff_cold
   only). It meets S11 (-11.56 dB worst), power (5.887 mW worst), wake-up (28.6 ns worst), K
   (1.018 worst, at 20 GHz, ff_cold) and |Delta| (0.885 worst).
+- **matched_nf.toml:** S21 (all corners) and NF at tt and ss_hot (3.67 dB passes at ff_cold
+  only). It meets S11 (-10.05 dB worst), power (5.871 mW worst), wake-up (89.7 ns worst), K
+  (1.006 worst, at 20 GHz, ff_cold) and |Delta| (0.899 worst).
+- **matched_gain.toml:** S21 (all corners) and NF at tt and ss_hot (3.71 dB passes at
+  ff_cold only). It meets S11 (-10.06 dB worst), power (5.829 mW worst), wake-up (77.0 ns
+  worst), K (1.005 worst, at 20 GHz, ff_cold) and |Delta| (0.923 worst).
 
-Best worst-corner value of each over the three attempts:
+Best worst-corner value of each over the five attempts:
 
-- **S21: 9.07 dB** (gain.toml, ss_hot), 5.9 dB short of 15 dB. With the match held it is
-  0.79 dB (balanced.toml).
-- **NF: 2.49 dB** (nf.toml, ss_hot), within 4 dB. With the match held it is 7.19 dB
-  (balanced.toml).
+- **S21: 9.07 dB** (gain.toml, ss_hot), 5.9 dB short of 15 dB. Among the three attempts that
+  hold S11, K, |Delta| and power at every corner it is **1.72 dB** (matched_gain.toml, ss_hot),
+  13.3 dB short.
+- **NF: 2.49 dB** (nf.toml, ss_hot), within 4 dB, but with S11 -1.3 dB and K 0.1. Among the
+  three attempts that hold S11, K, |Delta| and power at every corner it is **6.71 dB**
+  (matched_nf.toml, ss_hot), 2.7 dB over 4 dB.
 
 ## Caveats
 
 - **Schematic view only.** The extracted view of the baseline read 0.4-0.6 dB less S21 and 3 dB
   less S11 margin than its schematic (build/c/figures.json). Layout would make every figure
-  here worse, not better.
+  here worse, not better. matched_nf and matched_gain hold S11 by 0.05-0.06 dB on the
+  schematic: laid out, they would most likely miss S11 unless rf is lowered, which costs S21
+  and NF (about 0.07 dB of S21 and 0.04 dB of NF per 1.2 % of rf width at the edge).
 - **No gate resistance.** The default MOS model (rfmode=0, the project's decision) carries
   almost none. The wide, open-loop devices of gain.toml and nf.toml would lose some of their
   NF to it.
-- **K margin.** balanced.toml's K margin (1.018 at 20 GHz, ff_cold) is thin on the schematic.
-  The baseline's extracted K read higher than its schematic K.
+- **K margin.** balanced.toml's K margin (1.018 at 20 GHz, ff_cold) is thin on the schematic,
+  and matched_nf's and matched_gain's (1.006, 1.005) thinner. The baseline's extracted K read
+  higher than its schematic K.
+- **The damping branch rests on the model.** The K that the matched attempts spend comes from
+  mb's gate capacitance in series with rbp; it is as good as the PSP model's capacitance of a
+  long pmos and the rppd model of a 150 ohm body, and a layout adds wiring in series with it.
+  The op bench's cgg of mb (85 fF for 10 um x 1 um at ff_cold) leaves out the overlap
+  capacitance (NOTES), so the loss figures above are estimates; the simulated K is not.
+- **K at the window's edge.** K falls monotonically with frequency and its minimum sits at
+  20 GHz, the end of the stability window the specification names, in every matched attempt.
