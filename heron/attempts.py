@@ -237,14 +237,16 @@ def check(record: Record, results: dict[str, dict[str, Figures]], spec: Spec, to
 def lines(record: Record, results: dict[str, dict[str, Figures]], spec: Spec) -> list[str]:
     """The attempts' figures as printed: one line per attempt and corner, then each row's best."""
     rows = [r for r in spec.binding_rows]
-    head = f"   {'attempt':<10} {'corner':<8} " + " ".join(f"{r.name:>10}" for r in rows)
+    w = max([len("attempt")] + [len(a.name) for a in record.attempts])
+    head = f"   {'attempt':<{w}} {'corner':<8} " + " ".join(f"{r.name:>10}" for r in rows)
     out = [head]
     for a in record.attempts:
         for c in spec.corners:
             f = results.get(a.name, {}).get(c.name)
-            cells = " ".join(f"{'-' if f is None or f.value(r.name) is None else format(f.value(r.name), '.4g'):>10}"
+            cells = " ".join(f"{'none' if f is None or f.value(r.name) is None else format(f.value(r.name), '.4g'):>10}"
                              for r in rows)
-            out.append(f"   {a.name:<10} {c.name:<8} {cells}")
+            out.append(f"   {a.name:<{w}} {c.name:<8} {cells}")
+    out.append("   (none: no figure; a wake-up not settled within the bench's window misses its row)")
     for rr in record.rows:
         r = spec.row(rr.row)
         held = f", with {', '.join(rr.holding)} held" if rr.holding else ""

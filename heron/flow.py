@@ -388,9 +388,10 @@ def reach_notes(s: Spec) -> tuple[str, ...]:
         rec = reach_record(key, s)
         for rr in (rec.rows if rec else ()):
             r = s.row(rr.row)
+            held = f", with {', '.join(rr.holding)} held at every corner" if rr.holding else ""
             out.append(f"{block(key).name} {rr.row}: best {rr.best:g} {r.unit} (attempt {rr.best_attempt}, "
-                       f"its worst corner) against the specification's {r.limit:g} {r.unit}; "
-                       f"{len(rec.attempts)} attempts, analysis in `{rec.path}`")
+                       f"its worst corner{held}) against the specification's {r.limit:g} {r.unit}; "
+                       f"{len(rec.attempts)} attempts within {', '.join(rec.held)}, analysis in `{rec.path}`")
     return tuple(out)
 
 

@@ -1,29 +1,34 @@
 # Misses: what the specification asks for that is not built or not met
 
 Written by `make misses` (python -m heron misses) from the last full run: every
-binding figure measured and not met, with its value, and every deliverable of
-spec/deliverables.toml not built yet, with the output that will show it. CI
-measures again and fails when this list is out of date either way, or when a
-listed figure is worse than the value recorded here by more than
-0.05 dB for dB rows, 1 % of the value for the others.
-No release is cut while a row stands under "First release".
+binding figure measured and not met, with its value, against the specification's
+figure; every deliverable of spec/deliverables.toml not built yet, with the output
+that will show it. A row is "out of reach" only where the block's record
+(spec/attempts/<block key>/record.toml) holds the analysis and three design
+attempts, re-simulated by CI, and names their best figure. CI measures again and
+fails when this list is out of date either way, or when a listed figure is worse
+than the value recorded here by more than 0.05 dB for dB rows, 1 % of the value for the others.
+No release is cut while a row stands under "First release" in any state but
+"out of reach".
 
 ## First release
 
-10 binding figure(s) not met, 114 item(s) not built.
+0 binding figure(s) not met, 12 out of reach (recorded), 114 item(s) not built.
 
 | block | view | corner | item | state | value | limit | specification |
 |---|---|---|---|---|---|---|---|
-| lna_c | extracted | ff_cold | s21_db | miss | 0.737298 | >= 9 | 15 |
-| lna_c | extracted | ss_hot | nf_db | miss | 10.3119 | <= 7.5 | 4 |
-| lna_c | extracted | ss_hot | s21_db | miss | -3.79316 | >= 9 | 15 |
-| lna_c | extracted | tt | nf_db | miss | 7.90184 | <= 7.5 | 4 |
-| lna_c | extracted | tt | s21_db | miss | -1.25704 | >= 9 | 15 |
-| lna_c | schematic | ff_cold | s21_db | miss | 1.36417 | >= 9 | 15 |
-| lna_c | schematic | ss_hot | nf_db | miss | 10.0315 | <= 7.5 | 4 |
-| lna_c | schematic | ss_hot | s21_db | miss | -3.37231 | >= 9 | 15 |
-| lna_c | schematic | tt | nf_db | miss | 7.53994 | <= 7.5 | 4 |
-| lna_c | schematic | tt | s21_db | miss | -0.721341 | >= 9 | 15 |
+| lna_c | extracted | ff_cold | nf_db | out of reach | 5.84303 | <= 4 | 4 |
+| lna_c | extracted | ff_cold | s21_db | out of reach | 0.737298 | >= 15 | 15 |
+| lna_c | extracted | ss_hot | nf_db | out of reach | 10.3119 | <= 4 | 4 |
+| lna_c | extracted | ss_hot | s21_db | out of reach | -3.79316 | >= 15 | 15 |
+| lna_c | extracted | tt | nf_db | out of reach | 7.90184 | <= 4 | 4 |
+| lna_c | extracted | tt | s21_db | out of reach | -1.25704 | >= 15 | 15 |
+| lna_c | schematic | ff_cold | nf_db | out of reach | 5.46723 | <= 4 | 4 |
+| lna_c | schematic | ff_cold | s21_db | out of reach | 1.36417 | >= 15 | 15 |
+| lna_c | schematic | ss_hot | nf_db | out of reach | 10.0315 | <= 4 | 4 |
+| lna_c | schematic | ss_hot | s21_db | out of reach | -3.37231 | >= 15 | 15 |
+| lna_c | schematic | tt | nf_db | out of reach | 7.53994 | <= 4 | 4 |
+| lna_c | schematic | tt | s21_db | out of reach | -0.721341 | >= 15 | 15 |
 | - | - | - | comparison table | not built | `build/comparison.md` | - | - |
 | lna_a | - | - | DRC | not built | `build/a/drc.json` | - | - |
 | lna_a | - | - | LEF | not built | `build/a/lna_a.lef` | - | - |
@@ -39,48 +44,48 @@ No release is cut while a row stands under "First release".
 | lna_a | extracted | - | post-layout re-simulation | not built | `build/a/figures.json` | - | - |
 | lna_a | extracted | ff_cold | delta_max | not built | `build/a/figures.json` | < 1 | 1 |
 | lna_a | extracted | ff_cold | k_min | not built | `build/a/figures.json` | > 1 | 1 |
-| lna_a | extracted | ff_cold | nf_db | not built | `build/a/figures.json` | <= 7.5 | 4 |
+| lna_a | extracted | ff_cold | nf_db | not built | `build/a/figures.json` | <= 4 | 4 |
 | lna_a | extracted | ff_cold | pdc_mw | not built | `build/a/figures.json` | <= 6 | 6 |
 | lna_a | extracted | ff_cold | s11_db | not built | `build/a/figures.json` | <= -10 | -10 |
-| lna_a | extracted | ff_cold | s21_db | not built | `build/a/figures.json` | >= 9 | 15 |
-| lna_a | extracted | ff_cold | wakeup_ns | not built | `build/a/figures.json` | <= 60 | 100 |
+| lna_a | extracted | ff_cold | s21_db | not built | `build/a/figures.json` | >= 15 | 15 |
+| lna_a | extracted | ff_cold | wakeup_ns | not built | `build/a/figures.json` | <= 100 | 100 |
 | lna_a | extracted | ss_hot | delta_max | not built | `build/a/figures.json` | < 1 | 1 |
 | lna_a | extracted | ss_hot | k_min | not built | `build/a/figures.json` | > 1 | 1 |
-| lna_a | extracted | ss_hot | nf_db | not built | `build/a/figures.json` | <= 7.5 | 4 |
+| lna_a | extracted | ss_hot | nf_db | not built | `build/a/figures.json` | <= 4 | 4 |
 | lna_a | extracted | ss_hot | pdc_mw | not built | `build/a/figures.json` | <= 6 | 6 |
 | lna_a | extracted | ss_hot | s11_db | not built | `build/a/figures.json` | <= -10 | -10 |
-| lna_a | extracted | ss_hot | s21_db | not built | `build/a/figures.json` | >= 9 | 15 |
-| lna_a | extracted | ss_hot | wakeup_ns | not built | `build/a/figures.json` | <= 60 | 100 |
+| lna_a | extracted | ss_hot | s21_db | not built | `build/a/figures.json` | >= 15 | 15 |
+| lna_a | extracted | ss_hot | wakeup_ns | not built | `build/a/figures.json` | <= 100 | 100 |
 | lna_a | extracted | tt | delta_max | not built | `build/a/figures.json` | < 1 | 1 |
 | lna_a | extracted | tt | k_min | not built | `build/a/figures.json` | > 1 | 1 |
-| lna_a | extracted | tt | nf_db | not built | `build/a/figures.json` | <= 7.5 | 4 |
+| lna_a | extracted | tt | nf_db | not built | `build/a/figures.json` | <= 4 | 4 |
 | lna_a | extracted | tt | pdc_mw | not built | `build/a/figures.json` | <= 6 | 6 |
 | lna_a | extracted | tt | s11_db | not built | `build/a/figures.json` | <= -10 | -10 |
-| lna_a | extracted | tt | s21_db | not built | `build/a/figures.json` | >= 9 | 15 |
-| lna_a | extracted | tt | wakeup_ns | not built | `build/a/figures.json` | <= 60 | 100 |
+| lna_a | extracted | tt | s21_db | not built | `build/a/figures.json` | >= 15 | 15 |
+| lna_a | extracted | tt | wakeup_ns | not built | `build/a/figures.json` | <= 100 | 100 |
 | lna_a | schematic | - | IIP3 two-tone bench | not built | `build/a/figures.json` | - | - |
 | lna_a | schematic | - | Monte Carlo 20-60 runs | not built | `build/a/mc.json` | - | - |
 | lna_a | schematic | ff_cold | delta_max | not built | `build/a/figures.json` | < 1 | 1 |
 | lna_a | schematic | ff_cold | k_min | not built | `build/a/figures.json` | > 1 | 1 |
-| lna_a | schematic | ff_cold | nf_db | not built | `build/a/figures.json` | <= 7.5 | 4 |
+| lna_a | schematic | ff_cold | nf_db | not built | `build/a/figures.json` | <= 4 | 4 |
 | lna_a | schematic | ff_cold | pdc_mw | not built | `build/a/figures.json` | <= 6 | 6 |
 | lna_a | schematic | ff_cold | s11_db | not built | `build/a/figures.json` | <= -10 | -10 |
-| lna_a | schematic | ff_cold | s21_db | not built | `build/a/figures.json` | >= 9 | 15 |
-| lna_a | schematic | ff_cold | wakeup_ns | not built | `build/a/figures.json` | <= 60 | 100 |
+| lna_a | schematic | ff_cold | s21_db | not built | `build/a/figures.json` | >= 15 | 15 |
+| lna_a | schematic | ff_cold | wakeup_ns | not built | `build/a/figures.json` | <= 100 | 100 |
 | lna_a | schematic | ss_hot | delta_max | not built | `build/a/figures.json` | < 1 | 1 |
 | lna_a | schematic | ss_hot | k_min | not built | `build/a/figures.json` | > 1 | 1 |
-| lna_a | schematic | ss_hot | nf_db | not built | `build/a/figures.json` | <= 7.5 | 4 |
+| lna_a | schematic | ss_hot | nf_db | not built | `build/a/figures.json` | <= 4 | 4 |
 | lna_a | schematic | ss_hot | pdc_mw | not built | `build/a/figures.json` | <= 6 | 6 |
 | lna_a | schematic | ss_hot | s11_db | not built | `build/a/figures.json` | <= -10 | -10 |
-| lna_a | schematic | ss_hot | s21_db | not built | `build/a/figures.json` | >= 9 | 15 |
-| lna_a | schematic | ss_hot | wakeup_ns | not built | `build/a/figures.json` | <= 60 | 100 |
+| lna_a | schematic | ss_hot | s21_db | not built | `build/a/figures.json` | >= 15 | 15 |
+| lna_a | schematic | ss_hot | wakeup_ns | not built | `build/a/figures.json` | <= 100 | 100 |
 | lna_a | schematic | tt | delta_max | not built | `build/a/figures.json` | < 1 | 1 |
 | lna_a | schematic | tt | k_min | not built | `build/a/figures.json` | > 1 | 1 |
-| lna_a | schematic | tt | nf_db | not built | `build/a/figures.json` | <= 7.5 | 4 |
+| lna_a | schematic | tt | nf_db | not built | `build/a/figures.json` | <= 4 | 4 |
 | lna_a | schematic | tt | pdc_mw | not built | `build/a/figures.json` | <= 6 | 6 |
 | lna_a | schematic | tt | s11_db | not built | `build/a/figures.json` | <= -10 | -10 |
-| lna_a | schematic | tt | s21_db | not built | `build/a/figures.json` | >= 9 | 15 |
-| lna_a | schematic | tt | wakeup_ns | not built | `build/a/figures.json` | <= 60 | 100 |
+| lna_a | schematic | tt | s21_db | not built | `build/a/figures.json` | >= 15 | 15 |
+| lna_a | schematic | tt | wakeup_ns | not built | `build/a/figures.json` | <= 100 | 100 |
 | lna_b | - | - | DRC | not built | `build/b/drc.json` | - | - |
 | lna_b | - | - | LEF | not built | `build/b/lna_b.lef` | - | - |
 | lna_b | - | - | LVS | not built | `build/b/lvs.json` | - | - |
@@ -93,55 +98,60 @@ No release is cut while a row stands under "First release".
 | lna_b | extracted | - | post-layout re-simulation | not built | `build/b/figures.json` | - | - |
 | lna_b | extracted | ff_cold | delta_max | not built | `build/b/figures.json` | < 1 | 1 |
 | lna_b | extracted | ff_cold | k_min | not built | `build/b/figures.json` | > 1 | 1 |
-| lna_b | extracted | ff_cold | nf_db | not built | `build/b/figures.json` | <= 7.5 | 4 |
+| lna_b | extracted | ff_cold | nf_db | not built | `build/b/figures.json` | <= 4 | 4 |
 | lna_b | extracted | ff_cold | pdc_mw | not built | `build/b/figures.json` | <= 6 | 6 |
 | lna_b | extracted | ff_cold | s11_db | not built | `build/b/figures.json` | <= -10 | -10 |
-| lna_b | extracted | ff_cold | s21_db | not built | `build/b/figures.json` | >= 9 | 15 |
-| lna_b | extracted | ff_cold | wakeup_ns | not built | `build/b/figures.json` | <= 60 | 100 |
+| lna_b | extracted | ff_cold | s21_db | not built | `build/b/figures.json` | >= 15 | 15 |
+| lna_b | extracted | ff_cold | wakeup_ns | not built | `build/b/figures.json` | <= 100 | 100 |
 | lna_b | extracted | ss_hot | delta_max | not built | `build/b/figures.json` | < 1 | 1 |
 | lna_b | extracted | ss_hot | k_min | not built | `build/b/figures.json` | > 1 | 1 |
-| lna_b | extracted | ss_hot | nf_db | not built | `build/b/figures.json` | <= 7.5 | 4 |
+| lna_b | extracted | ss_hot | nf_db | not built | `build/b/figures.json` | <= 4 | 4 |
 | lna_b | extracted | ss_hot | pdc_mw | not built | `build/b/figures.json` | <= 6 | 6 |
 | lna_b | extracted | ss_hot | s11_db | not built | `build/b/figures.json` | <= -10 | -10 |
-| lna_b | extracted | ss_hot | s21_db | not built | `build/b/figures.json` | >= 9 | 15 |
-| lna_b | extracted | ss_hot | wakeup_ns | not built | `build/b/figures.json` | <= 60 | 100 |
+| lna_b | extracted | ss_hot | s21_db | not built | `build/b/figures.json` | >= 15 | 15 |
+| lna_b | extracted | ss_hot | wakeup_ns | not built | `build/b/figures.json` | <= 100 | 100 |
 | lna_b | extracted | tt | delta_max | not built | `build/b/figures.json` | < 1 | 1 |
 | lna_b | extracted | tt | k_min | not built | `build/b/figures.json` | > 1 | 1 |
-| lna_b | extracted | tt | nf_db | not built | `build/b/figures.json` | <= 7.5 | 4 |
+| lna_b | extracted | tt | nf_db | not built | `build/b/figures.json` | <= 4 | 4 |
 | lna_b | extracted | tt | pdc_mw | not built | `build/b/figures.json` | <= 6 | 6 |
 | lna_b | extracted | tt | s11_db | not built | `build/b/figures.json` | <= -10 | -10 |
-| lna_b | extracted | tt | s21_db | not built | `build/b/figures.json` | >= 9 | 15 |
-| lna_b | extracted | tt | wakeup_ns | not built | `build/b/figures.json` | <= 60 | 100 |
+| lna_b | extracted | tt | s21_db | not built | `build/b/figures.json` | >= 15 | 15 |
+| lna_b | extracted | tt | wakeup_ns | not built | `build/b/figures.json` | <= 100 | 100 |
 | lna_b | schematic | - | IIP3 two-tone bench | not built | `build/b/figures.json` | - | - |
 | lna_b | schematic | - | Monte Carlo 20-60 runs | not built | `build/b/mc.json` | - | - |
 | lna_b | schematic | ff_cold | delta_max | not built | `build/b/figures.json` | < 1 | 1 |
 | lna_b | schematic | ff_cold | k_min | not built | `build/b/figures.json` | > 1 | 1 |
-| lna_b | schematic | ff_cold | nf_db | not built | `build/b/figures.json` | <= 7.5 | 4 |
+| lna_b | schematic | ff_cold | nf_db | not built | `build/b/figures.json` | <= 4 | 4 |
 | lna_b | schematic | ff_cold | pdc_mw | not built | `build/b/figures.json` | <= 6 | 6 |
 | lna_b | schematic | ff_cold | s11_db | not built | `build/b/figures.json` | <= -10 | -10 |
-| lna_b | schematic | ff_cold | s21_db | not built | `build/b/figures.json` | >= 9 | 15 |
-| lna_b | schematic | ff_cold | wakeup_ns | not built | `build/b/figures.json` | <= 60 | 100 |
+| lna_b | schematic | ff_cold | s21_db | not built | `build/b/figures.json` | >= 15 | 15 |
+| lna_b | schematic | ff_cold | wakeup_ns | not built | `build/b/figures.json` | <= 100 | 100 |
 | lna_b | schematic | ss_hot | delta_max | not built | `build/b/figures.json` | < 1 | 1 |
 | lna_b | schematic | ss_hot | k_min | not built | `build/b/figures.json` | > 1 | 1 |
-| lna_b | schematic | ss_hot | nf_db | not built | `build/b/figures.json` | <= 7.5 | 4 |
+| lna_b | schematic | ss_hot | nf_db | not built | `build/b/figures.json` | <= 4 | 4 |
 | lna_b | schematic | ss_hot | pdc_mw | not built | `build/b/figures.json` | <= 6 | 6 |
 | lna_b | schematic | ss_hot | s11_db | not built | `build/b/figures.json` | <= -10 | -10 |
-| lna_b | schematic | ss_hot | s21_db | not built | `build/b/figures.json` | >= 9 | 15 |
-| lna_b | schematic | ss_hot | wakeup_ns | not built | `build/b/figures.json` | <= 60 | 100 |
+| lna_b | schematic | ss_hot | s21_db | not built | `build/b/figures.json` | >= 15 | 15 |
+| lna_b | schematic | ss_hot | wakeup_ns | not built | `build/b/figures.json` | <= 100 | 100 |
 | lna_b | schematic | tt | delta_max | not built | `build/b/figures.json` | < 1 | 1 |
 | lna_b | schematic | tt | k_min | not built | `build/b/figures.json` | > 1 | 1 |
-| lna_b | schematic | tt | nf_db | not built | `build/b/figures.json` | <= 7.5 | 4 |
+| lna_b | schematic | tt | nf_db | not built | `build/b/figures.json` | <= 4 | 4 |
 | lna_b | schematic | tt | pdc_mw | not built | `build/b/figures.json` | <= 6 | 6 |
 | lna_b | schematic | tt | s11_db | not built | `build/b/figures.json` | <= -10 | -10 |
-| lna_b | schematic | tt | s21_db | not built | `build/b/figures.json` | >= 9 | 15 |
-| lna_b | schematic | tt | wakeup_ns | not built | `build/b/figures.json` | <= 60 | 100 |
+| lna_b | schematic | tt | s21_db | not built | `build/b/figures.json` | >= 15 | 15 |
+| lna_b | schematic | tt | wakeup_ns | not built | `build/b/figures.json` | <= 100 | 100 |
 | lna_c | - | - | LEF | not built | `build/c/lna_c.lef` | - | - |
 | lna_c | - | - | Verilog-A model | not built | `build/c/lna_c.va` | - | - |
 | lna_c | - | - | datasheet | not built | `build/c/datasheet.md` | - | - |
 
+Out of reach, by record (the best figure of the attempts, each at its worst corner):
+
+- lna_c s21_db: best 9.07 dB (attempt gain, its worst corner) against the specification's 15 dB; 5 attempts within pdc_mw, analysis in `spec/attempts/c/record.toml`
+- lna_c nf_db: best 6.71 dB (attempt matched_nf, its worst corner, with s11_db, k_min, delta_max held at every corner) against the specification's 4 dB; 5 attempts within pdc_mw, analysis in `spec/attempts/c/record.toml`
+
 ## Next release (printed; the first release does not wait for it)
 
-0 binding figure(s) not met, 2 item(s) not built.
+0 binding figure(s) not met, 0 out of reach (recorded), 2 item(s) not built.
 
 | block | view | corner | item | state | value | limit | specification |
 |---|---|---|---|---|---|---|---|

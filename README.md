@@ -43,6 +43,7 @@ the installed one doubles sidewall coupling).
 | benches (sp, noise, op, enable step, two-tone) | `heron/benches.py`, `heron/simulate.py` | `runs/<view>/<corner>/<bench>/` |
 | figures (IIP3 with its two-tone record) | `heron/measure.py`, `heron/figures.py` | `figures.json` |
 | fixed-seed Monte Carlo at typical (sp, noise, op a sample) | `heron/montecarlo.py` | `mc.json`, `mc/<kind>/<view>/s<seed>/<bench>/` |
+| a block's out-of-reach record: its design attempts at schematic level, every corner | `heron/attempts.py` over `spec/attempts/c/` | `attempts.json`, `attempts/<attempt>/schematic/<corner>/<bench>/` |
 | pass/fail per block | `heron/check.py`, `heron/flow.py` | printed |
 | planted faults (declared in the block file, `PLANTED`) | `heron/planted.py`, `heron/faults.py` | `faults/`, `faults.json` |
 | misses list over every block and deliverable | `heron/deliverables.py` over `spec/deliverables.toml`, `heron/misses.py` | `MISSES.md` (`make misses`) |
@@ -437,12 +438,38 @@ inverter's trip point (which moved the power 4x over corners in the first
 sizing). The enable pin gates the reference; en low pulls mp's gate to vdd.
 MIM DC blocks let the ports sit at 0 V.
 
-Sizing choice: into a 50 ohm load this stage cannot reach 15 dB at 6 mW
-(gm x 50 ohm || RF stays below 3 at 4 mA), so it trades as the specification expects
-(F = 1 + 4/Av + gamma): the feedback resistor is chosen for the match, so S11,
-K, Delta, power and wake-up hold at every corner, and S21 and NF stand in the
-misses list. A variant sized for NF held NF but lost S11 and K (K < 1 above
-3 GHz): it held fewer rows.
+Sizing choice: the feedback resistor is chosen for the match, so S11, K,
+Delta, power and wake-up hold at every corner of both views, and S21 and NF
+stand in the misses list as out of reach, by record
+(`spec/attempts/c/record.toml`, at length in `spec/attempts/c/analysis.md`):
+
+- **S21 >= 15 dB is out of reach.** Matched into 50 ohm the stage gives
+  |S21| = gm Rs - 1, so 15 dB needs gm = 132.5 mS (RF = 331 ohm). The match
+  allows 0.433 pF at 4.9 GHz; with the Miller term that asks a pair fT of
+  131-150 GHz against the kit's 80 GHz (nmos) and 37 GHz (pmos) peaks, and at
+  6 mW the pair's input capacitance is 12-14 times the budget. The largest gm a
+  matched stage can hold gives 5.9 / 5.2 / 6.4 dB at 6 mW (tt / ss_hot /
+  ff_cold). Opening the loop buys about 8 dB and still stops short.
+- **NF <= 4 dB with the match held is out of reach.** At 85 C the matched stage
+  needs gm >= 64-69 mS for 4 dB; the capacitance budget holds it to 56.5 mS at
+  6 mW (NF >= 5.2 dB). Without the match 4 dB is reachable (2.49 dB), with S11
+  about -1 dB and K about 0.1: one binding row traded for three.
+- **Five attempts**, all within 6 mW at every corner, re-simulated by CI at
+  schematic level at every corner (`python -m heron attempts c`). Worst corner
+  (ss_hot) of each:
+
+| attempt | S21 dB | NF dB | S11 dB (worst) | K (worst) | wake-up ns (worst) | holds match and stability |
+|---|---|---|---|---|---|---|
+| gain (loop opened) | 9.07 | 2.58 | -1.09 | 0.11 | not settled in 160 ns | no |
+| nf (widest pair, loop opened) | 8.40 | 2.49 | -1.33 | 0.10 | not settled | no |
+| balanced | 0.79 | 7.19 | -11.56 | 1.02 | 28.6 | yes |
+| matched_nf | 1.70 | 6.71 | -10.05 | 1.006 | 89.7 | yes |
+| matched_gain | 1.72 | 6.72 | -10.06 | 1.005 | 77.0 | yes |
+
+  Best figures: S21 9.07 dB (gain), NF 6.71 dB among the attempts that hold
+  the match and stability (matched_nf). The committed design keeps more margin
+  than the matched attempts (its S11 holds after extraction, which costs about
+  3 dB of S11), so its own S21 and NF read lower than theirs.
 
 Decisions:
 - Transistor model `rfmode=0` (the kit's default): `rfmode=1` adds about 40 ohm
