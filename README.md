@@ -16,14 +16,16 @@ Run from the repository root, as root, on a machine of this project's kind
     apt-get update && apt-get install -y make git python3-venv && make test   # tests: main job + planted faults + misses-list check + pytest
 
 The first make target builds `.venv` from `requirements.txt`. CI runs
-`bash .ci/run`, which is the second command plus the misses list: 28 minutes
-on 2 cores (`taskset -c 0,1`, measured 1671 s). Of that: the extraction about
+`bash .ci/run`, which is the second command plus the misses list: 30 minutes
+on 2 cores (`taskset -c 0,1`, measured 1783 s on a clean clone). Of that: the extraction about
 3 minutes; the benches of both views at every corner 7.4 minutes (the
 extracted enable-step transients about 2 minutes a corner, the extracted
 two-tone runs about 50 s each); DRC 33 s, LVS 11 s; the Monte Carlo (20
-samples of two kinds on both views) 76 s; the planted faults about 8 minutes
-(one more extraction and enable step); pytest about 5 minutes, of which the
-single-tone sweep of the extracted view about 2. `make mc` (60 samples of each
+samples of two kinds on both views) 76 s; C's five out-of-reach attempts at
+schematic level about 1 minute; the planted faults about 8 minutes (one more
+extraction and enable step); pytest about 5 minutes (591 tests), of which the
+single-tone sweep of the extracted view about 2 and the kit's LVS of the
+swapped-pin case 11 s. `make mc` (60 samples of each
 kind on both views) takes about 5 minutes on 2 cores once the build is there.
 
 Packages: the specification names none by version. klayout-pex needs Python 3.12 or
