@@ -165,10 +165,10 @@ def simulate(cls, record: Record, spec: Spec, root: Path) -> dict[str, dict[str,
     return out
 
 
-def results_to_json(record: Record, results: dict[str, dict[str, Figures]], failures: list[str]) -> dict:
+def results_to_json(record: Record, results: dict[str, dict[str, Figures]]) -> dict:
+    """The attempts' figures; the record is held to them where they are read (check())."""
     return {"record": record.path, "view": VIEW, "benches": list(ATTEMPT_BENCHES),
-            "attempts": {a: {c: f.as_dict() for c, f in per.items()} for a, per in results.items()},
-            "failures": failures}
+            "attempts": {a: {c: f.as_dict() for c, f in per.items()} for a, per in results.items()}}
 
 
 def results_from_json(doc: dict) -> dict[str, dict[str, Figures]]:
@@ -182,9 +182,6 @@ def check(record: Record, results: dict[str, dict[str, Figures]], spec: Spec, to
     (the misses list's ratchet: 0.05 dB, 1 % of other units)."""
     bad = []
     where = record.path
-    if len(record.attempts) < MIN_ATTEMPTS:
-        bad.append(f"{where}: {len(record.attempts)} design attempt(s); a row is out of reach only after "
-                   f"{MIN_ATTEMPTS} recorded attempts: add [[attempt]] sizing files")
     if not record.rows:
         bad.append(f"{where}: no [[row]] marked out of reach; remove the record or name the row")
     corners = [c.name for c in spec.corners]
@@ -255,8 +252,5 @@ def lines(record: Record, results: dict[str, dict[str, Figures]], spec: Spec) ->
     return out
 
 
-def load_results(path: Path) -> tuple[dict[str, dict[str, Figures]], list[str]] | None:
-    if not path.is_file():
-        return None
-    doc = json.loads(path.read_text())
-    return results_from_json(doc), list(doc.get("failures", []))
+def load_results(path: Path) -> dict[str, dict[str, Figures]] | None:
+    return results_from_json(json.loads(path.read_text())) if path.is_file() else None

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .spec import Row
+from .spec import Row, gate_op
 
 # Frequencies are compared to window edges with this relative slack, so that a
 # sample written as 4.9e9 by ngspice counts as inside a 4.9 GHz window.
@@ -58,8 +58,7 @@ class Verdict:
 
 def limit_text(gate) -> str:
     """A gate as printed, from a Row or a Verdict (kind, strict, limit): ">= 15", "< 1"."""
-    op = {"min": ">=", "max": "<=", "window_min": ">=", "window_max": "<=", "zero": "=="}[gate.kind]
-    return f"{op[0] if gate.strict and op != '==' else op} {gate.limit:g}"
+    return f"{gate_op(gate.kind, gate.strict)} {gate.limit:g}"
 
 
 def holds(kind: str, value: float | None, limit: float, strict: bool) -> bool:

@@ -205,7 +205,7 @@ def out_of_reach(inv: Inventory, spec: Spec, root: Path, repo: Path, problems: l
                             f"are not simulated ({inv.reach.shown_by.format(key=key)}); run "
                             f"`python -m heron attempts {key}`")
             continue
-        bad = at.check(rec, got[0], spec, inv.ratchet.tolerance)
+        bad = at.check(rec, got, spec, inv.ratchet.tolerance)
         if bad:
             problems += bad
             continue

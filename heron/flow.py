@@ -237,7 +237,7 @@ def attempts(key: str, s: Spec, p: BuildPaths) -> tuple[object, dict, list[str]]
     cls, _ = BLOCKS[key]
     results = at.simulate(cls, rec, s, p.root / "attempts")
     failures = at.check(rec, results, s, inventory().ratchet.tolerance)
-    p.attempts.write_text(json.dumps(at.results_to_json(rec, results, failures), indent=2) + "\n")
+    p.attempts.write_text(json.dumps(at.results_to_json(rec, results), indent=2) + "\n")
     return rec, results, failures
 
 
@@ -349,8 +349,8 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
         if got is None:
             failures.append(f"{p.attempts} missing: run `python -m heron attempts {key}`")
         else:
-            lines.extend(at.lines(rec, got[0], s))
-            failures += at.check(rec, got[0], s, inventory().ratchet.tolerance)
+            lines.extend(at.lines(rec, got, s))
+            failures += at.check(rec, got, s, inventory().ratchet.tolerance)
     reach = {r.row for r in rec.rows} if rec is not None else set()
     missed = [(view, corner, v) for view, corner, v in vs if v.binding and not v.passed]
     say(f"== {b.name}: {len(missed)} binding figure(s) not met, {sum(v.row in reach for _, _, v in missed)} "

@@ -24,7 +24,7 @@ from .devices import CapSize, DiodeSize, MosSize, ResSize, SpiralSize
 from .equations import (A_GRID, REAR_NF_DB, ChoicesA, GridPoint, HandDesign, Unbuildable, choose_a, size_a,
                         size_b, size_c, stack_gm_id, system_nf_db)
 from .gmid import GmIdTables
-from .spec import Row, Spec
+from .spec import Row, Spec, gate_op
 
 # The slew-plus-settling wake-up model reads C's simulated wake-up short (the
 # report prints both): the wake-up design target is this many times the worst
@@ -50,7 +50,7 @@ class Distance:
     row: str
     unit: str
     figure: float
-    sense: str             # "min": the figure is a minimum; "max": a maximum
+    kind: str              # the row's gate kind (heron.spec.KINDS)
     strict: bool
     per_block: tuple[TopologyRow, ...]
 
@@ -78,7 +78,7 @@ def distances(spec: Spec, designs: tuple[HandDesign, ...]) -> tuple[Distance, ..
             tt, worst, corner = _worst(d, row)
             per.append(TopologyRow(d.block, tt, worst, corner, margin(row, tt), margin(row, worst),
                                    holds(row.kind, worst, row.limit, row.strict) and power_ok[d.block]))
-        out.append(Distance(row.name, row.unit, row.limit, row.sense, row.strict, tuple(per)))
+        out.append(Distance(row.name, row.unit, row.limit, row.kind, row.strict, tuple(per)))
     return tuple(out)
 
 
@@ -127,8 +127,7 @@ def _f(row: str, v: float | None) -> str:
 
 
 def _gate(d: Distance) -> str:
-    op = (">" if d.strict else ">=") if d.sense == "min" else ("<" if d.strict else "<=")
-    return f"{op} {d.figure:g} {d.unit}".rstrip()
+    return f"{gate_op(d.kind, d.strict)} {d.figure:g} {d.unit}".rstrip()
 
 
 def report(spec: Spec, designs: tuple[HandDesign, ...], dist: tuple[Distance, ...],

@@ -444,12 +444,17 @@ def _montecarlo(tbl: dict, where: str) -> MonteCarlo:
     return MonteCarlo(seed, n, tuple(kinds), tuple(ci))
 
 
+def gate_op(kind: str, strict: bool) -> str:
+    """The comparison a gate of this kind makes, as printed: ">=", ">", "<=", "<", "=="."""
+    op = {"min": ">=", "max": "<=", "window_min": ">=", "window_max": "<=", "zero": "=="}[kind]
+    return op[0] if strict and op != "==" else op
+
+
 def _as_specified(r: TableRow) -> str:
     """A row as the specification writes it: "s21_db >= 15 dB", "k_min > 1"."""
     if r.figure is None:
         return f"{r.name}, named without a figure"
-    op = {"min": ">", "max": "<"}[r.kind.split("_")[-1]] + ("" if r.strict else "=")
-    return f"the specification's {r.name} {op} {r.figure:g}{' ' + r.unit if r.unit else ''}"
+    return f"the specification's {r.name} {gate_op(r.kind, r.strict)} {r.figure:g}{' ' + r.unit if r.unit else ''}"
 
 
 _KIND_WORDS = {"min": "a minimum", "max": "a maximum", "window_min": "a minimum over a window",

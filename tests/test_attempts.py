@@ -56,7 +56,7 @@ def test_a_good_record_holds():
 
 
 @pytest.mark.parametrize("case,words", [
-    ("two_attempts.toml", ["2 design attempt(s)", "3 recorded attempts"]),
+    ("two_attempts.toml", ["s21_db", "2 attempt(s) count (gain, nf)", "3 recorded attempts"]),
     ("no_analysis.toml", ["s21_db", "analysis is missing"]),
     ("analysis_without_numbers.toml", ["s21_db", "no numbers"]),
     ("best_not_best.toml", ["s21_db", "best = 8 dB", "is 9 dB (gain"]),
@@ -122,7 +122,7 @@ def _repo_with(tmp_path: Path, case: str, results: dict) -> tuple[Path, Path]:
     rec.write_text((REACH / case).read_text())
     out = root / INV.reach.shown_by.format(key="c")
     out.parent.mkdir(parents=True)
-    out.write_text(json.dumps(at.results_to_json(at.load_record(rec, S), results, [])))
+    out.write_text(json.dumps(at.results_to_json(at.load_record(rec, S), results)))
     return repo, root
 
 
@@ -132,7 +132,7 @@ def test_the_misses_list_marks_a_row_out_of_reach_only_while_its_record_holds(tm
     assert out_of_reach(INV, S, root, repo, problems) == {"lna_c": frozenset({"s21_db"})} and problems == []
     repo, root = _repo_with(tmp_path / "b", "two_attempts.toml", _results())
     assert out_of_reach(INV, S, root, repo, problems) == {}
-    assert any("2 design attempt(s)" in p for p in problems)
+    assert any("2 attempt(s) count" in p for p in problems)
     # a record without its attempts simulated is a problem, and marks nothing
     problems = []
     (root / INV.reach.shown_by.format(key="c")).unlink()
@@ -151,7 +151,7 @@ def test_committed_records_hold():
         assert rec.block == bname and len(rec.attempts) >= at.MIN_ATTEMPTS
         got = at.load_results(ROOT / INV.reach.shown_by.format(key=key))
         assert got is not None, f"run `python -m heron attempts {key}` (make does)"
-        assert at.check(rec, got[0], S, TOL) == []
+        assert at.check(rec, got, S, TOL) == []
         for a in rec.attempts:                                   # each attempt is a sizing of the block
             cls, _ = flow.BLOCKS[key]
             assert cls.from_file(a.sizing).name == bname

@@ -247,8 +247,11 @@ FIXED_BY_SPECIFICATION = {"supply max", "supply min", "z0 min", "z0 max", "stabi
                           "stability window high"}
 
 
-@pytest.mark.parametrize("find,inside,past,words", [e[1:] for e in SPEC_EDGES if e[0] in FIXED_BY_SPECIFICATION],
-                         ids=[e[0] for e in SPEC_EDGES if e[0] in FIXED_BY_SPECIFICATION])
+SPEC_FIXED = [e for e in SPEC_EDGES if e[0] in FIXED_BY_SPECIFICATION]
+SPEC_FREE = [e for e in SPEC_EDGES if e[0] not in FIXED_BY_SPECIFICATION]
+
+
+@pytest.mark.parametrize("find,inside,past,words", [e[1:] for e in SPEC_FIXED], ids=[e[0] for e in SPEC_FIXED])
 def test_a_condition_the_specification_fixes_is_ranged_then_held(tmp_path, find, inside, past, words):
     text = SPEC.read_text()
     assert find in text, f"{find!r} no longer in spec.toml"
@@ -259,8 +262,7 @@ def test_a_condition_the_specification_fixes_is_ranged_then_held(tmp_path, find,
     _refused(lambda: load_spec(p), p, words)
 
 
-@pytest.mark.parametrize("find,inside,past,words", [e[1:] for e in SPEC_EDGES if e[0] not in FIXED_BY_SPECIFICATION],
-                         ids=[e[0] for e in SPEC_EDGES if e[0] not in FIXED_BY_SPECIFICATION])
+@pytest.mark.parametrize("find,inside,past,words", [e[1:] for e in SPEC_FREE], ids=[e[0] for e in SPEC_FREE])
 def test_condition_just_inside_its_range_loads_and_just_past_stops(tmp_path, find, inside, past, words):
     text = SPEC.read_text()
     assert find in text, f"{find!r} no longer in spec.toml"
