@@ -1,11 +1,16 @@
 # heron-reuse: build, characterise and sign off every block.
-#   make all    netlists, GDS, DRC, LVS, extraction, benches at every corner, check,
+#   make all    netlists, GDS, DRC, LVS, extraction, the corner box searched (sp and op
+#               at its vertices, schematic), every bench of both views at the box's
+#               worst cells and the typical, check,
 #               gm/ID tables, the first milestone's hand analysis (printed) and the
 #               spirals' own sign-off (make spirals)
 #   make test   all + planted faults + the misses-list check + pytest (what CI runs)
 #   make misses write MISSES.md from the whole build (then review and commit it)
 #   make mc     fixed-seed Monte Carlo, MC_N (60) samples of every kind on both views
 #               (build/<block>/mc_full.json; CI's short run is build/<block>/mc.json)
+#   make box    the whole corner box (all 405 cells) of every block and its attempts, and
+#               the enable step swept over every cell: writes docs/corner_box.md, the
+#               report that CI's search of the vertices rests on (review and commit it)
 # Every step is `python -m heron STEP BLOCK`; outputs go to build/<block>/ only.
 
 export PDK := ihp-sg13g2
@@ -20,7 +25,7 @@ SPIRAL_KEYS := a
 
 SRC := $(wildcard heron/*.py heron/*/*.py) spec/spec.toml
 
-.PHONY: all test check faults misses misscheck milestone venv clean gmid hand spirals mc $(BLOCKS)
+.PHONY: all test check faults misses misscheck milestone venv clean gmid hand spirals mc box $(BLOCKS)
 .DELETE_ON_ERROR:
 
 all: $(BLOCKS) hand spirals
@@ -47,8 +52,17 @@ build/$(1)/lvs.json: build/$(1)/$(NAME_$(1)).gds build/$(1)/$(NAME_$(1)).cdl
 build/$(1)/$(NAME_$(1)).pex.spice: build/$(1)/$(NAME_$(1)).gds
 	$(PY) -m heron pex $(1)
 
-build/$(1)/figures.json: build/$(1)/$(NAME_$(1)).spice build/$(1)/$(NAME_$(1)).pex.spice
+# the corner box searched (spec [box] search: sp and op, schematic): per row its worst
+# cell, value and failing count, and the cells every bench then runs at
+build/$(1)/box.json: build/$(1)/$(NAME_$(1)).spice
+	$(PY) -m heron box $(1)
+
+build/$(1)/figures.json: build/$(1)/box.json build/$(1)/$(NAME_$(1)).spice build/$(1)/$(NAME_$(1)).pex.spice
 	$(PY) -m heron sim $(1)
+
+# the whole box, every cell, and the enable step swept over it (make box)
+build/$(1)/box_full.json: build/$(1)/$(NAME_$(1)).spice $(wildcard spec/attempts/$(1)/*.toml)
+	$(PY) -m heron box $(1) --all
 
 build/$(1)/faults.json: build/$(1)/figures.json
 	$(PY) -m heron faults $(1)
@@ -69,6 +83,9 @@ endef
 $(foreach b,$(BLOCKS),$(eval $(call BLOCK_RULES,$(b))))
 
 faults: $(foreach b,$(BLOCKS),build/$(b)/faults.json)
+
+box: $(foreach b,$(BLOCKS),build/$(b)/box_full.json)
+	$(PY) -m heron boxreport
 
 # More Monte Carlo than CI runs: MC_N samples of every kind (mismatch and process) on
 # both views, printed and written to build/<block>/mc_full.json (make mc MC_N=200)

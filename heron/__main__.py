@@ -10,6 +10,10 @@ spirals KEY` signs off the spirals of design KEY on their own (build/KEY/spirals
 sample count of its CI kinds); `--samples N --kinds all --out FILE` runs more (make mc).
 `python -m heron attempts KEY` re-simulates the design attempts of the block's
 out-of-reach record (spec/attempts/KEY/record.toml) and holds the record to them.
+`python -m heron box KEY` searches the corner box (build/KEY/box.json: the cells
+of spec [box] search); `--all` searches all of it and sweeps the enable step over
+every cell (build/KEY/box_full.json, make box), and `python -m heron boxreport`
+writes docs/corner_box.md from every block's box_full.json.
 """
 from __future__ import annotations
 
@@ -24,7 +28,8 @@ from .units import InputError
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="heron", description=__doc__)
     ap.add_argument("step", choices=["netlist", "gds", "drc", "lvs", "pex", "sim", "check", "misses",
-                                     "faults", "gmid", "hand", "spirals", "mc", "attempts"])
+                                     "faults", "gmid", "hand", "spirals", "mc", "attempts", "box",
+                                     "boxreport"])
     ap.add_argument("block", nargs="*", help="block key(s): " + ", ".join(flow.BLOCKS)
                     + " (every step but gmid needs one)")
     ap.add_argument("--short", action="store_true", help="gmid: 40 mV VGS step instead of 20 mV (CI)")
@@ -37,7 +42,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--kinds", default=None,
                     help="mc: comma-separated kinds, or all (default: the spec's ci_kinds)")
     ap.add_argument("--out", default=None, help="mc: the record to write (default: build/KEY/mc.json)")
+    ap.add_argument("--all", action="store_true", dest="everything",
+                    help="box: every cell of the box and the enable step swept over it (build/KEY/box_full.json)")
     a = ap.parse_args(argv)
+    if a.everything and a.step != "box":
+        ap.error("--all applies to step box only")
     if a.check and a.step != "misses":
         ap.error("--check applies to step misses only")
     if a.step != "mc" and (a.samples is not None or a.kinds is not None or a.out is not None):
@@ -54,6 +63,10 @@ def main(argv: list[str] | None = None) -> int:
         if a.block:
             ap.error("step hand takes no block key")
         return _hand()
+    if a.step == "boxreport":
+        if a.block:
+            ap.error("step boxreport takes no block key: it reports every block's box_full.json")
+        return _boxreport()
     if a.step == "spirals":
         if len(a.block) != 1:
             ap.error("step spirals takes one design key with spirals in spec/sizing_KEY.toml, e.g. a")
@@ -93,6 +106,8 @@ def main(argv: list[str] | None = None) -> int:
                 status |= _mc(b, p, a.samples, a.kinds, a.out)
             elif a.step == "attempts":
                 status |= _attempts(key, b, p)
+            elif a.step == "box":
+                status |= _box(key, b, p, a.everything)
             elif a.step == "faults":
                 from .faults import run_all
                 for r in run_all(key):
@@ -155,12 +170,42 @@ def _attempts(key: str, b, p) -> int:
     s = flow.spec()
     rec, results, failures = flow.attempts(key, s, p)
     print(f"== {b.name}: out-of-reach record {rec.path}: {len(rec.attempts)} attempts at schematic level, "
-          f"every corner ({p.attempts.relative_to(flow.ROOT)}) ==")
+          f"over the box's search ({p.attempts.relative_to(flow.ROOT)}) ==")
     print("\n".join(lines(rec, results, s)))
     for f in failures:
         print(f"FAIL: {f}")
     print(f"{b.name} out-of-reach record: {'holds' if not failures else 'FAIL'}")
     return 1 if failures else 0
+
+
+def _box(key: str, b, p, everything: bool) -> int:
+    """The corner box of one block (heron/box.py): CI's search, or (--all) every cell and
+    the enable step swept over them (heron/box_report.py)."""
+    s = flow.spec()
+    if everything:
+        from . import box_report
+        doc = box_report.full(key, s)
+        print(f"== {b.name}: the whole corner box, {len(doc['figures'])} cells, and the enable step over "
+              f"every cell ({box_report.full_path(key).relative_to(flow.ROOT)}) ==")
+        print("\n".join(box_report.block_lines(s, doc)))
+        return 0
+    from .box import lines
+    doc = flow.box_search(b, s, p)
+    print(f"== {b.name}: the corner box, {len(doc['figures'])} of {len(s.box.cells())} cells ({doc['search']}; "
+          f"sp and op, schematic) -> {p.box.relative_to(flow.ROOT)} ==")
+    print("\n".join(lines(s, doc)))
+    return 0
+
+
+def _boxreport() -> int:
+    from . import box_report
+    try:
+        path = box_report.write_report()
+    except (InputError, NoKit, FileNotFoundError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(f"wrote {path.relative_to(flow.ROOT)} (review and commit it)")
+    return 0
 
 
 def _spirals(key: str) -> int:

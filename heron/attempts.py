@@ -6,20 +6,21 @@ spec/attempts/<key>/record.toml, that holds:
 * the analysis of each such row: the mechanism, with numbers;
 * design attempts, each a sizing file of the block in the same folder, each
   holding the record's `held` rows (the constraint every claim is made under,
-  e.g. the power row) at every corner;
-* per row, the rows an attempt must also hold at every corner for its figure of
+  e.g. the power row) at every cell of the corner box;
+* per row, the rows an attempt must also hold at every cell for its figure of
   this row to count (`holding`: NF out of reach while the match and stability
   hold; an attempt that buys NF by giving up the match does not disprove it),
   and three or more attempts that count;
 * each row's best figure: the best, over the attempts that count, of the
-  attempt's worst corner, and the attempt that gives it.
+  attempt's worst cell, and the attempt that gives it.
 
-CI re-simulates every attempt at schematic level at every corner (sp, noise, op
-and the enable step: every binding row; `python -m heron attempts KEY` writes
-build/<key>/attempts.json) and `check()` holds the record to those figures: it
+CI re-simulates every attempt over the corner box as it searches a block's
+(heron/box.py: sp and op at every cell of spec [box] search, schematic; the
+enable step at the cell its proxy names), `python -m heron attempts KEY` writing
+build/<key>/attempts.json, and `check()` holds the record to those figures: it
 fails when a row lacks its analysis, has fewer than three attempts that count,
 names a best figure that is not the best of them, or when an attempt that counts
-meets the row at every corner (then the row is not out of reach: size the block
+meets the row at every cell (then the row is not out of reach: size the block
 so).
 The misses list (heron/deliverables.py) shows such a row as "out of reach"
 rather than "miss" only while the record holds.
@@ -39,8 +40,9 @@ from .units import InputError, parse_quantity, read_toml
 RECORD = "record.toml"
 MIN_ATTEMPTS = 3
 MIN_NUMBERS = 3          # an analysis "with numbers": at least this many figures in its text
-#: the benches an attempt runs: every binding row (no two-tone: IIP3 is a stretch row)
-ATTEMPT_BENCHES = ("sp", "noise", "op", "wakeup")
+#: the benches an attempt runs: the box's sp and op at every cell, the enable step at the
+#: cell its proxy names (every binding row; no two-tone: IIP3 is a stretch row)
+ATTEMPT_BENCHES = ("sp", "op", "wakeup")
 VIEW = "schematic"
 
 
@@ -55,9 +57,9 @@ class Attempt:
 class ReachRow:
     row: str
     analysis: str
-    best: float          # the best figure over the attempts that count (worst corner of each)
+    best: float          # the best figure over the attempts that count (worst cell of each)
     best_attempt: str
-    holding: tuple[str, ...] = ()   # rows an attempt must hold at every corner to count for this one
+    holding: tuple[str, ...] = ()   # rows an attempt must hold at every cell to count for this one
 
 
 @dataclass(frozen=True)
@@ -132,27 +134,47 @@ def load_record(path: str | Path, spec: Spec) -> Record:
 
 # ---- the attempts simulated ---------------------------------------------------------
 
-def worst(spec: Spec, row: str, per_corner: dict[str, Figures]) -> float | None:
-    """An attempt's figure for a row: its worst corner (None when a corner has no figure)."""
-    r = spec.row(row)
-    vals = [per_corner[c.name].value(row) for c in spec.corners]
-    if any(v is None for v in vals):
+@dataclass(frozen=True)
+class AttemptFigures:
+    """One attempt over the box: every cell's sp and op rows, and the enable step's figure
+    at the cell the proxy names (wakeup_cell)."""
+    cells: dict[str, Figures]
+    wakeup_cell: str
+
+    def values(self, row: str) -> list[tuple[str, float | None]]:
+        """(cell, value) of a row at every cell it was measured at."""
+        if row == "wakeup_ns":
+            f = self.cells.get(self.wakeup_cell)    # missing: check() says the attempt is not simulated
+            return [(self.wakeup_cell, None if f is None else f.wakeup_ns)]
+        return [(c, f.value(row)) for c, f in self.cells.items()]
+
+
+def worst(spec: Spec, row: str, per: AttemptFigures) -> tuple[str, float] | None:
+    """An attempt's figure for a row: (its worst cell, the value there); None when a cell
+    has no figure."""
+    vals = per.values(row)
+    if not vals or any(v is None or v != v for _, v in vals):
         return None
-    return min(vals) if r.sense == "min" else max(vals)
+    pick = min if spec.row(row).sense == "min" else max
+    return pick(vals, key=lambda x: x[1])
 
 
-def best_of(spec: Spec, row: str, results: dict[str, dict[str, Figures]]) -> tuple[str, float] | None:
-    """(attempt, figure): the best over the attempts of each one's worst corner."""
+def best_of(spec: Spec, row: str, results: dict[str, AttemptFigures]) -> tuple[str, float] | None:
+    """(attempt, figure): the best over the attempts of each one's worst cell."""
     got = [(a, worst(spec, row, per)) for a, per in results.items()]
-    got = [(a, v) for a, v in got if v is not None]
+    got = [(a, w[1]) for a, w in got if w is not None]
     if not got:
         return None
     pick = max if spec.row(row).sense == "min" else min
     return pick(got, key=lambda x: x[1])
 
 
-def simulate(cls, record: Record, spec: Spec, root: Path) -> dict[str, dict[str, Figures]]:
-    """Every attempt at schematic level at every corner: attempt -> corner -> Figures."""
+def simulate(cls, record: Record, spec: Spec, root: Path) -> dict[str, AttemptFigures]:
+    """Every attempt over the box at schematic level: the search's sp and op at every cell
+    of spec [box] search, then the enable step at the cell the proxy names."""
+    from dataclasses import replace
+    from . import box as bx
+    from .devices import Cap
     from .simulate import simulate_view
     out = {}
     for a in record.attempts:
@@ -160,22 +182,35 @@ def simulate(cls, record: Record, spec: Spec, root: Path) -> dict[str, dict[str,
             raise InputError(f"{record.path} attempt {a.name}: sizing file {a.sizing} not found beside the "
                              f"record; add it or drop the attempt")
         b = cls.from_file(a.sizing)
-        got = simulate_view(b.name, VIEW, b.spice(), spec, root / a.name, which=ATTEMPT_BENCHES)
-        out[a.name] = {c: m.figures for c, m in got.items()}
+        caps = tuple(d for d in b.devices() if isinstance(d, Cap))
+        got = bx.search(b.name, b.spice(), spec, spec.box.searched(), caps, b.ports, root / a.name / "box")
+        cells = {c: r.figures for c, r in got.items()}
+        wake = next(w for w in bx.worst_of(spec, got) if w.by_proxy).cell
+        m = simulate_view(b.name, VIEW, b.spice(), spec, root / a.name, (spec.box.cell(wake),),
+                          which=("sp", "noise", "op", "wakeup"))[wake]
+        cells[wake] = replace(cells[wake], wakeup_ns=m.figures.wakeup_ns)
+        out[a.name] = AttemptFigures(cells, wake)
     return out
 
 
-def results_to_json(record: Record, results: dict[str, dict[str, Figures]]) -> dict:
+def results_to_json(record: Record, results: dict[str, AttemptFigures]) -> dict:
     """The attempts' figures; the record is held to them where they are read (check())."""
     return {"record": record.path, "view": VIEW, "benches": list(ATTEMPT_BENCHES),
-            "attempts": {a: {c: f.as_dict() for c, f in per.items()} for a, per in results.items()}}
+            "attempts": {a: {"wakeup_cell": per.wakeup_cell, "cells": {c: f.as_dict() for c, f in per.cells.items()}}
+                         for a, per in results.items()}}
 
 
-def results_from_json(doc: dict) -> dict[str, dict[str, Figures]]:
-    return {a: {c: Figures.from_dict(f) for c, f in per.items()} for a, per in doc.get("attempts", {}).items()}
+def results_from_json(doc: dict, where: str = "attempts.json") -> dict[str, AttemptFigures]:
+    out = {}
+    for a, per in doc.get("attempts", {}).items():
+        if not isinstance(per, dict) or "cells" not in per or "wakeup_cell" not in per:
+            raise InputError(f"{where}: attempt {a} has no figures per cell of the box (written before the "
+                             f"corner box); re-run `python -m heron attempts KEY`")
+        out[a] = AttemptFigures({c: Figures.from_dict(f) for c, f in per["cells"].items()}, per["wakeup_cell"])
+    return out
 
 
-def check(record: Record, results: dict[str, dict[str, Figures]], spec: Spec, tolerance) -> list[str]:
+def check(record: Record, results: dict[str, AttemptFigures], spec: Spec, tolerance) -> list[str]:
     """Everything wrong with a record against its attempts' figures ([] when it holds).
 
     tolerance(unit, value) -> how far a recorded best may sit from the attempts' best
@@ -184,25 +219,29 @@ def check(record: Record, results: dict[str, dict[str, Figures]], spec: Spec, to
     where = record.path
     if not record.rows:
         bad.append(f"{where}: no [[row]] marked out of reach; remove the record or name the row")
-    corners = [c.name for c in spec.corners]
+    cells = [c.name for c in spec.box.searched()]
+
+    def whole(per: AttemptFigures | None) -> bool:
+        return per is not None and all(c in per.cells for c in cells) and per.wakeup_cell in per.cells
+
     for a in record.attempts:
         per = results.get(a.name)
-        if per is None or any(c not in per for c in corners):
-            bad.append(f"{where} attempt {a.name}: not simulated at every corner ({', '.join(corners)}); "
-                       f"run `python -m heron attempts {Path(where).parent.name}`")
+        if not whole(per):
+            bad.append(f"{where} attempt {a.name}: not simulated at every cell of the box's search "
+                       f"({len(cells)} cells, spec [box] search = {spec.box.search!r}); run "
+                       f"`python -m heron attempts {Path(where).parent.name}`")
             continue
         for h in record.held:
             r = spec.row(h)
-            for c in corners:
-                if not holds(r.kind, per[c].value(h), r.limit, r.strict):
-                    bad.append(f"{where} attempt {a.name}: {h} = {per[c].value(h)} at {c} breaks the row the "
-                               f"record holds every attempt to (held); re-size the attempt within it")
-    complete = {a: per for a, per in results.items()
-                if a in {x.name for x in record.attempts} and all(c in per for c in corners)}
+            for c, v in per.values(h):
+                if not holds(r.kind, v, r.limit, r.strict):
+                    bad.append(f"{where} attempt {a.name}: {h} = {v} at {c} breaks the row the record holds "
+                               f"every attempt to (held); re-size the attempt within it")
+    complete = {a: per for a, per in results.items() if a in {x.name for x in record.attempts} and whole(per)}
 
-    def holds_everywhere(per: dict[str, Figures], row: str) -> bool:
+    def holds_everywhere(per: AttemptFigures, row: str) -> bool:
         r = spec.row(row)
-        return all(holds(r.kind, per[c].value(row), r.limit, r.strict) for c in corners)
+        return all(holds(r.kind, v, r.limit, r.strict) for _, v in per.values(row))
 
     for rr in record.rows:
         w = f"{where} [[row]] {rr.row}"
@@ -217,40 +256,40 @@ def check(record: Record, results: dict[str, dict[str, Figures]], spec: Spec, to
                        f"out of reach only after {MIN_ATTEMPTS} recorded attempts that count: add attempts")
         for a, per in counting.items():
             if holds_everywhere(per, rr.row):
-                bad.append(f"{w}: attempt {a} meets {rr.row} at every corner, so the row is not out of "
+                bad.append(f"{w}: attempt {a} meets {rr.row} at every cell, so the row is not out of "
                            f"reach: size the block so and drop the row from the record")
         best = best_of(spec, rr.row, counting)
         if best is None:
-            bad.append(f"{w}: no attempt that counts has a figure at every corner; its best cannot be checked")
+            bad.append(f"{w}: no attempt that counts has a figure at every cell; its best cannot be checked")
             continue
         name, value = best
         if abs(rr.best - value) > tolerance(r.unit, value) or rr.best_attempt != name:
             bad.append(f"{w}: best = {rr.best:g} {r.unit} ({rr.best_attempt}), but the best of the attempts "
-                       f"that count is {value:.4g} {r.unit} ({name}, its worst corner); write best = "
+                       f"that count is {value:.4g} {r.unit} ({name}, its worst cell); write best = "
                        f"\"{value:.3g} {r.unit}\", best_attempt = \"{name}\"")
     return bad
 
 
-def lines(record: Record, results: dict[str, dict[str, Figures]], spec: Spec) -> list[str]:
-    """The attempts' figures as printed: one line per attempt and corner, then each row's best."""
+def lines(record: Record, results: dict[str, AttemptFigures], spec: Spec) -> list[str]:
+    """The attempts' figures as printed: per attempt each binding row's worst over the box
+    and the cell it sits at, then each row's best."""
     rows = [r for r in spec.binding_rows]
     w = max([len("attempt")] + [len(a.name) for a in record.attempts])
-    head = f"   {'attempt':<{w}} {'corner':<8} " + " ".join(f"{r.name:>10}" for r in rows)
-    out = [head]
+    out = [f"   {'attempt':<{w}} " + " ".join(f"{r.name:>10}" for r in rows) + "   (worst over the box's search)"]
     for a in record.attempts:
-        for c in spec.corners:
-            f = results.get(a.name, {}).get(c.name)
-            cells = " ".join(f"{'none' if f is None or f.value(r.name) is None else format(f.value(r.name), '.4g'):>10}"
-                             for r in rows)
-            out.append(f"   {a.name:<{w}} {c.name:<8} {cells}")
+        per = results.get(a.name)
+        ws = [None if per is None else worst(spec, r.name, per) for r in rows]
+        out.append(f"   {a.name:<{w}} " + " ".join(f"{'none' if x is None else format(x[1], '.4g'):>10}" for x in ws))
+        out.append(f"   {'':<{w}} worst cells: " + ", ".join(f"{r.name} {'-' if x is None else x[0]}"
+                                                          for r, x in zip(rows, ws)))
     out.append("   (none: no figure; a wake-up not settled within the bench's window misses its row)")
     for rr in record.rows:
         r = spec.row(rr.row)
         held = f", with {', '.join(rr.holding)} held" if rr.holding else ""
-        out.append(f"   out of reach: {rr.row} best {rr.best:g} {r.unit} ({rr.best_attempt}, its worst corner{held}) "
+        out.append(f"   out of reach: {rr.row} best {rr.best:g} {r.unit} ({rr.best_attempt}, its worst cell{held}) "
                    f"against the specification's {r.limit:g} {r.unit}")
     return out
 
 
-def load_results(path: Path) -> dict[str, dict[str, Figures]] | None:
-    return results_from_json(json.loads(path.read_text())) if path.is_file() else None
+def load_results(path: Path) -> dict[str, AttemptFigures] | None:
+    return results_from_json(json.loads(path.read_text()), str(path)) if path.is_file() else None

@@ -103,7 +103,9 @@ wrdata noise.txt inoise_spectrum onoise_spectrum
 
 
 def op_deck(s: BenchSetup) -> Deck:
-    """Supply current with enable high (DC power) and with enable low (off state).
+    """Supply current with enable high (DC power) and with enable low (off state), and
+    every node voltage of both states (op_on.raw, op_off.raw: the charge the enable
+    moves onto the block's capacitors, heron/box.py's wake-up proxy).
 
     Without rshunt: its 1 Tohm per node would add its own current to the off state.
     """
@@ -111,18 +113,21 @@ def op_deck(s: BenchSetup) -> Deck:
 Rs rfin 0 {s.z0_ohm:g}
 RL rfout 0 {s.z0_ohm:g}
 {_CONTROL}
+set filetype=ascii
 op
 let idd_on = -i(vdd)
 let ien_on = -i(ven)
 wrdata op_on.txt idd_on ien_on
+write op_on.raw all
 alter @ven[dc] = 0
 op
 let idd_off = -i(vdd)
 wrdata op_off.txt idd_off
+write op_off.raw all
 .endc
 .end
 """
-    return Deck("op", text, ("op_on.txt", "op_off.txt"))
+    return Deck("op", text, ("op_on.txt", "op_off.txt", "op_on.raw", "op_off.raw"))
 
 
 def tone_amplitude_v(power_dbm: float, z0_ohm: float) -> float:

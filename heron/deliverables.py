@@ -22,7 +22,7 @@ from .figures import Figures
 from .spec import Spec
 from .units import InputError, read_toml
 
-KINDS = ("rows", "view", "iip3", "mc", "fault", "file", "drc", "lvs")
+KINDS = ("rows", "view", "iip3", "mc", "fault", "file", "drc", "lvs", "box")
 SECTIONS = ("release", "next")
 VIEWS = ("schematic", "extracted")
 #: the specification: "20 to 60 fixed-seed Monte Carlo runs, more via make mc"
@@ -82,7 +82,7 @@ class Entry:
     section: str
     block: str                 # block name, "-" for a project-wide item
     view: str                  # "-" where views do not apply
-    corner: str                # "-" where corners do not apply
+    corner: str                # the box cell; "-" where cells do not apply
     item: str                  # row name or item label
     state: str                 # "miss" | "out of reach" | "not built"
     value: float | None = None  # "miss", "out of reach": the measured figure (None: no figure)
@@ -223,7 +223,6 @@ def status(inv: Inventory, spec: Spec, root: Path, repo: Path | None = None) -> 
     repo = root if repo is None else repo
     entries: list[Entry] = []
     problems: list[str] = []
-    corners = [c.name for c in spec.corners]
     reach_cache: dict[str, frozenset[str]] = {}
 
     def reach(bname: str) -> frozenset[str]:
@@ -238,7 +237,7 @@ def status(inv: Inventory, spec: Spec, root: Path, repo: Path | None = None) -> 
             for view in it.views or ("",):
                 out = it.shown_by.format(key=key, name=bname, view=view)
                 vname = view or "-"
-                built = _item(it, spec, root, out, bname, vname, corners, entries, problems, reach)
+                built = _item(it, spec, root, out, bname, vname, entries, problems, reach)
                 if built and not (repo / it.held_by).is_file():
                     problems.append(f"{bname} {vname} {it.label}: built ({out}) but its check "
                                     f"{it.held_by} is missing; write the check or fix held_by "
@@ -261,8 +260,12 @@ def signoff_failure(kind: str, rec: dict) -> str | None:
     return None
 
 
+#: the cell column of a block's rows before its box has named the cells to verify
+UNSEARCHED = "worst cells"
+
+
 def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
-          corners: list[str], entries: list[Entry], problems: list[str],
+          entries: list[Entry], problems: list[str],
           reach=lambda bname: frozenset()) -> bool:
     """Append this item's entries; True when something of it is built."""
     def unbuilt(corner: str = "-", item: str | None = None, limit: str = "", figure: str = "") -> None:
@@ -279,6 +282,14 @@ def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
             return False
         return True
 
+    if it.kind == "box":
+        from . import box as bx
+        doc = _load(root / out)
+        if not isinstance(doc, dict):
+            unbuilt()
+            return False
+        problems.extend(f"{bname}: {x}" for x in bx.problems(spec, doc, out))
+        return True
     if it.kind == "file":
         if (root / out).is_file():
             if out.endswith(".json"):
@@ -319,18 +330,24 @@ def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
                                          limit=limit_text(r), specification=_figure_text(r)))
         return True
     figs = _load(root / out)
+    # the cells the benches ran at: the box's verification cells (heron/box.py), as figures.json names them
+    corners = (figs or {}).get("cells") or []
     per_corner = (figs or {}).get("views", {}).get(view, {})
     if it.kind == "view":
-        if all(c in per_corner for c in corners):
+        if corners and all(c in per_corner for c in corners):
             return True
         unbuilt()
         return False
     if it.kind == "iip3":
-        if per_corner and all(per_corner.get(c, {}).get("iip3_dbm") is not None for c in corners):
+        if corners and all(per_corner.get(c, {}).get("iip3_dbm") is not None for c in corners):
             return True
         unbuilt()
         return False
-    # rows: every binding row at every corner, measured -> met or a miss
+    # rows: every binding row at every verification cell, measured -> met or a miss
+    if not corners:
+        for r in spec.binding_rows:
+            unbuilt(UNSEARCHED, r.name, limit_text(r), _figure_text(r))
+        return False
     built = False
     for c in corners:
         for r in spec.binding_rows:

@@ -136,7 +136,7 @@ def run_fault_on(b, root: Path, f: PlantedFault, healthy_figures: Path | None = 
             if healthy_figures is None or not healthy_figures.is_file():
                 raise RuntimeError(f"fault {f.name}: a spec check needs the healthy block's figures "
                                    f"({healthy_figures}); run the block's sims first")
-            healthy = Figures.from_dict(json.loads(healthy_figures.read_text())["views"]["schematic"]["tt"])
+            healthy = Figures.from_dict(flow.typical(json.loads(healthy_figures.read_text()), s, "schematic"))
             figs = simulate_view(b.name, "schematic", p.spice.read_text(), s, p.runs,
                                  corners=(s.corner("tt"),), which=FAULT_BENCHES)["tt"].figures
             rows = [s.row(arg)] if arg else list(s.binding_rows)

@@ -1,7 +1,9 @@
 """The flow, one step per function, each reading the previous step's files.
 
 spec + sizing -> block object -> netlist, CDL, GDS -> DRC, LVS, extraction
--> benches (schematic and extracted, every corner) -> figures.json -> check.
+-> the corner box searched (sp and op, schematic, every cell) -> box.json
+-> benches (schematic and extracted, at the box's worst cells and the typical)
+-> figures.json -> check.
 The Makefile calls these steps (`python -m heron STEP BLOCK`); each writes
 into build/<block>/ only.
 """
@@ -54,6 +56,8 @@ class BuildPaths:
     def mc(self) -> Path: return self.root / "mc.json"
     @property
     def attempts(self) -> Path: return self.root / "attempts.json"
+    @property
+    def box(self) -> Path: return self.root / "box.json"     # its run folders: box/<cell>/<bench>/
 
 
 def block(key: str):
@@ -187,14 +191,49 @@ def pex(b, gds: Path, run_dir: Path, out: Path) -> Path:
     return out
 
 
+def caps_of(b) -> tuple:
+    from .devices import Cap
+    return tuple(d for d in b.devices() if isinstance(d, Cap))
+
+
+def box_search(b, s: Spec, p: BuildPaths, everything: bool = False, out: Path | None = None) -> dict:
+    """The corner box searched (heron/box.py): sp and op at every cell CI's search names
+    (spec [box] search), or at all of them (`everything`: make box), on the schematic;
+    per row the worst cell, its value and the failing count -> box.json (or `out`)."""
+    from . import box as bx
+    cells = s.box.cells() if everything else s.box.searched()
+    out = out or p.box
+    res = bx.search(b.name, p.spice.read_text(), s, cells, caps_of(b), b.ports, out.with_suffix(""))
+    doc = bx.to_json(b.name, s, "all" if everything else s.box.search, cells, res)
+    out.write_text(json.dumps(doc, indent=2) + "\n")
+    return doc
+
+
+def verification_cells(s: Spec, p: BuildPaths) -> tuple:
+    """The cells every bench runs at: box.json's rows' worst cells and the typical."""
+    from . import box as bx
+    doc = bx.load(p.box)
+    if doc is None:
+        raise RuntimeError(f"{p.box} missing: the cells every bench runs at come from the corner box; run "
+                           f"`python -m heron box KEY` (make does) first")
+    bad = bx.problems(s, doc, str(p.box))
+    if bad:
+        raise RuntimeError("; ".join(bad))
+    return tuple(s.box.cell(n) for n in doc["verify"])
+
+
 def simulate(b, s: Spec, p: BuildPaths, views: tuple[str, ...] = VIEWS) -> dict:
-    """Every bench of both views at every corner -> figures.json: the rows per view and
-    corner ("views"), and the two-tone runs behind each IIP3 ("twotone")."""
+    """Every bench of both views at the box's verification cells -> figures.json: the
+    cells ("cells", as box.json names them), the rows per view and cell ("views"), and
+    the two-tone runs behind each IIP3 ("twotone")."""
+    from .simulate import drop_stale
+    cells = verification_cells(s, p)
     area = area_mm2(p.gds, b.name) if p.gds.is_file() else None
-    out = {"views": {}, "twotone": {}}
+    out = {"cells": [c.name for c in cells], "views": {}, "twotone": {}}
     for view in views:
         net = p.spice if view == "schematic" else p.pex
-        got = simulate_view(b.name, view, net.read_text(), s, p.runs,
+        drop_stale(p.runs / view, {c.name for c in cells})    # a cell no longer worst leaves no result behind
+        got = simulate_view(b.name, view, net.read_text(), s, p.runs, cells,
                             area_mm2=area if view == "extracted" else None)
         out["views"][view] = {c: m.figures.as_dict() for c, m in got.items()}
         out["twotone"][view] = {c: m.twotone.as_dict() for c, m in got.items()}
@@ -202,18 +241,23 @@ def simulate(b, s: Spec, p: BuildPaths, views: tuple[str, ...] = VIEWS) -> dict:
     return out
 
 
+def typical(figs: dict, s: Spec, view: str) -> dict:
+    """The typical cell's figures of one view of a figures.json."""
+    return figs["views"][view][s.box.centre.name]
+
+
 def montecarlo(b, s: Spec, p: BuildPaths, n: int, kinds: tuple[str, ...], out: Path,
                views: tuple[str, ...] = VIEWS) -> dict:
     """Fixed-seed Monte Carlo (heron/montecarlo.py): n samples of every kind on every view,
-    each held against the binding rows with the typical corner of figures.json as the
+    each held against the binding rows with the typical cell of figures.json as the
     nominal; written to `out` (mc.json for CI's short run), run folders beside it."""
     from . import montecarlo as mc
     if not p.figures.is_file():
-        raise RuntimeError(f"{p.figures} missing: the Monte Carlo's nominal is the typical corner of "
+        raise RuntimeError(f"{p.figures} missing: the Monte Carlo's nominal is the typical cell of "
                            f"figures.json; run `make` (sim step) first")
     figs = json.loads(p.figures.read_text())["views"]
     root = out.with_suffix("")
-    doc = {"block": b.name, "corner": "tt", "seed_base": s.montecarlo.seed_base, "kinds": {}}
+    doc = {"block": b.name, "corner": s.box.centre.name, "seed_base": s.montecarlo.seed_base, "kinds": {}}
     for kname in kinds:
         kind = s.montecarlo.kind(kname)
         corner = mc.mc_corner(s, kind)
@@ -221,8 +265,8 @@ def montecarlo(b, s: Spec, p: BuildPaths, n: int, kinds: tuple[str, ...], out: P
         for view in views:
             net = p.spice if view == "schematic" else p.pex
             samples = mc.run_samples(b.name, view, net.read_text(), s, corner, kname, mc.seeds(s, n), root)
-            nominal = Figures.from_dict(figs[view]["tt"])
-            corners = {c.name: Figures.from_dict(figs[view][c.name]) for c in s.corners}
+            nominal = Figures.from_dict(figs[view][s.box.centre.name])
+            corners = {c: Figures.from_dict(f) for c, f in figs[view].items()}
             doc["kinds"][kname]["views"][view] = mc.view_record(s, corner, samples, nominal, corners)
     out.write_text(json.dumps(doc, indent=2) + "\n")
     return doc
@@ -230,7 +274,7 @@ def montecarlo(b, s: Spec, p: BuildPaths, n: int, kinds: tuple[str, ...], out: P
 
 def attempts(key: str, s: Spec, p: BuildPaths) -> tuple[object, dict, list[str]]:
     """The block's out-of-reach record (heron/attempts.py): every attempt re-simulated at
-    schematic level at every corner, the record held to their figures; attempts.json."""
+    schematic level over the corner box, the record held to their figures; attempts.json."""
     from . import attempts as at
     rec_path = ROOT / inventory().reach.record.format(key=key)
     rec = at.load_record(rec_path.relative_to(ROOT), s)
@@ -251,16 +295,46 @@ def reach_record(key: str, s: Spec):
 # ---- check ---------------------------------------------------------------------
 
 def verdicts(s: Spec, figures: dict) -> list[tuple[str, str, object]]:
-    """(view, corner, Verdict) for every row, view and corner."""
+    """(view, cell, Verdict) for every row, view and verification cell."""
     out = []
-    for view, corners in figures["views"].items():
-        for c in s.corners:
-            if c.name not in corners:
-                raise RuntimeError(f"figures.json has no corner {c.name!r} in view {view}; re-run the sims")
-            f = Figures.from_dict(corners[c.name])
+    for view, per_cell in figures["views"].items():
+        for c in figures["cells"]:
+            if c not in per_cell:
+                raise RuntimeError(f"figures.json has no cell {c!r} in view {view}; re-run the sims")
+            f = Figures.from_dict(per_cell[c])
             for row in s.rows:
-                out.append((view, c.name, judge(row, f.value(row.name))))
+                out.append((view, c, judge(row, f.value(row.name))))
     return out
+
+
+#: sp's NF referred to 290 K (the box) against the noise bench's at the same cell (the
+#: verification): NOTES.md, the two agreed to 0.001 dB at 27 C with a noiseless load
+NF_SP_NOISE_DB = 0.01
+
+
+def box_checks(s: Spec, doc: dict | None, figs: dict, where: str) -> tuple[list[str], list[str]]:
+    """(lines, failures): the box printed and held (heron/box.py problems), the figures run
+    at its verification cells, and its NF (sp, 290 K) against the noise bench's there."""
+    from . import box as bx
+    if doc is None:
+        return [], [f"{where} missing: run `python -m heron box KEY`"]
+    lines = bx.lines(s, doc)
+    failures = bx.problems(s, doc, where)
+    if figs.get("cells") != doc.get("verify"):
+        failures.append(f"figures.json was run at {figs.get('cells')}, but the box's verification cells are "
+                        f"{doc.get('verify')} (a worst cell moved); re-run `python -m heron sim KEY`")
+    lines.append(f"   NF from sp (referred to 290 K) against the noise bench at the verification cells "
+                 f"(agree within {NF_SP_NOISE_DB:g} dB):")
+    sch = figs["views"].get("schematic", {})
+    for c in figs.get("cells", []):
+        a, n = doc["figures"].get(c, {}).get("nf_db"), sch.get(c, {}).get("nf_db")
+        ok = a is not None and n is not None and abs(a - n) <= NF_SP_NOISE_DB
+        lines.append(f"   {s.cell_label(c):<34} sp {a if a is None else format(a, '.4f')} dB, noise "
+                     f"{n if n is None else format(n, '.4f')} dB  {'agree' if ok else 'DISAGREE'}")
+        if not ok:
+            failures.append(f"{where}: NF at {c} from sp ({a} dB, 290 K) and from the noise bench ({n} dB) "
+                            f"disagree by more than {NF_SP_NOISE_DB:g} dB; the search's NF cannot be trusted")
+    return lines, failures
 
 
 def twotone_line(t: dict) -> str:
@@ -323,19 +397,34 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
     if not pex_text:
         failures.append("no extracted netlist")
     figs = json.loads(p.figures.read_text())
+    from . import box as bx
+    doc = bx.load(p.box)
+    say(f"== {b.name}: the corner box, {len((doc or {}).get('figures', {}))} of {len(s.box.cells())} cells "
+        f"searched ({(doc or {}).get('search', '-')}; sp and op, schematic; {p.box.name}) ==")
+    bl, bf = box_checks(s, doc, figs, str(p.box.relative_to(ROOT) if p.box.is_relative_to(ROOT) else p.box))
+    lines.extend(bl)
+    failures += bf
+    worst_of = {}
+    for w in bx.worst_from_json(doc) if doc else ():
+        if s.row(w.row).binding:
+            worst_of.setdefault(w.cell, []).append(w.row)
     vs = verdicts(s, figs)
+    say(f"== {b.name}: every bench, both views, at the box's verification cells ==")
     for view in figs["views"]:
-        for c in s.corners:
-            say(f"-- {view} / {c.name} ({c.mos} {c.res} {c.cap} {c.temp_c:g} C {c.vdd_v:g} V)")
+        for cname in figs["cells"]:
+            c = s.box.cell(cname)
+            why = ("worst of " + ", ".join(worst_of[cname])) if cname in worst_of else ""
+            why = "; ".join(x for x in ("typical" if cname == s.box.centre.name else "", why) if x)
+            say(f"-- {view} / {s.cell_label(cname)} ({c.mos} {c.res} {c.cap} {c.temp_c:g} C {c.vdd_v:g} V): {why}")
             for v_view, v_corner, v in vs:
-                if v_view == view and v_corner == c.name:
+                if v_view == view and v_corner == cname:
                     say("   " + v.line())
     say("-- two-tone IIP3 (stretch row; tones "
         f"{s.twotone.f1_hz / 1e9:g}/{s.twotone.f2_hz / 1e9:g} GHz, IM3 {s.twotone.im3_low_hz / 1e9:g}/"
         f"{s.twotone.im3_high_hz / 1e9:g} GHz, powers {', '.join(f'{x:g}' for x in s.twotone.powers_dbm)} dBm)")
     for view, corners in figs.get("twotone", {}).items():
         for cname, t in corners.items():
-            say(f"   {view:<9} {cname:<8} " + twotone_line(t))
+            say(f"   {view:<9} {s.cell_label(cname)} " + twotone_line(t))
     if p.mc.is_file():
         from .montecarlo import summary_lines
         say(f"-- Monte Carlo ({p.mc.relative_to(ROOT) if p.mc.is_relative_to(ROOT) else p.mc})")
@@ -344,7 +433,7 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
     if rec is not None:
         from . import attempts as at
         say(f"-- out of reach by record ({rec.path}): {', '.join(r.row for r in rec.rows)}; "
-            f"{len(rec.attempts)} design attempts, schematic, every corner ({p.attempts.name})")
+            f"{len(rec.attempts)} design attempts, schematic, over the box's search ({p.attempts.name})")
         got = at.load_results(p.attempts)
         if got is None:
             failures.append(f"{p.attempts} missing: run `python -m heron attempts {key}`")
@@ -356,7 +445,7 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
     say(f"== {b.name}: {len(missed)} binding figure(s) not met, {sum(v.row in reach for _, _, v in missed)} "
         f"of them out of reach by record (held to MISSES.md by `heron misses --check`) ==")
     for view, corner, v in missed:
-        say(f"   {view:<9} {corner:<8} {v.line()}" + ("  (out of reach)" if v.row in reach else ""))
+        say(f"   {view:<9} {corner:<24} {v.line()}" + ("  (out of reach)" if v.row in reach else ""))
     if failures:
         summary = f"FAIL ({len(failures)} failure(s) below)"
     elif missed:
@@ -388,9 +477,9 @@ def reach_notes(s: Spec) -> tuple[str, ...]:
         rec = reach_record(key, s)
         for rr in (rec.rows if rec else ()):
             r = s.row(rr.row)
-            held = f", with {', '.join(rr.holding)} held at every corner" if rr.holding else ""
+            held = f", with {', '.join(rr.holding)} held at every cell" if rr.holding else ""
             out.append(f"{block(key).name} {rr.row}: best {rr.best:g} {r.unit} (attempt {rr.best_attempt}, "
-                       f"its worst corner{held}) against the specification's {r.limit:g} {r.unit}; "
+                       f"its worst cell of the box{held}) against the specification's {r.limit:g} {r.unit}; "
                        f"{len(rec.attempts)} attempts within {', '.join(rec.held)}, analysis in `{rec.path}`")
     return tuple(out)
 

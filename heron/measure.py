@@ -111,10 +111,13 @@ SAMPLES_PER_CYCLE = 32
 
 
 def envelope_s21_db(t: np.ndarray, v: np.ndarray, f_hz: float, emf_v: float) -> tuple[np.ndarray, np.ndarray]:
-    """Gain envelope 20 log10(2 |V_out(f)| / EMF) by a sliding one-bin DFT over whole cycles."""
+    """Gain envelope 20 log10(2 |V_out(f)| / EMF) by a sliding one-bin DFT over whole cycles.
+
+    The waveform is put on the DFT's grid by resample() (6-point Lagrange): linear
+    interpolation of a 10 ps transient took 0.03 dB off a 3.7 GHz tone."""
     dt = 1.0 / (f_hz * SAMPLES_PER_CYCLE)
     tu = np.arange(t[0], t[-1], dt)
-    vu = np.interp(tu, t, v)
+    vu = resample(t, v, tu)
     n = CYCLES_PER_WINDOW * SAMPLES_PER_CYCLE
     mixed = vu * np.exp(-2j * np.pi * f_hz * tu)
     csum = np.concatenate(([0], np.cumsum(mixed)))

@@ -309,10 +309,11 @@ def grid_table(grid: tuple[GridPoint, ...], chosen: ChoicesA) -> list[str]:
     return out
 
 
-def c_sim_figures(path: Path) -> dict | None:
+def c_sim_figures(path: Path, spec: Spec) -> dict | None:
+    """C's simulated figures at the typical cell (build/c/figures.json), None before they are run."""
     if not path.is_file():
         return None
-    return json.loads(path.read_text())["views"][SIM_VIEW]["tt"]
+    return json.loads(path.read_text())["views"][SIM_VIEW][spec.box.centre.name]
 
 
 @dataclass(frozen=True)
@@ -344,7 +345,7 @@ def write_hand(root: Path) -> HandRun:
     spec = flow.spec()
     tables = load_tables(root / "build" / "gmid" / "tables.json")
     c_sizing = dict(flow.block("c").sizing.sizes)
-    c_sim = c_sim_figures(flow.paths("c").figures)
+    c_sim = c_sim_figures(flow.paths("c").figures, spec)
     r = run(spec, tables, c_sizing, c_sim)
     out = root / "build" / "hand"
     out.mkdir(parents=True, exist_ok=True)

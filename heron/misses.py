@@ -66,7 +66,7 @@ def markdown(entries: list[Entry], inv: Inventory, reach_notes: tuple[str, ...] 
             out.append("| " + " | ".join(cells) + " |")
         out.append("")
         if sec == "release" and reach_notes:
-            out.append("Out of reach, by record (the best figure of the attempts, each at its worst corner):\n")
+            out.append("Out of reach, by record (the best figure of the attempts, each at its worst cell of the box):\n")
             out += [f"- {n}" for n in reach_notes]
             out.append("")
     return "\n".join(out)
@@ -159,4 +159,31 @@ def compare(entries: list[Entry], listed: list[Listed], inv: Inventory, spec: Sp
         elif -worse > tol:
             improved.append(f"{' / '.join(k)}: {e.value:.6g} {row.unit}, better than the recorded "
                             f"{x.value:.6g}")
+    failures += _worst_moved(entries, listed, inv, spec)
     return Comparison(failures, improved)
+
+
+def _worst_moved(entries: list[Entry], listed: list[Listed], inv: Inventory, spec: Spec) -> list[str]:
+    """A row's worst figure over its cells, now and as listed, per block and view: when a
+    worst cell moves its key changes, and the ratchet still holds across the move."""
+    def worst_by_row(items) -> dict[tuple[str, str, str], float]:
+        out: dict[tuple[str, str, str], float] = {}
+        for block, view, item, value in items:
+            if value is None or (isinstance(value, float) and math.isnan(value)):
+                continue
+            k = (block, view, item)
+            pick = min if spec.row(item).sense == "min" else max
+            out[k] = value if k not in out else pick(out[k], value)
+        return out
+    now = worst_by_row((e.block, e.view, e.item, e.value) for e in entries if e.state in FIGURE_STATES)
+    was = worst_by_row((x.key[0], x.key[1], x.key[3], x.value) for x in listed if x.state in FIGURE_STATES)
+    bad = []
+    for k in sorted(set(now) & set(was)):
+        row = spec.row(k[2])
+        tol = inv.ratchet.tolerance(row.unit, was[k])
+        worse = inv.ratchet.worse_by(row.kind, was[k], now[k])
+        if worse > tol:
+            bad.append(f"{' / '.join(k)}: the worst over its cells is {now[k]:.6g} {row.unit}, worse than the "
+                       f"recorded {was[k]:.6g} by {worse:.3g} (tolerance {tol:.3g}); a listed figure may not get "
+                       f"worse, also when its worst cell moves")
+    return bad

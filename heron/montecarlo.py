@@ -129,15 +129,16 @@ def row_stats(spec: Spec, samples: tuple[McSample, ...], nominal: Figures) -> tu
 
 
 def corner_span(corners: dict[str, Figures], row: str) -> list[float] | None:
-    """[lowest, highest] of a row over the named corners (None: a corner has no figure)."""
+    """[lowest, highest] of a row over the verification cells (None: a cell has no figure)."""
     v = [f.value(row) for f in corners.values()]
     return None if not v or any(x is None for x in v) else [min(v), max(v)]
 
 
 def view_record(spec: Spec, corner: Corner, samples: tuple[McSample, ...], nominal: Figures,
                 corners: dict[str, Figures] | None = None) -> dict:
-    """The mc.json record of one kind and view; `corners` (the spec's corners of the same
-    view) gives each row's span over them, printed beside the samples' spread."""
+    """The mc.json record of one kind and view; `corners` (the box's verification cells
+    of the same view, figures.json) gives each row's span over them, printed beside the
+    samples' spread."""
     return {"runs": len(samples), "seeds": [s.seed for s in samples],
             "sections": {"mos": corner.mos, "res": corner.res, "cap": corner.cap},
             "temp_c": corner.temp_c, "vdd_v": corner.vdd_v,
@@ -164,7 +165,7 @@ def summary_lines(spec: Spec, mc: dict) -> list[str]:
             for st in stats_from_record(rec):
                 sp = span.get(st.row)
                 lines.append("   " + st.line(limit_text(spec.row(st.row)))
-                             + ("" if sp is None else f"  corners {sp[0]:.4g}..{sp[1]:.4g}"))
+                             + ("" if sp is None else f"  cells {sp[0]:.4g}..{sp[1]:.4g}"))
             misses = [st.row for st in stats_from_record(rec) if st.miss]
             lines.append(f"   binding rows the nominal meets and a sample misses: {', '.join(misses) or 'none'}")
     return lines

@@ -78,3 +78,20 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
             out[n] = data[:, i]
             i += 1
     return out
+
+
+def read_op_raw(path: Path) -> dict[str, float]:
+    """Every vector of an operating point written by `write` with filetype=ascii: name
+    (lower case, as ngspice writes it, e.g. "v(xdut.gate)") -> value."""
+    lines = path.read_text().splitlines()
+    try:
+        n = int(next(x for x in lines if x.startswith("No. Variables:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise SimError(f"{path}: not an ascii rawfile of one operating point (no Variables/Values)") from None
+    names = [lines[iv + 1 + k].split()[1] for k in range(n)]
+    vals = " ".join(lines[ival + 1:]).split()
+    if len(vals) != n + 1:      # the point's index, then one value per vector
+        raise SimError(f"{path}: {len(vals) - 1} values for {n} vectors; one operating point expected")
+    return {name: float(v) for name, v in zip(names, vals[1:])}

@@ -1,4 +1,4 @@
-"""Run every bench of a view at every corner, one folder and one thread per run."""
+"""Run the benches of a view at the given cells, one folder and one thread per run."""
 from __future__ import annotations
 
 import os
@@ -86,12 +86,11 @@ def netlist_file(block: str, view: str) -> str:
 
 
 def simulate_view(block: str, view: str, netlist: str, spec: Spec, root: Path,
-                  corners: tuple[Corner, ...] | None = None,
+                  corners: tuple[Corner, ...],
                   area_mm2: float | None = None,
                   which: tuple[str, ...] = BENCHES) -> dict[str, Measured]:
-    """The benches `which` of one netlist view at the given corners; what they measured per
-    corner name."""
-    corners = corners or spec.corners
+    """The benches `which` of one netlist view at the given corners (box cells); what they
+    measured per corner name."""
     netfile = netlist_file(block, view)
     tasks = []
     for c in corners:

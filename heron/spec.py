@@ -11,6 +11,7 @@ Errors name the file, the row and the fix.
 """
 from __future__ import annotations
 
+import itertools
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -87,7 +88,11 @@ class FreqWindow:
 
 @dataclass(frozen=True)
 class Corner:
-    """One process/temperature/supply condition; each is its own ngspice run."""
+    """One process/temperature/supply condition; each is its own ngspice run.
+
+    A cell of the corner box is a Corner named from its five coordinates
+    (cell_name); a named corner of the spec file (tt, ss_hot, ff_cold) is one of
+    those cells under a name kept for reports, and `cell` gives its cell name."""
     name: str
     mos: str            # cornerMOSlv.lib section
     res: str            # cornerRES.lib section
@@ -96,6 +101,87 @@ class Corner:
     vdd_v: float
     extraction: str     # interconnect corner paired with this device corner
     why: str
+
+    @property
+    def cell(self) -> str:
+        """The name of the box cell at this corner's five coordinates."""
+        return cell_name(self.mos, self.res, self.cap, self.temp_c, self.vdd_v)
+
+
+def _num_tag(x: float) -> str:
+    """27 -> "27", -40 -> "m40", 1.14 -> "1.14": a coordinate in a cell (and folder) name."""
+    return f"{'m' if x < 0 else ''}{abs(x):g}"
+
+
+def cell_name(mos: str, res: str, cap: str, temp_c: float, vdd_v: float) -> str:
+    """A box cell's name from its five coordinates: "ss-rbcs-cwcs-85C-1.14V" is mos_ss,
+    res_bcs, cap_wcs, 85 C, 1.14 V."""
+    return (f"{mos.removeprefix('mos_')}-r{res.removeprefix('res_')}-c{cap.removeprefix('cap_')}-"
+            f"{_num_tag(temp_c)}C-{_num_tag(vdd_v)}V")
+
+
+#: which of the box's cells CI's search runs (spec [box] search); `make box` runs "all"
+BOX_SEARCHES = ("vertices", "all")
+
+
+@dataclass(frozen=True)
+class Box:
+    """The corner box: every combination of its five axes, typical at the centre.
+
+    Each axis lists its centre (the typical value) first in mos, res and cap and in
+    the middle of temps_c and vdds_v (both ascending). The kit's MOS, rppd and MIM
+    corners are independent process variations: a block is held at every cell.
+    """
+    mos: tuple[str, ...]
+    res: tuple[str, ...]
+    cap: tuple[str, ...]
+    temps_c: tuple[float, ...]
+    vdds_v: tuple[float, ...]
+    extraction: str
+    search: str          # one of BOX_SEARCHES: the cells CI's search runs
+
+    def _cell(self, mos: str, res: str, cap: str, t: float, v: float) -> Corner:
+        return Corner(cell_name(mos, res, cap, t, v), mos, res, cap, t, v, self.extraction, "a cell of the box")
+
+    @property
+    def centre(self) -> Corner:
+        return self._cell(self.mos[0], self.res[0], self.cap[0], self.temps_c[1], self.vdds_v[1])
+
+    def cells(self) -> tuple[Corner, ...]:
+        """Every cell: the vertices first (the centre leading), then the rest, so that where
+        cells tie on a row the first of them is a vertex."""
+        v = self.vertices()
+        seen = {c.name for c in v}
+        rest = (self._cell(*k) for k in itertools.product(self.mos, self.res, self.cap, self.temps_c, self.vdds_v))
+        return v + tuple(x for x in rest if x.name not in seen)
+
+    def vertices(self) -> tuple[Corner, ...]:
+        """The centre and every cell with each coordinate at an extreme: every MOS section
+        (the MOS corners have no order) times the non-typical rppd and MIM sections and
+        the end temperatures and supplies (81 of 405)."""
+        ends = lambda xs: (xs[0], xs[-1])
+        return (self.centre,) + tuple(self._cell(*k) for k in itertools.product(
+            self.mos, self.res[1:], self.cap[1:], ends(self.temps_c), ends(self.vdds_v)))
+
+    def searched(self) -> tuple[Corner, ...]:
+        """The cells CI's search runs (`search`)."""
+        return self.cells() if self.search == "all" else self.vertices()
+
+    def is_vertex(self, name: str) -> bool:
+        return any(c.name == name for c in self.vertices())
+
+    def cell(self, name: str) -> Corner:
+        for c in self.cells():
+            if c.name == name:
+                return c
+        raise KeyError(f"no cell {name!r} in the corner box; a cell is named like "
+                       f"{self.centre.name!r} (MOS-rRES-cCAP-TEMP-SUPPLY)")
+
+    def holds(self, c: Corner) -> bool:
+        """c sits on the box's grid (each coordinate one of its axis's values)."""
+        return (c.mos in self.mos and c.res in self.res and c.cap in self.cap
+                and any(abs(c.temp_c - t) < 1e-9 for t in self.temps_c)
+                and any(abs(c.vdd_v - v) < 1e-9 for v in self.vdds_v))
 
 
 @dataclass(frozen=True)
@@ -210,8 +296,18 @@ class Spec:
     wakeup: WakeupBench
     twotone: TwoToneBench
     montecarlo: MonteCarlo
-    corners: tuple[Corner, ...]
+    corners: tuple[Corner, ...]    # named corners (reports); each a cell of the box
     rows: tuple[Row, ...]
+    box: Box
+
+    def alias(self, cell: str) -> str:
+        """The named corner at a box cell ("" when it has none)."""
+        return next((c.name for c in self.corners if c.cell == cell), "")
+
+    def cell_label(self, cell: str) -> str:
+        """A cell as printed: its name, and its named corner where it has one."""
+        a = self.alias(cell)
+        return f"{cell} ({a})" if a else cell
 
     def row(self, name: str) -> Row:
         for r in self.rows:
@@ -284,8 +380,8 @@ def load_spec(path: str | Path) -> Spec:
     name = str(path)
     doc = read_toml(p, "pass the path of spec/spec.toml")
 
-    _only(doc, {"band", "stability", "ports", "supply", "wakeup", "twotone", "montecarlo", "corner", "row"},
-          name)
+    _only(doc, {"band", "stability", "ports", "supply", "wakeup", "twotone", "montecarlo", "box", "corner",
+                "row"}, name)
     band = _window(_table(doc, "band", name), f"{name} [band]")
     stab = _window(_table(doc, "stability", name), f"{name} [stability]")
     ports = _table(doc, "ports", name)
@@ -358,8 +454,57 @@ def load_spec(path: str | Path) -> Spec:
     _hold_conditions(name, band, stab, vdd, z0)
     twotone = _twotone(_table(doc, "twotone", name), f"{name} [twotone]", band)
     mc = _montecarlo(_table(doc, "montecarlo", name), f"{name} [montecarlo]")
+    box = _box(_table(doc, "box", name), f"{name} [box]", vdd)
+    for c in corners:
+        if not box.holds(c):
+            raise InputError(f"{name} [[corner]] {c.name}: {c.mos} {c.res} {c.cap} {c.temp_c:g} C {c.vdd_v:g} V is "
+                             f"not a cell of [box]; a named corner names a cell of the box: use the box's "
+                             f"sections, temperatures and supplies")
+    tt = next(c for c in corners if c.name == "tt")
+    if tt.cell != box.centre.name:
+        raise InputError(f"{name} [[corner]] tt: {tt.cell} is not the box's centre {box.centre.name}; the typical "
+                         f"corner is the centre of the box")
     return Spec(path=name, band=band, stability=stab, z0_ohm=z0, vdd_v=vdd, wakeup=wakeup,
-                twotone=twotone, montecarlo=mc, corners=tuple(corners), rows=tuple(rows))
+                twotone=twotone, montecarlo=mc, corners=tuple(corners), rows=tuple(rows), box=box)
+
+
+def _box(tbl: dict, where: str, vdd: float) -> Box:
+    """[box]: each library's every corner section (typical first), three temperatures and
+    three supplies ascending around the typical 27 C and the spec's supply."""
+    _only(tbl, {"mos", "res", "cap", "temp", "vdd", "extraction", "search"}, where)
+    axes = {}
+    for key, allowed, typ in (("mos", MOS_SECTIONS, "mos_tt"), ("res", RES_SECTIONS, "res_typ"),
+                              ("cap", CAP_SECTIONS, "cap_typ")):
+        v = _field(tbl, key, where)
+        if (not isinstance(v, list) or not all(isinstance(x, str) for x in v) or sorted(v) != sorted(allowed)
+                or v[0] != typ):
+            raise InputError(f"{where} {key}: {v!r}; the box holds every {key.upper()} corner section of the kit, "
+                             f"the typical first: {list((typ,) + tuple(x for x in allowed if x != typ))}")
+        axes[key] = tuple(v)
+    for key, unit, centre, eg, check in (
+            ("temp", "degC", 27.0, '["-40 degC", "27 degC", "85 degC"]',
+             lambda x, w: _within(x, LIMITS.temp_min_c, LIMITS.temp_max_c, "degC", w,
+                                  "the temperature range of the kit's models", 'e.g. "85 degC"')),
+            ("vdd", "V", vdd, '["1.14 V", "1.2 V", "1.26 V"]',
+             lambda x, w: _within(x, LIMITS.vdd_min_v, LIMITS.vdd_max_v, "V", w,
+                                  "the 1.2 V devices' supply, 1.2 V +-10 %",
+                                  'give three supplies within it, e.g. ["1.14 V", "1.2 V", "1.26 V"]'))):
+        v = _field(tbl, key, where)
+        if not isinstance(v, list) or len(v) != 3:
+            raise InputError(f"{where} {key}: give three values, low, typical and high, e.g. {eg}")
+        q = tuple(parse_quantity(x, expect=unit, where=f"{where} {key}") for x in v)
+        for x in q:
+            check(x, f"{where} {key}")
+        if not q[0] < q[1] < q[2] or abs(q[1] - centre) > 1e-9:
+            raise InputError(f"{where} {key}: {v!r}; give low, typical ({centre:g} {unit}) and high, ascending")
+        axes[key] = q
+    ext = _field(tbl, "extraction", where)
+    if ext not in EXTRACTION_CORNERS:
+        raise InputError(f"{where} extraction: {ext!r}; use one of {', '.join(EXTRACTION_CORNERS)}")
+    search = _field(tbl, "search", where)
+    if search not in BOX_SEARCHES:
+        raise InputError(f"{where} search: {search!r}; use one of {', '.join(BOX_SEARCHES)}")
+    return Box(axes["mos"], axes["res"], axes["cap"], axes["temp"], axes["vdd"], ext, search)
 
 
 def _vdd_in_rating(v: float, where: str) -> None:

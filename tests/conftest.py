@@ -37,3 +37,44 @@ def no_reach_records(monkeypatch):
     """The flow's steps read no out-of-reach record (see inventory_without_records)."""
     from heron import flow
     monkeypatch.setattr(flow, "inventory", inventory_without_records)
+
+
+def fake_box(spec, cells: list[str], nf_db: dict[str, float] | None = None) -> dict:
+    """A box.json as heron/box.py writes it (bx.to_json over every searched cell), made up so
+    that its verification cells are `cells` (the typical cell among them, any order): the
+    cells after the typical are each the worst of one binding row (S21, S11, power, K,
+    |Delta|, then the enable step's proxy, in that order), every other searched cell reads
+    the same comfortable figures. Its NF at each verification cell is nf_db[cell] (the
+    noise bench's figure that figures.json holds there: the check holds the two together),
+    at every other cell the lowest of those. Write figures.json's "cells" as the returned
+    doc's "verify" (the order the box gives)."""
+    from heron import box as bx
+    from heron.figures import Figures, ROW_FIELDS
+    centre = spec.box.centre.name
+    searched = spec.box.searched()
+    names = [c.name for c in searched]
+    others = [c for c in cells if c != centre]
+    worse = ("s21_db", "s11_db", "pdc_mw", "k_min", "delta_max", bx.PROXY_ROW)
+    assert centre in cells and len(set(cells)) == len(cells), f"{cells}: give the typical cell {centre} once"
+    assert all(c in names for c in cells), f"{cells}: every cell must be one the box's search runs"
+    assert len(others) <= len(worse), f"at most {len(worse)} cells besides the typical"
+    nf_db = nf_db or {}
+    nf_low = min([v for c, v in nf_db.items() if c in cells and v is not None] or [2.0])
+    base = dict.fromkeys(ROW_FIELDS)
+    base.update(s21_db=20.0, s11_db=-20.0, pdc_mw=3.0, k_min=2.0, delta_max=0.5, s22_db=-20.0,
+                s12_db=-30.0, ioff_ua=0.01)
+    bump = {"s21_db": -1.0, "s11_db": 1.0, "pdc_mw": 0.5, "k_min": -0.5, "delta_max": 0.1}
+    results = {}
+    for n in names:
+        f = dict(base, nf_db=nf_db.get(n, nf_low) if n in cells else nf_low)
+        proxy = 5.0
+        if n in others:
+            row = worse[others.index(n)]
+            if row == bx.PROXY_ROW:
+                proxy = 10.0
+            else:
+                f[row] += bump[row]
+        results[n] = bx.CellResult(n, Figures(**f), proxy)
+    doc = bx.to_json("lna_c", spec, spec.box.search, searched, results)
+    assert sorted(doc["verify"]) == sorted(cells), doc["verify"]
+    return doc

@@ -1,11 +1,12 @@
 """What the benches, the extraction and the gates use equals spec/spec.toml.
 
-No simulator runs here: the decks are taken from the flow's own path
-(heron.simulate.simulate_view with the runner replaced by a recorder), so a
-deck that drifts from the spec, a corner the flow forgets, or a hard-coded
-condition anywhere between the spec file and ngspice fails here.
+No simulator runs here: the decks are taken from the flow's own path (its sim
+step, heron.flow.simulate, reading a box.json made here that names the
+verification cells, with the runner replaced by a recorder), so a deck that
+drifts from the spec, a cell the flow forgets, or a hard-coded condition
+anywhere between the spec file and ngspice fails here.
 
-* every corner: `.lib cornerMOSlv.lib <mos>`, `.lib cornerRES.lib <res>`,
+* every verification cell: `.lib cornerMOSlv.lib <mos>`, `.lib cornerRES.lib <res>`,
   `.lib cornerCAP.lib <cap>`, `.temp <temp>`, `Vdd vdd 0 dc <vdd>` (and the
   enable at that vdd) in sp, noise, op and wakeup of both views, which include
   the block's netlist and the kit's diodes.lib (the antenna diode's model);
@@ -17,12 +18,13 @@ condition anywhere between the spec file and ngspice fails here.
   each, the transient t_settle plus one period of the spacing at t_step;
 * the op bench runs without rshunt (it reads the off state's nanoamperes),
   every other bench with it;
-* the figure readers get each corner's own temperature, supply and z0;
-* every corner pairs with extraction corner 'typ', and klayout-pex runs with
+* the figure readers get each cell's own temperature, supply and z0;
+* every cell of the box pairs with extraction corner 'typ', and klayout-pex runs with
   --pdk ihp-sg13g2 and no other technology or corner option;
 * heron.check.judge, through the flow's verdicts, flips at each row's limit;
 * build/c/figures.json (written by `make all`, which `make test` runs first)
-  names the spec's corners in both views and the spec's rows.
+  names the box's verification cells (build/c/box.json, the typical first) in
+  both views and the spec's rows.
 """
 from __future__ import annotations
 
@@ -32,14 +34,16 @@ import re
 import subprocess
 from pathlib import Path
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, fake_box
 from heron import benches, figures, flow, simulate
 from heron.blocks.lna_c import LnaC
 from heron.check import judge
-from heron.figures import ROW_FIELDS
+from heron.figures import ROW_FIELDS, Figures
 from heron.kit import PDK_NAME
 from heron.measure import Curve, OpPoint, SParams, Wakeup
 from heron.spec import EXTRACTION_CORNERS, load_spec
@@ -48,22 +52,35 @@ SPEC = load_spec(ROOT / "spec" / "spec.toml")
 BLOCK = LnaC.from_file(ROOT / "spec" / "sizing_c.toml")
 BENCHES = ("sp", "noise", "op", "wakeup") + tuple(benches.twotone_name(p) for p in SPEC.twotone.powers_dbm)
 EPS = 1e-3
+#: the verification cells of the box.json made here: the typical cell, the named corners' cells
+#: and a vertex no named corner names
+VERIFY = [c.cell for c in SPEC.corners] + [next(c.name for c in SPEC.box.searched() if not SPEC.alias(c.name))]
 
 
 def _flow_tasks(monkeypatch, root: Path) -> list[tuple[str, str, object, benches.Deck, object]]:
-    """(view, corner name, folder, deck, conditions) of every run the flow would start."""
+    """(view, cell name, folder, deck, conditions) of every run the flow's sim step would start,
+    its box.json naming VERIFY; the figures.json it writes names the same cells."""
     seen: list = []
     monkeypatch.setattr(simulate, "run_decks", lambda tasks: seen.extend(tasks))
-    monkeypatch.setattr(simulate, "measure_corner", lambda *a, **k: None)
+    blank = SimpleNamespace(figures=Figures(**dict.fromkeys(ROW_FIELDS)), twotone=SimpleNamespace(as_dict=dict))
+    monkeypatch.setattr(simulate, "measure_corner", lambda *a, **k: blank)
+    p = flow.BuildPaths(root, BLOCK.name)
+    root.mkdir(parents=True, exist_ok=True)
+    p.spice.write_text(BLOCK.spice())
+    p.pex.write_text(BLOCK.spice())
+    box = fake_box(SPEC, VERIFY)
+    p.box.write_text(json.dumps(box))
+    doc = flow.simulate(BLOCK, SPEC, p)
+    assert doc["cells"] == box["verify"] and set(doc["cells"]) == set(VERIFY), doc["cells"]
+    assert json.loads(p.figures.read_text())["cells"] == box["verify"]
+    assert all(list(doc["views"][v]) == box["verify"] for v in flow.VIEWS)
     out = []
-    for view in flow.VIEWS:
-        seen.clear()
-        simulate.simulate_view(BLOCK.name, view, BLOCK.spice(), SPEC, root)
-        for folder, deck, files, cond in seen:
-            rel = Path(folder).relative_to(root)
-            assert rel.parts[0] == view and rel.parts[2] == deck.name, rel
-            assert list(files) == [f"{BLOCK.name}.{'pex.' if view == 'extracted' else ''}spice"]
-            out.append((view, rel.parts[1], folder, deck, cond))
+    for folder, deck, files, cond in seen:
+        rel = Path(folder).relative_to(p.runs)
+        view = rel.parts[0]
+        assert rel.parts[2] == deck.name, rel
+        assert list(files) == [f"{BLOCK.name}.{'pex.' if view == 'extracted' else ''}spice"]
+        out.append((view, rel.parts[1], folder, deck, cond))
     return out
 
 
@@ -82,15 +99,29 @@ def tasks(monkeypatch, tmp_path):
     return _flow_tasks(monkeypatch, tmp_path)
 
 
-def test_flow_runs_every_bench_at_every_spec_corner_in_both_views(tasks):
+def test_flow_runs_every_bench_at_every_verification_cell_in_both_views(tasks):
     got = sorted((v, c, d.name) for v, c, _f, d, _cond in tasks)
-    want = sorted((v, c.name, b) for v in flow.VIEWS for c in SPEC.corners for b in BENCHES)
+    want = sorted((v, c, b) for v in flow.VIEWS for c in VERIFY for b in BENCHES)
     assert got == want
 
 
-def test_decks_carry_the_corner_models_temperature_and_supply(tasks):
+def test_the_sim_step_refuses_a_box_it_cannot_hold(monkeypatch, tmp_path):
+    """No box.json, or one whose verification cells are not its figures', stops the sim step
+    before any run, naming the file and the fix."""
+    monkeypatch.setattr(simulate, "run_decks", lambda tasks: pytest.fail("a run started without a sound box.json"))
+    p = flow.BuildPaths(tmp_path, BLOCK.name)
+    with pytest.raises(RuntimeError, match="box.json missing.*python -m heron box"):
+        flow.simulate(BLOCK, SPEC, p)
+    box = fake_box(SPEC, VERIFY)
+    box["verify"] = box["verify"][:-1]
+    p.box.write_text(json.dumps(box))
+    with pytest.raises(RuntimeError, match="verification cells are not the rows' worst cells"):
+        flow.simulate(BLOCK, SPEC, p)
+
+
+def test_decks_carry_the_cell_models_temperature_and_supply(tasks):
     for view, cname, _folder, deck, cond in tasks:
-        c = SPEC.corner(cname)
+        c = SPEC.box.cell(cname)
         t, where = deck.text, f"{view}/{cname}/{deck.name}"
         assert cond.corner == c and cond.z0_ohm == SPEC.z0_ohm, where
         assert _one(r"^\.lib cornerMOSlv\.lib (\S+)$", t, where).group(1) == c.mos
@@ -98,7 +129,7 @@ def test_decks_carry_the_corner_models_temperature_and_supply(tasks):
         assert _one(r"^\.lib cornerCAP\.lib (\S+)$", t, where).group(1) == c.cap
         assert _num(r"^\.temp (\S+)$", t, where) == pytest.approx(c.temp_c, abs=1e-9), where
         assert _num(r"^Vdd vdd 0 dc (\S+)$", t, where) == pytest.approx(c.vdd_v, rel=1e-9), where
-        if deck.name != "wakeup":                     # enable held high at the corner's supply
+        if deck.name != "wakeup":                     # enable held high at the cell's supply
             assert _num(r"^Ven en 0 dc (\S+)$", t, where) == pytest.approx(c.vdd_v, rel=1e-9), where
         net = f"{BLOCK.name}.{'pex.' if view == 'extracted' else ''}spice"
         # the block's netlist and the kit's diode models (the block's dpantenna)
@@ -169,8 +200,8 @@ def test_twotone_decks_are_the_specs_twotone_bench(tasks):
         m = _one(r"^tran (\S+) (\S+) 0 (\S+)$", t, where)
         assert float(m.group(1)) == pytest.approx(tt.t_step_s) == float(m.group(3)), where
         assert float(m.group(2)) == pytest.approx(tt.t_settle_s + 1 / (tt.f2_hz - tt.f1_hz)), where
-        assert _num(r"^Ven en 0 dc (\S+)$", t, where) == pytest.approx(SPEC.corner(cname).vdd_v)
-    assert seen == {(v, c.name, p) for v in flow.VIEWS for c in SPEC.corners for p in tt.powers_dbm}
+        assert _num(r"^Ven en 0 dc (\S+)$", t, where) == pytest.approx(SPEC.box.cell(cname).vdd_v)
+    assert seen == {(v, c, p) for v in flow.VIEWS for c in VERIFY for p in tt.powers_dbm}
 
 
 def test_wakeup_deck_is_the_specs_wakeup_bench(tasks):
@@ -181,7 +212,7 @@ def test_wakeup_deck_is_the_specs_wakeup_bench(tasks):
     for view, cname, _folder, deck, _cond in tasks:
         if deck.name != "wakeup":
             continue
-        c, t, where = SPEC.corner(cname), deck.text, f"{view}/{cname}/wakeup"
+        c, t, where = SPEC.box.cell(cname), deck.text, f"{view}/{cname}/wakeup"
         pwl = [float(x) for x in _one(r"^Ven en 0 pwl\(([^)]*)\)$", t, where).group(1).split()]
         assert pwl == pytest.approx([0, 0, w.t_enable_s, 0, w.t_enable_s + w.t_rise_s, c.vdd_v],
                                     rel=1e-6, abs=1e-15), where
@@ -194,8 +225,8 @@ def test_wakeup_deck_is_the_specs_wakeup_bench(tasks):
         assert float(m.group(3)) == pytest.approx(w.t_step_s, rel=1e-9), where
 
 
-def test_figures_read_each_corner_at_its_own_conditions(monkeypatch, tmp_path):
-    """measure_corner hands the readers the corner's temperature and supply and the spec's z0."""
+def test_figures_read_each_cell_at_its_own_conditions(monkeypatch, tmp_path):
+    """measure_corner hands the readers the cell's temperature and supply and the spec's z0."""
     f = np.linspace(SPEC.stability.f_low_hz, SPEC.stability.f_high_hz, SPEC.stability.points)
     sp = SParams(f, np.tile(np.array([[0.1, 0.01], [5.0, 0.1]], complex), (len(f), 1, 1)))
     calls: dict[str, tuple] = {}
@@ -221,7 +252,7 @@ def test_figures_read_each_corner_at_its_own_conditions(monkeypatch, tmp_path):
     monkeypatch.setattr(figures, "read_op", op)
     monkeypatch.setattr(figures, "read_wakeup", wk)
     monkeypatch.setattr(figures, "read_twotone", two)
-    for c in SPEC.corners:
+    for c in [SPEC.box.cell(n) for n in VERIFY]:
         calls.clear()
         fig = figures.measure_corner(tmp_path, SPEC, c, None).figures
         assert calls["nf"] == (c.temp_c, SPEC.z0_ohm), c.name
@@ -238,10 +269,11 @@ def test_figures_read_each_corner_at_its_own_conditions(monkeypatch, tmp_path):
         assert fig.wakeup_ns is None and fig.iip3_dbm is None
 
 
-def test_every_corner_extracts_at_the_one_typical_stack(kit, monkeypatch, tmp_path):
+def test_every_cell_extracts_at_the_one_typical_stack(kit, monkeypatch, tmp_path):
     """The kpex command line and environment, captured at the subprocess call (nothing runs)."""
     assert EXTRACTION_CORNERS == ("typ",)
-    assert all(c.extraction == "typ" for c in SPEC.corners)
+    assert SPEC.box.extraction == "typ"
+    assert all(c.extraction == "typ" for c in SPEC.box.cells() + SPEC.corners)
     from heron import signoff
     seen: dict = {}
 
@@ -277,38 +309,48 @@ def test_gates_use_the_spec_limits():
     rows = [r for r in SPEC.rows if r.kind != "zero"]
     for inside_or_out in (0, 1):
         values = {r.name: _sides(r)[inside_or_out] for r in rows}
-        figs = {"views": {v: {c.name: dict(values) for c in SPEC.corners} for v in flow.VIEWS}}
-        for view, corner, v in flow.verdicts(SPEC, figs):
+        figs = {"cells": VERIFY, "views": {v: {c: dict(values) for c in VERIFY} for v in flow.VIEWS}}
+        got = flow.verdicts(SPEC, figs)
+        assert sorted({(view, cell) for view, cell, _v in got}) == sorted(
+            (v, c) for v in flow.VIEWS for c in VERIFY)
+        for view, cell, v in got:
             r = SPEC.row(v.row)
             assert v.limit == r.limit and v.target == r.target and v.strict == r.strict, r.name
-            assert v.passed is (inside_or_out == 0), (view, corner, r.name, values[r.name], r.limit)
+            assert v.passed is (inside_or_out == 0), (view, cell, r.name, values[r.name], r.limit)
     for r in rows:
         inside, outside = _sides(r)
         assert judge(r, inside).passed and not judge(r, outside).passed, r.name
         assert judge(r, r.limit).passed is (not r.strict), r.name   # the limit itself
 
 
-def test_figures_json_names_the_spec_corners_and_rows():
-    """The figures the flow wrote (make test runs `make all` first) name the spec's corners and rows."""
-    p = flow.paths("c").figures
-    if not p.is_file():
-        pytest.fail(f"{p} missing: run `make all` before the tests")
-    doc = json.loads(p.read_text())
+def test_figures_json_names_the_box_verification_cells_and_rows():
+    """The figures the flow wrote (make test runs `make all` first) name the box's verification
+    cells (build/c/box.json, the typical first) and the spec's rows."""
+    p = flow.paths("c")
+    for f in (p.box, p.figures):
+        if not f.is_file():
+            pytest.fail(f"{f} missing: run `make all` before the tests")
+    doc, box = json.loads(p.figures.read_text()), json.loads(p.box.read_text())
+    assert "cells" in doc, f"{p.figures} names no cells (written before the corner box): re-run `make all`"
+    assert doc["cells"] == box["verify"], "figures.json is not at box.json's verification cells: re-run `make all`"
+    assert doc["cells"][0] == SPEC.box.centre.name
+    searched = {c.name for c in SPEC.box.searched()}
+    assert all(c in searched for c in doc["cells"]), doc["cells"]
     assert set(doc["views"]) == set(flow.VIEWS)
-    for view, corners in doc["views"].items():
-        assert list(corners) == [c.name for c in SPEC.corners], view
-        for cname, rows in corners.items():
+    for view, cells in doc["views"].items():
+        assert list(cells) == doc["cells"], view
+        for cname, rows in cells.items():
             assert set(rows) == {r.name for r in SPEC.rows} == set(ROW_FIELDS), (view, cname)
 
 
-def test_monte_carlo_decks_are_the_specs_kinds_at_the_typical_corner(monkeypatch, tmp_path):
-    """Every kind of spec [montecarlo]: its three sections, the typical corner's temperature
+def test_monte_carlo_decks_are_the_specs_kinds_at_the_typical_cell(monkeypatch, tmp_path):
+    """Every kind of spec [montecarlo]: its three sections, the typical cell's temperature
     and supply, seed_base + i for sample i, sp, noise and op only (captured, nothing runs)."""
     from heron import montecarlo
     seen: list = []
     monkeypatch.setattr(montecarlo, "run_decks", lambda tasks: seen.extend(tasks))
     monkeypatch.setattr(montecarlo, "measure_corner", lambda *a, **k: figures.Measured(None, None))
-    tt, mcs = SPEC.corner("tt"), SPEC.montecarlo
+    tt, mcs = SPEC.box.centre, SPEC.montecarlo
     for kind in mcs.kinds:
         for view in flow.VIEWS:
             seen.clear()

@@ -6,8 +6,8 @@ The other cross-checks hold each bench's output against another bench or a formu
 they leave open is the step from a run's output to the number figures.json reports:
 the S-parameter a row takes, the sense of its window (the band minimum of S21, the
 band maximum of S11), the window itself, the temperature NF is referred to, where a
-wake-up time counts from. Here, at every corner of both views (make test builds
-before pytest):
+wake-up time counts from. Here, at every verification cell of the corner box
+(figures.json "cells") in both views (make test builds before pytest):
 
 (a) S21, S11, S22, S12, K and |Delta|: sp's output read with numpy alone into a
     scikit-rf Network; S21 is the band minimum of its s_db[:, 1, 0], S11, S22 and S12
@@ -15,7 +15,7 @@ before pytest):
     maximum of |det S| over 0.1-20 GHz; within 1e-6 (dB for the S rows). Somewhere in
     the build each wrong answer (the other sense of the window, the transposed
     S-parameter) is more than 100 times the tolerance away.
-(b) NF: the noise run's input-referred noise over 4 k T z0 at the corner's
+(b) NF: the noise run's input-referred noise over 4 k T z0 at the cell's
     temperature, referred to 290 K by hand (F290 = 1 + (F - 1) T / 290), its band
     maximum; within 1e-6 dB. The band minimum, and the figure left at the circuit
     temperature, are each further off somewhere in the build.
@@ -61,14 +61,24 @@ def _built() -> tuple[flow.BuildPaths, dict]:
     p = flow.paths("c")
     if not p.figures.is_file():
         pytest.fail(f"{p.figures} missing: run `make all` before the tests")
-    return p, json.loads(p.figures.read_text())
+    doc = json.loads(p.figures.read_text())
+    assert doc.get("cells"), f"{p.figures} names no verification cells (written before the corner box): " \
+                             f"re-run `make all`"
+    return p, doc
 
 
 def _records():
+    """(view, cell, figures, run folder) of every verification cell of both views."""
     p, doc = _built()
-    for view, corners in doc["views"].items():
-        for cname, figs in corners.items():
-            yield view, SPEC.corner(cname), figs, p.runs / view / cname
+    for view, cells in doc["views"].items():
+        assert list(cells) == doc["cells"], (view, list(cells), doc["cells"])
+        for cname, figs in cells.items():
+            yield view, SPEC.box.cell(cname), figs, p.runs / view / cname
+
+
+def _n_records() -> int:
+    """Both views at every verification cell: what each check must have read."""
+    return 2 * len(_built()[1]["cells"])
 
 
 def _read(path: Path) -> dict[str, np.ndarray]:
@@ -121,7 +131,7 @@ def test_sparameter_rows_k_and_delta_by_scikit_rf():
             for i, x in enumerate(wrong[row]):
                 spread.setdefault(f"{row}/{i}", []).append(abs(x - figs[row]))
         n += 1
-    assert n == 2 * len(SPEC.corners)
+    assert n == _n_records()
     for what, d in spread.items():
         assert max(d) > 100 * DB_TOL, f"{what}: the wrong answer is never told apart"
 
@@ -168,14 +178,14 @@ def test_wakeup_and_power_from_the_transient_by_iq_demodulation():
     n = 0
     for view, c, figs, run in _records():
         t_wake, p_final = _wakeup_iq(run, c.vdd_v)
-        print(f"{view} {c.name}: wake-up {t_wake * 1e9:.2f} ns here, {figs['wakeup_ns']:.2f} ns reported; "
+        print(f"{view} {SPEC.cell_label(c.name)}: wake-up {t_wake * 1e9:.2f} ns here, {figs['wakeup_ns']:.2f} ns reported; "
               f"power {p_final * 1e3:.4f} mW over the final window, {figs['pdc_mw']:.4f} mW reported")
         assert figs["wakeup_ns"] is not None, (view, c.name)
         assert abs(figs["wakeup_ns"] * 1e-9 - t_wake) <= WAKE_TOL_S, (view, c.name, figs["wakeup_ns"], t_wake)
         assert t_wake > 0 and p_final > 0
         assert figs["pdc_mw"] * 1e-3 == pytest.approx(p_final, rel=POWER_REL), (view, c.name)
         n += 1
-    assert n == 2 * len(SPEC.corners)
+    assert n == _n_records()
 
 
 # ---- (e) the two-tone record against a closed-form cubic ---------------------------

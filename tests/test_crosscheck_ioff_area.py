@@ -3,7 +3,11 @@
 ioff: with en low, mb and mpu hold mp's gate at vdd and the stage's leakage is
 mp's off current into mn, which sits diode-connected through rf. That pair,
 simulated alone from the block's own sizes, must give the block's off-state
-current within 15 % (the rest is junction leakage of the small bias devices).
+current within 15 % (the rest is junction leakage of the small bias devices),
+at every verification cell of the corner box. Where the pair itself leaks only
+picoamperes (slow MOS at -40 C: 10.9 pA of 16.8 pA) that rest, about 6 pA, is
+no longer small beside it: a floor of 10 pA holds there, five orders below the
+off-current target, and every other cell still tells a factor of 2.
 
 rshunt: the op bench runs without `.option rshunt` (1 Tohm from every node to
 ground, which the other benches keep). The same extracted deck with it reads
@@ -23,18 +27,25 @@ from conftest import ROOT
 from heron import flow, ngspice
 from heron.measure import read_op
 
+IOFF_REL = 0.15
+IOFF_REST_A = 10e-12        # the other devices' junction leakage where the pair leaks picoamperes
+
 
 def _built():
     p = flow.paths("c")
     if not p.figures.is_file():
         pytest.fail(f"{p.figures} missing: run `make all` before the tests")
-    return p, json.loads(p.figures.read_text())
+    doc = json.loads(p.figures.read_text())
+    assert doc.get("cells"), f"{p.figures} names no verification cells (written before the corner box): " \
+                             f"re-run `make all`"
+    return p, doc
 
 
 def test_off_current_is_the_off_pair_leakage(kit, tmp_path):
-    p, _ = _built()
+    """At every verification cell of the schematic (figures.json "cells")."""
+    p, figs = _built()
     b, s = flow.block("c"), flow.spec()
-    for c in s.corners:
+    for c in (s.box.cell(n) for n in figs["cells"]):
         mn, mp = b.sizing["mn"], b.sizing["mp"]
         deck = f"""* off pair of lna_c alone: mp gate at vdd, mn diode-connected
 .lib cornerMOSlv.lib {c.mos}
@@ -54,7 +65,11 @@ wrdata pair.txt ioff
         run = ngspice.run(ngspice.prepare(tmp_path / c.name, deck, {}, {}), ("pair.txt",))
         pair = float(ngspice.read_wrdata(run.folder / "pair.txt")["ioff"][0].real)
         block = read_op(p.runs / "schematic" / c.name / "op", c.vdd_v).idd_off_a
-        assert block == pytest.approx(pair, rel=0.15), (c.name, block, pair)
+        print(f"{s.cell_label(c.name)}: off current {block * 1e12:.3f} pA, the off pair alone {pair * 1e12:.3f} pA")
+        assert block == pytest.approx(pair, rel=IOFF_REL, abs=IOFF_REST_A), \
+            (f"{c.name}: the block's off current {block:.4g} A is not the off pair's leakage {pair:.4g} A "
+             f"(within {IOFF_REL:.0%} or {IOFF_REST_A:g} A); look at the op bench's enable-low state and "
+             f"heron.measure.read_op")
 
 
 def _nets(netlist: str) -> set[str]:
@@ -73,12 +88,12 @@ def _nets(netlist: str) -> set[str]:
 
 
 def test_off_current_is_read_without_rshunt(kit, tmp_path):
-    """The extracted view at the typical corner: with rshunt the off state reads more by the
+    """The extracted view at the typical cell: with rshunt the off state reads more by the
     shunts' current, which the bound N * vdd / 1 Tohm over the netlist's nets holds."""
     p, figs = _built()
     s = flow.spec()
-    tt = s.corner("tt")
-    run = p.runs / "extracted" / "tt" / "op"
+    tt = s.box.centre
+    run = p.runs / "extracted" / tt.name / "op"
     deck = (run / "deck.sp").read_text()
     assert ".option rshunt" not in deck
     with_shunt = deck.replace(".temp", ".option rshunt=1e12\n.temp", 1)
@@ -87,7 +102,7 @@ def test_off_current_is_read_without_rshunt(kit, tmp_path):
                                     {}), ("op_off.txt",))
     shunted = read_op(r.folder, tt.vdd_v).idd_off_a
     plain = read_op(run, tt.vdd_v).idd_off_a
-    assert figs["views"]["extracted"]["tt"]["ioff_ua"] == pytest.approx(plain * 1e6, rel=1e-9)
+    assert figs["views"]["extracted"][tt.name]["ioff_ua"] == pytest.approx(plain * 1e6, rel=1e-9)
     bound = len(_nets(net)) * tt.vdd_v / 1e12
     print(f"ioff {plain * 1e9:.3f} nA without rshunt, {shunted * 1e9:.3f} nA with it; "
           f"shunts {(shunted - plain) * 1e9:.3f} nA, bound {bound * 1e9:.3f} nA ({len(_nets(net))} nets)")
@@ -100,6 +115,7 @@ def test_area_against_the_mim_plates():
     # each MIM's Metal5 plate extends 0.6 um around it (PCell)
     plates_mm2 = sum((d.size.w_um + 1.2) * (d.size.l_um + 1.2) for d in b.devices()
                      if d.size.model == "cap_cmim") * 1e-6
-    for corner, f in figs["views"]["extracted"].items():
-        assert plates_mm2 <= f["area_mm2"] <= 1.6 * plates_mm2, (corner, f["area_mm2"], plates_mm2)
+    assert list(figs["views"]["extracted"]) == figs["cells"]
+    for cell, f in figs["views"]["extracted"].items():
+        assert plates_mm2 <= f["area_mm2"] <= 1.6 * plates_mm2, (cell, f["area_mm2"], plates_mm2)
     assert all(f["area_mm2"] is None for f in figs["views"]["schematic"].values())

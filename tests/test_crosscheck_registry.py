@@ -1,12 +1,12 @@
 """Every figure the flow reports has a named, independent cross-check.
 
-REGISTRY lists, for every figure of a corner record of figures.json (the fields of
+REGISTRY lists, for every figure of a cell's record of figures.json (the fields of
 heron.figures.Figures) and every key of its two-tone records ("twotone.<key>"), the
 tests that hold it against a second method, a formula or another bench: the test
 file, the test function, what it compares and the tolerance. The walking tests:
 
 (1) the registry's figures are exactly the figures reported: heron.figures.ROW_FIELDS
-    and the keys of every corner record and two-tone record of build/c/figures.json
+    and the keys of every cell's record and two-tone record of build/c/figures.json
     (make test builds before pytest);
 (2) every named test function exists in its file (read with ast, not imported);
 (3) every named function asserts with a tolerance: a comparison (<, <=, >, >=), or a
@@ -48,8 +48,8 @@ IIP3 = "test_iip3.py"
 _SKRF_ROWS = Check(BUILT, "test_sparameter_rows_k_and_delta_by_scikit_rf",
                    "the reported figure against the run's sp output read with numpy into a scikit-rf Network: "
                    "the right S-parameter, its band minimum (S21) or maximum (S11, S22, S12), K the minimum of "
-                   "Network.stability and |Delta| the maximum of |det S| over 0.1-20 GHz; every corner of both "
-                   "views; the other sense and the transposed S-parameter shown to be told apart",
+                   "Network.stability and |Delta| the maximum of |det S| over 0.1-20 GHz; every verification "
+                   "cell of both views; the other sense and the transposed S-parameter shown to be told apart",
                    "1e-6 (dB for S)")
 _SP_VS_AC = Check(SPARAMS, "test_sp_equals_skrf_from_two_ac_runs",
                   "sp's four S-parameters against two plain .ac runs (1 V EMF through z0 at each port), "
@@ -84,7 +84,7 @@ REGISTRY: dict[str, tuple[Check, ...]] = {
     "nf_db": (
         Check(BUILT, "test_nf_from_the_noise_run_referred_to_290_k_by_hand",
               "the reported figure against the noise run's input noise over 4kTz0, referred to 290 K by hand, "
-              "its band maximum; every corner of both views", "1e-6 dB"),
+              "its band maximum; every verification cell of both views", "1e-6 dB"),
         Check(NF_FORMULA, "test_noise_bench_nf_agrees_with_the_shunt_feedback_formula",
               "the noise bench against the shunt-feedback formula fed gm, gamma, RF, cc from separate runs",
               "(F-1) ratio within 1/1.25..1.25"),
@@ -96,21 +96,23 @@ REGISTRY: dict[str, tuple[Check, ...]] = {
     "pdc_mw": (
         Check(BUILT, "test_wakeup_and_power_from_the_transient_by_iq_demodulation",
               "the reported op power against the wake-up transient's supply power over its final window, "
-              "every corner of both views (another analysis)", "2 %"),
+              "every verification cell of both views (another analysis)", "2 %"),
         Check(DC_WAKE, "test_op_power_equals_wakeup_final_supply_power",
               "op's DC power against the wake-up bench's final-window supply power, fresh runs at tt", "2 %"),
     ),
     "wakeup_ns": (
         Check(BUILT, "test_wakeup_and_power_from_the_transient_by_iq_demodulation",
               "the reported figure against the transient re-read here: I/Q demodulation on the simulator's "
-              "points over one cycle, timed from the enable's half-supply crossing; every corner of both views",
+              "points over one cycle, timed from the enable's half-supply crossing; every verification cell of "
+              "both views",
               "2 ns"),
         Check(DC_WAKE, "test_read_wakeup_times_from_the_enable_edge",
               "the reader on a waveform with a known step time after a known enable edge", "one DFT window"),
     ),
     "iip3_dbm": (
         Check(IIP3, "test_c_iip3_against_p1db_of_the_same_view",
-              "the reported IIP3 against P1dB + 9.6 dB from a single-tone sweep of the same view", "3 dB"),
+              "the reported IIP3 against P1dB + 9.6 dB from a single-tone sweep of the same view, every "
+              "verification cell of the schematic and the typical cell of the extraction", "3 dB"),
         Check(IIP3, "test_decks_on_a_cubic_amplifier",
               "the two-tone decks on a memoryless cubic against its closed-form IIP3 and P1dB", "0.2 dB"),
         Check(IIP3, "test_iip3_of_a_cubic_is_the_closed_form", "the extrapolation against a cubic's closed form",
@@ -118,7 +120,8 @@ REGISTRY: dict[str, tuple[Check, ...]] = {
     ),
     "ioff_ua": (
         Check(IOFF_AREA, "test_off_current_is_the_off_pair_leakage",
-              "the block's off current against the off pair (mp, mn) simulated alone, every corner", "15 %"),
+              "the block's off current against the off pair (mp, mn) simulated alone, every verification cell",
+              "15 % (10 pA floor where the pair leaks picoamperes)"),
         Check(IOFF_AREA, "test_off_current_is_read_without_rshunt",
               "the reported figure equals the op run without rshunt; with it the shunts' current is "
               "bounded by N vdd / 1 Tohm", "1e-9 relative"),
@@ -167,11 +170,11 @@ def _reported() -> set[str]:
         pytest.fail(f"{p} missing: run `make all` before the tests")
     doc = json.loads(p.read_text())
     keys = set(ROW_FIELDS)
-    for corners in doc["views"].values():
-        for rec in corners.values():
+    for cells in doc["views"].values():
+        for rec in cells.values():
             keys |= set(rec)
-    for corners in doc.get("twotone", {}).values():
-        for rec in corners.values():
+    for cells in doc.get("twotone", {}).values():
+        for rec in cells.values():
             keys |= {f"twotone.{k}" for k in rec}
     return keys
 

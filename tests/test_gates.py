@@ -12,7 +12,7 @@ import json
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, fake_box
 from heron import flow
 from heron.check import holds, judge, window_worst
 from heron.signoff import DRC_DECKS
@@ -105,8 +105,11 @@ def _fake_build(tmp_path, drc_n: int, lvs_ok: bool, tweak: dict | None = None,
     p.pex.write_text("Xm1 a b c d sg13_lv_nmos w=1u l=0.13u\n")
     good = {r.name: (r.limit + 1 if r.kind in ("min", "window_min") else r.limit - 1) for r in S.rows}
     good["iip3_dbm"] = None
-    views = {v: {c.name: dict(good, **(tweak or {})) for c in S.corners} for v in ("schematic", "extracted")}
-    p.figures.write_text(json.dumps({"views": views}))
+    # verified at the typical cell and the named corners' cells (box.json names them)
+    box = fake_box(S, [c.cell for c in S.corners], {c.cell: dict(good, **(tweak or {}))["nf_db"] for c in S.corners})
+    p.box.write_text(json.dumps(box))
+    views = {v: {c: dict(good, **(tweak or {})) for c in box["verify"]} for v in ("schematic", "extracted")}
+    p.figures.write_text(json.dumps({"cells": box["verify"], "views": views}))
     return p
 
 

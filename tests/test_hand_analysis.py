@@ -1,6 +1,6 @@
 """The first milestone's report: the hand analysis as code against the specification's table.
 
-* C's hand estimate against C's simulated schematic figures at typical (S21 and
+* C's hand estimate against C's simulated schematic figures at the typical cell (S21 and
   NF within 2 dB, S11 within 3 dB, power within 20 %); a hand model with its
   transconductances halved falls outside, so a factor of 2 is caught;
 * the committed report (docs/hand_analysis.md) and sizing files
@@ -41,7 +41,7 @@ def _tables():
 
 
 def _c_sim() -> dict:
-    sim = c_sim_figures(FIGURES_C)
+    sim = c_sim_figures(FIGURES_C, SPEC)
     if sim is None:
         pytest.fail(f"{FIGURES_C.relative_to(ROOT)} missing: run `make all` first")
     return sim

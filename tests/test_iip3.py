@@ -12,10 +12,11 @@ against P1dB + 9.6 dB from a single-tone power sweep of the same view.
     amplifier (tests/cases/cubic_amp.spice): IIP3 within 0.2 dB of 1.249 dBm,
     P1dB within 0.2 dB of -8.386 dBm (a swapped power definition, EMF for
     available, is 6 dB off; a voltage for a power, 3 dB on IIP3).
-(d) block C (build/c/figures.json): IIP3 at every corner of both views, the
-    two-tone record beside it; and against P1dB + 9.6 dB from a single-tone sweep
-    of the same view within 3 dB (a factor of 2 in amplitude, 6 dB, fails):
-    every corner of the schematic, the typical corner of the extraction.
+(d) block C (build/c/figures.json): IIP3 at every verification cell of the
+    corner box in both views, the two-tone record beside it; and against P1dB +
+    9.6 dB from a single-tone sweep of the same view within 3 dB (a factor of 2
+    in amplitude, 6 dB, fails): every verification cell of the schematic, the
+    typical cell of the extraction.
 """
 from __future__ import annotations
 
@@ -178,7 +179,7 @@ def _run(root: Path, block: str, view: str, net: str, corner: Corner, decks: lis
 
 def test_decks_on_a_cubic_amplifier(kit, tmp_path):
     net = (CASES / "cubic_amp.spice").read_text()
-    tt = SPEC.corner("tt")
+    tt = SPEC.box.centre
     setup = benches.BenchSetup("cubic_amp", "schematic", netlist_file("cubic_amp", "schematic"), tt, Z0)
     sweep = np.arange(-30.0, -3.9, 2.0)
     decks = [benches.twotone_deck(setup, TT, p) for p in TT.powers_dbm]
@@ -206,17 +207,21 @@ def _figures() -> dict:
     p = flow.paths("c").figures
     if not p.is_file():
         pytest.fail(f"{p} missing: run `make all` before the tests")
-    return json.loads(p.read_text())
+    doc = json.loads(p.read_text())
+    assert doc.get("cells"), f"{p} names no verification cells (written before the corner box): re-run `make all`"
+    return doc
 
 
-def test_c_has_iip3_at_every_corner_of_both_views():
+def test_c_has_iip3_at_every_cell_of_both_views():
     doc = _figures()
+    assert doc["cells"][0] == SPEC.box.centre.name
     for view in flow.VIEWS:
-        for c in SPEC.corners:
-            f = doc["views"][view][c.name]
-            t = doc["twotone"][view][c.name]
-            assert f["iip3_dbm"] is not None, (view, c.name, t["refused"])
-            assert f["iip3_dbm"] == t["iip3_dbm"] == min(t["iip3_side_dbm"]), (view, c.name)
+        assert list(doc["twotone"][view]) == doc["cells"], view
+        for c in doc["cells"]:
+            f = doc["views"][view][c]
+            t = doc["twotone"][view][c]
+            assert f["iip3_dbm"] is not None, (view, c, t["refused"])
+            assert f["iip3_dbm"] == t["iip3_dbm"] == min(t["iip3_side_dbm"]), (view, c)
             assert [q["power_dbm"] for q in t["points"]] == list(TT.powers_dbm)
             for pair in t["im3_slopes"]:
                 assert all(IM3_SLOPE_DB_PER_DB[0] <= x <= IM3_SLOPE_DB_PER_DB[1] for x in pair)
@@ -229,13 +234,13 @@ IIP3_P1DB_DB = 9.6       # a memoryless cubic: 9.64 dB
 CROSS_TOL_DB = 3.0
 
 
-@pytest.mark.parametrize("view,corner", [("schematic", c.name) for c in SPEC.corners] + [("extracted", "tt")])
-def test_c_iip3_against_p1db_of_the_same_view(kit, tmp_path, view, corner):
-    doc = _figures()
-    iip3 = doc["views"][view][corner]["iip3_dbm"]
+def _iip3_and_p1db(root: Path, doc: dict, view: str, cell: str) -> tuple[float, float | None]:
+    """(IIP3 of figures.json at (view, cell), P1dB of a single-tone sweep of the same view there;
+    None: no 1 dB compression within the sweep)."""
+    iip3 = doc["views"][view][cell]["iip3_dbm"]
     b, p = flow.block("c"), flow.paths("c")
     net = (p.spice if view == "schematic" else p.pex).read_text()
-    c = SPEC.corner(corner)
+    c = SPEC.box.cell(cell)
     setup = benches.BenchSetup(b.name, view, netlist_file(b.name, view), c, Z0)
     # small-signal reference at the bench's lowest power, then from 16 to 4 dB below IIP3:
     # a P1dB within 3 dB of IIP3 - 9.6 dB lies inside; one further off reads outside the
@@ -243,22 +248,37 @@ def test_c_iip3_against_p1db_of_the_same_view(kit, tmp_path, view, corner):
     sweep = np.concatenate(([TT.powers_dbm[0]], np.arange(round(iip3) - 16.0, round(iip3) - 3.9, P1DB_STEP_DB)))
     assert len(set(sweep)) == len(sweep)
     decks = [benches.tone_deck(setup, TT, TT.f2_hz, q) for q in sweep]
-    _run(tmp_path, b.name, view, net, c, decks)
-    pout = np.array([read_tone(tmp_path / d.name, TT, TT.f2_hz, Z0) for d in decks])
+    _run(root, b.name, view, net, c, decks)
+    pout = np.array([read_tone(root / d.name, TT, TT.f2_hz, Z0) for d in decks])
     p1 = p1db_dbm(sweep, pout)
-    print(f"{view} {corner}: IIP3 {iip3:.2f} dBm, P1dB {p1} dBm, gain {np.round(pout - sweep, 2)}")
-    assert p1 is not None, "no 1 dB compression within the sweep"
-    assert abs(iip3 - (p1 + IIP3_P1DB_DB)) <= CROSS_TOL_DB, (iip3, p1)
+    print(f"{view} {SPEC.cell_label(cell)}: IIP3 {iip3:.2f} dBm, P1dB {p1} dBm, gain {np.round(pout - sweep, 2)}")
+    return iip3, p1
 
 
-def test_the_bench_is_built_only_with_a_figure_at_every_corner(tmp_path):
-    """The misses list counts the two-tone bench of a view built when every corner has its
-    IIP3; one corner refused (no figure) leaves that view's bench unbuilt, the other built."""
+@pytest.mark.parametrize("view", flow.VIEWS)
+def test_c_iip3_against_p1db_of_the_same_view(kit, tmp_path, view):
+    """Every verification cell of the schematic; the typical cell of the extraction (a run of
+    the extracted netlist costs about 50 s)."""
+    doc = _figures()
+    cells = doc["cells"] if view == "schematic" else [SPEC.box.centre.name]
+    got = {c: _iip3_and_p1db(tmp_path / c, doc, view, c) for c in cells}
+    assert all(p1 is not None for _, p1 in got.values()), \
+        f"no 1 dB compression within the sweep at {[c for c, (_, p1) in got.items() if p1 is None]}"
+    off = {c: x for c, x in got.items() if abs(x[0] - (x[1] + IIP3_P1DB_DB)) > CROSS_TOL_DB}
+    assert all(abs(iip3 - (p1 + IIP3_P1DB_DB)) <= CROSS_TOL_DB for iip3, p1 in got.values()), \
+        (f"{view}: IIP3 and P1dB + {IIP3_P1DB_DB} dB disagree by more than {CROSS_TOL_DB} dB at {off} "
+         f"(cell: (IIP3, P1dB) dBm); look at the two-tone bench (heron/benches.py) and its reader")
+
+
+def test_the_bench_is_built_only_with_a_figure_at_every_cell(tmp_path):
+    """The misses list counts the two-tone bench of a view built when every verification cell
+    has its IIP3; one cell refused (no figure) leaves that view's bench unbuilt, the other built."""
     from heron.deliverables import load_inventory, status
     inv = load_inventory(ROOT / "spec" / "deliverables.toml")
     good = {r.name: (r.limit + 1 if r.kind in ("min", "window_min") else r.limit - 1) for r in SPEC.rows}
-    doc = {"views": {v: {c.name: dict(good) for c in SPEC.corners} for v in flow.VIEWS}}
-    doc["views"]["extracted"]["ff_cold"]["iip3_dbm"] = None
+    cells = [c.cell for c in SPEC.corners]
+    doc = {"cells": cells, "views": {v: {c: dict(good) for c in cells} for v in flow.VIEWS}}
+    doc["views"]["extracted"][SPEC.corner("ff_cold").cell]["iip3_dbm"] = None
     d = tmp_path / "build" / "c"
     d.mkdir(parents=True)
     (d / "figures.json").write_text(json.dumps(doc))

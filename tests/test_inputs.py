@@ -250,6 +250,18 @@ FIXED_BY_SPECIFICATION = {"supply max", "supply min", "z0 min", "z0 max", "stabi
 SPEC_FIXED = [e for e in SPEC_EDGES if e[0] in FIXED_BY_SPECIFICATION]
 SPEC_FREE = [e for e in SPEC_EDGES if e[0] not in FIXED_BY_SPECIFICATION]
 
+# A named corner is a cell of the corner box ([box]): a corner's supply or temperature moved to
+# its range's edge takes the box's axis with it (the value just inside), so that only the range
+# is tested. (find in spec.toml, the axis with the edge value)
+BOX_AXIS = {
+    "corner supply max": ('vdd = ["1.14 V", "1.2 V", "1.26 V"]', f'vdd = ["1.14 V", "1.2 V", "{k.vdd_max_v:g} V"]'),
+    "corner supply min": ('vdd = ["1.14 V", "1.2 V", "1.26 V"]', f'vdd = ["{k.vdd_min_v:g} V", "1.2 V", "1.26 V"]'),
+    "temperature max": ('temp = ["-40 degC", "27 degC", "85 degC"]',
+                        f'temp = ["-40 degC", "27 degC", "{k.temp_max_c:g} degC"]'),
+    "temperature min": ('temp = ["-40 degC", "27 degC", "85 degC"]',
+                        f'temp = ["{k.temp_min_c:g} degC", "27 degC", "85 degC"]'),
+}
+
 
 @pytest.mark.parametrize("find,inside,past,words", [e[1:] for e in SPEC_FIXED], ids=[e[0] for e in SPEC_FIXED])
 def test_a_condition_the_specification_fixes_is_ranged_then_held(tmp_path, find, inside, past, words):
@@ -262,10 +274,14 @@ def test_a_condition_the_specification_fixes_is_ranged_then_held(tmp_path, find,
     _refused(lambda: load_spec(p), p, words)
 
 
-@pytest.mark.parametrize("find,inside,past,words", [e[1:] for e in SPEC_FREE], ids=[e[0] for e in SPEC_FREE])
-def test_condition_just_inside_its_range_loads_and_just_past_stops(tmp_path, find, inside, past, words):
+@pytest.mark.parametrize("name,find,inside,past,words", SPEC_FREE, ids=[e[0] for e in SPEC_FREE])
+def test_condition_just_inside_its_range_loads_and_just_past_stops(tmp_path, name, find, inside, past, words):
     text = SPEC.read_text()
     assert find in text, f"{find!r} no longer in spec.toml"
+    if name in BOX_AXIS:
+        axis, edge = BOX_AXIS[name]
+        assert axis in text, f"{axis!r} no longer in spec.toml [box]: update BOX_AXIS"
+        text = text.replace(axis, edge, 1)
     p = tmp_path / "spec.toml"
     p.write_text(text.replace(find, inside, 1))
     load_spec(p)

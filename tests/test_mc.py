@@ -1,15 +1,16 @@
 """The fixed-seed Monte Carlo: repeatable draws, real spread, the nominal sections
 reproducing the nominal figures, the statistics and the misses they give.
 
-(a) real ngspice runs of block C's schematic at the typical corner with the
-    mismatch sections: the same seed twice gives identical figures, two seeds
-    different ones; the nominal sections through the same code reproduce the
-    typical corner of build/c/figures.json.
+(a) real ngspice runs of block C's schematic at the typical cell of the corner
+    box with the mismatch sections: the same seed twice gives identical figures,
+    two seeds different ones; the nominal sections through the same code
+    reproduce the typical cell of build/c/figures.json.
 (b) build/c/mc.json (CI's short run, written by `make all`): the spec's sample
     count and seeds for every CI kind and both views, each sample's folder with
     its seed in conditions.json and in its decks, sigma of S21 and of the power
-    above zero, and within one sample sp's NF equal to the noise bench's (both
-    benches saw the same draw).
+    above zero, each row's span over the verification cells of figures.json, and
+    within one sample sp's NF equal to the noise bench's (both benches saw the
+    same draw).
 (c) heron.montecarlo.row_stats on samples made up here: mean, sigma, the worst
     sample on the failing side of each row (the minimum of S21, the maximum of
     NF), the count of samples that fail, and a miss only where the nominal meets
@@ -46,11 +47,18 @@ def _built() -> dict:
     return json.loads(p.read_text())
 
 
-def _nominal(view: str = "schematic") -> Figures:
+def _figures() -> dict:
     p = flow.paths("c").figures
     if not p.is_file():
         pytest.fail(f"{p} missing: run `make all` before the tests")
-    return Figures.from_dict(json.loads(p.read_text())["views"][view]["tt"])
+    doc = json.loads(p.read_text())
+    assert doc.get("cells"), f"{p} names no verification cells (written before the corner box): re-run `make all`"
+    return doc
+
+
+def _nominal(view: str = "schematic") -> Figures:
+    """The typical cell's figures of build/c/figures.json."""
+    return Figures.from_dict(flow.typical(_figures(), SPEC, view))
 
 
 # ---- (a) real runs ---------------------------------------------------------------
@@ -64,7 +72,7 @@ def samples(kit, tmp_path_factory):
     net = b.spice()
     a = mc.run_samples(b.name, "schematic", net, SPEC, corner, "mismatch", (7, 8), root / "a")
     again = mc.run_samples(b.name, "schematic", net, SPEC, corner, "mismatch", (7,), root / "b")
-    nominal = mc.run_samples(b.name, "schematic", net, SPEC, SPEC.corner("tt"), "nominal", (7,), root / "n")
+    nominal = mc.run_samples(b.name, "schematic", net, SPEC, SPEC.box.centre, "nominal", (7,), root / "n")
     return {"7": a[0], "8": a[1], "7 again": again[0], "nominal": nominal[0], "root": root}
 
 
@@ -79,8 +87,8 @@ def test_two_seeds_give_different_figures(samples):
 
 
 def test_the_nominal_sections_reproduce_the_nominal_figures(samples):
-    """The typical corner's own sections through the Monte Carlo's code (a seed, its own
-    folders) give the typical corner of figures.json: the draw is the only difference."""
+    """The typical cell's own sections through the Monte Carlo's code (a seed, its own
+    folders) give the typical cell of figures.json: the draw is the only difference."""
     got, want = samples["nominal"].figures, _nominal("schematic")
     for row in mc.MC_ROWS:
         assert got.value(row) == pytest.approx(want.value(row), rel=1e-6, abs=1e-9), row
@@ -101,9 +109,10 @@ def test_a_mismatch_deck_names_its_sections_and_seed(samples):
 # ---- (b) CI's run ------------------------------------------------------------------
 
 def test_mc_json_holds_the_specs_run():
-    doc = _built()
+    doc, figs = _built(), _figures()
     n, s0 = SPEC.montecarlo.samples, SPEC.montecarlo.seed_base
     assert doc["seed_base"] == s0
+    assert doc["corner"] == SPEC.box.centre.name, "the Monte Carlo's nominal is the box's typical cell"
     assert set(doc["kinds"]) == set(SPEC.montecarlo.ci_kinds)
     for kname, k in doc["kinds"].items():
         kind = SPEC.montecarlo.kind(kname)
@@ -112,9 +121,15 @@ def test_mc_json_holds_the_specs_run():
             assert rec["runs"] == n == len(rec["samples"]), (kname, view)
             assert rec["seeds"] == list(range(s0, s0 + n))
             assert rec["sections"] == {"mos": kind.mos, "res": kind.res, "cap": kind.cap}
-            tt = SPEC.corner("tt")
+            tt = SPEC.box.centre
             assert (rec["temp_c"], rec["vdd_v"]) == (tt.temp_c, tt.vdd_v)
             assert rec["nominal"] == _nominal(view).as_dict()
+            # each row's span over the verification cells of the same view
+            cells = [Figures.from_dict(figs["views"][view][c]) for c in figs["cells"]]
+            for row, span in rec["corner_span"].items():
+                vals = [f.value(row) for f in cells]
+                want = None if any(v is None for v in vals) else [min(vals), max(vals)]
+                assert span == (want if want is None else pytest.approx(want, abs=1e-12)), (kname, view, row)
             for row in ("s21_db", "pdc_mw"):
                 assert rec["rows"][row]["sigma"] > 0, (kname, view, row)
             # the summary is the samples' own statistics
@@ -141,7 +156,7 @@ def test_a_samples_benches_see_the_same_draw():
     doc = _built()
     root = flow.paths("c").mc.with_suffix("")
     rec = doc["kinds"]["mismatch"]["views"]["schematic"]
-    tt = SPEC.corner("tt")
+    tt = SPEC.box.centre
     nfs = []
     for seed in rec["seeds"][:3]:
         f = mc.sample_folder(root, "mismatch", "schematic", seed)
@@ -221,12 +236,14 @@ def test_a_sample_without_a_figure_fails():
 # ---- (d) the misses list -------------------------------------------------------------
 
 def _fake_build(root: Path, runs: int, miss_row: str | None = None) -> None:
-    """figures.json with every row inside, and mc.json of `runs` samples of every CI kind."""
+    """figures.json with every row inside at the named corners' cells, and mc.json of `runs`
+    samples of every CI kind."""
     d = root / "build" / "c"
     d.mkdir(parents=True, exist_ok=True)
     good = _fig().as_dict()
+    cells = [c.cell for c in SPEC.corners]
     (d / "figures.json").write_text(json.dumps(
-        {"views": {v: {c.name: good for c in SPEC.corners} for v in flow.VIEWS}}))
+        {"cells": cells, "views": {v: {c: good for c in cells} for v in flow.VIEWS}}))
     vals = _one_past(miss_row, SPEC.row(miss_row).limit + 0.5 * (1 if SPEC.row(miss_row).kind.endswith("max") else -1)) \
         if miss_row else {"s21_db": [SPEC.row("s21_db").limit + 1] * 20}
     vals = {k: (v * ((runs // len(v)) + 1))[:runs] for k, v in vals.items()}

@@ -1,9 +1,9 @@
 """The misses list: every unbuilt deliverable and every binding figure not met,
 held to the committed MISSES.md both ways, with a ratchet on listed figures.
 
-Builds are faked in a temporary folder (figures.json, faults.json, mc.json);
-the inventory is the committed spec/deliverables.toml, the checks' files
-(held_by) are the repository's.
+Builds are faked in a temporary folder (figures.json at the corner box's
+verification cells, faults.json, mc.json); the inventory is the committed
+spec/deliverables.toml, the checks' files (held_by) are the repository's.
 """
 from __future__ import annotations
 
@@ -13,10 +13,10 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, inventory_without_records
+from conftest import ROOT, fake_box, inventory_without_records
 from heron import flow
 from heron import misses as ml
-from heron.deliverables import MC_RUNS_MAX, MC_RUNS_MIN, load_inventory, status
+from heron.deliverables import MC_RUNS_MAX, MC_RUNS_MIN, UNSEARCHED, load_inventory, status
 from heron.spec import load_spec
 from heron.units import InputError
 
@@ -24,6 +24,10 @@ S = load_spec(ROOT / "spec" / "spec.toml")
 # no out-of-reach record in reach: these fake builds test the list itself (tests/test_attempts.py
 # has the records)
 INV = inventory_without_records()
+#: the verification cells of the builds faked here: the typical cell first, then the named
+#: corners' cells (figures.json "cells", as the box names them)
+CENTRE = S.box.centre.name
+CELLS = [c.cell for c in S.corners]
 
 
 def _good() -> dict:
@@ -34,11 +38,12 @@ def _good() -> dict:
 
 
 def _figures(root: Path, key: str, views=("schematic", "extracted"), tweak: dict | None = None,
-             corners=None) -> None:
+             measured=None) -> None:
+    """figures.json verified at CELLS; the views hold the cells `measured` (default: all)."""
     d = root / "build" / key
     d.mkdir(parents=True, exist_ok=True)
-    names = corners or [c.name for c in S.corners]
-    doc = {"views": {v: {c: dict(_good(), **(tweak or {})) for c in names} for v in views}}
+    names = measured or CELLS
+    doc = {"cells": CELLS, "views": {v: {c: dict(_good(), **(tweak or {})) for c in names} for v in views}}
     (d / "figures.json").write_text(json.dumps(doc))
 
 
@@ -62,12 +67,14 @@ def test_empty_build_lists_every_deliverable(tmp_path):
     entries, problems = _status(tmp_path)
     assert problems == []
     assert all(e.state == "not built" for e in entries)
-    n_rows = len(S.binding_rows) * len(S.corners) * 2
     for name in ("lna_a", "lna_b", "lna_c"):
         rows = [e for e in entries if e.block == name and e.item in {r.name for r in S.binding_rows}]
-        assert len(rows) == n_rows, name
+        # no box searched yet: each binding row once per view, at the worst cells still to be found
+        assert sorted((e.view, e.item) for e in rows) == sorted(
+            (v, r.name) for v in ("schematic", "extracted") for r in S.binding_rows), name
+        assert {e.corner for e in rows} == {UNSEARCHED}, name
         items = {e.item for e in entries if e.block == name}
-        for label in ("LEF", "Verilog-A model", "datasheet", "DRC", "LVS", "IIP3 two-tone bench",
+        for label in ("corner box search", "LEF", "Verilog-A model", "datasheet", "DRC", "LVS", "IIP3 two-tone bench",
                       "Monte Carlo 20-60 runs", "post-layout re-simulation", "fault: en_open",
                       "fault: m1_spacing"):
             assert label in items, (name, label)
@@ -88,14 +95,27 @@ def test_measured_rows_replace_unbuilt_ones(tmp_path):
     _figures(tmp_path, "c", tweak={"s21_db": S.row("s21_db").limit - 0.001})
     entries, _ = _status(tmp_path)
     c = [e for e in entries if e.block == "lna_c" and e.item == "s21_db"]
-    assert len(c) == 2 * len(S.corners) and all(e.state == "miss" for e in c)
+    assert len(c) == 2 * len(CELLS) and all(e.state == "miss" for e in c)
+    assert {e.corner for e in c} == set(CELLS)
 
 
-def test_a_missing_corner_stays_unbuilt(tmp_path):
-    _figures(tmp_path, "c", corners=["tt"])
+def test_a_missing_cell_stays_unbuilt(tmp_path):
+    _figures(tmp_path, "c", measured=[CENTRE])
     entries, _ = _status(tmp_path)
     left = {(e.view, e.corner) for e in entries if e.block == "lna_c" and e.item == "nf_db"}
-    assert left == {(v, c.name) for v in ("schematic", "extracted") for c in S.corners if c.name != "tt"}
+    assert left == {(v, c) for v in ("schematic", "extracted") for c in CELLS if c != CENTRE}
+    assert all(e.state == "not built" for e in entries if e.block == "lna_c" and e.item == "nf_db")
+
+
+def test_figures_without_verification_cells_stay_unbuilt(tmp_path):
+    """A figures.json that names no cells (run before the box, or cut short) builds no row."""
+    d = tmp_path / "build" / "c"
+    d.mkdir(parents=True)
+    (d / "figures.json").write_text(json.dumps({"views": {"schematic": {"tt": _good()}}}))
+    entries, _ = _status(tmp_path)
+    c = [e for e in entries if e.block == "lna_c" and e.item in {r.name for r in S.binding_rows}]
+    assert len(c) == 2 * len(S.binding_rows) and {(e.corner, e.state) for e in c} == {(UNSEARCHED, "not built")}
+    assert ("extracted", "post-layout re-simulation") in {(e.view, e.item) for e in entries if e.block == "lna_c"}
 
 
 # ---- held to the committed list ---------------------------------------------
@@ -111,14 +131,14 @@ def test_out_of_date_either_way_fails(tmp_path):
     entries, _ = _status(tmp_path)
     listed = _roundtrip(tmp_path, entries)
     # a new miss not listed
-    fewer = [x for x in listed if not (x.key[0] == "lna_c" and x.key[2] == "tt" and x.key[3] == "nf_db")]
+    fewer = [x for x in listed if not (x.key[0] == "lna_c" and x.key[2] == CENTRE and x.key[3] == "nf_db")]
     f = ml.compare(entries, fewer, INV, S).failures
     assert len(f) == 2 and all("not in MISSES.md" in x for x in f)
     # a listed miss now met
     _figures(tmp_path, "c")
     now, _ = _status(tmp_path)
     f = ml.compare(now, listed, INV, S).failures
-    assert len(f) == 2 * len(S.corners) and all("now built and met" in x for x in f)
+    assert len(f) == 2 * len(CELLS) and all("now built and met" in x for x in f)
     # an unbuilt item now built (the LEF appears)
     (tmp_path / "build" / "c" / "lna_c.lef").write_text("VERSION 5.8 ;\n")
     later, _ = _status(tmp_path)
@@ -131,7 +151,7 @@ def test_out_of_date_either_way_fails(tmp_path):
     a_miss, _ = _status(tmp_path / "b")
     f = ml.compare(a_miss, _roundtrip(tmp_path, a_unbuilt), INV, S).failures
     assert f and all("not in MISSES.md" in x for x in f)
-    _figures(tmp_path / "c", "a", corners=["tt"])
+    _figures(tmp_path / "c", "a", measured=[CENTRE])
     partly, _ = _status(tmp_path / "c")
     f = ml.compare(a_miss, _roundtrip(tmp_path, partly), INV, S).failures
     assert any("listed as not built" in x and "now miss" in x for x in f)
@@ -179,8 +199,24 @@ def test_recorded_values_keep_enough_digits(tmp_path):
     _figures(tmp_path, "c", tweak={"s21_db": -0.72082237})
     rec, _ = _status(tmp_path)
     vals = [x.value for x in _roundtrip(tmp_path, rec) if x.state == "miss"]
-    assert len(vals) == 2 * len(S.corners)
+    assert len(vals) == 2 * len(CELLS)
     assert vals == pytest.approx([-0.72082237] * len(vals), abs=1e-5)
+
+
+def test_a_searched_box_is_built_and_a_box_missing_a_cell_is_a_problem(tmp_path):
+    d = tmp_path / "build" / "c"
+    d.mkdir(parents=True)
+    box = fake_box(S, CELLS)
+    (d / "box.json").write_text(json.dumps(box))
+    entries, problems = _status(tmp_path)
+    assert problems == []
+    assert "corner box search" not in {e.item for e in entries if e.block == "lna_c"}
+    assert "corner box search" in {e.item for e in entries if e.block == "lna_a"}
+    gone = next(c for c in box["figures"] if c not in CELLS)
+    del box["figures"][gone]
+    (d / "box.json").write_text(json.dumps(box))
+    _, problems = _status(tmp_path)
+    assert len(problems) == 1 and "lna_c" in problems[0] and gone in problems[0], problems
 
 
 # ---- built but broken ----------------------------------------------------------

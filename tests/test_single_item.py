@@ -7,18 +7,20 @@ here as numbers: the spec file's rows with their limits replaced by those
 figures (dataclasses.replace), so these cases hold whatever limits the spec
 file carries.
 
-(a) corners: one row at one corner of one view just past its figure, every
-    other row, corner and view well inside, in a build tree made here
-    (build/c/figures.json, both views, every corner of the spec), read by the
-    misses list (heron.flow.misses_status), the flow's verdicts and the check
-    step: exactly one miss, naming block, view, corner and row; just inside (and
-    at the figure itself, where the gate is not strict) no miss.
+(a) cells: one row at one cell of the corner box in one view just past its
+    figure, every other row, cell and view well inside, in a build tree made
+    here (build/c/box.json naming the verification cells, and figures.json at
+    them in both views: the typical cell, the named corners' cells and a vertex
+    no named corner names), read by the misses list (heron.flow.misses_status),
+    the flow's verdicts and the check step: exactly one miss, naming block, view,
+    cell and row; just inside (and at the figure itself, where the gate is not
+    strict) no miss.
 (b) the stability window: run folders written here as ngspice's wrdata writes
     them, read by the flow's own reader (heron.figures.measure_corner: read_sp,
     k_delta, window_worst): one of the 400 points of 0.1-20 GHz with K 0.999 (or
     exactly 1, the gate is strict), or with |Delta| 1.001 while K holds at every
     point; the code's K or |Delta| curve has its worst point at the planted
-    frequency and the verdict names the row, view and corner (the figure carries
+    frequency and the verdict names the row, view and cell (the figure carries
     no frequency). Just inside: K 1.001, |Delta| 0.999 pass.
 (c) the band: one of the band's points with S21 14.99 dB, or NF 4.01 dB (the noise
     bench's output, referred to 290 K), the rest inside; at the band's edges too
@@ -45,7 +47,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, fake_box
 from heron import benches, flow, signoff
 from heron.check import judge, limit_text
 from heron.deliverables import load_inventory
@@ -72,7 +74,12 @@ SPEC = replace(S_FILE, rows=tuple(replace(r, limit=FIGURES[r.name]) if r.name in
 GOOD = {"s21_db": 20.0, "nf_db": 2.0, "s11_db": -20.0, "pdc_mw": 3.0, "wakeup_ns": 20.0, "k_min": 2.0,
         "delta_max": 0.5, "iip3_dbm": 5.0, "s22_db": -20.0, "s12_db": -30.0, "ioff_ua": 0.01,
         "area_mm2": None}
-CORNERS = [c.name for c in SPEC.corners]
+CENTRE = SPEC.box.centre.name
+SS_HOT = SPEC.corner("ss_hot").cell
+#: the verification cells of the builds made here: the typical, the named corners' cells, and a
+#: vertex no named corner names (the box holds every cell, not only the named ones)
+CELLS = [CENTRE, SS_HOT, SPEC.corner("ff_cold").cell,
+         next(c.name for c in SPEC.box.searched() if not SPEC.alias(c.name))]
 VIEWS = flow.VIEWS
 
 
@@ -107,14 +114,18 @@ def _twotone(iip3: float) -> dict:
 
 
 def _build(root: Path, planted: dict[tuple[str, str], dict] | None = None) -> flow.BuildPaths:
-    """build/c under root as the flow leaves it: figures.json (both views, every corner of the
-    spec, `planted` overriding rows of (view, corner)), a clean drc.json and lvs.json, and an
-    extracted netlist."""
+    """build/c under root as the flow leaves it: box.json (its verification cells CELLS),
+    figures.json (both views at those cells, `planted` overriding rows of (view, cell)), a
+    clean drc.json and lvs.json, and an extracted netlist."""
     p = flow.BuildPaths(root / "build" / "c", BLOCK)
     p.root.mkdir(parents=True, exist_ok=True)
     planted = planted or {}
-    doc = {"views": {v: {c: _record(dict(GOOD, **planted.get((v, c), {})), v) for c in CORNERS} for v in VIEWS},
-           "twotone": {v: {c: _twotone(GOOD["iip3_dbm"]) for c in CORNERS} for v in VIEWS}}
+    views = {v: {c: _record(dict(GOOD, **planted.get((v, c), {})), v) for c in CELLS} for v in VIEWS}
+    box = fake_box(SPEC, CELLS, {c: f["nf_db"] for c, f in views["schematic"].items()})
+    p.box.write_text(json.dumps(box, indent=2) + "\n")
+    cells = box["verify"]
+    doc = {"cells": cells, "views": {v: {c: views[v][c] for c in cells} for v in VIEWS},
+           "twotone": {v: {c: _twotone(GOOD["iip3_dbm"]) for c in cells} for v in VIEWS}}
     p.figures.write_text(json.dumps(doc, indent=2) + "\n")
     if not p.drc.is_file():
         p.drc.write_text(json.dumps({"violations": 0, "by_rule": {}, "decks": list(DRC_DECKS),
@@ -140,7 +151,7 @@ def _misses(root: Path) -> list:
 
 
 def _failing_verdicts(doc: dict) -> list[tuple[str, str, str]]:
-    return [(view, corner, v.row) for view, corner, v in flow.verdicts(SPEC, doc) if v.binding and not v.passed]
+    return [(view, cell, v.row) for view, cell, v in flow.verdicts(SPEC, doc) if v.binding and not v.passed]
 
 
 def _missed_lines(lines: list[str]) -> list[str]:
@@ -149,19 +160,19 @@ def _missed_lines(lines: list[str]) -> list[str]:
     return lines[head + 1:]
 
 
-def _assert_one_named(root: Path, view: str, corner: str, row: str, value: float) -> None:
+def _assert_one_named(root: Path, view: str, cell: str, row: str, value: float) -> None:
     """Exactly one miss, named: the misses list, the verdicts and the check step."""
     miss = _misses(root)
-    assert [e.key for e in miss] == [(BLOCK, view, corner, row)], [e.key for e in miss]
+    assert [e.key for e in miss] == [(BLOCK, view, cell, row)], [e.key for e in miss]
     assert miss[0].value == pytest.approx(value, abs=1e-9)
     assert miss[0].limit == limit_text(SPEC.row(row))
     doc = json.loads((root / "build" / "c" / "figures.json").read_text())
-    assert _failing_verdicts(doc) == [(view, corner, row)]
+    assert _failing_verdicts(doc) == [(view, cell, row)]
     r = flow.check("c", flow.BuildPaths(root / "build" / "c", BLOCK))
     assert r.failures == []                       # rows are held by the misses list, not the check
     assert any("1 binding figure(s) not met" in x for x in r.lines)
     listed = _missed_lines(r.lines)
-    assert len(listed) == 1 and listed[0].split()[:3] == [view, corner, row] and "MISS" in listed[0], listed
+    assert len(listed) == 1 and listed[0].split()[:3] == [view, cell, row] and "MISS" in listed[0], listed
 
 
 def _assert_none(root: Path) -> None:
@@ -172,34 +183,44 @@ def _assert_none(root: Path) -> None:
     assert r.failures == [] and _missed_lines(r.lines) == []
 
 
-# ---- (a) one row at one corner ---------------------------------------------------
+# ---- (a) one row at one cell ------------------------------------------------------
 
-_AT_CORNER = [(row, view, corner) for row in FIGURES for view in VIEWS for corner in CORNERS]
+def test_the_builds_here_are_verified_at_the_cells_named():
+    """The made-up box names CELLS as its verification cells, the typical first, and is one
+    the flow holds (heron/box.py problems)."""
+    from heron import box as bx
+    doc = fake_box(SPEC, CELLS)
+    assert doc["verify"][0] == CENTRE and set(doc["verify"]) == set(CELLS)
+    assert bx.problems(SPEC, doc, "box.json") == []
+    assert [SPEC.alias(c) for c in CELLS] == ["tt", "ss_hot", "ff_cold", ""]
 
 
-@pytest.mark.parametrize("row,view,corner", _AT_CORNER, ids=[f"{r}-{v}-{c}" for r, v, c in _AT_CORNER])
-def test_one_corner_just_past_is_the_one_miss(tmp_path, spec_figures, row, view, corner):
+_AT_CELL = [(row, view, cell) for row in FIGURES for view in VIEWS for cell in CELLS]
+
+
+@pytest.mark.parametrize("row,view,cell", _AT_CELL, ids=[f"{r}-{v}-{c}" for r, v, c in _AT_CELL])
+def test_one_cell_just_past_is_the_one_miss(tmp_path, spec_figures, row, view, cell):
     past, inside = EDGES[row]
-    _build(tmp_path, {(view, corner): {row: past}})
-    _assert_one_named(tmp_path, view, corner, row, past)
-    _build(tmp_path, {(view, corner): {row: inside}})
+    _build(tmp_path, {(view, cell): {row: past}})
+    _assert_one_named(tmp_path, view, cell, row, past)
+    _build(tmp_path, {(view, cell): {row: inside}})
     _assert_none(tmp_path)
-    _build(tmp_path, {(view, corner): {row: FIGURES[row]}})      # the figure itself
+    _build(tmp_path, {(view, cell): {row: FIGURES[row]}})      # the figure itself
     if row in STRICT:
-        _assert_one_named(tmp_path, view, corner, row, FIGURES[row])
+        _assert_one_named(tmp_path, view, cell, row, FIGURES[row])
     else:
         _assert_none(tmp_path)
 
 
 @pytest.mark.parametrize("row", ["s11_db", "pdc_mw", "wakeup_ns"])
-def test_one_corner_named_among_all_others_at_the_edge_inside(tmp_path, spec_figures, row):
-    """Every other corner and view sits just inside the figure, one just past: only it is named."""
+def test_one_cell_named_among_all_others_at_the_edge_inside(tmp_path, spec_figures, row):
+    """Every other cell and view sits just inside the figure, one just past: only it is named."""
     past, inside = EDGES[row]
-    view, corner = "schematic", CORNERS[-1]
-    planted = {(v, c): {row: inside} for v in VIEWS for c in CORNERS}
-    planted[(view, corner)] = {row: past}
+    view, cell = "schematic", CELLS[-1]
+    planted = {(v, c): {row: inside} for v in VIEWS for c in CELLS}
+    planted[(view, cell)] = {row: past}
     _build(tmp_path, planted)
-    _assert_one_named(tmp_path, view, corner, row, past)
+    _assert_one_named(tmp_path, view, cell, row, past)
 
 
 # ---- run folders as ngspice writes them -------------------------------------------
@@ -255,25 +276,25 @@ def _inoise(nf_290_db: np.ndarray, temp_c: float) -> np.ndarray:
     return np.sqrt(f_t * 4 * benches.K_BOLTZMANN * t_k * SPEC.z0_ohm)
 
 
-def _run_folder(folder: Path, corner, band_s: np.ndarray | None = None, stab_s: np.ndarray | None = None,
+def _run_folder(folder: Path, cell, band_s: np.ndarray | None = None, stab_s: np.ndarray | None = None,
                 nf_db: np.ndarray | None = None) -> Figures:
-    """sp, noise and op outputs of one corner, then the flow's reader on them."""
+    """sp, noise and op outputs of one cell (a Corner of the box), then the flow's reader on them."""
     fb, fs = _grid(BAND), _grid(STABILITY)
     _sp_file(folder / "sp" / "band.txt", fb, _two_port(len(fb)) if band_s is None else band_s)
     _sp_file(folder / "sp" / "stability.txt", fs, _two_port(len(fs)) if stab_s is None else stab_s)
     nf = np.full(len(fb), GOOD["nf_db"]) if nf_db is None else nf_db
-    _wrdata(folder / "noise" / "noise.txt", [("frequency", fb), ("inoise_spectrum", _inoise(nf, corner.temp_c)),
-                                             ("onoise_spectrum", _inoise(nf, corner.temp_c))])
-    vdd = corner.vdd_v
+    _wrdata(folder / "noise" / "noise.txt", [("frequency", fb), ("inoise_spectrum", _inoise(nf, cell.temp_c)),
+                                             ("onoise_spectrum", _inoise(nf, cell.temp_c))])
+    vdd = cell.vdd_v
     _wrdata(folder / "op" / "op_on.txt", [("vdd", np.array([vdd])), ("idd_on", np.array([2.5e-3])),
                                           ("ien_on", np.array([1e-11]))])
     _wrdata(folder / "op" / "op_off.txt", [("vdd", np.array([vdd])), ("idd_off", np.array([5e-9]))])
-    return measure_corner(folder, SPEC, corner, None, SMALL_SIGNAL).figures
+    return measure_corner(folder, SPEC, cell, None, SMALL_SIGNAL).figures
 
 
-def _held_at(root: Path, view: str, corner: str, figs: Figures, rows: tuple[str, ...]) -> None:
-    """The measured rows placed at (view, corner) of a build whose other items all pass."""
-    _build(root, {(view, corner): {r: figs.value(r) for r in rows}})
+def _held_at(root: Path, view: str, cell: str, figs: Figures, rows: tuple[str, ...]) -> None:
+    """The measured rows placed at (view, cell) of a build whose other items all pass."""
+    _build(root, {(view, cell): {r: figs.value(r) for r in rows}})
 
 
 def _k_of(s11: float, s22: float, s12: float, s21: float) -> tuple[float, float]:
@@ -318,7 +339,7 @@ _STAB_POINTS = (0, 199, 399)          # 0.1 GHz (the edge), inside, 20 GHz (the 
     ("delta_max", "1.001", False), ("delta_max", "0.999", True),
 ])
 def test_one_stability_point_among_400(tmp_path, spec_figures, idx, row, planted, passes):
-    corner = SPEC.corners[-1]
+    cell = SPEC.box.cell(CELLS[-1])
     f = _grid(STABILITY)
     s = _two_port(len(f))
     if planted == "1":
@@ -327,8 +348,8 @@ def test_one_stability_point_among_400(tmp_path, spec_figures, idx, row, planted
         s[idx] = _s_with_k(float(planted))
     else:
         s[idx] = _s_with_delta(float(planted))
-    run = tmp_path / "runs" / "extracted" / corner.name
-    figs = _run_folder(run, corner, stab_s=s)
+    run = tmp_path / "runs" / "extracted" / cell.name
+    figs = _run_folder(run, cell, stab_s=s)
     # the code's curves: the worst point is the planted one, K holds everywhere a Delta is planted
     _band, stab, _nf = read_sp(run / "sp")
     k, d = k_delta(stab)
@@ -339,11 +360,11 @@ def test_one_stability_point_among_400(tmp_path, spec_figures, idx, row, planted
         assert np.all(k.y > 1) and judge(SPEC.row("k_min"), figs.k_min).passed
     else:
         assert judge(SPEC.row("delta_max"), figs.delta_max).passed
-    _held_at(tmp_path, "extracted", corner.name, figs, ("k_min", "delta_max"))
+    _held_at(tmp_path, "extracted", cell.name, figs, ("k_min", "delta_max"))
     if passes:
         _assert_none(tmp_path)
     else:
-        _assert_one_named(tmp_path, "extracted", corner.name, row, figs.value(row))
+        _assert_one_named(tmp_path, "extracted", cell.name, row, figs.value(row))
 
 
 # ---- (c) one band point ----------------------------------------------------------
@@ -357,7 +378,7 @@ _BAND_POINTS = (0, 11, 23)            # 2.515 GHz (the edge), inside, 4.9 GHz (t
     ("nf_db", 4.01, False), ("nf_db", 3.99, True),
 ])
 def test_one_band_point(tmp_path, spec_figures, idx, row, planted, passes):
-    corner = SPEC.corner("tt")
+    cell = SPEC.box.centre
     f = _grid(BAND)
     assert f[0] == 2.515e9 and f[-1] == 4.9e9
     s = _two_port(len(f))
@@ -366,18 +387,18 @@ def test_one_band_point(tmp_path, spec_figures, idx, row, planted, passes):
         s[idx, 1, 0] = 10 ** (planted / 20)
     else:
         nf[idx] = planted
-    run = tmp_path / "runs" / "schematic" / corner.name
-    figs = _run_folder(run, corner, band_s=s, nf_db=nf)
+    run = tmp_path / "runs" / "schematic" / cell.name
+    figs = _run_folder(run, cell, band_s=s, nf_db=nf)
     assert figs.value(row) == pytest.approx(planted, abs=1e-9)
     assert figs.s11_db == pytest.approx(-20.0, abs=1e-9)
     band, _stab, _ = read_sp(run / "sp")
     if row == "s21_db":
         assert int(np.argmin(band.db(2, 1).y)) == idx and band.f_hz[idx] == pytest.approx(f[idx])
-    _held_at(tmp_path, "schematic", corner.name, figs, ("s21_db", "nf_db", "s11_db"))
+    _held_at(tmp_path, "schematic", cell.name, figs, ("s21_db", "nf_db", "s11_db"))
     if passes:
         _assert_none(tmp_path)
     else:
-        _assert_one_named(tmp_path, "schematic", corner.name, row, planted)
+        _assert_one_named(tmp_path, "schematic", cell.name, row, planted)
 
 
 # ---- (d) the extracted view alone ------------------------------------------------
@@ -385,9 +406,9 @@ def test_one_band_point(tmp_path, spec_figures, idx, row, planted, passes):
 @pytest.mark.parametrize("row", list(FIGURES))
 def test_the_extracted_view_fails_where_the_schematic_passes(tmp_path, spec_figures, row):
     past, inside = EDGES[row]
-    corner = "ss_hot"
-    _build(tmp_path, {("extracted", corner): {row: past}, ("schematic", corner): {row: inside}})
-    _assert_one_named(tmp_path, "extracted", corner, row, past)
+    cell = SS_HOT
+    _build(tmp_path, {("extracted", cell): {row: past}, ("schematic", cell): {row: inside}})
+    _assert_one_named(tmp_path, "extracted", cell, row, past)
     miss = _misses(tmp_path)
     assert {e.view for e in miss} == {"extracted"}
 

@@ -35,7 +35,12 @@ tone_power = "-40 dBm" # small signal: keeps the envelope a gain measurement
 t_enable = "10 ns"     # enable edge start
 t_rise = "0.1 ns"
 t_stop = "160 ns"      # enable at 10 ns + 100 ns (the limit) + the 40 ns final window + 10 ns
-t_step = "5 ps"        # NOTES.md: 5 ps gave the same result as 1 ps
+# NOTES.md: 5 ps gave the same result as 1 ps; 10 ps gave the same wake-up as 5 ps,
+# within 0.01 ns, at each of lna_c's seven verification cells of the box (schematic)
+# and at ss_hot extracted (30.80 ns both), and the envelope's level within 0.002 dB
+# (heron/measure.py resamples it by 6-point Lagrange), at half the cost of the
+# extracted run
+t_step = "10 ps"
 settle = "1 dB"
 final_window = "40 ns" # the final value is the mean envelope over the last 40 ns
 
@@ -93,10 +98,36 @@ of a kind moves together), the spread the corner sections are meant to bound.
 It checks that the named corners hold the distribution's tails; where they do
 not (lna_c: S11, S22, the off current), its samples are held like corners."""
 
-# ---- corners -----------------------------------------------------------------
-# Each device corner is its own ngspice run (the section name sits in the deck).
-# klayout-pex has one typical interconnect stack for SG13G2, so every device
-# corner is paired with extraction corner "typ".
+# ---- the corner box ------------------------------------------------------------
+# The binding check: every block is held at every cell of this box, each its own
+# ngspice run (the section names sit in the deck). MOS, rppd and MIM corners are
+# independent process variations, so no pairing of them is assumed: a block whose
+# bias is referenced to an rppd has its worst power and stability at fast MOS with
+# a LOW rppd sheet, the opposite of C's gain. 5 x 3 x 3 x 3 x 3 = 405 cells, the
+# typical (mos_tt, res_typ, cap_typ, 27 C, 1.2 V) at the centre; each cell is named
+# from its coordinates, e.g. ss-rbcs-cwcs-85C-1.14V.
+# The search (heron/box.py) runs sp and op at each cell on the schematic: per block
+# and row the worst cell (the enable step's by its proxy, the slowest bias charge),
+# its value and the count of failing cells, in build/<block>/box.json. Every bench
+# of both views then runs at the union of the rows' worst cells and the typical
+# cell (heron/simulate.py); those are the cells the misses list holds.
+# search: the cells CI's search runs: "vertices" (the centre and every cell with
+# each coordinate at an extreme, 81; every MOS section counts as an extreme) or
+# "all". `make box` runs all 405 and writes the report that shows every block's
+# worst cells are vertices (docs/corner_box.md).
+[box]
+mos = ["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"]
+res = ["res_typ", "res_bcs", "res_wcs"]       # rppd sheet: typical, 9.7 % low, 9.7 % high
+cap = ["cap_typ", "cap_bcs", "cap_wcs"]       # MIM: typical, 10 % low, 10 % high
+temp = ["-40 degC", "27 degC", "85 degC"]     # the industrial range of a sensor node
+vdd = ["1.14 V", "1.2 V", "1.26 V"]           # the LNA's regulated rail, +-5 %
+extraction = "typ"    # klayout-pex has one typical interconnect stack for SG13G2
+search = "vertices"
+
+# ---- named corners --------------------------------------------------------------
+# Names kept for reports: each is a cell of the box (tt is its centre); the binding
+# check is the box, not these three. klayout-pex has one typical interconnect stack
+# for SG13G2, so every cell is paired with extraction corner "typ".
 
 [[corner]]
 name = "tt"
@@ -116,11 +147,11 @@ cap = "cap_wcs"
 temp = "85 degC"
 vdd = "1.14 V"
 extraction = "typ"
-why = """Worst gain and noise: slow MOS and 85 C (industrial range of a sensor node)
-lower gm; the low rppd sheet (res_bcs) lowers the feedback resistor, which
-lowers gain and raises its noise share; cap_wcs adds 10 % parasitic MIM C; the
-supply is the LDO's -5 % edge (the LNA rail of a duty-cycled radio is
-regulated)."""
+why = """Slow, hot and low: slow MOS and 85 C (industrial range of a sensor node)
+lower gm; the low rppd sheet (res_bcs) lowers C's feedback resistor, which
+lowers its gain; cap_wcs adds 10 % MIM C; the supply is the LDO's -5 % edge (the
+LNA rail of a duty-cycled radio is regulated). C's worst gain cell when the
+corners were chosen; the box now finds each block's worst cells."""
 
 [[corner]]
 name = "ff_cold"
@@ -130,9 +161,10 @@ cap = "cap_bcs"
 temp = "-40 degC"
 vdd = "1.26 V"
 extraction = "typ"
-why = """Worst power, match and stability: fast MOS, -40 C and the +5 % supply edge
-draw the most current from the self-biased stage; the high rppd sheet (res_wcs)
-raises the loop gain, the worst case for S11 and for K."""
+why = """Fast, cold and high: fast MOS, -40 C and the +5 % supply edge draw the most
+current from C's self-biased stage; the high rppd sheet (res_wcs) raises its loop
+gain. Not the worst power cell of a block biased from an rppd (a low sheet raises
+its current): the box finds each block's worst cells."""
 
 # ---- rows --------------------------------------------------------------------
 # kind: min  -> the figure must be >= limit (or > with strict = true)

@@ -28,9 +28,17 @@ expect = ["ss_hot", "mos_sss", "mos_tt"]
 
 [[case]]
 name = "unknown extraction corner"
-find = 'extraction = "typ"'
-replace = 'extraction = "cmax"'
-expect = ["tt", "extraction", "cmax"]
+find = '''vdd = "1.2 V"
+extraction = "typ"'''
+replace = '''vdd = "1.2 V"
+extraction = "cmax"'''
+expect = ["(tt) extraction", "cmax", "typ"]
+
+[[case]]
+name = "unknown extraction corner of the box"
+find = 'extraction = "typ"    #'
+replace = 'extraction = "cmax"    #'
+expect = ["[box] extraction", "cmax", "typ"]
 
 [[case]]
 name = "limit tightened"
@@ -216,7 +224,7 @@ expect = ["[wakeup] tone_power", "0 dBm", "-100 .. -20 dBm", "small-signal"]
 
 [[case]]
 name = "wake-up time step zero"
-find = 't_step = "5 ps"'
+find = 't_step = "10 ps"'
 replace = 't_step = "0 ps"'
 expect = ["[wakeup] t_step", "must be positive", "with its unit"]
 

@@ -42,10 +42,11 @@ the installed one doubles sidewall coupling).
 | block object (devices, nets, ports) | `heron/blocks/lna_c.py`, `heron/devices.py` | `lna_c.spice`, `lna_c.cdl` |
 | layout | `heron/layout/lna_c.py` over `heron/layout/pcells.py` | `lna_c.gds` |
 | DRC (the kit's main, maximal and antenna decks; no density), LVS (pins paired by name), extraction | `heron/signoff.py` | `drc.json`, `lvs.json`, `lna_c.pex.spice` |
-| benches (sp, noise, op, enable step, two-tone) | `heron/benches.py`, `heron/simulate.py` | `runs/<view>/<corner>/<bench>/` |
+| the corner box searched: sp and op at every cell of its search (schematic), per row the worst cell, its value and the failing count; the enable step's cell by its proxy | `heron/box.py` | `box.json`, `box/<cell>/<bench>/` |
+| benches (sp, noise, op, enable step, two-tone) at the box's verification cells | `heron/benches.py`, `heron/simulate.py` | `runs/<view>/<cell>/<bench>/` |
 | figures (IIP3 with its two-tone record) | `heron/measure.py`, `heron/figures.py` | `figures.json` |
 | fixed-seed Monte Carlo at typical (sp, noise, op a sample) | `heron/montecarlo.py` | `mc.json`, `mc/<kind>/<view>/s<seed>/<bench>/` |
-| a block's out-of-reach record: its design attempts at schematic level, every corner | `heron/attempts.py` over `spec/attempts/c/` | `attempts.json`, `attempts/<attempt>/schematic/<corner>/<bench>/` |
+| a block's out-of-reach record: its design attempts at schematic level over the box's search | `heron/attempts.py` over `spec/attempts/c/` | `attempts.json`, `attempts/<attempt>/box/<cell>/<bench>/` |
 | pass/fail per block | `heron/check.py`, `heron/flow.py` | printed |
 | planted faults (declared in the block file, `PLANTED`) | `heron/planted.py`, `heron/faults.py` | `faults/`, `faults.json` |
 | misses list over every block and deliverable | `heron/deliverables.py` over `spec/deliverables.toml`, `heron/misses.py` | `MISSES.md` (`make misses`) |
@@ -249,11 +250,12 @@ specification names without a figure (S22, S12, off-state current, area) carry
 our `target`, printed as a target and gating nothing. `tests/cases/` holds one
 mutated spec file per way (S21 at 14.9 dB, NF at 4.1 dB, NF as a minimum, S11
 over the stability window, K not strict, strict written as a string), each
-refused. Corners: `tt` (typical, 27 C, 1.2 V), `ss_hot` (mos_ss, res_bcs,
-cap_wcs, 85 C, 1.14 V: worst gain and noise) and `ff_cold` (mos_ff, res_wcs,
-cap_bcs, -40 C, 1.26 V: worst power, match and stability); the file gives the
-reasons. klayout-pex has one typical SG13G2 stack, so every device corner pairs
-with extraction corner `typ`.
+refused. The binding check is the corner box (`[box]`, below); three named
+corners stay as names for reports, the gm/ID tables and the hand analysis: `tt`
+(the box's centre), `ss_hot` (mos_ss, res_bcs, cap_wcs, 85 C, 1.14 V) and
+`ff_cold` (mos_ff, res_wcs, cap_bcs, -40 C, 1.26 V), each a cell of the box.
+klayout-pex has one typical SG13G2 stack, so every cell pairs with extraction
+corner `typ`.
 
 Every physical value read from the spec and sizing files is held to a range
 (`LIMITS` in `heron/kit.py`, each limit with its source): supply 1.08 to 1.32 V
@@ -280,7 +282,7 @@ specification. Each line is in one of three states:
   (zero items from every deck; a match).
 
 The inventory names each deliverable of the specification (the table for A, B
-and C in both views at every corner, post-layout re-simulation, the IIP3 and
+and C in both views at every verification cell of the box, the box's search, post-layout re-simulation, the IIP3 and
 Monte Carlo benches, DRC, LVS, LEF, Verilog-A model and datasheet of each block,
 the specification's planted faults, the comparison table, and under a heading of
 its own the next release's OTA), its flow output and the file of the check that
@@ -294,23 +296,91 @@ No release is cut while the list holds a row in any state but "out of reach".
 `heron check` prints every figure beside its limit ("met" or "MISS") and closes
 with PASS only when sign-off holds and every binding figure is met.
 
+### The corner box: every cell held, the worst cells found
+
+The kit's MOS, rppd and MIM corners are independent process variations, so no
+pairing of them is assumed: `[box]` in `spec/spec.toml` is every combination of
+MOS {tt, ss, ff, sf, fs}, RES {typ, bcs, wcs}, CAP {typ, bcs, wcs}, temperature
+{-40, 27, 85 C} and supply {1.14, 1.2, 1.26 V}, 405 cells with the typical at
+the centre, each named from its coordinates (`ss-rbcs-cwcs-85C-1.14V` is
+mos_ss, res_bcs, cap_wcs, 85 C, 1.14 V). A fixed pairing was the worst case for
+C (its gain falls with a low feedback rppd) but not for a block biased from an
+rppd, whose worst power and stability sit at fast MOS with a low sheet.
+
+1. **The search** (`heron/box.py`, `python -m heron box KEY`, part of `make`):
+   sp and op at every cell on the schematic, one thread a run. NF comes from
+   sp's own noise figure referred to 290 K (sp gives it at the circuit
+   temperature). Per row: the worst cell, its value and the count of failing
+   cells, in `build/<key>/box.json`, printed by `make` and by `heron check`.
+2. **The enable step by a proxy.** A transient at every cell is too dear, so
+   its cell is the one with the slowest bias charge: the charge the enable
+   puts on the block's capacitors (each MIM's C at the cell's corner times the
+   change of the voltage across it between op's off and on states) over the
+   supply current that delivers it. `make box` sweeps the enable step itself
+   over all 405 cells and shows the proxy names the true worst cell (below).
+3. **Full verification at the worst cells.** Every bench of both views (the
+   enable step and the two-tone too) runs at the union of the binding rows'
+   worst cells and the typical cell: for C, seven cells. The misses list holds
+   every binding row at every such cell and follows a worst cell when it
+   moves; its ratchet holds a row's worst over the cells as well, so a figure
+   may not get worse by moving to another cell. `heron check` also holds the
+   search's NF (sp) to the noise bench's at each verification cell, within
+   0.01 dB (they agree to 1e-4 dB).
+4. **What CI searches.** CI searches the box's 81 vertices (`search =
+   "vertices"`: the centre and every cell with each coordinate at an extreme;
+   every MOS section counts as one). `make box` searches all 405 cells of every
+   block and of the attempts of its out-of-reach record and sweeps the enable
+   step over every cell; its report, `docs/corner_box.md` (committed), shows
+   that every row's worst over the whole box is reached at a vertex, and
+   `tests/test_box_report.py` holds CI's search to the report: the same worst
+   value at the same vertex for every row (else the design moved since the
+   report: run `make box` and commit it) and the proxy's cell the sweep's
+   slowest.
+
+C over the box (schematic search of the vertices; every worst cell is a vertex
+of the whole box too):
+
+| row | worst | cell | failing cells of 81 |
+|---|---|---|---|
+| S21 | -3.46 dB | ss-rbcs-cbcs-85C-1.14V | 81 (out of reach) |
+| NF | 10.10 dB | ss-rbcs-cbcs-85C-1.14V | 81 (out of reach) |
+| S11 | -11.45 dB | ss-rwcs-cbcs-85C-1.14V | 0 |
+| power | 5.02 mW | ff-rbcs-cbcs-85C-1.26V | 0 |
+| K | 1.376 | ff-rwcs-cwcs-m40C-1.26V | 0 |
+| \|Delta\| | 0.9125 | ff-rbcs-cbcs-m40C-1.26V | 0 |
+| wake-up (proxy) | 35.9 ns (the sweep's slowest of 405) | ss-rwcs-cwcs-m40C-1.14V | |
+
+Over the box C's worst S21 is 0.09 dB below its old worst corner (ss_hot,
+-3.37 dB), at the low MIM corner instead of the high one, its worst power is
+0.84 mW above ff_cold's (hot, with the low rppd sheet feeding the mirror), and
+its slowest wake-up 6 ns slower than ss_hot's, at -40 C with the high sheet.
+The proxy ranks the 405 cells with a rank correlation of 0.96 against the
+sweep.
+
+Cost on 2 cores (`taskset -c 0,1`): C's search of the 81 vertices 22 s (162
+runs); of all 405 cells about 110 s; the enable-step sweep over 405 cells about
+8 minutes; the attempts' search at the vertices about 20 s each. At the seven
+verification cells the extracted view costs about 2.5 minutes a cell (the
+enable step, run at 10 ps steps, and the two-tone runs).
+
 ### Out of reach: recorded, never assumed
 
 A block may mark a binding row out of reach only with a committed record,
 `spec/attempts/<key>/record.toml` (`heron/attempts.py`): the analysis of the
 mechanism with its numbers, three or more design attempts (each a sizing file
 of the block beside the record, each holding the record's `held` rows at every
-corner) and the row's best figure, the best over the attempts of each one's
-worst corner. `python -m heron attempts KEY` (part of `make`) re-simulates
-every attempt at schematic level at every corner (sp, noise, op and the enable
-step) into `build/<key>/attempts.json` and prints their figures; the check
-fails when a marked row lacks its analysis, has fewer than three attempts,
-names a best figure that is not the best of its attempts, or when an attempt
-meets the row at every corner (then it is not out of reach: size the block so).
+cell of the box) and the row's best figure, the best over the attempts of each
+one's worst cell. `python -m heron attempts KEY` (part of `make`) re-simulates
+every attempt at schematic level over the box's search (sp and op at every cell,
+the enable step at the cell its proxy names) into `build/<key>/attempts.json`
+and prints their figures; the check fails when a marked row lacks its analysis,
+has fewer than three attempts, names a best figure that is not the best of its
+attempts, or when an attempt meets the row at every cell (then it is not out of
+reach: size the block so).
 
 ## Two-tone IIP3, Monte Carlo and the off-state current
 
-### Two-tone IIP3 (every corner of both views)
+### Two-tone IIP3 (every verification cell of both views)
 
 `heron/benches.py` `twotone_deck`, read by `heron/measure.py` `read_twotone`;
 the conditions are `spec/spec.toml` `[twotone]`. Two tones of equal available
@@ -346,21 +416,24 @@ pair of powers while the others hold, refuses the figure and names the pair;
 the real decks on a memoryless cubic amplifier (`tests/cases/cubic_amp.spice`)
 read IIP3 1.20 dBm against the closed form's 1.249 and P1dB -8.44 against
 -8.386; and C's IIP3 against P1dB + 9.6 dB from a single-tone sweep of the same
-view, every corner of the schematic and the typical corner of the extraction,
-within 3 dB (a factor of 2 in amplitude, 6 dB, fails):
+view, at every verification cell of the schematic and the typical cell of the
+extraction, within 3 dB (a factor of 2 in amplitude, 6 dB, fails; at the named
+corners the difference read -0.15 to -0.46 dB). C's IIP3 at the verification
+cells:
 
-| view | corner | IIP3 dBm | P1dB dBm | IIP3 - (P1dB + 9.6 dB) |
-|---|---|---|---|---|
-| schematic | tt | 5.29 | -3.95 | -0.36 |
-| schematic | ss_hot | 4.17 | -4.97 | -0.46 |
-| schematic | ff_cold | 6.64 | -2.81 | -0.15 |
-| extracted | tt | 5.41 | -3.80 | -0.39 |
-| extracted | ss_hot | 4.32 | not swept (about 1 minute of CI a corner) | |
-| extracted | ff_cold | 6.68 | not swept | |
+| cell | IIP3 schematic dBm | IIP3 extracted dBm |
+|---|---|---|
+| tt-rtyp-ctyp-27C-1.2V (tt) | 5.29 | 5.41 |
+| ss-rbcs-cbcs-85C-1.14V | 4.08 | 4.21 |
+| ss-rwcs-cbcs-85C-1.14V | 3.76 | 3.93 |
+| ff-rbcs-cbcs-85C-1.26V | 7.32 | 7.39 |
+| ff-rwcs-cwcs-m40C-1.26V | 6.76 | 6.84 |
+| ff-rbcs-cbcs-m40C-1.26V | 7.15 | 7.15 |
+| ss-rwcs-cwcs-m40C-1.14V | 3.48 | 3.61 |
 
 `iip3_dbm` is a stretch row (-10 dBm): printed beside its limit, gating nothing.
 
-### Fixed-seed Monte Carlo (typical corner)
+### Fixed-seed Monte Carlo (typical cell)
 
 `heron/montecarlo.py`; the conditions are `spec/spec.toml` `[montecarlo]`.
 A kind replaces the typical corner's model sections with the kit's Monte Carlo
@@ -381,38 +454,38 @@ folder of its own (`build/c/mc/<kind>/<view>/s<seed>/<bench>/`, its seed and
 sections in `conditions.json`), one thread a run; a sample's benches share its
 seed, so they see one draw (sp's NF equals the noise bench's within 0.01 dB in
 each sample, a test holds it). Each sample is held against the binding rows
-like a corner: a binding row that the typical corner of the same view meets
-and a sample misses is a miss, listed in `MISSES.md` under the corner
+like a cell of the box: a binding row that the typical cell of the same view
+meets and a sample misses is a miss, listed in `MISSES.md` under the cell
 `mc_<kind>` with the worst sample's figure. Per row the summary gives the mean,
 sigma, the worst sample (the minimum of a minimum row, the maximum of a maximum
-row) with its seed, the count of samples that fail, and the span of the named
-corners beside it. The enable step, the two-tone bench and the area are not run
+row) with its seed, the count of samples that fail, and the span of the box's
+verification cells beside it. The enable step, the two-tone bench and the area are not run
 per sample.
 
 CI runs 20 samples of both kinds on both views (`build/c/mc.json`, 76 s on
 2 cores); `make mc` runs 60 of every kind (`build/c/mc_full.json`, printed),
-`make mc MC_N=200` more. Why both kinds in CI: the binding check is meant to be
-the corners plus mismatch, with the corners bounding the global spread. The
-process kind shows that for C they do not bound S11: 22 of 60 extracted samples
-lie beyond the corners' worst S11 (-10.66 dB), the worst at -10.11 dB (seed 9),
-0.11 dB inside the limit. C's input match is 1/gm, so S11 worsens as the
-current falls (correlation -0.74 over the samples), and the named corners pair
-a low current (ss_hot) with the low rppd, which lowers the input resistance
-again: no named corner has low current at typical rppd. S22 and the off
-current also leave the corners' span. The corners bound S21, NF, power, K and
-|Delta|. Until the corner set covers such pairings, the process samples are held
-in CI like the mismatch ones.
+`make mc MC_N=200` more. Why both kinds in CI: the binding check is the box plus
+mismatch, with the box bounding the global spread. The process kind showed
+that C's three named corners did not bound S11: 22 of 60 extracted samples lay
+beyond their worst S11 (-10.66 dB), the worst at -10.11 dB (seed 9). C's input
+match is 1/gm, so S11 worsens as the current falls (correlation -0.74 over the
+samples), and the named corners paired a low current (ss_hot) with the low
+rppd, which lowers the input resistance again. The box has the pairing the
+named corners lacked, low current with a high sheet, and there C's extracted
+S11 reaches -9.18 dB (ss-rwcs-cbcs-85C-1.14V): the box now bounds every
+sample of both kinds on every binding row. The process samples stay in CI,
+held like the mismatch ones.
 
 C, 60 samples a kind (`make mc`), extracted view:
 
-| row | nominal | mismatch mean / sigma / worst | process mean / sigma / worst | corners' span |
+| row | nominal | mismatch mean / sigma / worst | process mean / sigma / worst | the verification cells' span |
 |---|---|---|---|---|
-| S21 dB | -1.26 | -1.21 / 0.093 / -1.43 | -1.30 / 0.29 / -1.85 | -3.79 .. 0.74 |
-| NF dB | 7.90 | 7.87 / 0.058 / 8.01 | 7.93 / 0.18 / 8.29 | 5.84 .. 10.31 |
-| S11 dB | -10.75 | -10.73 / 0.053 / -10.61 | -10.77 / 0.26 / -10.11 | -10.75 .. -10.66 |
-| power mW | 3.37 | 3.37 / 0.055 / 3.51 | 3.37 / 0.14 / 3.70 | 2.64 .. 4.13 |
-| K | 1.71 | 1.71 / 0.0092 / 1.68 | 1.72 / 0.033 / 1.64 | 1.52 .. 1.98 |
-| \|Delta\| | 0.863 | 0.863 / 0.0010 / 0.865 | 0.863 / 0.0089 / 0.892 | 0.818 .. 0.899 |
+| S21 dB | -1.26 | -1.21 / 0.093 / -1.43 | -1.30 / 0.29 / -1.85 | -3.91 .. 0.84 |
+| NF dB | 7.90 | 7.87 / 0.058 / 8.01 | 7.93 / 0.18 / 8.29 | 5.79 .. 10.39 |
+| S11 dB | -10.75 | -10.73 / 0.053 / -10.61 | -10.77 / 0.26 / -10.11 | -11.68 .. -9.18 |
+| power mW | 3.37 | 3.37 / 0.055 / 3.51 | 3.37 / 0.14 / 3.70 | 2.14 .. 4.94 |
+| K | 1.71 | 1.71 / 0.0092 / 1.68 | 1.72 / 0.033 / 1.64 | 1.51 .. 1.99 |
+| \|Delta\| | 0.863 | 0.863 / 0.0010 / 0.865 | 0.863 / 0.0089 / 0.892 | 0.812 .. 0.907 |
 
 Measured about the kit's sections along the way: the mismatch sections are
 not centred on the nominal everywhere. 300 rppd instances of C's rb read
@@ -441,9 +514,21 @@ sizing). The enable pin gates the reference; en low pulls mp's gate to vdd.
 MIM DC blocks let the ports sit at 0 V.
 
 Sizing choice: the feedback resistor is chosen for the match, so S11, K,
-Delta, power and wake-up hold at every corner of both views, and S21 and NF
-stand in the misses list as out of reach, by record
-(`spec/attempts/c/record.toml`, at length in `spec/attempts/c/analysis.md`):
+Delta, power and wake-up hold at every cell of the box on the schematic, and
+K, Delta, power and wake-up after extraction too; S21 and NF stand in the
+misses list as out of reach, by record (`spec/attempts/c/record.toml`, at
+length in `spec/attempts/c/analysis.md`).
+
+The box found a miss the named corners hid: after extraction S11 reaches
+-9.18 dB at ss-rwcs-cbcs-85C-1.14V and -9.68 dB at ss-rwcs-cwcs-m40C-1.14V
+(slow MOS with the high rppd sheet: the mirror's reference rb gives the least
+current there, gm falls and the input reads 60 - j35 ohm at 3.76 GHz). It
+stands in the misses list as a miss. A lower feedback resistor meets it (rf
+1.3 um long and rb 10 um: -10.09 dB at the worst cell, on the extracted
+netlist with the two resistors edited) but takes 0.7 dB off S21 at its worst
+cell, a listed figure, which may not get worse; the choice between the two is
+left open, for a design decision on C.
+
 
 - **S21 >= 15 dB is out of reach.** Matched into 50 ohm the stage gives
   |S21| = gm Rs - 1, so 15 dB needs gm = 132.5 mS (RF = 331 ohm). The match
@@ -456,22 +541,25 @@ stand in the misses list as out of reach, by record
   needs gm >= 64-69 mS for 4 dB; the capacitance budget holds it to 56.5 mS at
   6 mW (NF >= 5.2 dB). Without the match 4 dB is reachable (2.49 dB), with S11
   about -1 dB and K about 0.1: one binding row traded for three.
-- **Five attempts**, all within 6 mW at every corner, re-simulated by CI at
-  schematic level at every corner (`python -m heron attempts c`). Worst corner
-  (ss_hot) of each:
+- **Five attempts**, all within 6 mW at every cell of the box, re-simulated by
+  CI at schematic level over the box's vertices (`python -m heron attempts c`;
+  the enable step at the cell its proxy names). Re-sized for the box: its worst
+  power cell, ff-rbcs-cbcs-85C-1.26V, drew 20-40 % more than the ff_cold the
+  attempts were first trimmed at. Worst over the box of each:
 
 | attempt | S21 dB | NF dB | S11 dB (worst) | K (worst) | wake-up ns (worst) | holds match and stability |
 |---|---|---|---|---|---|---|
-| gain (loop opened) | 9.07 | 2.58 | -1.09 | 0.11 | not settled in 160 ns | no |
-| nf (widest pair, loop opened) | 8.40 | 2.49 | -1.33 | 0.10 | not settled | no |
-| balanced | 0.79 | 7.19 | -11.56 | 1.02 | 28.6 | yes |
-| matched_nf | 1.70 | 6.71 | -10.05 | 1.006 | 89.7 | yes |
-| matched_gain | 1.72 | 6.72 | -10.06 | 1.005 | 77.0 | yes |
+| gain (loop opened) | 7.94 | 2.86 | -0.94 | 0.11 | not settled in 160 ns | no |
+| nf (widest pair, loop opened) | 7.23 | 2.83 | -1.18 | 0.10 | not settled | no |
+| balanced | 0.26 | 7.40 | -10.15 | 1.006 | 40.3 | yes |
+| matched_nf | 1.64 | 6.61 | -10.14 | 1.003 | 90.3 | yes |
+| matched_gain | 1.62 | 6.63 | -10.16 | 1.004 | 82.7 | yes |
 
-  Best figures: S21 9.07 dB (gain), NF 6.71 dB among the attempts that hold
-  the match and stability (matched_nf). The committed design keeps more margin
-  than the matched attempts (its S11 holds after extraction, which costs about
-  3 dB of S11), so its own S21 and NF read lower than theirs.
+  Best figures: S21 7.94 dB (gain, ss-rwcs-cbcs-85C-1.14V), NF 6.61 dB among the
+  attempts that hold the match and stability (matched_nf, ss-rbcs-cbcs-85C-1.14V);
+  at the named corners they were 9.07 and 6.71 dB. The committed design keeps
+  more margin than the matched attempts on the schematic (its extracted S11
+  costs about 3 dB), so its own S21 and NF read lower than theirs.
 
 Decisions:
 - Transistor model `rfmode=0` (the kit's default): `rfmode=1` adds about 40 ohm

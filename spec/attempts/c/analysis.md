@@ -370,3 +370,46 @@ Best worst-corner value of each over the five attempts:
   capacitance (NOTES), so the loss figures above are estimates; the simulated K is not.
 - **K at the window's edge.** K falls monotonically with frequency and its minimum sits at
   20 GHz, the end of the stability window the specification names, in every matched attempt.
+
+## Over the corner box
+
+The record is now held over the corner box (every combination of the kit's MOS, rppd and MIM
+corner sections, three temperatures and three supplies; CI searches its 81 vertices on the
+schematic, the enable step at the cell its proxy names). Everything above this section was
+done at the three named corners tt, ss_hot and ff_cold, each a cell of the box, and stays as
+the record of that search.
+
+Over the box every attempt as first sized broke the held power row: its worst power cell is
+ff-rbcs-cbcs-85C-1.26V (fast MOS, the low rppd sheet, which raises the mirror's reference
+current through rb, hot, the high supply), where they drew 6.9-8.4 mW against the 5.89 mW
+they were trimmed to at ff_cold (the high sheet). The three matched attempts also broke S11
+at cells with slow MOS and the high sheet (-8.9 dB at ss-rwcs-cbcs-m40C-1.14V for matched_nf
+and matched_gain, -9.6 dB at ss-rwcs-cbcs-85C-1.14V for balanced). Re-sized:
+
+- **gain, nf:** rb lengthened until the worst power cell sits under 6 mW (gain rb 24.3 ->
+  32.5 um, nf 30 -> 40.5 um; three trims each over the 81 vertices).
+- **balanced:** a grid of pair widths (mn 70/95/120 um x mp 90/120/150 um) with rf and rb
+  trimmed at each point over all 81 vertices (64 runs of the box); mn 120, mp 90 um kept.
+- **matched_nf, matched_gain:** coordinate descent from the earlier matched sizings over rf,
+  the pair's widths, the mirror (mb's fingers), rbp, cc and cout, about 500 candidates,
+  each on 30 vertices (those that bound a row in any attempt), the chosen ones checked on
+  all 81.
+
+Worst over the 81 vertices (schematic; `python -m heron attempts c`):
+
+| attempt | S21 dB | NF dB | S11 dB | power mW | wake-up ns | K | abs(Delta) | holds match and stability |
+|---|---|---|---|---|---|---|---|---|
+| gain | 7.94 (ss-rwcs-cbcs-85C-1.14V) | 2.86 | -0.94 | 5.90 | not settled | 0.112 | 0.697 | no |
+| nf | 7.23 (ss-rwcs-cbcs-85C-1.14V) | 2.83 | -1.18 | 5.87 | not settled | 0.102 | 0.687 | no |
+| balanced | 0.26 (ss-rbcs-cbcs-85C-1.14V) | 7.40 | -10.15 | 5.91 | 40.3 | 1.006 | 0.907 | yes |
+| matched_nf | 1.64 (ss-rbcs-cbcs-85C-1.14V) | 6.61 | -10.14 | 5.90 | 90.3 | 1.003 | 0.912 | yes |
+| matched_gain | 1.62 (ss-rbcs-cbcs-85C-1.14V) | 6.63 | -10.16 | 5.91 | 82.7 | 1.004 | 0.903 | yes |
+
+The best figures moved: S21 from 9.07 dB (gain at ss_hot) to **7.94 dB** (gain at
+ss-rwcs-cbcs-85C-1.14V): the 6 mW that ff_cold allowed the open-loop pair is 20 % more
+current than the box's worst power cell allows, and the open loop's gain falls at the high
+sheet. NF with the match and stability held from 6.71 dB to **6.61 dB** (matched_nf at
+ss-rbcs-cbcs-85C-1.14V): the descent over the box found a little more than the earlier
+search at the named corners, on the 6.6 dB bound of the row's analysis. `make box` searches
+all 405 cells of each attempt too (docs/corner_box.md): every attempt's worst cells are
+vertices.
