@@ -93,8 +93,13 @@ def main(argv: list[str] | None = None) -> int:
                 flow.pex(b, p.gds, p.root / "pex", p.pex)
                 print(f"{b.name} extraction: {p.pex.relative_to(flow.ROOT)}")
             elif a.step == "sim":
-                flow.simulate(b, flow.spec(), p)
+                figs = flow.simulate(b, flow.spec(), p)
                 print(f"{b.name} figures: {p.figures.relative_to(flow.ROOT)}")
+                # written as measured; the check step fails on each refusal (no figure for its row)
+                for view, per in figs["refused"].items():
+                    for cell, rows in per.items():
+                        for row, why in rows.items():
+                            print(f"{b.name} {view} {cell} {row}: bench output refused, no figure ({why})")
             elif a.step == "check":
                 r = flow.check(key)
                 print("\n".join(r.lines))
@@ -194,7 +199,10 @@ def _box(key: str, b, p, everything: bool) -> int:
     print(f"== {b.name}: the corner box, {len(doc['figures'])} of {len(s.box.cells())} cells ({doc['search']}; "
           f"sp and op, schematic) -> {p.box.relative_to(flow.ROOT)} ==")
     print("\n".join(lines(s, doc)))
-    return 0
+    from .box import refused_lines
+    for x in refused_lines(doc.get("refused", {})):
+        print(f"FAIL: bench output refused, no figure: {x}")
+    return 1 if doc.get("refused") else 0
 
 
 def _boxreport() -> int:

@@ -33,6 +33,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .check import holds
+from .ngspice import SimError
 from .figures import Figures
 from .spec import Spec
 from .units import InputError, parse_quantity, read_toml
@@ -188,6 +189,11 @@ def simulate(cls, record: Record, spec: Spec, root: Path) -> dict[str, AttemptFi
         wake = next(w for w in bx.worst_of(spec, got) if w.by_proxy).cell
         m = simulate_view(b.name, VIEW, b.spice(), spec, root / a.name, (spec.box.cell(wake),),
                           which=("sp", "noise", "op", "wakeup"))[wake]
+        refused = bx.refused_lines({c: r.refused for c, r in got.items()}) + bx.refused_lines({wake: m.refused})
+        if refused:
+            # a figure the attempt's record is held to must come from an output that covers its bench
+            raise SimError(f"{record.path} attempt {a.name}: bench output refused, no figure: "
+                           + "; ".join(refused[:4]))
         cells[wake] = replace(cells[wake], wakeup_ns=m.figures.wakeup_ns)
         out[a.name] = AttemptFigures(cells, wake)
     return out

@@ -63,7 +63,7 @@ Xdut rfin rfout en vdd 0 {s.block}
 
 
 def _lin(w: FreqWindow) -> str:
-    return f"{w.points} {w.f_low_hz:.6g} {w.f_high_hz:.6g}"
+    return f"{w.points} {w.f_low_hz:.12g} {w.f_high_hz:.12g}"
 
 
 def sp_deck(s: BenchSetup, band: FreqWindow, stability: FreqWindow) -> Deck:

@@ -24,7 +24,7 @@ typical cell: verify_cells().
 from __future__ import annotations
 
 import json
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -55,6 +55,7 @@ class CellResult:
     cell: str
     figures: Figures      # the BOX_ROWS; wake-up, IIP3 and area are None here
     proxy_ns: float       # the wake-up proxy: sum(C |dV|) / I_dd,on
+    refused: dict = field(default_factory=dict)   # row -> why its output gave no figure
 
 
 @dataclass(frozen=True)
@@ -97,21 +98,21 @@ def wake_proxy_s(caps: tuple[Cap, ...], ports: tuple[str, ...], on: dict[str, fl
 def measure_cell(folder: Path, spec: Spec, cell: Corner, caps: tuple[Cap, ...],
                  ports: tuple[str, ...]) -> CellResult:
     """One cell's rows from its sp and op runs (folder/sp, folder/op)."""
-    from .figures import _worst
+    from .figures import window_figures
     band, stab, nf_sp = read_sp(folder / "sp")
     k, delta = k_delta(stab)
     # sp's NF is referred to the circuit temperature: refer it to 290 K as the noise bench's is
-    nf_290 = type(nf_sp)(nf_sp.f_hz, 10 * np.log10(nf_to_290k(10 ** (nf_sp.y / 10), cell.temp_c)))
+    nf_290 = replace(nf_sp, y=10 * np.log10(nf_to_290k(10 ** (nf_sp.y / 10), cell.temp_c)))
     op = read_op(folder / "op", cell.vdd_v)
     curves = {"s21_db": band.db(2, 1), "nf_db": nf_290, "s11_db": band.db(1, 1), "s22_db": band.db(2, 2),
               "s12_db": band.db(1, 2), "k_min": k, "delta_max": delta}
-    w = {n: _worst(c, spec.window(spec.row(n).over), spec.row(n).sense) for n, c in curves.items()}
+    w, refused = window_figures(spec, curves)
     figs = Figures(s21_db=w["s21_db"], nf_db=w["nf_db"], s11_db=w["s11_db"], pdc_mw=op.pdc_w * 1e3,
                    wakeup_ns=None, k_min=w["k_min"], delta_max=w["delta_max"], iip3_dbm=None,
                    s22_db=w["s22_db"], s12_db=w["s12_db"], ioff_ua=op.idd_off_a * 1e6, area_mm2=None)
     proxy = wake_proxy_s(caps, ports, read_op_raw(folder / "op" / "op_on.raw"),
                          read_op_raw(folder / "op" / "op_off.raw"), cell.cap, op.idd_on_a)
-    return CellResult(cell.name, figs, proxy * 1e9)
+    return CellResult(cell.name, figs, proxy * 1e9, refused)
 
 
 def cell_decks(block: str, spec: Spec, cell: Corner) -> tuple[benches.Deck, ...]:
@@ -182,11 +183,19 @@ def to_json(block: str, spec: Spec, search: str, cells: tuple[Corner, ...], resu
             "cells": [c.name for c in cells],
             "rows": {w.row: asdict(w) for w in worst},
             "verify": list(verify_cells(spec, worst)),
-            "figures": {c: dict(r.figures.as_dict(), proxy_ns=r.proxy_ns) for c, r in results.items()}}
+            "figures": {c: dict(r.figures.as_dict(), proxy_ns=r.proxy_ns) for c, r in results.items()},
+            "refused": {c: r.refused for c, r in results.items() if r.refused}}
 
 
 def results_from_json(doc: dict) -> dict[str, CellResult]:
-    return {c: CellResult(c, Figures.from_dict(f), f["proxy_ns"]) for c, f in doc["figures"].items()}
+    refused = doc.get("refused", {})
+    return {c: CellResult(c, Figures.from_dict(f), f["proxy_ns"], refused.get(c, {}))
+            for c, f in doc["figures"].items()}
+
+
+def refused_lines(refused: dict) -> list[str]:
+    """'cell row: why' for every cell and row whose bench output was refused."""
+    return [f"{c} {row}: {why}" for c, per in refused.items() for row, why in per.items()]
 
 
 def worst_from_json(doc: dict) -> tuple[RowWorst, ...]:
@@ -216,6 +225,8 @@ def problems(spec: Spec, doc: dict, where: str) -> list[str]:
                    f"{', ...' if len(miss) > 4 else ''}); run `python -m heron box KEY`")
     if extra:
         out.append(f"{where}: cell(s) {', '.join(extra[:4])} are not cells of the box in spec [box]; re-run the search")
+    out += [f"{where}: output refused, no figure ({x}); re-run the search (python -m heron box KEY)"
+            for x in refused_lines(doc.get("refused", {}))]
     if miss or extra:
         return out
     if doc.get("cells") != want:

@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from . import box as bx
+from .ngspice import SimError
 from .spec import Spec
 
 REPORT = "docs/corner_box.md"
@@ -50,6 +51,8 @@ def wakeup_sweep(b, spec: Spec, root: Path) -> dict[str, float | None]:
     out = {}
     for c in spec.box.cells():
         w = read_wakeup(root / c.name / "wakeup", spec, c.vdd_v)
+        if w.refused:
+            raise SimError(f"the enable-step sweep at {c.name}: output refused ({w.refused}); re-run make box")
         out[c.name] = None if w.wakeup_s is None else w.wakeup_s * 1e9
     return out
 

@@ -16,18 +16,72 @@ from .spec import Row, gate_op
 # Frequencies are compared to window edges with this relative slack, so that a
 # sample written as 4.9e9 by ngspice counts as inside a 4.9 GHz window.
 _EDGE_RTOL = 1e-9
+# A sample sits on a point of the window's linear grid when it is this close to it, as a
+# fraction of the grid's step: wrdata prints 9 significant digits (20 GHz to 10 Hz, a
+# thousandth of a 0.1 ppm step), so one point can never pass for its neighbour.
+_GRID_TOL = 1e-4
+
+
+class WindowError(ValueError):
+    """A curve that does not cover its window: the reduction would not be the row's figure."""
+
+
+def _ghz(f: np.ndarray) -> str:
+    shown = ", ".join(f"{x / 1e9:.6g}" for x in f[:6])
+    return shown + (f", ... ({len(f)} in all)" if len(f) > 6 else "") + " GHz"
+
+
+def window_coverage(f_hz: np.ndarray, f_low_hz: float, f_high_hz: float, points: int | None = None) -> str:
+    """What keeps a curve from covering its window ("" when it covers it).
+
+    The samples must rise strictly (no row repeated, none out of order) and hold both
+    edges; with `points` (the spec's count of a linear window, both edges included)
+    the samples inside the window must be exactly that grid: a frequency of the grid
+    absent from the output, or one the grid does not have, is named."""
+    f = np.asarray(f_hz, float)
+    if f.ndim != 1 or len(f) == 0:
+        return "no sample at all"
+    step = np.diff(f)
+    if np.any(step <= 0):
+        i = int(np.nonzero(step <= 0)[0][0]) + 1
+        what = "repeated" if step[i - 1] == 0 else "out of order"
+        return (f"frequencies do not rise: row {i + 1} ({f[i] / 1e9:.6g} GHz) follows {f[i - 1] / 1e9:.6g} GHz "
+                f"({what}; the output holds rows twice or was joined from two runs)")
+    inside = f[(f >= f_low_hz * (1 - _EDGE_RTOL)) & (f <= f_high_hz * (1 + _EDGE_RTOL))]
+    if points is None:
+        lacks = [e for e in (f_low_hz, f_high_hz) if not np.any(np.abs(inside - e) <= e * 1e-7)]
+        return f"lacks the window's edge(s) {_ghz(np.array(lacks))}" if lacks else ""
+    grid = np.linspace(f_low_hz, f_high_hz, points)
+    tol = _GRID_TOL * (f_high_hz - f_low_hz) / max(points - 1, 1)
+    on = np.abs(inside[:, None] - grid[None, :]) <= tol
+    missing, extra = grid[~on.any(axis=0)], inside[~on.any(axis=1)]
+    out = []
+    if len(missing):
+        out.append(f"lacks {len(missing)} of the window's {points} frequencies ({_ghz(missing)})")
+    if len(extra):
+        out.append(f"has {len(extra)} frequencies the window's grid does not ({_ghz(extra)})")
+    return "; ".join(out)
 
 
 def window_worst(f_hz: np.ndarray, y: np.ndarray, f_low_hz: float, f_high_hz: float,
-                 sense: str) -> float:
-    """Worst value of y over f_low..f_high: the minimum ("min") or the maximum ("max")."""
+                 sense: str, points: int | None = None) -> float:
+    """Worst value of y over f_low..f_high: the minimum ("min") or the maximum ("max").
+
+    Refused (WindowError, saying what is wrong) unless the curve covers the window
+    (window_coverage: rising, both edges, and every point of the spec's grid when
+    `points` is given) with a finite value at every sample in it: the worst point of
+    part of a window is not the row's figure."""
     f = np.asarray(f_hz, float)
     sel = (f >= f_low_hz * (1 - _EDGE_RTOL)) & (f <= f_high_hz * (1 + _EDGE_RTOL))
     if not np.any(sel):
-        raise ValueError(f"no sample between {f_low_hz:g} and {f_high_hz:g} Hz")
+        raise WindowError(f"no sample between {f_low_hz:g} and {f_high_hz:g} Hz")
+    why = window_coverage(f, f_low_hz, f_high_hz, points)
+    if why:
+        raise WindowError(f"does not cover {f_low_hz / 1e9:g}-{f_high_hz / 1e9:g} GHz"
+                          + (f" ({points} points)" if points else "") + f": {why}")
     vals = np.asarray(y, float)[sel]
     if np.any(~np.isfinite(vals)):
-        return float("nan")
+        raise WindowError(f"no finite value at {_ghz(f[sel][~np.isfinite(vals)])}")
     return float(vals.min() if sense == "min" else vals.max())
 
 

@@ -318,7 +318,10 @@ def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
         if any(r is None for r in recs.values()):
             unbuilt()
             return False
+        from .montecarlo import refused_lines
         for k, rec in recs.items():
+            problems += [f"{bname} {view} Monte Carlo {k} {x}: bench output refused, no figure ({out}); re-run "
+                         f"the Monte Carlo" for x in refused_lines(rec)]
             if not MC_RUNS_MIN <= rec["runs"] <= MC_RUNS_MAX:
                 problems.append(f"{bname} {view} Monte Carlo {k}: {rec['runs']} runs in {out}, the "
                                 f"specification asks {MC_RUNS_MIN}-{MC_RUNS_MAX} (more via make mc, "
@@ -343,7 +346,10 @@ def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
             return True
         unbuilt()
         return False
-    # rows: every binding row at every verification cell, measured -> met or a miss
+    # rows: every binding row at every verification cell, measured -> met or a miss; an
+    # output refused (it did not cover its bench) left its row without a figure: broken
+    problems += [f"{bname} {view} {c} {row}: bench output refused, no figure ({why}); re-run the sim step"
+                 for c, per in (figs or {}).get("refused", {}).get(view, {}).items() for row, why in per.items()]
     if not corners:
         for r in spec.binding_rows:
             unbuilt(UNSEARCHED, r.name, limit_text(r), _figure_text(r))

@@ -1,11 +1,11 @@
 """One typed record of every row's figure for one view at one corner."""
 from __future__ import annotations
 
-from dataclasses import asdict, dataclass, fields
+from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
-from .check import window_worst
-from .measure import TwoTone, finite_or_none, k_delta, nf_from_noise, read_op, read_sp, read_twotone, read_wakeup
+from .check import WindowError, window_worst
+from .measure import TwoTone, k_delta, nf_from_noise, read_op, read_sp, read_twotone, read_wakeup
 from .spec import Corner, FreqWindow, Spec
 
 #: every bench a corner runs; a Monte Carlo sample runs the small-signal ones
@@ -43,15 +43,30 @@ class Figures:
 ROW_FIELDS = tuple(f.name for f in fields(Figures))
 
 
-def _worst(c, w: FreqWindow, sense: str) -> float | None:
-    return finite_or_none(window_worst(c.f_hz, c.y, w.f_low_hz, w.f_high_hz, sense))
+def window_figure(c, w: FreqWindow, sense: str) -> tuple[float | None, str]:
+    """(figure, "") of a curve over its row's window: the worst of its points there, the
+    minimum of a minimum row and the maximum of a maximum row; (None, why) when the
+    curve does not cover the window's grid (heron.check.window_worst), naming the file."""
+    try:
+        return window_worst(c.f_hz, c.y, w.f_low_hz, w.f_high_hz, sense, w.points), ""
+    except WindowError as e:
+        return None, f"{c.source or 'curve'}: {e}"
+
+
+def window_figures(spec: Spec, curves: dict) -> tuple[dict[str, float | None], dict[str, str]]:
+    """Every row's curve reduced over the window its row names, at the end its kind makes
+    the worst: (row -> figure, row -> why it has none) for the curves refused."""
+    got = {n: window_figure(c, spec.window(spec.row(n).over), spec.row(n).sense) for n, c in curves.items()}
+    return {n: v for n, (v, _) in got.items()}, {n: why for n, (_, why) in got.items() if why}
 
 
 @dataclass(frozen=True)
 class Measured:
-    """One view at one corner: its rows, and the two-tone record behind IIP3 (None: not run)."""
+    """One view at one corner: its rows, the two-tone record behind IIP3 (None: not run),
+    and per row whose output was refused, why (that row has no figure, so it fails)."""
     figures: Figures
     twotone: TwoTone | None
+    refused: dict[str, str] = field(default_factory=dict)
 
 
 def measure_corner(folder: Path, spec: Spec, corner: Corner, area_mm2: float | None,
@@ -66,8 +81,9 @@ def measure_corner(folder: Path, spec: Spec, corner: Corner, area_mm2: float | N
     two = read_twotone(folder, spec) if "twotone" in benches else None
     curves = {"s21_db": band.db(2, 1), "nf_db": nf_290, "s11_db": band.db(1, 1), "s22_db": band.db(2, 2),
               "s12_db": band.db(1, 2), "k_min": k, "delta_max": delta}
-    # each curve reduced over the window its row names, at the end its kind makes the worst
-    w = {n: _worst(c, spec.window(spec.row(n).over), spec.row(n).sense) for n, c in curves.items()}
+    w, refused = window_figures(spec, curves)
+    if wk is not None and wk.refused:
+        refused["wakeup_ns"] = wk.refused
     return Measured(Figures(
         s21_db=w["s21_db"],
         nf_db=w["nf_db"],
@@ -81,4 +97,4 @@ def measure_corner(folder: Path, spec: Spec, corner: Corner, area_mm2: float | N
         s12_db=w["s12_db"],
         ioff_ua=op.idd_off_a * 1e6,
         area_mm2=area_mm2,
-    ), two)
+    ), two, refused)

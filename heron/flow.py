@@ -225,11 +225,12 @@ def verification_cells(s: Spec, p: BuildPaths) -> tuple:
 def simulate(b, s: Spec, p: BuildPaths, views: tuple[str, ...] = VIEWS) -> dict:
     """Every bench of both views at the box's verification cells -> figures.json: the
     cells ("cells", as box.json names them), the rows per view and cell ("views"), and
-    the two-tone runs behind each IIP3 ("twotone")."""
+    the two-tone runs behind each IIP3 ("twotone"), and per view and cell the rows whose
+    bench output was refused, with why ("refused": such a row has no figure)."""
     from .simulate import drop_stale
     cells = verification_cells(s, p)
     area = area_mm2(p.gds, b.name) if p.gds.is_file() else None
-    out = {"cells": [c.name for c in cells], "views": {}, "twotone": {}}
+    out = {"cells": [c.name for c in cells], "views": {}, "twotone": {}, "refused": {}}
     for view in views:
         net = p.spice if view == "schematic" else p.pex
         drop_stale(p.runs / view, {c.name for c in cells})    # a cell no longer worst leaves no result behind
@@ -237,6 +238,7 @@ def simulate(b, s: Spec, p: BuildPaths, views: tuple[str, ...] = VIEWS) -> dict:
                             area_mm2=area if view == "extracted" else None)
         out["views"][view] = {c: m.figures.as_dict() for c, m in got.items()}
         out["twotone"][view] = {c: m.twotone.as_dict() for c, m in got.items()}
+        out["refused"][view] = {c: m.refused for c, m in got.items() if m.refused}
     p.figures.write_text(json.dumps(out, indent=2) + "\n")
     return out
 
@@ -419,6 +421,11 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
             for v_view, v_corner, v in vs:
                 if v_view == view and v_corner == cname:
                     say("   " + v.line())
+            # an output that does not cover its bench gave no figure: never a design verdict alone
+            for row, reason in figs.get("refused", {}).get(view, {}).get(cname, {}).items():
+                say(f"   {row:<10} output refused: {reason}")
+                failures.append(f"{view} / {cname} {row}: bench output refused, no figure ({reason}); re-run "
+                                f"`python -m heron sim {key}`")
     say("-- two-tone IIP3 (stretch row; tones "
         f"{s.twotone.f1_hz / 1e9:g}/{s.twotone.f2_hz / 1e9:g} GHz, IM3 {s.twotone.im3_low_hz / 1e9:g}/"
         f"{s.twotone.im3_high_hz / 1e9:g} GHz, powers {', '.join(f'{x:g}' for x in s.twotone.powers_dbm)} dBm)")
@@ -426,9 +433,14 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
         for cname, t in corners.items():
             say(f"   {view:<9} {s.cell_label(cname)} " + twotone_line(t))
     if p.mc.is_file():
-        from .montecarlo import summary_lines
+        from .montecarlo import refused_lines, summary_lines
         say(f"-- Monte Carlo ({p.mc.relative_to(ROOT) if p.mc.is_relative_to(ROOT) else p.mc})")
-        lines.extend(summary_lines(s, json.loads(p.mc.read_text())))
+        mc_doc = json.loads(p.mc.read_text())
+        lines.extend(summary_lines(s, mc_doc))
+        for kname, k in mc_doc.get("kinds", {}).items():
+            for view, rec in k.get("views", {}).items():
+                failures += [f"Monte Carlo {kname} {view} {x}: bench output refused, no figure; re-run "
+                             f"`python -m heron mc {key}`" for x in refused_lines(rec)]
     rec = reach_record(key, s)
     if rec is not None:
         from . import attempts as at

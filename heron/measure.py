@@ -4,7 +4,9 @@ S-parameters, K and Delta, noise figure referred to 290 K, DC and off-state
 current, wake-up from the envelope of a tone riding through the enable step,
 IIP3 from the two-tone runs' spectra, P1dB from a single-tone power sweep.
 Band rows are reduced by the window gates of heron.check so that the figure
-is the worst point in the window (S21 the band minimum, NF the band maximum).
+is the worst point in the window (S21 the band minimum, NF the band maximum);
+a curve that does not hold the window's whole grid, or an enable step that ends
+before its bench, gives no figure (heron.check.window_coverage, tran_coverage).
 """
 from __future__ import annotations
 
@@ -22,18 +24,22 @@ from .spec import Spec, TwoToneBench
 
 @dataclass(frozen=True)
 class Curve:
-    """A quantity against frequency (SI inside: Hz)."""
+    """A quantity against frequency (SI inside: Hz), and the file it was read from (named
+    when its window reduction is refused)."""
     f_hz: np.ndarray
     y: np.ndarray
+    source: str = ""
 
 
 @dataclass(frozen=True)
 class SParams:
     f_hz: np.ndarray
     s: np.ndarray        # shape (n, 2, 2), complex
+    source: str = ""
 
     def db(self, i: int, j: int) -> Curve:
-        return Curve(self.f_hz, 20 * np.log10(np.abs(self.s[:, i - 1, j - 1])))
+        with np.errstate(divide="ignore"):       # |S| = 0 reads -inf dB: refused by the window
+            return Curve(self.f_hz, 20 * np.log10(np.abs(self.s[:, i - 1, j - 1])), self.source)
 
 
 def _sparams(path: Path) -> SParams:
@@ -42,7 +48,7 @@ def _sparams(path: Path) -> SParams:
     for i in (1, 2):
         for j in (1, 2):
             s[:, i - 1, j - 1] = d[f"S_{i}_{j}"]
-    return SParams(np.real(d["frequency"]), s)
+    return SParams(np.real(d["frequency"]), s, str(path))
 
 
 def read_sp(folder: Path) -> tuple[SParams, SParams, Curve]:
@@ -50,7 +56,7 @@ def read_sp(folder: Path) -> tuple[SParams, SParams, Curve]:
     band = _sparams(folder / "band.txt")
     stab = _sparams(folder / "stability.txt")
     nf = read_wrdata(folder / "band.txt")["NF"]
-    return band, stab, Curve(band.f_hz, np.real(nf))
+    return band, stab, Curve(band.f_hz, np.real(nf), band.source)
 
 
 def k_delta(sp: SParams) -> tuple[Curve, Curve]:
@@ -58,7 +64,7 @@ def k_delta(sp: SParams) -> tuple[Curve, Curve]:
     s11, s12, s21, s22 = sp.s[:, 0, 0], sp.s[:, 0, 1], sp.s[:, 1, 0], sp.s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
-    return Curve(sp.f_hz, k), Curve(sp.f_hz, np.abs(delta))
+    return Curve(sp.f_hz, k, sp.source), Curve(sp.f_hz, np.abs(delta), sp.source)
 
 
 def nf_to_290k(f_at_t: np.ndarray, temp_c: float) -> np.ndarray:
@@ -71,11 +77,13 @@ def nf_to_290k(f_at_t: np.ndarray, temp_c: float) -> np.ndarray:
 
 def nf_from_noise(folder: Path, temp_c: float, rs_ohm: float) -> tuple[Curve, Curve]:
     """(NF in dB at the circuit temperature, NF in dB referred to 290 K) from noise.txt."""
-    d = read_wrdata(folder / "noise.txt")
+    path = folder / "noise.txt"
+    d = read_wrdata(path)
     f = np.real(d["frequency"])
     vn2 = np.real(d["inoise_spectrum"]) ** 2
     f_t = vn2 / (4 * K_BOLTZMANN * (temp_c + 273.15) * rs_ohm)
-    return (Curve(f, 10 * np.log10(f_t)), Curve(f, 10 * np.log10(nf_to_290k(f_t, temp_c))))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return (Curve(f, 10 * np.log10(f_t), str(path)), Curve(f, 10 * np.log10(nf_to_290k(f_t, temp_c)), str(path)))
 
 
 @dataclass(frozen=True)
@@ -90,9 +98,18 @@ class OpPoint:
 
 
 def read_op(folder: Path, vdd_v: float) -> OpPoint:
-    on = read_wrdata(folder / "op_on.txt")
-    off = read_wrdata(folder / "op_off.txt")
-    return OpPoint(float(np.real(on["idd_on"])[0]), float(np.real(off["idd_off"])[0]), vdd_v)
+    """The supply current on and off: each file holds one operating point, one finite row."""
+    got = []
+    for name, col in (("op_on.txt", "idd_on"), ("op_off.txt", "idd_off")):
+        d = read_wrdata(folder / name)
+        if col not in d:
+            raise SimError(f"{folder / name}: no column {col}; re-run the op bench")
+        v = np.real(d[col])
+        if len(v) != 1 or not np.isfinite(v[0]):
+            raise SimError(f"{folder / name}: {len(v)} row(s) of {col} ({', '.join(f'{x:g}' for x in v[:3])}); "
+                           f"one operating point, a finite current, expected: re-run the op bench")
+        got.append(float(v[0]))
+    return OpPoint(got[0], got[1], vdd_v)
 
 
 @dataclass(frozen=True)
@@ -104,6 +121,7 @@ class Wakeup:
     pavg_w: float              # supply power averaged over the final window
     t_s: np.ndarray            # envelope time axis
     s21_db: np.ndarray         # envelope gain
+    refused: str = ""          # why the output gives no figure at all (it does not cover the bench)
 
 
 CYCLES_PER_WINDOW = 4          # sliding one-bin DFT over whole RF cycles
@@ -127,10 +145,52 @@ def envelope_s21_db(t: np.ndarray, v: np.ndarray, f_hz: float, emf_v: float) -> 
     return tc, 20 * np.log10(2 * np.maximum(amp, 1e-30) / emf_v)
 
 
-def read_wakeup(folder: Path, spec: Spec, vdd_v: float) -> Wakeup:
+def wakeup_end_s(spec: Spec) -> float:
+    """Where an enable-step output must reach: the bench's end, and never before the enable
+    plus the row's limit plus the final window (a settling judged at the limit needs the
+    final value after it)."""
     w = spec.wakeup
-    d = read_wrdata(folder / "tran.txt")
+    return max(w.t_stop_s, w.t_enable_s + spec.row("wakeup_ns").limit * 1e-9 + w.final_window_s)
+
+
+def tran_coverage(t: np.ndarray, spec: Spec) -> str:
+    """What keeps an enable-step output from covering its bench ("" when it does): time
+    rising from 0 in steps no longer than the bench's t_step (the deck caps its step
+    there, so a longer one is rows cut out) up to wakeup_end_s()."""
+    w = spec.wakeup
+    t = np.asarray(t, float)
+    if len(t) < 2:
+        return f"{len(t)} time point(s)"
+    dt = np.diff(t)
+    if np.any(dt <= 0):
+        i = int(np.nonzero(dt <= 0)[0][0]) + 1
+        return f"time does not rise: row {i + 1} ({t[i] * 1e9:.6g} ns) follows {t[i - 1] * 1e9:.6g} ns"
+    tol = 1e-3 * w.t_step_s          # wrdata prints 9 digits: far below a thousandth of a step
+    if abs(t[0]) > tol:
+        return f"starts at {t[0] * 1e9:.6g} ns, not at 0 (the bench's start, before the enable)"
+    need = wakeup_end_s(spec)
+    if t[-1] < need - tol:
+        return (f"ends at {t[-1] * 1e9:.6g} ns, before {need * 1e9:.6g} ns (the bench runs to "
+                f"{w.t_stop_s * 1e9:g} ns; the row judges {spec.row('wakeup_ns').limit:g} ns after the enable at "
+                f"{w.t_enable_s * 1e9:g} ns, then {w.final_window_s * 1e9:g} ns of final window)")
+    if np.max(dt) > w.t_step_s * 1.001:
+        i = int(np.argmax(dt))
+        return (f"a gap of {dt[i] * 1e9:.4g} ns after {t[i] * 1e9:.6g} ns, longer than the bench's "
+                f"{w.t_step_s * 1e12:g} ps step (rows cut out)")
+    return ""
+
+
+def read_wakeup(folder: Path, spec: Spec, vdd_v: float) -> Wakeup:
+    """The enable step's wake-up from folder/tran.txt; refused (no figure, the reason in
+    `refused`) when the output does not cover the bench (tran_coverage)."""
+    w = spec.wakeup
+    path = folder / "tran.txt"
+    d = read_wrdata(path)
     t = np.real(d["time"])
+    why = tran_coverage(t, spec)
+    if why:
+        nan, empty = float("nan"), np.zeros(0)
+        return Wakeup(None, nan, nan, nan, nan, empty, empty, refused=f"{path}: {why}")
     tc, g = envelope_s21_db(t, np.real(d["v(rfout)"]), w.tone_hz,
                             tone_amplitude_v(w.tone_dbm, spec.z0_ohm))
     en = np.real(d["v(en)"])

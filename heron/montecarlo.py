@@ -17,7 +17,7 @@ The enable step, the two-tone bench and the area are not run per sample.
 from __future__ import annotations
 
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -54,6 +54,7 @@ def sample_folder(root: Path, kind: str, view: str, seed: int) -> Path:
 class McSample:
     seed: int
     figures: Figures
+    refused: dict = field(default_factory=dict)    # row -> why its output gave no figure
 
 
 def run_samples(block: str, view: str, netlist: str, spec: Spec, corner: Corner, kind: str,
@@ -68,8 +69,11 @@ def run_samples(block: str, view: str, netlist: str, spec: Spec, corner: Corner,
             cond = BenchConditions(block, view, d.name, corner, spec.z0_ohm, seed=seed, mc_kind=kind)
             tasks.append((sample_folder(root, kind, view, seed) / d.name, d, {netfile: netlist}, cond))
     run_decks(tasks)
-    return tuple(McSample(seed, measure_corner(sample_folder(root, kind, view, seed), spec, corner, None,
-                                               SMALL_SIGNAL).figures) for seed in seed_list)
+    out = []
+    for seed in seed_list:
+        m = measure_corner(sample_folder(root, kind, view, seed), spec, corner, None, SMALL_SIGNAL)
+        out.append(McSample(seed, m.figures, m.refused))
+    return tuple(out)
 
 
 @dataclass(frozen=True)
@@ -145,7 +149,13 @@ def view_record(spec: Spec, corner: Corner, samples: tuple[McSample, ...], nomin
             "nominal": nominal.as_dict(),
             "rows": {st.row: asdict(st) for st in row_stats(spec, samples, nominal)},
             "corner_span": {r: corner_span(corners or {}, r) for r in MC_ROWS},
-            "samples": [{"seed": s.seed, "figures": s.figures.as_dict()} for s in samples]}
+            "samples": [{"seed": s.seed, "figures": s.figures.as_dict()} for s in samples],
+            "refused": {str(s.seed): s.refused for s in samples if s.refused}}
+
+
+def refused_lines(rec: dict) -> list[str]:
+    """'seed N row: why' for every sample and row of one kind and view whose output was refused."""
+    return [f"seed {seed} {row}: {why}" for seed, per in rec.get("refused", {}).items() for row, why in per.items()]
 
 
 def stats_from_record(rec: dict) -> tuple[RowStats, ...]:
@@ -166,6 +176,7 @@ def summary_lines(spec: Spec, mc: dict) -> list[str]:
                 sp = span.get(st.row)
                 lines.append("   " + st.line(limit_text(spec.row(st.row)))
                              + ("" if sp is None else f"  cells {sp[0]:.4g}..{sp[1]:.4g}"))
+            lines += [f"   output refused, no figure: {x}" for x in refused_lines(rec)]
             misses = [st.row for st in stats_from_record(rec) if st.miss]
             lines.append(f"   binding rows the nominal meets and a sample misses: {', '.join(misses) or 'none'}")
     return lines

@@ -63,8 +63,13 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
     A complex vector appears as two columns under the same name (real, imag).
     """
     lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise SimError(f"{path}: {len(lines)} line(s), no data row under the names; re-run its bench")
     names = lines[0].split()
-    data = np.loadtxt(lines[1:], ndmin=2)
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as e:       # a cut or garbled row: never read around it
+        raise SimError(f"{path}: a row that is not {len(names)} numbers ({e}); re-run its bench") from None
     if data.shape[1] != len(names):
         raise SimError(f"{path}: {len(names)} names but {data.shape[1]} columns")
     out: dict[str, np.ndarray] = {}

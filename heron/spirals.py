@@ -32,7 +32,9 @@ from .blocks.spiral_probe import SpiralProbe
 from .devices import Spiral, SpiralSize
 from .measure import SParams
 from .simulate import run_parallel
-from .spiral_benches import TWOPORT_F_HIGH_HZ, TWOPORT_F_LOW_HZ, TwoPortSetup, model_deck, twoport_deck
+from .check import window_coverage
+from .spiral_benches import (TWOPORT_F_HIGH_HZ, TWOPORT_F_LOW_HZ, TWOPORT_POINTS, TwoPortSetup, model_deck,
+                             twoport_deck)
 
 # ---- gates (the issue's limits) ---------------------------------------------------
 L_MODEL_REL = 0.02       # the model's low-frequency L against the closed form
@@ -141,6 +143,11 @@ def twoports(probe: SpiralProbe, folder: Path) -> list[SParams]:
     """The probe's sections' two-ports out of its full S matrix."""
     sig = [p for p in probe.ports if p != "vss"]
     f, s = read_nport(folder / "sp.txt", len(sig))
+    # the views are compared point by point over the whole window: never over part of it
+    why = window_coverage(f, TWOPORT_F_LOW_HZ, TWOPORT_F_HIGH_HZ, TWOPORT_POINTS)
+    if why:
+        raise ngspice.SimError(f"{folder / 'sp.txt'}: does not cover {TWOPORT_F_LOW_HZ / 1e9:g}-"
+                               f"{TWOPORT_F_HIGH_HZ / 1e9:g} GHz ({TWOPORT_POINTS} points): {why}; re-run its bench")
     out = []
     for a, b in probe.sections:
         i, j = sig.index(a), sig.index(b)

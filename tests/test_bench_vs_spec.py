@@ -62,7 +62,8 @@ def _flow_tasks(monkeypatch, root: Path) -> list[tuple[str, str, object, benches
     its box.json naming VERIFY; the figures.json it writes names the same cells."""
     seen: list = []
     monkeypatch.setattr(simulate, "run_decks", lambda tasks: seen.extend(tasks))
-    blank = SimpleNamespace(figures=Figures(**dict.fromkeys(ROW_FIELDS)), twotone=SimpleNamespace(as_dict=dict))
+    blank = SimpleNamespace(figures=Figures(**dict.fromkeys(ROW_FIELDS)), twotone=SimpleNamespace(as_dict=dict),
+                            refused={})
     monkeypatch.setattr(simulate, "measure_corner", lambda *a, **k: blank)
     p = flow.BuildPaths(root, BLOCK.name)
     root.mkdir(parents=True, exist_ok=True)
@@ -228,12 +229,14 @@ def test_wakeup_deck_is_the_specs_wakeup_bench(tasks):
 def test_figures_read_each_cell_at_its_own_conditions(monkeypatch, tmp_path):
     """measure_corner hands the readers the cell's temperature and supply and the spec's z0."""
     f = np.linspace(SPEC.stability.f_low_hz, SPEC.stability.f_high_hz, SPEC.stability.points)
+    fb = np.linspace(SPEC.band.f_low_hz, SPEC.band.f_high_hz, SPEC.band.points)
     sp = SParams(f, np.tile(np.array([[0.1, 0.01], [5.0, 0.1]], complex), (len(f), 1, 1)))
+    band = SParams(fb, np.tile(np.array([[0.1, 0.01], [5.0, 0.1]], complex), (len(fb), 1, 1)))
     calls: dict[str, tuple] = {}
 
     def nf(folder, temp_c, rs_ohm):
         calls["nf"] = (temp_c, rs_ohm)
-        return Curve(f, np.full_like(f, 3.0)), Curve(f, np.full_like(f, 3.1))
+        return Curve(fb, np.full_like(fb, 3.0)), Curve(fb, np.full_like(fb, 3.1))
 
     def op(folder, vdd_v):
         calls["op"] = (vdd_v,)
@@ -247,7 +250,7 @@ def test_figures_read_each_cell_at_its_own_conditions(monkeypatch, tmp_path):
         calls["twotone"] = (folder, spec)
         return type("T", (), {"iip3_dbm": -3.0})()
 
-    monkeypatch.setattr(figures, "read_sp", lambda folder: (sp, sp, Curve(f, np.full_like(f, 3.0))))
+    monkeypatch.setattr(figures, "read_sp", lambda folder: (band, sp, Curve(fb, np.full_like(fb, 3.0))))
     monkeypatch.setattr(figures, "nf_from_noise", nf)
     monkeypatch.setattr(figures, "read_op", op)
     monkeypatch.setattr(figures, "read_wakeup", wk)
@@ -260,6 +263,7 @@ def test_figures_read_each_cell_at_its_own_conditions(monkeypatch, tmp_path):
         assert calls["wakeup"][0] is SPEC and calls["wakeup"][1] == c.vdd_v, c.name
         assert calls["twotone"] == (tmp_path, SPEC) and fig.iip3_dbm == -3.0, c.name
         assert fig.pdc_mw == pytest.approx(c.vdd_v * 3.0), c.name
+        assert fig.nf_db == pytest.approx(3.1) and fig.s21_db == pytest.approx(20 * np.log10(5.0)), c.name
         # a Monte Carlo sample runs the small-signal benches only: no wake-up, no IIP3
         calls.clear()
         got = figures.measure_corner(tmp_path, SPEC, c, None, figures.SMALL_SIGNAL)

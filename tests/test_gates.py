@@ -51,11 +51,21 @@ def test_strict_rows_k_and_delta():
     assert not judge(d, 1.0).passed and not judge(d, 1 + EPS).passed and judge(d, 1 - EPS).passed
 
 
+def _on_grid(w, outside: tuple[float, ...] = ()) -> np.ndarray:
+    """A window's own linear grid (what the sp and noise benches write), with samples
+    outside it added: those are read and ignored."""
+    return np.sort(np.concatenate([np.linspace(w.f_low_hz, w.f_high_hz, w.points), outside]))
+
+
 def _k_curve(dip_at_hz: float, dip: float) -> tuple[np.ndarray, np.ndarray]:
-    f = np.sort(np.concatenate([np.linspace(0.05e9, 21e9, 500), [dip_at_hz]]))
+    f = _on_grid(S.stability, (0.05e9, 0.099e9, 20.01e9, 21e9))
     k = np.full_like(f, 3.0)
     k[np.argmin(abs(f - dip_at_hz))] = dip
     return f, k
+
+
+def _worst(f, y, w, sense):
+    return window_worst(f, y, w.f_low_hz, w.f_high_hz, sense, w.points)
 
 
 @pytest.mark.parametrize("dip_at_hz,inside", [
@@ -65,29 +75,29 @@ def _k_curve(dip_at_hz: float, dip: float) -> tuple[np.ndarray, np.ndarray]:
 def test_window_k_over_the_stability_band(dip_at_hz, inside):
     r, w = S.row("k_min"), S.stability
     f, k = _k_curve(dip_at_hz, 1 - EPS)
-    worst = window_worst(f, k, w.f_low_hz, w.f_high_hz, "min")
+    worst = _worst(f, k, w, "min")
     assert judge(r, worst).passed is (not inside)
     f, k = _k_curve(dip_at_hz, 1 + EPS)                  # just inside the limit: passes anywhere
-    assert judge(r, window_worst(f, k, w.f_low_hz, w.f_high_hz, "min")).passed
+    assert judge(r, _worst(f, k, w, "min")).passed
 
 
 def test_window_band_min_for_s21_and_max_for_nf():
     """A made-up curve: the S21 figure must be the band minimum and NF the band maximum."""
     b = S.band
-    f = np.linspace(1e9, 6e9, 501)
+    f = _on_grid(b, tuple(np.linspace(1e9, 2.5e9, 16)) + tuple(np.linspace(4.91e9, 6e9, 12)))
     s21 = 20 - 3 * np.cos(2 * np.pi * f / 3e9)          # min and max inside the band differ by 6 dB
     inband = (f >= b.f_low_hz) & (f <= b.f_high_hz)
-    assert window_worst(f, s21, b.f_low_hz, b.f_high_hz, "min") == pytest.approx(s21[inband].min())
-    assert window_worst(f, s21, b.f_low_hz, b.f_high_hz, "max") == pytest.approx(s21[inband].max())
+    assert _worst(f, s21, b, "min") == pytest.approx(s21[inband].min())
+    assert _worst(f, s21, b, "max") == pytest.approx(s21[inband].max())
+    assert _worst(f, s21, b, "min") < _worst(f, s21, b, "max") - 1      # min and max not swapped
     # a dip 0.01 dB under the limit just below the band is not a miss; at the band edge it is
     lim = S.row("s21_db").limit
     y = np.full_like(f, lim + 1)
     y[np.argmin(abs(f - 2.5e9))] = lim - 0.01
-    assert judge(S.row("s21_db"), window_worst(f, y, b.f_low_hz, b.f_high_hz, "min")).passed
-    f2 = np.sort(np.append(f, b.f_low_hz))
-    y2 = np.full_like(f2, lim + 1)
-    y2[np.argmin(abs(f2 - b.f_low_hz))] = lim - 0.01
-    assert not judge(S.row("s21_db"), window_worst(f2, y2, b.f_low_hz, b.f_high_hz, "min")).passed
+    assert judge(S.row("s21_db"), _worst(f, y, b, "min")).passed
+    y2 = np.full_like(f, lim + 1)
+    y2[np.argmin(abs(f - b.f_low_hz))] = lim - 0.01
+    assert not judge(S.row("s21_db"), _worst(f, y2, b, "min")).passed
 
 
 def test_zero_count_gate():

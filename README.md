@@ -274,6 +274,24 @@ refused. An empty file, a file that is not TOML and a TOML file that is not a
 table of devices are refused too; every refusal names the file, the table or
 device and the fix (`tests/test_inputs.py`, cases in `tests/cases/`).
 
+A figure is taken only from a bench output that covers its bench. A band or
+stability curve must hold exactly the spec file's linear grid of its window (24
+points over 2.515-4.9 GHz, 400 over 0.1-20 GHz), rising, both edges included,
+every value finite (`window_coverage` in `heron/check.py`). The enable step's
+output must run from 0, in steps no longer than the bench's 10 ps, to the bench's
+end (160 ns), and never end before the enable plus the row's 100 ns plus the
+40 ns final window (`tran_coverage` in `heron/measure.py`). An output that does
+not is refused: its rows get no figure, which fails their gates, and the refusal
+names the file and what it lacks (the frequencies, the repeated or out-of-order
+row, where the time ends). The sim step writes the refusals into figures.json
+(`refused`), the Monte Carlo into mc.json and the box search into box.json; the
+check step and the misses list's check fail on each. A cut or garbled row, or an
+op file that is not one operating point, stops the run, naming the file.
+`tests/test_window_coverage.py` runs the case c-cut-outputs of the shared cases
+folder (block C's sp, noise, op and enable-step outputs, whole and cut; CI
+copies the folder beside the project) and each side of the coverage gate on
+outputs written in the test.
+
 `MISSES.md` is the one list of what stands between the build and the
 specification. Each line is in one of three states:
 
