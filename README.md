@@ -16,17 +16,20 @@ Run from the repository root, as root, on a machine of this project's kind
     apt-get update && apt-get install -y make git python3-venv && make test   # tests: main job + planted faults + misses-list check + pytest
 
 The first make target builds `.venv` from `requirements.txt`. CI runs
-`bash .ci/run`, which is the second command plus the misses list: 33 minutes
-on 2 cores (`taskset -c 0,1`, measured 1981 s on a clean clone; 1461 s on 6
-cores). Of that: the extraction about 3 minutes; the corner box's search of
-the 81 vertices 22 s; the benches of both views at the box's seven
-verification cells about 11 minutes (the extracted enable step, at 10 ps
-steps, about 1 minute a cell, the extracted two-tone runs about 50 s each);
-DRC 33 s, LVS 11 s; the Monte Carlo (20 samples of two kinds on both views)
-76 s; C's five out-of-reach attempts over the box's vertices about 2 minutes;
-the planted faults about 8 minutes (one more extraction and enable step);
-pytest about 5 minutes (745 tests), of which the single-tone sweep of the
-extracted view about 2 and the kit's LVS of the swapped-pin case 11 s. `make
+`bash .ci/run`, which is the second command plus the misses list: 15 minutes
+on 2 cores (`taskset -c 0,1`, 900 s on a clean clone of commit f2cf4fa with an
+empty HOME; pytest 765 tests in 136 s of it). The breakdown below is from an
+earlier run (commit c5eb218: 1981 s on 2 cores, 1461 s on 6), not timed step by
+step since; read it for the shares, not the seconds: the extraction
+about 3 minutes; the corner box's search of the 81 vertices 22 s; the benches of
+both views at the box's seven verification cells about 11 minutes (the
+extracted enable step, at 10 ps steps, about 1 minute a cell, the extracted
+two-tone runs about 50 s each); DRC 33 s, LVS 11 s; the Monte Carlo (20 samples
+of two kinds on both views) 76 s; C's five out-of-reach attempts over the box's
+vertices about 2 minutes; the planted faults about 8 minutes (one more
+extraction and enable step); pytest about 5 minutes, of which the single-tone
+sweep of the extracted view about 2 and the kit's LVS of the swapped-pin case
+11 s. `make
 mc` (60 samples of each kind on both views) takes about 5 minutes on 2 cores
 once the build is there; `make box` (all 405 cells, the enable step swept over
 them, the attempts' 405 cells) about 20 minutes on 2 cores.
