@@ -21,6 +21,7 @@ import argparse
 import sys
 
 from . import flow
+from .figures import refused_lines
 from .kit import NoKit
 from .units import InputError
 
@@ -97,9 +98,8 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"{b.name} figures: {p.figures.relative_to(flow.ROOT)}")
                 # written as measured; the check step fails on each refusal (no figure for its row)
                 for view, per in figs["refused"].items():
-                    for cell, rows in per.items():
-                        for row, why in rows.items():
-                            print(f"{b.name} {view} {cell} {row}: bench output refused, no figure ({why})")
+                    for x in refused_lines(per):
+                        print(f"{b.name} {view} {x}: bench output refused, no figure")
             elif a.step == "check":
                 r = flow.check(key)
                 print("\n".join(r.lines))
@@ -199,7 +199,6 @@ def _box(key: str, b, p, everything: bool) -> int:
     print(f"== {b.name}: the corner box, {len(doc['figures'])} of {len(s.box.cells())} cells ({doc['search']}; "
           f"sp and op, schematic) -> {p.box.relative_to(flow.ROOT)} ==")
     print("\n".join(lines(s, doc)))
-    from .box import refused_lines
     for x in refused_lines(doc.get("refused", {})):
         print(f"FAIL: bench output refused, no figure: {x}")
     return 1 if doc.get("refused") else 0

@@ -34,7 +34,7 @@ from pathlib import Path
 
 from .check import holds
 from .ngspice import SimError
-from .figures import Figures
+from .figures import Figures, refused_lines
 from .spec import Spec
 from .units import InputError, parse_quantity, read_toml
 
@@ -189,7 +189,7 @@ def simulate(cls, record: Record, spec: Spec, root: Path) -> dict[str, AttemptFi
         wake = next(w for w in bx.worst_of(spec, got) if w.by_proxy).cell
         m = simulate_view(b.name, VIEW, b.spice(), spec, root / a.name, (spec.box.cell(wake),),
                           which=("sp", "noise", "op", "wakeup"))[wake]
-        refused = bx.refused_lines({c: r.refused for c, r in got.items()}) + bx.refused_lines({wake: m.refused})
+        refused = refused_lines({c: r.refused for c, r in got.items()}) + refused_lines({wake: m.refused})
         if refused:
             # a figure the attempt's record is held to must come from an output that covers its bench
             raise SimError(f"{record.path} attempt {a.name}: bench output refused, no figure: "

@@ -32,7 +32,7 @@ import numpy as np
 from . import benches
 from .check import holds, limit_text
 from .devices import Cap
-from .figures import Figures
+from .figures import Figures, refused_lines
 from .hand import cmim_f
 from .measure import k_delta, nf_to_290k, read_op, read_sp
 from .ngspice import read_op_raw
@@ -192,10 +192,6 @@ def results_from_json(doc: dict) -> dict[str, CellResult]:
     return {c: CellResult(c, Figures.from_dict(f), f["proxy_ns"], refused.get(c, {}))
             for c, f in doc["figures"].items()}
 
-
-def refused_lines(refused: dict) -> list[str]:
-    """'cell row: why' for every cell and row whose bench output was refused."""
-    return [f"{c} {row}: {why}" for c, per in refused.items() for row, why in per.items()]
 
 
 def worst_from_json(doc: dict) -> tuple[RowWorst, ...]:

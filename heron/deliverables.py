@@ -318,10 +318,10 @@ def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
         if any(r is None for r in recs.values()):
             unbuilt()
             return False
-        from .montecarlo import refused_lines
+        from .montecarlo import sample_refusals
         for k, rec in recs.items():
             problems += [f"{bname} {view} Monte Carlo {k} {x}: bench output refused, no figure ({out}); re-run "
-                         f"the Monte Carlo" for x in refused_lines(rec)]
+                         f"the Monte Carlo" for x in sample_refusals(rec)]
             if not MC_RUNS_MIN <= rec["runs"] <= MC_RUNS_MAX:
                 problems.append(f"{bname} {view} Monte Carlo {k}: {rec['runs']} runs in {out}, the "
                                 f"specification asks {MC_RUNS_MIN}-{MC_RUNS_MAX} (more via make mc, "

@@ -60,6 +60,11 @@ def window_figures(spec: Spec, curves: dict) -> tuple[dict[str, float | None], d
     return {n: v for n, (v, _) in got.items()}, {n: why for n, (_, why) in got.items() if why}
 
 
+def refused_lines(refused: dict[str, dict[str, str]], label: str = "") -> list[str]:
+    """'<label><key> <row>: why' for every key (a cell, a seed) and row whose output was refused."""
+    return [f"{label}{key} {row}: {why}" for key, per in refused.items() for row, why in per.items()]
+
+
 @dataclass(frozen=True)
 class Measured:
     """One view at one corner: its rows, the two-tone record behind IIP3 (None: not run),

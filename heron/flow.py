@@ -433,14 +433,14 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
         for cname, t in corners.items():
             say(f"   {view:<9} {s.cell_label(cname)} " + twotone_line(t))
     if p.mc.is_file():
-        from .montecarlo import refused_lines, summary_lines
+        from .montecarlo import sample_refusals, summary_lines
         say(f"-- Monte Carlo ({p.mc.relative_to(ROOT) if p.mc.is_relative_to(ROOT) else p.mc})")
         mc_doc = json.loads(p.mc.read_text())
         lines.extend(summary_lines(s, mc_doc))
         for kname, k in mc_doc.get("kinds", {}).items():
             for view, rec in k.get("views", {}).items():
                 failures += [f"Monte Carlo {kname} {view} {x}: bench output refused, no figure; re-run "
-                             f"`python -m heron mc {key}`" for x in refused_lines(rec)]
+                             f"`python -m heron mc {key}`" for x in sample_refusals(rec)]
     rec = reach_record(key, s)
     if rec is not None:
         from . import attempts as at

@@ -42,8 +42,8 @@ class SParams:
             return Curve(self.f_hz, 20 * np.log10(np.abs(self.s[:, i - 1, j - 1])), self.source)
 
 
-def _sparams(path: Path) -> SParams:
-    d = read_wrdata(path)
+def _sparams(path: Path, d: dict[str, np.ndarray] | None = None) -> SParams:
+    d = read_wrdata(path) if d is None else d
     s = np.empty((len(d["frequency"]), 2, 2), complex)
     for i in (1, 2):
         for j in (1, 2):
@@ -53,9 +53,10 @@ def _sparams(path: Path) -> SParams:
 
 def read_sp(folder: Path) -> tuple[SParams, SParams, Curve]:
     """Band S-parameters, stability-window S-parameters, and sp's own NF (circuit temperature)."""
-    band = _sparams(folder / "band.txt")
+    d = read_wrdata(folder / "band.txt")
+    band = _sparams(folder / "band.txt", d)
     stab = _sparams(folder / "stability.txt")
-    nf = read_wrdata(folder / "band.txt")["NF"]
+    nf = d["NF"]
     return band, stab, Curve(band.f_hz, np.real(nf), band.source)
 
 

@@ -24,7 +24,7 @@ import numpy as np
 
 from . import benches
 from .check import judge, limit_text
-from .figures import SMALL_SIGNAL, Figures, measure_corner
+from .figures import SMALL_SIGNAL, Figures, measure_corner, refused_lines
 from .simulate import BenchConditions, corner_decks, drop_stale, netlist_file, run_decks
 from .spec import Corner, McKind, Spec
 
@@ -153,9 +153,9 @@ def view_record(spec: Spec, corner: Corner, samples: tuple[McSample, ...], nomin
             "refused": {str(s.seed): s.refused for s in samples if s.refused}}
 
 
-def refused_lines(rec: dict) -> list[str]:
+def sample_refusals(rec: dict) -> list[str]:
     """'seed N row: why' for every sample and row of one kind and view whose output was refused."""
-    return [f"seed {seed} {row}: {why}" for seed, per in rec.get("refused", {}).items() for row, why in per.items()]
+    return refused_lines(rec.get("refused", {}), "seed ")
 
 
 def stats_from_record(rec: dict) -> tuple[RowStats, ...]:
@@ -176,7 +176,7 @@ def summary_lines(spec: Spec, mc: dict) -> list[str]:
                 sp = span.get(st.row)
                 lines.append("   " + st.line(limit_text(spec.row(st.row)))
                              + ("" if sp is None else f"  cells {sp[0]:.4g}..{sp[1]:.4g}"))
-            lines += [f"   output refused, no figure: {x}" for x in refused_lines(rec)]
+            lines += [f"   output refused, no figure: {x}" for x in sample_refusals(rec)]
             misses = [st.row for st in stats_from_record(rec) if st.miss]
             lines.append(f"   binding rows the nominal meets and a sample misses: {', '.join(misses) or 'none'}")
     return lines

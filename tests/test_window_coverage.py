@@ -37,7 +37,7 @@ from heron import flow
 from heron.check import WindowError, judge, window_coverage, window_worst
 from heron.figures import SMALL_SIGNAL, measure_corner
 from heron.measure import read_op, read_wakeup, tran_coverage, wakeup_end_s
-from heron.montecarlo import McSample, refused_lines, view_record
+from heron.montecarlo import McSample, sample_refusals, view_record
 from heron.ngspice import SimError, read_wrdata
 from heron.spec import load_spec
 from test_crosscheck_dc_wakeup import _write_tran
@@ -251,7 +251,7 @@ def test_refused_sample_is_recorded_and_fails(tmp_path, spec_figures):
     why = "mc/mismatch/extracted/s0003/noise/noise.txt: lacks 1"
     samples = (McSample(1, ok), McSample(2, ok), McSample(3, replace(ok, nf_db=None), {"nf_db": why}))
     rec = view_record(SPEC, SPEC.box.centre, samples, ok, {})
-    assert refused_lines(rec) == [f"seed 3 nf_db: {why}"]
+    assert sample_refusals(rec) == [f"seed 3 nf_db: {why}"]
     p = _build(tmp_path)
     kinds = {k: {"sort": "", "why": "", "views": {v: rec for v in flow.VIEWS}} for k in SPEC.montecarlo.ci_kinds}
     p.mc.write_text(json.dumps({"block": "lna_c", "kinds": kinds}))
