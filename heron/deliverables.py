@@ -245,19 +245,115 @@ def status(inv: Inventory, spec: Spec, root: Path, repo: Path | None = None) -> 
     return entries, problems
 
 
-def signoff_failure(kind: str, rec: dict) -> str | None:
-    """Why a DRC or LVS record does not pass (None: it passes)."""
+def _count(x: object) -> bool:
+    """A count as JSON holds one: a whole number >= 0 (not a string, a bool or a float)."""
+    return isinstance(x, int) and not isinstance(x, bool) and x >= 0
+
+
+def signoff_failure(kind: str, rec: object, where: str = "") -> str | None:
+    """Why a DRC or LVS record does not pass sign-off (None: it passes).
+
+    A record passes only when each field is of its kind and the fields agree: for DRC,
+    the items counted in by_rule are the violations and are zero, every rule named is
+    the kit's, the three decks ran and the rules checked are the kit's full deck (its
+    count, every antenna rule among them); for LVS, match is the boolean true, no reason
+    is listed, the kit's own LVS matched and every coil check holds. where: the record's
+    file, named in the answer."""
+    src = where or f"the {kind.upper()} record"
+    fix = f"re-run the {kind} step (`python -m heron {kind} KEY`) and read its log"
+    if not isinstance(rec, dict):
+        return f"{src}: not a JSON object but {type(rec).__name__}; {fix}"
     if kind == "drc":
-        from .signoff import DRC_DECKS
-        if rec.get("violations") != 0:
-            top = sorted(rec.get("by_rule", {}).items(), key=lambda x: -x[1])
-            return f"{rec.get('violations')} violations: " + ", ".join(f"{k}={v}" for k, v in top)
-        if set(rec.get("decks", [])) != set(DRC_DECKS) or not rec.get("antenna_rules"):
-            return f"decks {rec.get('decks')} ran; sign-off needs {list(DRC_DECKS)} with the antenna rules"
-        return None
-    if not rec.get("match"):
-        return "LVS mismatch: " + "; ".join(rec.get("reasons", [])[:5])
-    return None
+        return _drc_failure(rec, src, fix)
+    if kind == "lvs":
+        return _lvs_failure(rec, src, fix)
+    raise ValueError(f"signoff_failure: kind {kind!r}; expected 'drc' or 'lvs'")
+
+
+def signoff_record(kind: str, path: Path, where: str) -> tuple[object, str | None]:
+    """(the DRC or LVS record read from path, None when it is missing or not JSON; why it
+    fails sign-off, None when it passes). where: the file as the answer names it."""
+    try:
+        rec = json.loads(path.read_text())
+    except FileNotFoundError:
+        return None, f"{where} missing; run the {kind} step (`make`)"
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        return None, f"{where} is not JSON ({e}); re-run the {kind} step"
+    return rec, signoff_failure(kind, rec, where)
+
+
+def _drc_failure(rec: dict, src: str, fix: str) -> str | None:
+    from .signoff import DRC_DECKS, FULL_DECK_FILE, full_deck_rules
+    lacks = [k for k in ("violations", "by_rule", "decks", "rules_checked", "antenna_rules") if k not in rec]
+    if lacks:
+        return f"{src}: field(s) {', '.join(lacks)} missing; {fix}"
+    v, by, decks, n, ant = (rec[k] for k in ("violations", "by_rule", "decks", "rules_checked", "antenna_rules"))
+    if not _count(v):
+        return f"{src}: field violations is {v!r}, not a count of items; {fix}"
+    if not isinstance(by, dict) or not all(_count(c) for c in by.values()):
+        return f"{src}: field by_rule is {by!r}, not rule -> count of items; {fix}"
+    if not isinstance(decks, list) or not all(isinstance(d, str) for d in decks):
+        return f"{src}: field decks is {decks!r}, not a list of deck names; {fix}"
+    if not _count(n):
+        return f"{src}: field rules_checked is {n!r}, not a count of rules; {fix}"
+    if not isinstance(ant, list) or not all(isinstance(a, str) for a in ant):
+        return f"{src}: field antenna_rules is {ant!r}, not a list of rule names; {fix}"
+    full = full_deck_rules()
+    full_ant = sorted(r for r in full if r.startswith("Ant."))
+    bad = []
+    items = sum(by.values())
+    if items != v:
+        bad.append(f"field violations is {v} but by_rule counts {items} item(s): the record contradicts "
+                   "itself")
+    foreign = sorted(set(by) - set(full))
+    if foreign:
+        bad.append(f"field by_rule names {', '.join(foreign[:5])}, not rule(s) of the kit's full deck "
+                   f"({FULL_DECK_FILE.name})")
+    if v or items:
+        top = sorted(by.items(), key=lambda x: -x[1])
+        bad.append(f"{max(v, items)} violations: " + ", ".join(f"{k}={c}" for k, c in top))
+    if sorted(decks) != sorted(DRC_DECKS):
+        bad.append(f"field decks is {decks}; sign-off needs {list(DRC_DECKS)} (each once) with the "
+                   "antenna rules")
+    if n != len(full):
+        bad.append(f"field rules_checked is {n}; the kit's full deck has {len(full)} rules, the "
+                   f"{len(full_ant)} antenna rules among them ({FULL_DECK_FILE.name}): a rule group "
+                   "was left out or the kit's deck changed")
+    if sorted(ant) != full_ant:
+        lost = sorted(set(full_ant) - set(ant))
+        extra = sorted(set(ant) - set(full_ant))
+        bad.append(f"field antenna_rules holds {len(ant)} of the kit's {len(full_ant)} antenna rules"
+                   + (f", without {', '.join(lost[:5])}" if lost else "")
+                   + (f", with {', '.join(extra[:5])} that are not" if extra else "")
+                   + (" (one repeated)" if not lost and not extra else ""))
+    return f"{src}: " + "; ".join(bad) + f"; {fix}" if bad else None
+
+
+def _lvs_failure(rec: dict, src: str, fix: str) -> str | None:
+    lacks = [k for k in ("match", "kit_match", "reasons", "coils") if k not in rec]
+    if lacks:
+        return f"{src}: field(s) {', '.join(lacks)} missing; {fix}"
+    match, kit, reasons, coils = (rec[k] for k in ("match", "kit_match", "reasons", "coils"))
+    for name, x in (("match", match), ("kit_match", kit)):
+        if not isinstance(x, bool):
+            return f"{src}: field {name} is {x!r}, not a boolean; {fix}"
+    if not isinstance(reasons, list) or not all(isinstance(r, str) for r in reasons):
+        return f"{src}: field reasons is {reasons!r}, not a list of texts; {fix}"
+    if not isinstance(coils, list) or not all(isinstance(c, dict) and isinstance(c.get("ok"), bool)
+                                              for c in coils):
+        return f"{src}: field coils is {coils!r}, not a list of coil checks each with a boolean ok; {fix}"
+    bad = []
+    if not match:
+        bad.append("LVS mismatch" + (": " + "; ".join(reasons[:5]) if reasons else " with no reason listed"))
+    elif reasons:
+        bad.append(f"field match is true but field reasons lists {len(reasons)} mismatch(es): the record "
+                   "contradicts itself: " + "; ".join(reasons[:5]))
+    if not kit:
+        bad.append("field kit_match is false: the kit's own LVS did not match")
+    broken = [str(c.get("name", "?")) for c in coils if not c["ok"]]
+    if broken:
+        bad.append(f"field coils: the coil check fails on {', '.join(broken)}")
+    return f"{src}: " + "; ".join(bad) + f"; {fix}" if bad else None
 
 
 #: the cell column of a block's rows before its box has named the cells to verify
@@ -273,11 +369,10 @@ def _item(it: Item, spec: Spec, root: Path, out: str, bname: str, view: str,
                              shown_by=out, limit=limit, specification=figure))
 
     if it.kind in ("drc", "lvs"):
-        rec = _load(root / out)
-        if not isinstance(rec, dict):
-            unbuilt()
-            return False
-        if signoff_failure(it.kind, rec) is not None:
+        rec, why = signoff_record(it.kind, root / out, out)
+        if why is not None:
+            if rec is None and (root / out).is_file():
+                problems.append(f"{bname} {it.label}: {why}")     # a garbled record is broken, not unbuilt
             unbuilt()      # built only when it passes; heron check prints why
             return False
         return True

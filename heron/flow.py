@@ -17,7 +17,7 @@ from pathlib import Path
 from .blocks.lna_c import LnaC
 from . import misses as ml
 from .check import judge, limit_text
-from .deliverables import Inventory, load_inventory, signoff_failure, status
+from .deliverables import Inventory, load_inventory, signoff_record, status
 from .figures import Figures
 from .simulate import simulate_view
 from .spec import Spec, load_spec
@@ -104,10 +104,9 @@ def area_mm2(gds: Path, top: str) -> float:
 
 
 def drc(b, gds: Path, run_dir: Path, out_json: Path) -> dict:
-    from .signoff import run_drc
+    from .signoff import drc_record, run_drc
     r = run_drc(gds, run_dir, b.name)
-    res = {"violations": r.violations, "by_rule": r.by_rule, "decks": list(r.decks),
-           "rules_checked": r.rules, "antenna_rules": list(r.antenna_rules)}
+    res = drc_record(r)
     out_json.write_text(json.dumps(res, indent=2) + "\n")
     return res
 
@@ -355,6 +354,11 @@ def twotone_line(t: dict) -> str:
     return head + f"IIP3 {t['iip3_dbm']:.2f} dBm (low side {lo:.2f}, high side {hi:.2f})"
 
 
+def _shown(path: Path) -> str:
+    """A build file as messages name it: relative to the project when inside it."""
+    return str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
+
+
 @dataclass(frozen=True)
 class CheckResult:
     lines: list[str]
@@ -375,21 +379,21 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
             + (f"target {limit_text(r)} {r.unit}".strip() + " (the specification names no figure)" if r.target else
                f"limit {limit_text(r)} {r.unit}".strip() + " (the specification's figure)") + f"  {r.what}")
     say(f"== {b.name}: sign-off ==")
-    d = json.loads(p.drc.read_text())
-    decks = d.get("decks", [])
-    ant = sum(v for k, v in d["by_rule"].items() if k.startswith("Ant."))
-    n_ant = len(d.get("antenna_rules", []))
-    say(f"DRC (kit decks {', '.join(decks) or 'none recorded'}; no density; {d.get('rules_checked', 0)} rules, "
-        f"{n_ant} of them antenna rules Ant.*): {d['violations']} violations, {ant} on antenna rules"
-        + (": " + ", ".join(f"{k}={v}" for k, v in d["by_rule"].items()) if d["violations"] else ""))
-    why = signoff_failure("drc", d)
-    if why:
-        failures.append(f"DRC: {why}: re-run `make` (drc step) once fixed")
-    lv = json.loads(p.lvs.read_text())
-    say(f"LVS: {'match' if lv['match'] else 'MISMATCH'}" + ("" if lv["match"] else ": " + "; ".join(lv["reasons"][:5])))
-    why = signoff_failure("lvs", lv)
-    if why:
-        failures.append(why)
+    d, why = signoff_record("drc", p.drc, _shown(p.drc))
+    if why is None:
+        ant = sum(v for k, v in d["by_rule"].items() if k.startswith("Ant."))
+        say(f"DRC (kit decks {', '.join(d['decks'])}; no density; {d['rules_checked']} rules, "
+            f"{len(d['antenna_rules'])} of them antenna rules Ant.*): {d['violations']} violations, "
+            f"{ant} on antenna rules")
+    else:
+        say(f"DRC: FAIL: {why}")
+        failures.append(f"DRC: {why}")
+    lv, why = signoff_record("lvs", p.lvs, _shown(p.lvs))
+    if why is None:
+        say("LVS: match (the kit's LVS and our coil check)")
+    else:
+        say(f"LVS: FAIL: {why}")
+        failures.append(f"LVS: {why}")
     pex_text = p.pex.read_text() if p.pex.is_file() else ""
     n_dev = len(re.findall(r"^X\S*\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim|dantenna|dpantenna)\b",
                            pex_text, re.M | re.I))
@@ -403,7 +407,7 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
     doc = bx.load(p.box)
     say(f"== {b.name}: the corner box, {len((doc or {}).get('figures', {}))} of {len(s.box.cells())} cells "
         f"searched ({(doc or {}).get('search', '-')}; sp and op, schematic; {p.box.name}) ==")
-    bl, bf = box_checks(s, doc, figs, str(p.box.relative_to(ROOT) if p.box.is_relative_to(ROOT) else p.box))
+    bl, bf = box_checks(s, doc, figs, _shown(p.box))
     lines.extend(bl)
     failures += bf
     worst_of = {}
@@ -434,7 +438,7 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
             say(f"   {view:<9} {s.cell_label(cname)} " + twotone_line(t))
     if p.mc.is_file():
         from .montecarlo import sample_refusals, summary_lines
-        say(f"-- Monte Carlo ({p.mc.relative_to(ROOT) if p.mc.is_relative_to(ROOT) else p.mc})")
+        say(f"-- Monte Carlo ({_shown(p.mc)})")
         mc_doc = json.loads(p.mc.read_text())
         lines.extend(summary_lines(s, mc_doc))
         for kname, k in mc_doc.get("kinds", {}).items():

@@ -32,6 +32,25 @@ class SignoffError(RuntimeError):
 #: maximal (extra) rules and the antenna rules; density waits for a finished tile
 DRC_DECKS = ("main", "sg13g2_maximal", "antenna")
 
+#: the kit's full deck, rule by rule (how it was measured: the file's head)
+FULL_DECK_FILE = Path(__file__).with_name("kit_drc_rules.txt")
+
+
+def full_deck_rules(path: Path = FULL_DECK_FILE) -> tuple[str, ...]:
+    """Every rule category of the kit's full DRC deck without density, antenna rules
+    included: what a sign-off run must have checked."""
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise SignoffError(f"{path}: cannot read the kit's full-deck rule list ({e}); restore it "
+                           "from git (tests/test_kit_drc_deck.py measures it again)") from e
+    rules = [ln.strip() for ln in text.splitlines() if ln.strip() and not ln.startswith("#")]
+    if len(set(rules)) != len(rules) or not any(r.startswith("Ant.") for r in rules):
+        raise SignoffError(f"{path}: {len(rules)} rules, {len(rules) - len(set(rules))} repeated, "
+                           f"{sum(r.startswith('Ant.') for r in rules)} antenna rules: not a full "
+                           "deck; restore it from git")
+    return tuple(rules)
+
 
 @dataclass(frozen=True)
 class DrcResult:
@@ -141,6 +160,12 @@ def run_drc(gds: Path, run_dir: Path, topcell: str, threads: int = 1) -> DrcResu
                            f"see {run_dir / 'heron_drc.log'}:\n{_tail(out)}")
     return DrcResult(violations=total, by_rule=by_rule, lyrdb=lyrdb, run_seconds=dt, decks=decks,
                      rules=len(cats), antenna_rules=ant)
+
+
+def drc_record(r: DrcResult) -> dict:
+    """drc.json as the build writes it; heron/deliverables.py signoff_failure judges it."""
+    return {"violations": r.violations, "by_rule": r.by_rule, "decks": list(r.decks),
+            "rules_checked": r.rules, "antenna_rules": list(r.antenna_rules)}
 
 
 # ---------------------------------------------------------------- LVS

@@ -33,6 +33,7 @@ from .devices import Spiral, SpiralSize
 from .measure import SParams
 from .simulate import run_parallel
 from .check import window_coverage
+from .deliverables import signoff_failure
 from .spiral_benches import (TWOPORT_F_HIGH_HZ, TWOPORT_F_LOW_HZ, TWOPORT_POINTS, TwoPortSetup, model_deck,
                              twoport_deck)
 
@@ -316,10 +317,11 @@ def _coil_metal_left(gds: Path, cut_gds: Path) -> float:
 def judge(out: dict, names: list[str]) -> list[str]:
     """Every gate of the spirals' sign-off; an empty list is a pass."""
     fail = []
-    if out["drc"]["violations"] != 0:
-        fail.append(f"DRC: {out['drc']['violations']} items {out['drc']['by_rule']}")
-    if not out["lvs"]["match"]:
-        fail.append("LVS: " + "; ".join(out["lvs"]["reasons"][:4]))
+    # the blocks' gate: a record passes only when its fields agree (the kit's full deck, a true match)
+    for kind in ("drc", "lvs"):
+        why = signoff_failure(kind, out[kind], f"the probe's {kind.upper()} record")
+        if why:
+            fail.append(f"{kind.upper()}: {why}")
     ex = out["extraction"]
     if ex["coil_metal_left_um2"] != 0:
         fail.append(f"extraction: {ex['coil_metal_left_um2']} um2 of coil metal left in the cut copy")

@@ -39,6 +39,19 @@ def no_reach_records(monkeypatch):
     monkeypatch.setattr(flow, "inventory", inventory_without_records)
 
 
+def clean_drc_record(**change) -> dict:
+    """drc.json as the build writes it for a layout with no item on the kit's full deck."""
+    from heron.signoff import DRC_DECKS, full_deck_rules
+    rules = full_deck_rules()
+    return {"violations": 0, "by_rule": {}, "decks": list(DRC_DECKS), "rules_checked": len(rules),
+            "antenna_rules": [r for r in rules if r.startswith("Ant.")], **change}
+
+
+def clean_lvs_record(**change) -> dict:
+    """lvs.json as the build writes it for a match (a block without spirals)."""
+    return {"match": True, "kit_match": True, "reasons": [], "coils": [], **change}
+
+
 def fake_box(spec, cells: list[str], nf_db: dict[str, float] | None = None) -> dict:
     """A box.json as heron/box.py writes it (bx.to_json over every searched cell), made up so
     that its verification cells are `cells` (the typical cell among them, any order): the

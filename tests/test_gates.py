@@ -12,7 +12,7 @@ import json
 import numpy as np
 import pytest
 
-from conftest import ROOT, fake_box
+from conftest import ROOT, clean_drc_record, clean_lvs_record, fake_box
 from heron import flow
 from heron.check import holds, judge, window_worst
 from heron.signoff import DRC_DECKS
@@ -108,10 +108,9 @@ def test_zero_count_gate():
 def _fake_build(tmp_path, drc_n: int, lvs_ok: bool, tweak: dict | None = None,
                 decks: tuple[str, ...] = DRC_DECKS):
     p = flow.BuildPaths(tmp_path, "lna_c")
-    p.drc.write_text(json.dumps({"violations": drc_n, "by_rule": {"Ant.b_TopMetal1": drc_n} if drc_n else {},
-                                 "decks": list(decks), "rules_checked": 893,
-                                 "antenna_rules": ["Ant.a", "Ant.b_TopMetal1"] if "antenna" in decks else []}))
-    p.lvs.write_text(json.dumps({"match": lvs_ok, "reasons": [] if lvs_ok else ["net en unmatched"]}))
+    p.drc.write_text(json.dumps(clean_drc_record(violations=drc_n, decks=list(decks),
+                                                 by_rule={"Ant.b_TopMetal1": drc_n} if drc_n else {})))
+    p.lvs.write_text(json.dumps(clean_lvs_record(match=lvs_ok, reasons=[] if lvs_ok else ["net en unmatched"])))
     p.pex.write_text("Xm1 a b c d sg13_lv_nmos w=1u l=0.13u\n")
     good = {r.name: (r.limit + 1 if r.kind in ("min", "window_min") else r.limit - 1) for r in S.rows}
     good["iip3_dbm"] = None
@@ -126,13 +125,13 @@ def _fake_build(tmp_path, drc_n: int, lvs_ok: bool, tweak: dict | None = None,
 def test_check_step_gates_drc_lvs(tmp_path):
     assert flow.check("c", _fake_build(tmp_path, 0, True)).failures == []
     r = flow.check("c", _fake_build(tmp_path, 1, True))      # one antenna item: fails, named
-    assert any("DRC: 1 violations: Ant.b_TopMetal1=1" in f for f in r.failures)
-    assert any("1 on antenna rules" in line for line in r.lines)
+    assert any(f.startswith("DRC: ") and "drc.json: 1 violations: Ant.b_TopMetal1=1" in f for f in r.failures)
+    assert any(line.startswith("DRC: FAIL") and "Ant.b_TopMetal1=1" in line for line in r.lines)
     r = flow.check("c", _fake_build(tmp_path, 0, False))     # LVS mismatch: fails
     assert any("LVS" in f for f in r.failures)
     for missing in DRC_DECKS:                                 # zero items from fewer decks: fails
         r = flow.check("c", _fake_build(tmp_path, 0, True, decks=tuple(d for d in DRC_DECKS if d != missing)))
-        assert any("sign-off needs" in f and missing in f for f in r.failures), missing
+        assert any("field decks" in f and "sign-off needs" in f and missing in f for f in r.failures), missing
     # a binding row not met is printed by the check; the misses list holds it (test_misses.py)
     r = flow.check("c", _fake_build(tmp_path, 0, True, {"nf_db": S.row("nf_db").limit + EPS}))
     assert r.failures == []

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, fake_box, inventory_without_records
+from conftest import ROOT, clean_drc_record, clean_lvs_record, fake_box, inventory_without_records
 from heron import flow
 from heron import misses as ml
 from heron.deliverables import MC_RUNS_MAX, MC_RUNS_MIN, UNSEARCHED, load_inventory, status
@@ -325,12 +325,10 @@ def test_misses_file_errors_name_the_line(tmp_path):
     ({"violations": 0, "decks": ["main"]}, {"match": True}, {"LVS"}),                # decks missing: not built
 ])
 def test_drc_and_lvs_count_as_built_only_when_they_pass(tmp_path, drc, lvs, built):
-    from heron.signoff import DRC_DECKS
     d = tmp_path / "build" / "c"
     d.mkdir(parents=True)
-    rec = {"by_rule": {}, "decks": list(DRC_DECKS), "antenna_rules": ["Ant.a"], **drc}
-    (d / "drc.json").write_text(json.dumps(rec))
-    (d / "lvs.json").write_text(json.dumps({"reasons": [], **lvs}))
+    (d / "drc.json").write_text(json.dumps(clean_drc_record(**drc)))
+    (d / "lvs.json").write_text(json.dumps(clean_lvs_record(**lvs)))
     entries, problems = _status(tmp_path)
     unbuilt = {e.item for e in entries if e.block == "lna_c" and e.state == "not built"}
     assert {"DRC", "LVS"} - unbuilt == built

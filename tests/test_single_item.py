@@ -26,7 +26,7 @@ file carries.
     bench's output, referred to 290 K), the rest inside; at the band's edges too
     (2.515 and 4.9 GHz). Just inside: 15.01 dB, 3.99 dB pass.
 (d) the extracted view failing while the schematic passes: named "extracted".
-(e) DRC: a report of a few hundred rule categories, one holding one item, read by
+(e) DRC: a report of the kit's full deck (893 rule categories), one holding one item, read by
     heron.signoff.read_drc_report and by run_drc (the kit's runner replaced by
     one that leaves the report and the deck logs), written to drc.json by the
     flow's drc step and judged by the check step: one violation, the rule named;
@@ -47,13 +47,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import ROOT, fake_box
+from conftest import ROOT, clean_drc_record, clean_lvs_record, fake_box
 from heron import benches, flow, signoff
 from heron.check import judge, limit_text
 from heron.deliverables import load_inventory
 from heron.figures import SMALL_SIGNAL, Figures, measure_corner
 from heron.measure import k_delta, read_sp
-from heron.signoff import DRC_DECKS, read_drc_report
+from heron.signoff import DRC_DECKS, full_deck_rules, read_drc_report
 from heron.spec import load_spec
 
 S_FILE = load_spec(ROOT / "spec" / "spec.toml")
@@ -128,10 +128,9 @@ def _build(root: Path, planted: dict[tuple[str, str], dict] | None = None) -> fl
            "twotone": {v: {c: _twotone(GOOD["iip3_dbm"]) for c in cells} for v in VIEWS}}
     p.figures.write_text(json.dumps(doc, indent=2) + "\n")
     if not p.drc.is_file():
-        p.drc.write_text(json.dumps({"violations": 0, "by_rule": {}, "decks": list(DRC_DECKS),
-                                     "rules_checked": 893, "antenna_rules": ["Ant.a", "Ant.b_Metal1"]}))
+        p.drc.write_text(json.dumps(clean_drc_record()))
     if not p.lvs.is_file():
-        p.lvs.write_text(json.dumps({"match": True, "kit_match": True, "reasons": [], "coils": []}))
+        p.lvs.write_text(json.dumps(clean_lvs_record()))
     p.pex.write_text("Xmn a b c d sg13_lv_nmos w=1u l=0.13u\n")
     return p
 
@@ -415,11 +414,9 @@ def test_the_extracted_view_fails_where_the_schematic_passes(tmp_path, spec_figu
 
 # ---- (e) one DRC item among hundreds of empty categories -----------------------
 
-_LAYERS = ("NW", "PWB", "Activ", "GatPoly", "Cont", "nSD", "pSD", "Sal", "ThrOx", "Rppd", "MIM",
-           "M1", "M2", "M3", "M4", "M5", "TM1", "TM2", "V1", "V2", "V3", "V4", "TV1", "TV2", "Pas")
-_ANTENNA = ("Ant.a", "Ant.c", "Ant.b_Metal1", "Ant.e_Metal1", "Ant.b_TopMetal1", "Ant.e_TopMetal1",
-            "Ant.d_Via1", "Ant.f_Via1", "Ant.g", "Ant.h", "Ant.i")
-RULES = tuple(f"{lay}.{x}" for lay in _LAYERS for x in "abcdefghijkl") + _ANTENNA
+# the kit's full deck, rule by rule (the report names every rule, empty ones too)
+RULES = full_deck_rules()
+_ANTENNA = tuple(r for r in RULES if r.startswith("Ant."))
 
 
 def _lyrdb(path: Path, items: dict[str, int]) -> Path:
@@ -490,7 +487,8 @@ def test_one_drc_item_through_the_drc_and_check_steps(tmp_path, monkeypatch, spe
     if rule is None:
         assert res.failures == []
     else:
-        assert len(res.failures) == 1 and "DRC: 1 violations" in res.failures[0], res.failures
+        assert len(res.failures) == 1 and res.failures[0].startswith("DRC: ") and \
+            "drc.json: 1 violations" in res.failures[0], res.failures
         assert f"{rule}=1" in res.failures[0]
         assert any(line.startswith("DRC") and f"{rule}=1" in line for line in res.lines)
 
@@ -527,7 +525,8 @@ def test_one_pin_pair_swapped_among_five_is_a_named_mismatch(kit, tmp_path, no_r
     p = _build(tmp_path / "checked")
     p.lvs.write_text((tmp_path / "pin_swap" / "lvs.json").read_text())
     res = flow.check("c", p)
-    assert len(res.failures) == 1 and res.failures[0].startswith("LVS mismatch")
+    assert len(res.failures) == 1 and res.failures[0].startswith("LVS: ") and \
+        "lvs.json: LVS mismatch" in res.failures[0], res.failures
     assert "layout pin rfin" in res.failures[0] and "layout pin rfout" in res.failures[0]
     p.lvs.write_text((tmp_path / "healthy" / "lvs.json").read_text())
     assert flow.check("c", p).failures == []

@@ -24,6 +24,7 @@ import pytest
 
 from conftest import ROOT
 from heron import flow, spiral as sp, spiral_model as sm, spiral_pex, spirals
+from heron.deliverables import signoff_failure
 from heron.sizing import load_spirals
 
 BUILD = ROOT / "build" / "a"
@@ -45,13 +46,15 @@ def test_no_failure_recorded(out):
 def test_drc_zero_on_the_full_deck(out):
     d = out["drc"]
     assert d["violations"] == 0 and d["by_rule"] == {}
-    assert set(d["decks"]) == {"main", "sg13g2_maximal", "antenna"} and d["rules_checked"] > 800
+    assert set(d["decks"]) == {"main", "sg13g2_maximal", "antenna"} and d["rules_checked"] == 893
     assert any(r.startswith("Ant.e") for r in d["antenna_rules"])
+    assert signoff_failure("drc", d) is None          # the blocks' gate: the kit's full deck
 
 
 def test_lvs_and_coil_check(out):
     lv = out["lvs"]
     assert lv["match"] and lv["kit_match"] and lv["reasons"] == []
+    assert signoff_failure("lvs", lv) is None
     coils = {c["name"]: c for c in lv["coils"]}
     assert list(coils) == NAMES
     for n, z in load_spirals(ROOT / "spec" / "sizing_a.toml"):

@@ -303,7 +303,26 @@ specification. Each line is in one of three states:
   (below), with its value; the row's best figure is printed under the table;
 - **not built**: a deliverable of `spec/deliverables.toml` not built yet, with
   the output that will show it. DRC and LVS count as built only when they pass
-  (zero items from every deck; a match).
+  (zero items from every deck; a match), and a record passes only when its
+  fields are of their kinds and agree with each other
+  (`heron.deliverables.signoff_failure`, the one gate of the check step, the
+  misses list and the spirals' sign-off). For DRC:
+  - the items counted in `by_rule` equal `violations`, and both are zero;
+  - every rule named is the kit's;
+  - the three decks ran, each once;
+  - `rules_checked` is the kit's full deck, 893 rules without density, and
+    `antenna_rules` holds its 31 antenna rules.
+
+  For LVS, `match` and `kit_match` are the boolean true, with no reason listed
+  and every coil check holding.
+
+  `heron/kit_drc_rules.txt` lists the full deck's rules. CI measures it again
+  with the kit's runner alone on a one-box layout
+  (`tests/test_kit_drc_deck.py`). A copy of the product whose DRC step switches
+  the off-grid and angle groups off (a deliberate test bug, applied to a copy
+  by that test) checks fewer rules and fails the gate. The shared case
+  `c-signoff-records` (six records that contradict themselves) runs in
+  `tests/test_signoff_records.py`.
 
 The inventory names each deliverable of the specification (the table for A, B
 and C in both views at every verification cell of the box, the box's search, post-layout re-simulation, the IIP3 and
