@@ -5,7 +5,7 @@ its limit, on each side and of each kind, on made-up records (no simulator):
   self-resonance against the stated (10 %), its DC resistance against the squares
   counted on the drawing (2 %), high and low;
 * maxima (at_most): the two-port's dB and degree differences (0.5 dB, 5 degrees);
-* counts of zero: DRC items, coil metal left in the extraction copy, models and
+* counts of zero: DRC items (the blocks' record gate), coil metal left in the extraction copy, models and
   inductors inside the extraction itself; counts of one: model instances per spiral;
 * verdicts: LVS, a planted fault caught, a self-resonance found.
 """
@@ -15,6 +15,7 @@ import copy
 
 import pytest
 
+from conftest import clean_drc_record, clean_lvs_record
 from heron import spirals
 
 NAMES = ["l1", "l2"]
@@ -24,8 +25,8 @@ def _good() -> dict:
     s = {"l_model_nh": 1.40, "l_nh": 1.40, "r_dc_model_ohm": 1.8, "r_dc_drawn_ohm": 1.8, "q_4ghz_model": 8.0,
          "q_4ghz": 8.0, "f_srf_model_ghz": 35.0, "f_srf_ghz": 35.0}
     return {
-        "drc": {"violations": 0, "by_rule": {}},
-        "lvs": {"match": True, "reasons": []},
+        "drc": clean_drc_record(),
+        "lvs": clean_lvs_record(coils=[{"name": "l1", "ok": True}, {"name": "l2", "ok": True}]),
         "extraction": {"coil_metal_left_um2": 0.0, "model_instances": {"l1": 1, "l2": 1}, "cut_subckt_models": {},
                        "cut_subckt_inductors": 0},
         "twoports": [{"ports": ["p1", "p2"], "max_db": 0.1, "max_deg": 1.0, "at_db": "S21", "at_deg": "S21"}],
@@ -69,7 +70,9 @@ def test_twoport_maxima(key, limit):
 
 
 def test_counts():
-    assert len(_judge(lambda o: o["drc"].__setitem__("violations", 1))) == 1
+    assert len(_judge(lambda o: o["drc"].update(violations=1, by_rule={"M1.b": 1}))) == 1
+    assert len(_judge(lambda o: o["drc"].__setitem__("violations", 1))) == 1      # by_rule counts none
+    assert len(_judge(lambda o: o["drc"].__setitem__("rules_checked", 490))) == 1  # groups of the deck off
     assert len(_judge(lambda o: o["extraction"].__setitem__("coil_metal_left_um2", 0.001))) == 1
     assert len(_judge(lambda o: o["extraction"]["model_instances"].__setitem__("l2", 2))) == 1
     assert len(_judge(lambda o: o["extraction"]["model_instances"].pop("l2"))) == 1
@@ -79,6 +82,8 @@ def test_counts():
 
 def test_verdicts():
     assert len(_judge(lambda o: o["lvs"].update(match=False, reasons=["coil l1: ..."]))) == 1
+    assert len(_judge(lambda o: o["lvs"]["coils"][1].__setitem__("ok", False))) == 1
+    assert len(_judge(lambda o: o["lvs"].__setitem__("kit_match", False))) == 1
     assert len(_judge(lambda o: o["faults"][0].__setitem__("caught", False))) == 1
     fails = _judge(lambda o: o["spirals"][1].__setitem__("f_srf_model_ghz", None))
     assert len(fails) == 1 and fails[0].startswith("l2: model self-resonance None")
