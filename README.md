@@ -17,8 +17,8 @@ Run from the repository root, as root, on a machine of this project's kind
 
 The first make target builds `.venv` from `requirements.txt`. CI runs
 `bash .ci/run`, which is the second command plus the misses list: 15 minutes
-on 2 cores (`taskset -c 0,1`, 900 s on a clean clone of commit f2cf4fa with an
-empty HOME; pytest 765 tests in 136 s of it). The breakdown below is from an
+on 2 cores (`taskset -c 0,1`, 886 s on a clean clone of commit 2f6df30 with an
+empty HOME; pytest 841 tests in 168 s of it). The breakdown below is from an
 earlier run (commit c5eb218: 1981 s on 2 cores, 1461 s on 6), not timed step by
 step since; read it for the shares, not the seconds: the extraction
 about 3 minutes; the corner box's search of the 81 vertices 22 s; the benches of
