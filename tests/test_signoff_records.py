@@ -153,13 +153,6 @@ DRC_BAD = {
 }
 
 
-@pytest.mark.parametrize("what", sorted(DRC_BAD))
-def test_a_drc_record_that_contradicts_itself_fails(what):
-    rec, field = DRC_BAD[what]
-    why = signoff_failure("drc", rec, "x/drc.json")
-    assert why is not None and why.startswith("x/drc.json: ") and field in why, (what, why)
-
-
 def test_a_drc_record_in_another_order_passes():
     rec = _drc(decks=list(reversed(DRC_DECKS)), antenna_rules=list(reversed(ANT)))
     assert signoff_failure("drc", rec) is None
@@ -178,11 +171,12 @@ LVS_BAD = {
 }
 
 
-@pytest.mark.parametrize("what", sorted(LVS_BAD))
-def test_an_lvs_record_that_contradicts_itself_fails(what):
-    rec, field = LVS_BAD[what]
-    why = signoff_failure("lvs", rec, "x/lvs.json")
-    assert why is not None and why.startswith("x/lvs.json: ") and field in why, (what, why)
+@pytest.mark.parametrize("kind,what", [*(("drc", w) for w in sorted(DRC_BAD)),
+                                       *(("lvs", w) for w in sorted(LVS_BAD))])
+def test_a_record_that_contradicts_itself_fails_naming_the_field(kind, what):
+    rec, field = (DRC_BAD if kind == "drc" else LVS_BAD)[what]
+    why = signoff_failure(kind, rec, f"x/{kind}.json")
+    assert why is not None and why.startswith(f"x/{kind}.json: ") and field in why, (what, why)
 
 
 def test_one_failing_coil_among_passing_ones_fails():
