@@ -119,9 +119,11 @@ def spirals_of(b) -> tuple:
 def lvs(b, gds: Path, cdl: Path, run_dir: Path, out_json: Path) -> dict:
     """The kit's LVS, and for a block with spirals our coil check beside it
     (heron/coil_check.py: the kit's LVS does not see inside a coil's marker)."""
-    from .signoff import run_lvs
-    r = run_lvs(gds, cdl, run_dir, b.name)
-    reasons = list(r.reasons)
+    from .signoff import interface_reasons, run_lvs, subckt_ports
+    r = run_lvs(gds, cdl, run_dir, b.name, b.ports)
+    # the netlist the benches simulate has the interface LVS held the CDL to
+    reasons = list(r.reasons) + interface_reasons(b.name, subckt_ports(b.spice(), b.name, f"{b.name} ngspice netlist"),
+                                                  b.ports, f"{b.name} ngspice netlist")
     coils = []
     if spirals_of(b):
         from .coil_check import check_coils
@@ -129,7 +131,7 @@ def lvs(b, gds: Path, cdl: Path, run_dir: Path, out_json: Path) -> dict:
             coils.append({"name": c.name, "turns_netlist": c.turns_netlist, "turns_drawn": c.turns_drawn,
                           "xor_um2": dict(c.xor_um2), "ok": c.ok})
             reasons += list(c.reasons)
-    res = {"match": r.match and not reasons, "kit_match": r.match, "reasons": reasons, "coils": coils}
+    res = {"match": r.match and not reasons, "kit_match": r.kit_match, "reasons": reasons, "coils": coils}
     out_json.write_text(json.dumps(res, indent=2) + "\n")
     return res
 

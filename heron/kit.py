@@ -146,6 +146,18 @@ class KitLimits:
     # under the transient's tolerances.
     tone_dbm_min: float = -100.0
     tone_dbm_max: float = -20.0
+    # How closely the kit's LVS holds a drawn size to the netlist's (relative). Nothing in the
+    # product eases or tightens these: they are the kit's, and tests/test_lvs_damage.py plants
+    # a size just past each on a copy of the netlist (and just inside, which must match).
+    # MOS W and L: the kit sets no tolerance for them, so KLayout's default compare holds
+    # them; measured here on lna_c's mn: W 55 um 0.98e-6 up or down matched, 1.02e-6 did not,
+    # and L 0.13 um the same upward. (rppd w and cmim w 2e-6 off did not match either.)
+    lvs_size_rel_tol: float = 1e-6
+    # dantenna/dpantenna area and perimeter: 1 % (the kit's LVS device classes, EnDiode in
+    # rule_decks/custom_devices.lvs); tests/test_lvs_damage.py reads it there
+    lvs_diode_rel_tol: float = 0.01
+    # inductor w, s and d: 5 % (DeviceCustomInd in the same file)
+    lvs_inductor_rel_tol: float = 0.05
 
 
 LIMITS = KitLimits()

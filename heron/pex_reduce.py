@@ -53,7 +53,8 @@ class ReduceStats:
                 f"C {self.c_before} -> {self.c_after}")
 
 
-def _logical_lines(text: str) -> list[str]:
+def logical_lines(text: str) -> list[str]:
+    """SPICE lines with their continuation lines (a leading +) joined."""
     out: list[str] = []
     for raw in text.splitlines():
         if raw.startswith("+") and out:
@@ -112,7 +113,7 @@ def subckt_lines(text: str, subckt: str):
 
 def reduce_netlist(text: str, subckt: str, r_short_ohm: float = 0.5) -> tuple[str, ReduceStats]:
     """Reduce the body of `.subckt subckt`; lines outside it pass unchanged."""
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     start = next(i for i, l in enumerate(lines) if l.lower().startswith(f".subckt {subckt.lower()} "))
     end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
     ports = lines[start].split()[2:]

@@ -65,11 +65,12 @@ class DrcResult:
 
 @dataclass(frozen=True)
 class LvsResult:
-    match: bool
+    match: bool        # the kit's compare matched, and the subcircuit line is the block's interface
     reasons: list[str] = field(default_factory=list)  # empty when match
     lvsdb: Path | None = None
     log: Path | None = None
     run_seconds: float = 0.0
+    kit_match: bool = False   # the kit's compare alone (with the pins paired by name)
 
 
 def _need_klayout_binary(script: Path) -> None:
@@ -191,7 +192,7 @@ def _xref_reasons(lvsdb: Path) -> list[str]:
         if d is None:
             return "-"
         cls = d.device_class()
-        params = ", ".join(f"{p.name}={d.parameter(p.name):.4g}" for p in cls.parameter_definitions()
+        params = ", ".join(f"{p.name}={d.parameter(p.name):.9g}" for p in cls.parameter_definitions()
                            if p.is_primary)
         return f"{d.expanded_name()} {cls.name}({params})"
 
@@ -234,13 +235,70 @@ def _xref_reasons(lvsdb: Path) -> list[str]:
     return reasons
 
 
-def run_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str) -> LvsResult:
-    """Kit LVS in its default strict-port mode (no --ignore_top_ports_mismatch), deep."""
+def subckt_ports(text: str, name: str, where: str) -> tuple[str, ...]:
+    """The ports of `.subckt <name>` in a SPICE or CDL netlist, in their order
+    (continuation lines joined; parameters, `x=...` or after `params:`, left out)."""
+    from heron.pex_reduce import logical_lines
+    words = [ln.split() for ln in logical_lines(text)]
+    found = [w[2:] for w in words if len(w) >= 2 and w[0].lower() == ".subckt" and w[1].lower() == name.lower()]
+    if len(found) != 1:
+        raise SignoffError(f"{where}: {len(found)} subcircuit lines `.subckt {name} ...` (want exactly one); "
+                           f"write the block's netlist again (python -m heron netlist)")
+    ports: list[str] = []
+    for word in found[0]:
+        if "=" in word or word.lower() in ("params:", "param:"):
+            break
+        ports.append(word)
+    return tuple(ports)
+
+
+def interface_reasons(name: str, got: tuple[str, ...], want: tuple[str, ...], where: str) -> list[str]:
+    """Where a subcircuit line's ports differ from the block's interface, in names or order.
+
+    Every bench and every parent instantiates the block by position, so a line with
+    the right names in another order is another block; the kit's LVS pairs pins by
+    name and cannot see it. Names compare without regard to case, as SPICE reads them."""
+    g, w = [p.lower() for p in got], [p.lower() for p in want]
+    if g == w:
+        return []
+    head = (f"{where}: subcircuit line `.subckt {name} {' '.join(got)}`, the block's interface is "
+            f"`{' '.join(want)}`")
+    out: list[str] = []
+    twice = sorted({p for p in g if g.count(p) > 1})
+    if twice:
+        out.append(f"{head}: port(s) {', '.join(twice)} listed more than once")
+    missing = [p for p in want if p.lower() not in g]
+    if missing:
+        out.append(f"{head}: port(s) {', '.join(missing)} missing")
+    extra = [p for p in got if p.lower() not in w]
+    if extra:
+        out.append(f"{head}: port(s) {', '.join(extra)} not in the block's interface")
+    if not out:   # the same names once each, in another order
+        moved = [i for i in range(len(w)) if g[i] != w[i]]
+        if len(moved) == 2 and g[moved[0]] == w[moved[1]]:
+            i, j = moved
+            out.append(f"{head}: ports {want[i]} and {want[j]} swapped (positions {i + 1} and {j + 1})")
+        else:
+            out.append(f"{head}: ports out of order: " + ", ".join(
+                f"{want[i]} at position {g.index(w[i]) + 1} (the interface's {i + 1})" for i in moved))
+    return out
+
+
+def run_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str,
+            ports: tuple[str, ...] | None = None) -> LvsResult:
+    """Kit LVS in its default strict-port mode (no --ignore_top_ports_mismatch), deep,
+    and the schematic's subcircuit line held to the block's interface: `ports` in
+    order, or when None the PORTS of the block file (heron/blocks) whose NAME is topcell."""
     script = _kit_script("lvs", "run_lvs.py")
     _need_klayout_binary(script)
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     if not cdl.is_file():
         raise SignoffError(f"schematic netlist {cdl} missing: write the CDL first")
+    if ports is None:
+        from heron.blocks import declared_ports
+        ports = declared_ports(topcell)
+    interface = interface_reasons(topcell, subckt_ports(cdl.read_text(errors="replace"), topcell, str(cdl)),
+                                  tuple(ports), str(cdl))
     # every log: the deck appends to <top>.log and the kit script reads all of them
     for old in list(run_dir.glob("*.lvsdb")) + list(run_dir.glob("*.log")):
         old.unlink()
@@ -259,11 +317,13 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str) -> LvsResult:
     if not dbs or said_match == said_mismatch:
         raise SignoffError(f"{script} exit {rc}: no verdict (lvsdb found: {bool(dbs)}); "
                            f"see {run_dir / 'heron_lvs.log'}:\n{_tail(out)}")
-    reasons = _xref_reasons(dbs[0])
-    if said_mismatch and not reasons:
-        reasons = [f"log says Netlists don't match, lvsdb names no cause; see {logs}"]
-    return LvsResult(match=said_match and not reasons, reasons=reasons, lvsdb=dbs[0],
-                     log=run_dir / "heron_lvs.log", run_seconds=dt)
+    kit = _xref_reasons(dbs[0])
+    if said_mismatch and not kit:
+        kit = [f"log says Netlists don't match, lvsdb names no cause; see {logs}"]
+    kit_match = said_match and not kit
+    reasons = interface + kit
+    return LvsResult(match=kit_match and not reasons, reasons=reasons, lvsdb=dbs[0],
+                     log=run_dir / "heron_lvs.log", run_seconds=dt, kit_match=kit_match)
 
 
 # ---------------------------------------------------------------- PEX

@@ -111,8 +111,10 @@ def build_test_cell(gds: Path, nmos_w_um: float = NMOS_W_UM, drop_label: str = "
 # Element lines as the kit LVS reads them (X lines would read as nothing).
 # Bulk of nmos and rppd is the substrate, tied to gnd by the drawn ptap.
 # rppd: b=0 and no ps (the layout extracts ps=0 and LVS compares it).
+# the test cell's interface (no block file declares it, so LVS is given it)
+PORTS = ("gnd", "nd", "ng", "vdd", "pd", "pg", "ra", "rb", "ct", "cb")
 CDL = f"""* heron layout engine test cell
-.SUBCKT {TOP} gnd nd ng vdd pd pg ra rb ct cb
+.SUBCKT {TOP} {' '.join(PORTS)}
 M1 nd ng gnd gnd sg13_lv_nmos W={NMOS_W_UM:g}u L=0.13u
 M2 pd pg vdd vdd sg13_lv_pmos W=2u L=0.13u
 R1 ra rb gnd rppd w=0.5u l=2u b=0 m=1
@@ -169,7 +171,7 @@ def test_drc_clean(work: Path) -> None:
 
 def test_lvs_match(work: Path) -> None:
     _require_kit()
-    res = run_lvs(_gds(str(work), "good"), _cdl(work), work / "lvs_good", TOP)
+    res = run_lvs(_gds(str(work), "good"), _cdl(work), work / "lvs_good", TOP, PORTS)
     assert res.match, res.reasons
     assert res.reasons == []
 
@@ -177,7 +179,7 @@ def test_lvs_match(work: Path) -> None:
 def test_lvs_nmos_w_off_20_percent_fails(work: Path) -> None:
     _require_kit()
     gds = _gds(str(work), "w_plus_20", NMOS_W_UM * 1.2)
-    res = run_lvs(gds, _cdl(work), work / "lvs_w20", TOP)
+    res = run_lvs(gds, _cdl(work), work / "lvs_w20", TOP, PORTS)
     assert not res.match
     assert any("sg13_lv_nmos" in r and "W=4.8" in r for r in res.reasons), res.reasons
 
@@ -186,7 +188,7 @@ def test_lvs_missing_port_fails(work: Path) -> None:
     # strict port mode: a pin without its label must not pass
     _require_kit()
     gds = _gds(str(work), "no_rb_label", NMOS_W_UM, "rb")
-    res = run_lvs(gds, _cdl(work), work / "lvs_nolabel", TOP)
+    res = run_lvs(gds, _cdl(work), work / "lvs_nolabel", TOP, PORTS)
     assert not res.match
     assert any("RB" in r and "missing" in r for r in res.reasons), res.reasons
 

@@ -47,7 +47,7 @@ the installed one doubles sidewall coupling).
 | spec and sizing files read and checked (ranges: `heron/kit.py` `LIMITS`) | `heron/spec.py`, `heron/sizing.py` | |
 | block object (devices, nets, ports) | `heron/blocks/lna_c.py`, `heron/devices.py` | `lna_c.spice`, `lna_c.cdl` |
 | layout | `heron/layout/lna_c.py` over `heron/layout/pcells.py` | `lna_c.gds` |
-| DRC (the kit's main, maximal and antenna decks; no density), LVS (pins paired by name), extraction | `heron/signoff.py` | `drc.json`, `lvs.json`, `lna_c.pex.spice` |
+| DRC (the kit's main, maximal and antenna decks; no density), LVS (pins paired by name; the subcircuit line of the LVS and ngspice netlists held to the block's PORTS in order), extraction | `heron/signoff.py` | `drc.json`, `lvs.json`, `lna_c.pex.spice` |
 | the corner box searched: sp and op at every cell of its search (schematic), per row the worst cell, its value and the failing count; the enable step's cell by its proxy | `heron/box.py` | `box.json`, `box/<cell>/<bench>/` |
 | benches (sp, noise, op, enable step, two-tone) at the box's verification cells | `heron/benches.py`, `heron/simulate.py` | `runs/<view>/<cell>/<bench>/` |
 | figures (IIP3 with its two-tone record) | `heron/measure.py`, `heron/figures.py` | `figures.json` |
@@ -315,6 +315,25 @@ specification. Each line is in one of three states:
 
   For LVS, `match` and `kit_match` are the boolean true, with no reason listed
   and every coil check holding.
+
+  The kit's LVS pairs pins by name and does not look at their order, so a
+  subcircuit line with two ports swapped matches there. Every bench and parent
+  instantiates a block by position, so such a line is another block. The LVS step
+  (`heron.signoff.run_lvs`) holds the LVS netlist's subcircuit line to the
+  PORTS of the block's file, in order, and names the ports that differ;
+  `heron.flow.lvs` holds the ngspice netlist's line to the same order.
+  `kit_match` is the kit's compare alone; `match` also needs the interface.
+  The kit's compare holds MOS W and L to a relative 1e-6 (KLayout's default;
+  measured here) and a diode's area and perimeter to 1 %
+  (`KitLimits.lvs_*_rel_tol`). `tests/test_lvs_damage.py` damages copies of
+  every block's CDL and runs LVS on each against the build's GDS: the first two
+  ports swapped, the last two swapped, the first MOS's W and L 1.1 times the
+  tolerance off each way, and the first diode's area the same. Each must fail,
+  naming the ports or the device, and 0.9 times the tolerance each way must
+  match. The same test runs the shared case `c-lvs-ports` and a copy of the
+  product whose CDL writer swaps the first two ports (a deliberate test bug,
+  `tests/cases/cdl_ports_swapped.patch`, applied to a copy): the kit alone
+  matches that copy, and the LVS step and the gate fail it.
 
   `heron/kit_drc_rules.txt` lists the full deck's rules. CI measures it again
   with the kit's runner alone on a one-box layout
