@@ -24,6 +24,8 @@ NAME_c := lna_c
 SPIRAL_KEYS := a
 
 SRC := $(wildcard heron/*.py heron/*/*.py) spec/spec.toml
+# the planted faults' patches (deliberate test bugs heron/faults.py applies to a copy of the tree)
+FAULT_PATCHES := $(wildcard tests/cases/faults/*/*.patch)
 
 .PHONY: all test check faults misses misscheck milestone venv clean gmid hand spirals mc box $(BLOCKS)
 .DELETE_ON_ERROR:
@@ -64,7 +66,7 @@ build/$(1)/figures.json: build/$(1)/box.json build/$(1)/$(NAME_$(1)).spice build
 build/$(1)/box_full.json: build/$(1)/$(NAME_$(1)).spice $(wildcard spec/attempts/$(1)/*.toml)
 	$(PY) -m heron box $(1) --all
 
-build/$(1)/faults.json: build/$(1)/figures.json
+build/$(1)/faults.json: build/$(1)/figures.json $(FAULT_PATCHES)
 	$(PY) -m heron faults $(1)
 
 # the short fixed-seed Monte Carlo CI runs (spec [montecarlo]: samples, ci_kinds; both views)
@@ -96,7 +98,7 @@ mc: $(foreach b,$(BLOCKS),build/$(b)/figures.json)
 # The spirals of a design, on their own: probe layout, DRC, LVS and coil check, extraction
 # with the lumped models in the coils' place, the models' figures, the probe's faults
 spirals: $(foreach k,$(SPIRAL_KEYS),build/$(k)/spirals.json)
-build/%/spirals.json: spec/sizing_%.toml spec/sizing_spiral_probe.toml $(SRC) | .venv/ok
+build/%/spirals.json: spec/sizing_%.toml spec/sizing_spiral_probe.toml $(SRC) $(FAULT_PATCHES) | .venv/ok
 	$(PY) -m heron spirals $*
 # a failed sign-off keeps its record (its failures listed): make stops here, and the
 # misses check refuses a built item that records failures until the cause is fixed

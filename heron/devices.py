@@ -313,24 +313,18 @@ class Spiral:
     nr_r, which the extractor counts as the separate TopMetal2 polygons of the
     coil (tm2_pieces), must equal it: the compare failed with the turn count
     there. The turns themselves are held by our own coil check
-    (heron/coil_check.py).
-    `shorted` joins a and b (a planted fault of the netlist only)."""
+    (heron/coil_check.py)."""
     name: str
     a: str
     b: str
     sub: str
     size: SpiralSize
-    shorted: bool = False
 
     LVS_CLASS = "inductor"
 
     def spice(self) -> str:
         from .spiral_model import model_name
-        line = f"X{self.name} {self.a} {self.b} {self.sub} {model_name(self.size)}"
-        if self.shorted:
-            # planted fault: a metal short across the coil (1 mohm, a wide TopMetal bridge)
-            line += f"\nR{self.name}_short {self.a} {self.b} 1e-3"
-        return line
+        return f"X{self.name} {self.a} {self.b} {self.sub} {model_name(self.size)}"
 
     def cdl(self) -> str:
         from .layout.spiral import lvs_d_um, tm2_pieces

@@ -1,45 +1,74 @@
-"""Planted faults: each is built on a copy in build/<block>/faults/<fault>/ and
-must be caught by every check named in its `caught_by`, or the flow fails.
+"""Planted faults: deliberate test bugs, each planted in a copy of the tree, never a
+switch in the product. A design declares its faults (PLANTED in heron/blocks/<block>.py,
+typed by heron/planted.py); for each, this module
 
-A block declares its faults (PLANTED in heron/blocks/<block>.py, typed by
-heron/planted.py); this module knows only the ways a copy is made and the
-checks that catch it:
+  1. copies the tree's heron/ and spec/ into <fault folder>/tree/;
+  2. plants the fault there: how = "patch" applies the fault's patch file (its first
+     line says it is a deliberate test bug) with `git apply`, and refuses a patch that
+     does not apply or leaves a file it names unchanged; how = "labels" leaves the code
+     alone;
+  3. runs the copy's own netlist and layout writers (`python -m heron.faults REF DIR`,
+     in a subprocess with the copy on PYTHONPATH) into the fault folder; for "labels" the
+     built layout then gets the labels of pins[0] and pins[1] swapped;
+  4. judges what the copy built with this tree's checks, as sign-off judges the design.
+     The fault is caught only when every check in its `caught_by` catches it:
 
-  how = "layout"   the block's layout drawn with fault=<name> (netlists unchanged)
-        "labels"   the finished layout with the labels of pins[0] and pins[1] swapped
-        "resize"   device `device` with its width times w_scale, in the netlist
-                   (a mis-sized key device; the spec checks must see it)
+  "drc:<rule prefix>"  the DRC sign-off gate fails the record, with items on a rule whose
+                       name starts so
+  "lvs"               the LVS sign-off gate fails the record
+  "lvs_device"        ... and a property mismatch names `device`
+  "lvs_pin"           ... and the pin-name pairing names every one of `pins`
+  "wakeup_extracted"  the wake-up row fails on the extraction, typical corner
+  "spec:<row>"        a binding row the healthy design meets fails (schematic, typical);
+                      "spec" alone: any such row
 
-  caught_by:  "drc:<rule prefix>"  DRC items on a rule whose name starts so
-              "lvs_device"        an LVS property mismatch on `device`
-              "lvs_pin"           the LVS pin-name pairing names every one of `pins`
-              "lvs"               any LVS mismatch
-              "wakeup_extracted"  the wake-up row fails on the extraction, typical corner
-              "spec:<row>"        a binding row the healthy block meets fails (schematic,
-                                  typical); "spec" alone: any such row
+A design is named to the copy by a reference: "block:<key>" (flow.BLOCKS) or
+"spirals:<key>" (the spiral probe of design <key>).
 """
 from __future__ import annotations
 
 import json
+import os
 import re
-from dataclasses import asdict, dataclass, replace
+import shutil
+import subprocess
+import sys
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import flow
 from .check import judge
+from .deliverables import signoff_failure
 from .figures import Figures
-from .planted import PlantedFault
+from .planted import PATCH_MARK, PlantedFault
 from .simulate import simulate_view
 
 # A faulty copy runs the benches of the binding rows only: the two-tone bench feeds a
 # stretch row, which catches no fault.
 FAULT_BENCHES = ("sp", "noise", "op", "wakeup")
+#: what of the tree a faulty copy holds: the product's code and its inputs
+TREE = ("heron", "spec")
+#: the checks that need the copy's layout
+LAYOUT_CHECKS = {"drc", "lvs", "lvs_device", "lvs_pin", "wakeup_extracted"}
+
 
 @dataclass(frozen=True)
 class FaultResult:
     fault: str
     caught: bool
     evidence: str
+    planted: str = ""          # how the copy was made (the patch file, or the labels swapped)
+
+
+def design(ref: str):
+    """The design object a reference names ("block:c", "spirals:a")."""
+    kind, _, key = ref.partition(":")
+    if kind == "block":
+        return flow.block(key)
+    if kind == "spirals":
+        from .spirals import probe_for
+        return probe_for(key)
+    raise ValueError(f"design reference {ref!r}: use block:<key> ({', '.join(flow.BLOCKS)}) or spirals:<key>")
 
 
 def swap_labels(gds: Path, top: str, a: str, b: str) -> int:
@@ -58,74 +87,139 @@ def swap_labels(gds: Path, top: str, a: str, b: str) -> int:
     return n
 
 
-def _lvs_reasons_for(lv: dict, device: str) -> list[str]:
-    # the property mismatch: LVS pairs the device with a layout device of other W or L
-    tag = f" {device.upper()} "
-    return [r for r in lv["reasons"] if "device" in r and tag in r.upper() and "=" in r]
+def patch_targets(text: str, where: str) -> list[str]:
+    """The files a patch changes, each under one of TREE; refused otherwise."""
+    targets = re.findall(r"^\+\+\+ b/(\S+)", text, re.M)
+    if not targets:
+        raise RuntimeError(f"{where}: no '+++ b/<file>' line, so not a patch; write it with `git diff`")
+    outside = [t for t in targets if t.split("/", 1)[0] not in TREE]
+    if outside:
+        raise RuntimeError(f"{where}: changes {', '.join(outside)}, outside the copy's "
+                           f"{', '.join(d + '/' for d in TREE)}; a planted fault patches the product only")
+    return targets
+
+
+def apply_patch(patch: Path, tree: Path) -> list[str]:
+    """Apply a deliberate test bug to the copy in `tree`; returns the files it changed.
+
+    git runs with the copy's parent as its ceiling: a copy inside this repository's work
+    tree (build/...) must not be taken for a subfolder of it, where `git apply` would
+    resolve the paths against the repository and skip them."""
+    where = str(patch)
+    try:
+        text = patch.read_text()
+    except FileNotFoundError:
+        raise RuntimeError(f"{where}: the fault's patch file is missing; write it (git diff) or fix "
+                           f"the fault's patch = in its design file") from None
+    if not text.startswith(PATCH_MARK):
+        raise RuntimeError(f"{where}: its first line must say {PATCH_MARK!r} (a planted fault is a "
+                           f"deliberate test bug, never a fix); add that line")
+    targets = patch_targets(text, where)
+    before = {t: (tree / t).read_bytes() if (tree / t).is_file() else None for t in targets}
+    env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(tree.resolve().parent))
+    r = subprocess.run(["git", "apply", "--whitespace=nowarn", str(patch.resolve())], cwd=tree, env=env,
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise RuntimeError(f"{where} no longer applies to {', '.join(targets)}: {r.stderr.strip()}; "
+                           f"re-make the patch against the tree as it is (git diff)")
+    same = [t for t in targets if (tree / t).is_file() and (tree / t).read_bytes() == before[t]]
+    if same:
+        raise RuntimeError(f"{where}: applied but {', '.join(same)} unchanged in {tree}; the copy holds no fault")
+    return targets
+
+
+def plant(ref: str, f: PlantedFault, root: Path) -> flow.BuildPaths:
+    """The faulty copy of design `ref` built into root: its netlists, and its layout when
+    a check needs it (see the module doc). Returns where they are."""
+    b = design(ref)
+    tree = root / "tree"
+    if tree.exists():
+        shutil.rmtree(tree)
+    for d in TREE:
+        shutil.copytree(flow.ROOT / d, tree / d, ignore=shutil.ignore_patterns("__pycache__"))
+    if f.how == "patch":
+        apply_patch(flow.ROOT / f.patch, tree)
+    p = flow.BuildPaths(root, b.name)
+    for old in (p.spice, p.cdl, p.gds):
+        old.unlink(missing_ok=True)
+    layout = bool({c.split(":", 1)[0] for c in f.caught_by} & LAYOUT_CHECKS)
+    cmd = [sys.executable, "-m", "heron.faults", ref, str(root.resolve())] + (["--layout"] if layout else [])
+    r = subprocess.run(cmd, cwd=tree, env=dict(os.environ, PYTHONPATH=str(tree.resolve())),
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise RuntimeError(f"fault {f.name}: the copy's flow failed ({' '.join(cmd[1:])} in {tree}):\n"
+                           f"{r.stderr[-3000:]}")
+    for need in (p.spice, p.cdl) + ((p.gds,) if layout else ()):
+        if not need.is_file():
+            raise RuntimeError(f"fault {f.name}: the copy's flow wrote no {need}")
+    if f.how == "labels":
+        n = swap_labels(p.gds, b.name, *f.pins)
+        if n < 2:
+            raise RuntimeError(f"fault {f.name}: found {n} of the labels {f.pins} in {p.gds}")
+    return p
+
+
+def drc_verdict(d: dict, prefix: str, where: str = "") -> tuple[bool, str]:
+    """(caught, evidence) of check "drc:<prefix>": the DRC sign-off gate fails the record
+    and items sit on a rule whose name starts with prefix."""
+    gate = signoff_failure("drc", d, where)
+    hits = {k: v for k, v in d.get("by_rule", {}).items() if k.startswith(prefix)}
+    caught = gate is not None and sum(hits.values()) > 0
+    return caught, (f"DRC gate {'fails' if gate else 'PASSES'}: {d.get('violations')} items, {prefix}*: "
+                    + (", ".join(f"{k}={v}" for k, v in hits.items()) if hits else "none"))
+
+
+def lvs_verdict(kind: str, lv: dict, f: PlantedFault, where: str = "") -> tuple[bool, str]:
+    """(caught, evidence) of check "lvs", "lvs_device" or "lvs_pin": the LVS sign-off gate
+    fails the record, and for lvs_device a property mismatch names f.device, for lvs_pin
+    the pin-name pairing names every one of f.pins."""
+    gate = signoff_failure("lvs", lv, where) is not None
+    reasons = [r for r in lv.get("reasons", []) if isinstance(r, str)]
+    if kind == "lvs":
+        seen = "" if lv.get("match") or not reasons else f": {reasons[0]}"
+        kit = "" if lv.get("kit_match", lv.get("match")) == lv.get("match") else \
+            f" (the kit's LVS alone: {'match' if lv['kit_match'] else 'mismatch'})"
+        return gate, f"LVS {'match' if lv.get('match') is True else 'mismatch'}{seen}{kit}"
+    if kind == "lvs_device":
+        # the property mismatch: LVS pairs the device with a layout device of other W or L
+        tag = f" {f.device.upper()} "
+        prop = [r for r in reasons if "device" in r and tag in r.upper() and "=" in r]
+        return gate and bool(prop), f"LVS: {prop[0] if prop else f'no property mismatch on {f.device}'}"
+    if kind == "lvs_pin":
+        named = [r for r in reasons if "pin name" in r]
+        every = all(any(re.search(rf"\b{re.escape(pin)}\b", r, re.I) for r in named) for pin in f.pins)
+        return gate and every, "LVS pin names: " + ("; ".join(named) if named else "no pin-name reason")
+    raise ValueError(f"lvs_verdict: kind {kind!r}; expected lvs, lvs_device or lvs_pin")
 
 
 def run_fault(key: str, f: PlantedFault) -> FaultResult:
     """A block's planted fault, judged against the block's healthy figures."""
-    return run_fault_on(flow.block(key), flow.paths(key).root / "faults" / f.name, f,
+    return run_fault_on(f"block:{key}", flow.paths(key).root / "faults" / f.name, f,
                         healthy_figures=flow.paths(key).figures)
 
 
-def shorted_spice(b, device: str) -> str:
-    """The block's ngspice netlist with spiral `device` shorted across its terminals: the
-    netlist form of a shorted coil (tests/test_spiral_model.py holds its impedance at 4 GHz;
-    A's "interstage inductor shorted" fault will plant it)."""
-    from .devices import Spiral, subckt
-    devs = b.devices()
-    if not any(isinstance(d, Spiral) and d.name == device for d in devs):
-        raise ValueError(f"{b.name}: no spiral {device!r} to short")
-    devs = tuple(replace(d, shorted=True) if d.name == device else d for d in devs)
-    return subckt(b.name, b.ports, devs, cdl=False, header=f"{b.name} with {device} shorted (planted fault)")
-
-
-def run_fault_on(b, root: Path, f: PlantedFault, healthy_figures: Path | None = None) -> FaultResult:
-    """Build the faulty copy of block object b in root and judge it (see the module doc)."""
+def run_fault_on(ref: str, root: Path, f: PlantedFault, healthy_figures: Path | None = None) -> FaultResult:
+    """Plant fault f in a copy of design `ref` in root and judge it (see the module doc)."""
+    b = design(ref)
     s = flow.spec()
-    p = flow.BuildPaths(root, b.name)
-    p.root.mkdir(parents=True, exist_ok=True)
-    bad = b
-    if f.how == "resize":
-        size = b.sizing[f.device]
-        bad = type(b)(b.sizing.replace(f.device, replace(size, w_um=size.w_um * f.w_scale)))
-    flow.write_netlists(bad, p)
+    root.mkdir(parents=True, exist_ok=True)
+    p = plant(ref, f, root)
+    planted = (f"patch {f.patch}" if f.how == "patch" else
+               f"labels {f.pins[0]} and {f.pins[1]} swapped in the copy's built layout")
     kinds = {c.split(":", 1)[0] for c in f.caught_by}
-    if kinds & {"drc", "lvs", "lvs_device", "lvs_pin", "wakeup_extracted"}:
-        flow.write_gds(bad, p.gds, fault=f.name if f.how == "layout" else "none")
-        if f.how == "labels":
-            n = swap_labels(p.gds, b.name, *f.pins)
-            if n < 2:
-                raise RuntimeError(f"fault {f.name}: found {n} of the labels {f.pins} in {p.gds}")
-    d = flow.drc(bad, p.gds, root / "drc", p.drc) if "drc" in kinds else None
-    lv = flow.lvs(bad, p.gds, p.cdl, root / "lvs", p.lvs) if kinds & {"lvs", "lvs_device", "lvs_pin"} else None
+    d = flow.drc(b, p.gds, root / "drc", p.drc) if "drc" in kinds else None
+    lv = flow.lvs(b, p.gds, p.cdl, root / "lvs", p.lvs) if kinds & {"lvs", "lvs_device", "lvs_pin"} else None
     caught, ev = True, []
     for c in f.caught_by:
         kind, _, arg = c.partition(":")
         if kind == "drc":
-            hits = {k: v for k, v in d["by_rule"].items() if k.startswith(arg)}
-            ok = sum(hits.values()) > 0
-            ev.append(f"DRC {d['violations']} items, {arg}*: "
-                      + (", ".join(f"{k}={v}" for k, v in hits.items()) if hits else "none"))
-        elif kind == "lvs":
-            ok = not lv["match"]
-            seen = "" if lv["match"] or not lv["reasons"] else f": {lv['reasons'][0]}"
-            kit = "" if lv.get("kit_match", lv["match"]) == lv["match"] else \
-                f" (the kit's LVS alone: {'match' if lv['kit_match'] else 'mismatch'})"
-            ev.append(f"LVS {'match' if lv['match'] else 'mismatch'}{seen}{kit}")
-        elif kind == "lvs_device":
-            prop = _lvs_reasons_for(lv, f.device)
-            ok = (not lv["match"]) and bool(prop)
-            ev.append(f"LVS: {prop[0] if prop else f'no property mismatch on {f.device}'}")
-        elif kind == "lvs_pin":
-            named = [r for r in lv["reasons"] if "pin name" in r]
-            ok = (not lv["match"]) and all(any(re.search(rf"\b{re.escape(pin)}\b", r, re.I) for r in named)
-                                           for pin in f.pins)
-            ev.append("LVS pin names: " + ("; ".join(named) if named else "no pin-name reason"))
+            ok, say = drc_verdict(d, arg, str(p.drc))
+            ev.append(say)
+        elif kind in ("lvs", "lvs_device", "lvs_pin"):
+            ok, say = lvs_verdict(kind, lv, f, str(p.lvs))
+            ev.append(say)
         elif kind == "wakeup_extracted":
-            flow.pex(bad, p.gds, root / "pex", p.pex)
+            flow.pex(b, p.gds, root / "pex", p.pex)
             figs = simulate_view(b.name, "extracted", p.pex.read_text(), s, p.runs,
                                  corners=(s.corner("tt"),), which=FAULT_BENCHES)
             wake = figs["tt"].figures.wakeup_ns
@@ -147,7 +241,7 @@ def run_fault_on(b, root: Path, f: PlantedFault, healthy_figures: Path | None = 
                 f"{n} ({figs.value(n):.3g} vs {healthy.value(n):.3g})" if figs.value(n) is not None
                 else f"{n} (no figure)" for n in broke) or "none"))
         caught &= ok
-    return FaultResult(f.name, caught, "; ".join(ev))
+    return FaultResult(f.name, caught, "; ".join(ev), planted)
 
 
 def run_all(key: str) -> list[FaultResult]:
@@ -156,3 +250,25 @@ def run_all(key: str) -> list[FaultResult]:
     out = flow.paths(key).root / "faults.json"
     out.write_text(json.dumps([asdict(r) for r in res], indent=2) + "\n")
     return res
+
+
+def _write_views(argv: list[str]) -> int:
+    """In a faulty copy: its design's netlists (and with --layout its GDS) into DIR."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m heron.faults",
+                                 description="write a design's netlists (and layout) with this tree's "
+                                             "writers: the planted-fault runner calls it in a faulty copy")
+    ap.add_argument("ref", help="block:<key> or spirals:<key>")
+    ap.add_argument("dir", type=Path)
+    ap.add_argument("--layout", action="store_true")
+    a = ap.parse_args(argv)
+    b = design(a.ref)
+    p = flow.BuildPaths(a.dir, b.name)
+    flow.write_netlists(b, p)
+    if a.layout:
+        flow.write_gds(b, p.gds)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(_write_views(sys.argv[1:]))

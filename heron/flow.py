@@ -88,9 +88,9 @@ def write_netlists(b, p: BuildPaths) -> None:
     p.cdl.write_text(b.cdl())
 
 
-def write_gds(b, gds: Path, fault: str = "none") -> Path:
+def write_gds(b, gds: Path) -> Path:
     gds.parent.mkdir(parents=True, exist_ok=True)
-    layout = b.layout(fault=fault)
+    layout = b.layout()
     layout.write(str(gds))
     return gds
 

@@ -45,11 +45,6 @@ class Sizing:
                 return s
         raise KeyError(f"{self.path}: no device {name!r}")
 
-    def replace(self, name: str, size: Size) -> "Sizing":
-        """A copy with one device resized (planted faults, sweeps)."""
-        self[name]
-        return Sizing(self.path, self.block, tuple((n, size if n == name else s) for n, s in self.sizes))
-
 
 def _how(block: str | None, devices: dict[str, str] | None) -> str:
     """What a sizing file holds, for the messages about one that does not."""

@@ -215,7 +215,8 @@ def run(key: str) -> dict:
                             [("schematic", p.spice.read_text()), ("extracted", p.pex.read_text())])
     diffs = [compare_twoports(a, b) for a, b in zip(sch, ext)]
 
-    faults = [asdict(run_fault_on(probe, p.root / "faults" / f.name, f)) for f in probe.planted_faults]
+    faults = [asdict(run_fault_on(f"spirals:{key}", p.root / "faults" / f.name, f))
+              for f in probe.planted_faults]
 
     rows = []
     for d in coils:

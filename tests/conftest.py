@@ -91,3 +91,21 @@ def fake_box(spec, cells: list[str], nf_db: dict[str, float] | None = None) -> d
     doc = bx.to_json("lna_c", spec, spec.box.search, searched, results)
     assert sorted(doc["verify"]) == sorted(cells), doc["verify"]
     return doc
+
+
+@pytest.fixture(scope="session")
+def planted(tmp_path_factory, kit):
+    """planted(ref, name): the GDS a design's planted fault draws, built as CI builds it
+    (heron.faults.plant: the fault's patch applied to a copy of the tree, the copy's own
+    writers run); each fault built once a session."""
+    from heron import faults
+    root = tmp_path_factory.mktemp("planted")
+    built: dict[tuple[str, str], Path] = {}
+
+    def get(ref: str, name: str) -> Path:
+        if (ref, name) not in built:
+            f = next((x for x in faults.design(ref).planted_faults if x.name == name), None)
+            assert f is not None, f"{ref} declares no planted fault {name!r}"
+            built[ref, name] = faults.plant(ref, f, root / ref.replace(":", "_") / name).gds
+        return built[ref, name]
+    return get

@@ -35,9 +35,24 @@ def _block():
 
 
 @cache
-def _layout(fault: str = "none") -> db.Layout:
+def _layout() -> db.Layout:
     _require_kit()
-    return lay.draw(_block(), fault=fault)
+    return lay.draw(_block())
+
+
+@pytest.fixture(scope="module")
+def fault_layout(planted):
+    """fault_layout(name): the layout lna_c's planted fault draws (a patch applied to a copy
+    of the tree, heron/faults.py), read back from its GDS with its PCells."""
+    got: dict[str, db.Layout] = {}
+
+    def read(name: str) -> db.Layout:
+        if name not in got:
+            ly = db.Layout()
+            ly.read(str(planted("block:c", name)))
+            got[name] = ly
+        return got[name]
+    return read
 
 
 def _top(ly: db.Layout) -> db.Cell:
@@ -140,9 +155,9 @@ def test_mn_drawn_w_is_sizing_w() -> None:
     assert _mn_w(_layout()) == pytest.approx(mn.w_um, abs=1e-3)
 
 
-def test_mn_narrow_fault_draws_0p8_w_same_ng() -> None:
+def test_mn_narrow_fault_draws_0p8_w_same_ng(fault_layout) -> None:
     mn = {d.name: d.size for d in _block().devices()}["mn"]
-    ly = _layout("mn_narrow")
+    ly = fault_layout("mn_narrow")
     assert _mn_w(ly) == pytest.approx(0.8 * mn.w_um, abs=1e-3)
     ng = sum(int(round(float(c.pcell_parameters_by_name()["ng"])))
              for _, c in _pcell_instances(ly, "nmos"))
@@ -181,14 +196,14 @@ def _m1_pairs_below(ly: db.Layout, d_um: float) -> db.EdgePairs:
     return _region(ly, L.metal1).space_check(round(d_um / DBU))
 
 
-def test_m1_spacing_fault_adds_one_pair_at_0p10() -> None:
+def test_m1_spacing_fault_adds_one_pair_at_0p10(fault_layout) -> None:
     good = _m1_pairs_below(_layout(), tech.RULES.m1_min_space_um)
     assert good.is_empty(), "the healthy layout has Metal1 below M1.b"
-    bad = _m1_pairs_below(_layout("m1_spacing"), tech.RULES.m1_min_space_um)
+    bad = _m1_pairs_below(fault_layout("m1_spacing"), tech.RULES.m1_min_space_um)
     assert not bad.is_empty()
     dists = {round(ep.distance() * DBU, 4) for ep in bad.each()}
-    assert dists == {lay.M1_FAULT_GAP_UM}
-    extra = _region(_layout("m1_spacing"), L.metal1) - _region(_layout(), L.metal1)
+    assert dists == {0.10}  # the patch's gap, against M1.b's 0.18 um
+    extra = _region(fault_layout("m1_spacing"), L.metal1) - _region(_layout(), L.metal1)
     assert extra.count() == 1  # one added shape, floating: no short
 
 
@@ -219,21 +234,21 @@ def test_en_reaches_the_men_and_mpu_gates() -> None:
     assert poly.count() >= 2  # the gate straps of men and mpu
 
 
-def test_en_open_fault_disconnects_en_from_the_gates() -> None:
-    ly = _layout("en_open")
+def test_en_open_fault_disconnects_en_from_the_gates(fault_layout) -> None:
+    ly = fault_layout("en_open")
     assert _en_net_poly(ly).is_empty()
     # devices stay: same PCells as the healthy layout
     for n in ("nmos", "pmos", "rppd", "cmim"):
         assert len(_pcell_instances(ly, n)) == len(_pcell_instances(_layout(), n))
 
 
-def test_faults_change_nothing_else() -> None:
+def test_faults_change_nothing_else(fault_layout) -> None:
     """Each planted fault differs from the healthy layout only where planted."""
     good = _layout()
     for fault, changed in (("en_open", {L.metal1}), ("m1_spacing", {L.metal1}),
                            ("ant_unprotected", {L.activ, L.cont, L.metal1, L.recog_diode, L.psd,
                                                 L.nwell})):
-        bad = _layout(fault)
+        bad = fault_layout(fault)
         for li in good.layer_indexes():
             info = good.get_info(li)
             spec = (info.layer, info.datatype)
@@ -242,14 +257,6 @@ def test_faults_change_nothing_else() -> None:
                 assert not (a ^ b).is_empty(), (fault, spec)
             else:
                 assert (a ^ b).is_empty(), (fault, spec)
-
-
-def test_bad_fault_name_raises() -> None:
-    _require_kit()
-    with pytest.raises(ValueError) as e:
-        lay.draw(_block(), fault="short_circuit")
-    for f in lay.FAULTS:
-        assert f in str(e.value)
 
 
 # ---------------------------------------------------------------- antenna diode
@@ -323,8 +330,8 @@ def test_antenna_diode_sits_in_mps_nwell() -> None:
     assert not (db.Region(diode.bbox().enlarged(round(25.0 / DBU), round(25.0 / DBU))) & gate).is_empty()
 
 
-def test_ant_unprotected_fault_has_no_diode() -> None:
-    ly = _layout("ant_unprotected")
+def test_ant_unprotected_fault_has_no_diode(fault_layout) -> None:
+    ly = fault_layout("ant_unprotected")
     assert _pcell_instances(ly, "dpantenna") == []
     assert _region(ly, L.recog_diode).is_empty()
     assert (_region(ly, L.activ) - _region(_layout(), L.activ)).is_empty()

@@ -32,7 +32,7 @@ file carries.
     flow's drc step and judged by the check step: one violation, the rule named;
     zero items pass.
 (f) LVS: block C's layout with its rfin and rfout labels swapped (the planted
-    fault pin_swap, built by heron.faults.run_fault_on) among its five ports, and
+    fault pin_swap, built by heron.faults.run_fault_on on a copy) among its five ports, and
     the layout unchanged, through the kit's LVS in tmp_path: the swap is a
     mismatch naming both pins and nothing else, the check step fails on it naming
     them; the unchanged layout matches. The build's record of the fault agrees.
@@ -509,7 +509,7 @@ def test_one_pin_pair_swapped_among_five_is_a_named_mismatch(kit, tmp_path, no_r
     flow.write_gds(b, h.gds)
     with ThreadPoolExecutor(1) as ex:
         fh = ex.submit(flow.lvs, b, h.gds, h.cdl, h.root / "lvs", h.lvs)
-        swapped = run_fault_on(b, tmp_path / "pin_swap", fault)
+        swapped = run_fault_on("block:c", tmp_path / "pin_swap", fault)
         good = fh.result()
     assert good["match"] and good["reasons"] == []
     assert swapped.caught, swapped.evidence

@@ -87,13 +87,14 @@ def test_sizes_the_drawing_cannot_hold():
 
 
 @pytest.fixture(scope="module")
-def probe_gds(kit, tmp_path_factory):
+def probe_gds(kit, tmp_path_factory, planted):
+    """The probe drawn, and its two planted faults as CI builds them (each fault's patch
+    applied to a copy of the tree, heron/faults.py)."""
     probe = _probe()
-    root = tmp_path_factory.mktemp("probe")
-    out = {}
-    for fault in ("none", "l1_short", "l1_wide"):
-        out[fault] = root / f"{fault}.gds"
-        probe.layout(fault).write(str(out[fault]))
+    out = {"none": tmp_path_factory.mktemp("probe") / "none.gds"}
+    probe.layout().write(str(out["none"]))
+    for fault in ("l1_short", "l1_wide"):
+        out[fault] = planted("spirals:a", fault)
     return probe, out
 
 

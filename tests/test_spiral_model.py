@@ -11,9 +11,7 @@ what it states and against independent numbers:
   (build/a/spirals.json);
 * against the kit's own field solution of its 2 nH coil (tests/fixtures): L within
   10 %, Q at 4 GHz below the field solution's and above half of it (conservative,
-  within a factor 2);
-* a shorted spiral's impedance at 4 GHz collapses, in the probe's netlist written by
-  the fault tool A's planted fault will use.
+  within a factor 2).
 """
 from __future__ import annotations
 
@@ -152,29 +150,6 @@ def test_against_the_kits_field_solution(kit, tmp_path):
     k15 = int(np.argmin(abs(f - 15e9)))
     assert ours.imag[k15] < z_em.imag[k15]
     assert m.f_srf_hz is not None and m.f_srf_hz > 20e9
-
-
-def test_shorted_spiral_collapses_at_4ghz(kit, tmp_path):
-    """The netlist form of a shorted coil (heron/faults.py shorted_spice, the tool of A's
-    "interstage inductor shorted"): the probe's section 2 is l3 alone between p3 and p4;
-    |Z| across it at 4 GHz falls from its reactance, about 130 ohm, to milliohms."""
-    from heron.faults import shorted_spice
-    probe = spirals.probe_for("a")
-    out = {}
-    for shorted in (False, True):
-        net = shorted_spice(probe, "l3") if shorted else probe.spice()
-        folder = tmp_path / f"short_{shorted}"
-        deck = (f"* {probe.name}: impedance across l3 (p3 to p4), {'shorted' if shorted else 'healthy'}\n"
-                f".lib cornerMOSlv.lib mos_tt\n.include probe.spice\n"
-                f"Xdut n1 n2 p3 p4 0 {probe.name}\nRt1 n1 0 50\nRt2 n2 0 50\n"
-                f"Iin p4 p3 dc 0 ac 1\nRref p4 0 1e9\n"
-                f".control\nset wr_singlescale\nset wr_vecnames\nac lin 1 4e9 4e9\n"
-                f"let z = v(p3) - v(p4)\nwrdata z.txt z\n.endc\n.end\n")
-        r = ngspice.prepare(folder, deck, {"probe.spice": net}, {"shorted": shorted})
-        ngspice.run(r, ("z.txt",))
-        out[shorted] = abs(ngspice.read_wrdata(folder / "z.txt")["z"][0])
-    assert 100 < out[False] < 200                                         # found 137 ohm
-    assert out[True] < 0.01 and out[True] < out[False] / 10_000
 
 
 def test_ladder_follows_the_skin_formula(kit):

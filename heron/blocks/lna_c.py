@@ -48,20 +48,23 @@ DEVICE_KINDS = {"mn": "nmos", "mp": "pmos", "mb": "pmos", "mpu": "pmos", "men": 
                 "rb": "res", "rbp": "res", "rf": "res", "cin": "cap", "cout": "cap", "cc": "cap",
                 "dant": "diode"}
 
-# The planted faults CI runs on this block (heron/faults.py builds and judges them).
+# The planted faults CI runs on this block: each a deliberate test bug that heron/faults.py
+# plants in a copy of the tree (a patch, or the built copy's labels swapped), never a
+# switch in this file or its layout file.
+_PATCHES = "tests/cases/faults/lna_c"
 PLANTED = (
     PlantedFault("m1_spacing", "a Metal1 square 0.10 um from a tie's Metal1 (a spacing cut)",
-                 "layout", ("drc:M1.b",)),
+                 "patch", ("drc:M1.b",), patch=f"{_PATCHES}/m1_spacing.patch"),
     PlantedFault("en_open", "the enable wire cut between its pin and the men/mpu gates",
-                 "layout", ("lvs", "wakeup_extracted")),
+                 "patch", ("lvs", "wakeup_extracted"), patch=f"{_PATCHES}/en_open.patch"),
     PlantedFault("mn_narrow", "the input NMOS drawn 20 % narrower than the netlist",
-                 "layout", ("lvs_device",), device="mn"),
+                 "patch", ("lvs_device",), patch=f"{_PATCHES}/mn_narrow.patch", device="mn"),
     PlantedFault("ant_unprotected", "the antenna diode on mn's gate left out of the layout",
-                 "layout", ("drc:Ant.",)),
+                 "patch", ("drc:Ant.",), patch=f"{_PATCHES}/ant_unprotected.patch"),
     PlantedFault("pin_swap", "the rfin and rfout labels swapped in the layout",
                  "labels", ("lvs_pin",), pins=("rfin", "rfout")),
-    PlantedFault("rf_third", "the feedback rppd at a third of its width (about 3x R)",
-                 "resize", ("spec:s11_db",), device="rf", w_scale=1 / 3),
+    PlantedFault("rf_third", "the feedback rppd sized at a third of its width in the sizing file "
+                 "(about 3x R)", "patch", ("spec:s11_db",), patch=f"{_PATCHES}/rf_third.patch"),
 )
 
 
@@ -105,11 +108,7 @@ class LnaC:
         return subckt(self.name, self.ports, self.devices(), cdl=True,
                       header=f"{self.name}: LVS netlist written by heron from {self.sizing.path}")
 
-    def layout(self, fault: str = "none"):
-        """The block's layout (klayout.db.Layout, top cell = self.name).
-
-        `fault` plants a layout-only fault for the CI fault runs: "none",
-        "en_open", "mn_narrow", "m1_spacing", "ant_unprotected".
-        """
+    def layout(self):
+        """The block's layout (klayout.db.Layout, top cell = self.name)."""
         from ..layout.lna_c import draw
-        return draw(self, fault=fault)
+        return draw(self)

@@ -40,8 +40,8 @@ from ..units import InputError
 
 DEVICE_KINDS = {"mt": "nmos"}
 SIZING = Path("spec") / "sizing_spiral_probe.toml"
-#: the drawn width of the `<s0>_wide` fault: 10 % wider than the netlist says
-WIDE_SCALE = 1.10
+#: the probe's planted faults: deliberate test bugs heron/faults.py plants in a copy of the tree
+PATCHES = "tests/cases/faults/spiral_probe"
 
 
 @dataclass(frozen=True)
@@ -75,12 +75,14 @@ class SpiralProbe:
 
     @property
     def planted_faults(self) -> tuple[PlantedFault, ...]:
+        """Each patch plants its fault on the first spiral, whatever its name."""
         s0 = self.spirals[0][0]
         return (
             PlantedFault(f"{s0}_short", f"{s0}'s terminals bridged on TopMetal1 inside its marker "
-                         f"(the kit's LVS does not look there; our coil check does)", "layout", ("lvs",)),
-            PlantedFault(f"{s0}_wide", f"{s0} drawn {WIDE_SCALE - 1:.0%} wider than its netlist entry",
-                         "layout", ("lvs_device",), device=s0),
+                         f"(the kit's LVS does not look there; our coil check does)", "patch", ("lvs",),
+                         patch=f"{PATCHES}/first_coil_short.patch"),
+            PlantedFault(f"{s0}_wide", f"{s0} drawn 10 % wider than its netlist entry", "patch",
+                         ("lvs_device",), patch=f"{PATCHES}/first_coil_wide.patch", device=s0),
         )
 
     @classmethod
@@ -109,6 +111,6 @@ class SpiralProbe:
         return subckt(self.name, self.ports, self.devices(), cdl=True,
                       header=f"{self.name}: LVS netlist written by heron (spirals of {self.design})")
 
-    def layout(self, fault: str = "none"):
+    def layout(self):
         from ..layout.spiral_probe import draw
-        return draw(self, fault=fault)
+        return draw(self)

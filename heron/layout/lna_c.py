@@ -44,10 +44,9 @@ RF choices:
 Ports: rfin / rfout on TopMetal2 beside their caps' bottom plates; vss on
 Metal3, vdd on Metal5 (rails); en on Metal2 above the rails.
 
-Faults (layout only, everything else identical): en_open cuts the en wire
-between the pin and the men/mpu gates; mn_narrow draws mn at 0.8x W (same
-ng); m1_spacing adds one floating Metal1 square 0.10 um from a tie's Metal1;
-ant_unprotected leaves out the antenna diode and its Metal1 (DRC Ant.b).
+This file draws the block only. The planted faults are deliberate test bugs
+that CI plants in a copy of the tree (patches in tests/cases/faults/lna_c/,
+applied by heron/faults.py), never switches here.
 """
 
 from __future__ import annotations
@@ -60,11 +59,6 @@ import klayout.db as db
 
 from . import pcells as pc
 from .tech import LAYERS, METALS, RULES, MetalName
-
-FAULTS = ("none", "en_open", "mn_narrow", "m1_spacing", "ant_unprotected")
-MN_NARROW_FACTOR = 0.8
-#: M1.b violation planted by the m1_spacing fault (rule minimum 0.18 um)
-M1_FAULT_GAP_UM = 0.10
 
 # Floorplan constants (um): spacings and widths, never device sizes.
 CAP_GAP_UM = 1.0  # Metal5 plate to Metal5 plate between cin and cc
@@ -203,10 +197,8 @@ def _sources_to_ties(top: db.Cell, bands, tie_l, tie_r, tie_top: MetalName) -> N
            "Metal2", "Metal4")
 
 
-def draw(block, fault: str = "none") -> db.Layout:
-    """The lna_c layout (top cell = block.name) with an optional planted fault."""
-    if fault not in FAULTS:
-        raise ValueError(f"unknown layout fault {fault!r}; allowed: {', '.join(FAULTS)}")
+def draw(block) -> db.Layout:
+    """The lna_c layout (top cell = block.name)."""
     z = {d.name: d.size for d in block.devices()}
     ly = pc.open_layout()
     top = ly.create_cell(block.name)
@@ -222,11 +214,10 @@ def draw(block, fault: str = "none") -> db.Layout:
     y_st_top = round(y0 - STACK_DROP_UM, 4)
     y_st_bot = round(y_st_top - STACK_H_UM, 4)
     mn_z, mp_z, rf_z = z["mn"], z["mp"], z["rf"]
-    mn_w = mn_z.w_um * (MN_NARROW_FACTOR if fault == "mn_narrow" else 1.0)
-    h_n = _up(mn_z.w_um / mn_z.ng)  # nominal finger width: ties do not move with the fault
+    h_n = _up(mn_z.w_um / mn_z.ng)  # the ptaps as tall as mn's fingers
 
     ptap_l = pc.place_ptap(top, _up(cc.mim_um.left_um + 0.3), y0, TAP_W_UM, h_n)
-    mn = _place_row(top, "nmos", _up(ptap_l.activ_um.right_um + TAP_GAP_UM), y0, mn_w,
+    mn = _place_row(top, "nmos", _up(ptap_l.activ_um.right_um + TAP_GAP_UM), y0, mn_z.w_um,
                     mn_z.l_um, mn_z.ng, "bottom")
     ptap_r = pc.place_ptap(top, _up(mn.activ_um.right_um + TAP_GAP_UM), y0, TAP_W_UM, h_n)
     x_rf = _up(ptap_r.activ_um.right_um + 1.0)
@@ -256,9 +247,8 @@ def draw(block, fault: str = "none") -> db.Layout:
                                _up(cc.mim_um.left_um + GATE_BRIDGE_UM), y_st_top))
     pc.rect(top, "Metal1", (rf.a_um.left_um, y_st_top - STACK_M1_UM, rf.a_um.right_um,
                             rf.a_um.top_um))
-    if fault != "ant_unprotected":
-        _antenna_diode(top, z["dant"], gate_stack, round(y_st_top - STACK_M1_UM, 4), y_st_top,
-                       x_nw, _dn(y0 - RULES.nwell_enc_pactiv_um))
+    _antenna_diode(top, z["dant"], gate_stack, round(y_st_top - STACK_M1_UM, 4), y_st_top,
+                   x_nw, _dn(y0 - RULES.nwell_enc_pactiv_um))
     # gp: stack under mp + cc's bottom plate widened up to it
     gp_stack = _gate_stack(top, mp, mp.gate_um.right_um, y_st_bot, y_st_top, "Metal5")
     pc.rect(top, "Metal5", (gp_stack.left_um, _up(cc.mim_um.top_um + 0.05),
@@ -355,12 +345,7 @@ def draw(block, fault: str = "none") -> db.Layout:
     for g in (men.gate_um, mpu.gate_um):
         pc.rect(top, "Metal1", (g.left_um, g.bottom_um, x_en + EN_W_UM, g.top_um))
     y_en_bot = mpu.gate_um.bottom_um
-    if fault == "en_open":  # 1 um gap in the wire above both branches
-        y_cut = _dn(y_rail - 1.0)
-        pc.rect(top, "Metal1", (x_en, y_en_bot, x_en + EN_W_UM, y_cut))
-        pc.rect(top, "Metal1", (x_en, y_cut + 1.0, x_en + EN_W_UM, y_pin_en + 0.6))
-    else:
-        pc.rect(top, "Metal1", (x_en, y_en_bot, x_en + EN_W_UM, y_pin_en + 0.6))
+    pc.rect(top, "Metal1", (x_en, y_en_bot, x_en + EN_W_UM, y_pin_en + 0.6))
     en_pad = pc.via_stack(top, (x_en - 0.15, y_pin_en, x_en + EN_W_UM + 0.15, y_pin_en + 0.6),
                           "Metal1", "Metal2")
     pc.pin(top, "Metal2", en_pad, "en")
@@ -399,12 +384,6 @@ def draw(block, fault: str = "none") -> db.Layout:
         pc.rect(top, "Metal5", ext)
         pc.via_stack(top, stack, "Metal5", "TopMetal2")
         pc.pin(top, "TopMetal2", stack, name)
-
-    # ------------------------------------------------------------ fault
-    if fault == "m1_spacing":  # floating square left of the left ptap's Metal1
-        t = ptap_l.terminal_um
-        x_r = round(t.left_um - M1_FAULT_GAP_UM, 4)
-        pc.rect(top, "Metal1", (x_r - 0.4, _up(t.bottom_um + 0.5), x_r, _up(t.bottom_um + 0.9)))
     return ly
 
 

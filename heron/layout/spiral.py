@@ -268,19 +268,11 @@ def instances_of(top: db.Cell, cell_name: str) -> list[db.ICplxTrans]:
     return out
 
 
-def draw_spiral_cell(layout: db.Layout, cell_name: str, g: SpiralGeometry,
-                     bridge: bool = False) -> db.Cell:
+def draw_spiral_cell(layout: db.Layout, cell_name: str, g: SpiralGeometry) -> db.Cell:
     """The coil, its marker, pins, texts and blocking layers in a cell of its own,
-    centred on (0, 0) with the leads leaving downwards. bridge: the planted short
-    (a TopMetal1 bar joining the two leads just inside the marker edge)."""
+    centred on (0, 0) with the leads leaving downwards."""
     sub = layout.create_cell(cell_name)
     tm2, tm1, tv2 = coil_regions(g)
-    if bridge:
-        y0 = g.y_pin + _dbu(PIN_HALF_UM) + _dbu(RULES.tm1_min_space_um)
-        bar = db.Box(g.x_a, y0, g.x_b + g.w, y0 + g.w)
-        tm1 += db.Region(bar)
-        for x in (g.x_a, g.x_b):
-            tv2 += _tv2_array(db.Box(x, y0, x + g.w, y0 + g.w))
     sub.shapes(layout.layer(*LAYERS.topmetal2)).insert(tm2.merged())
     sub.shapes(layout.layer(*LAYERS.topmetal1)).insert(tm1.merged())
     sub.shapes(layout.layer(*LAYERS.topvia2)).insert(tv2)
@@ -298,20 +290,18 @@ def draw_spiral_cell(layout: db.Layout, cell_name: str, g: SpiralGeometry,
 
 
 def place_spiral(cell: db.Cell, name: str, turns: int, w_um: float, s_um: float, d_out_um: float,
-                 x_um: float, y_um: float, orient: str = "down", keepout_um: float = KEEPOUT_UM,
-                 w_drawn_scale: float = 1.0, bridge: bool = False) -> SpiralPlacement:
+                 x_um: float, y_um: float, orient: str = "down",
+                 keepout_um: float = KEEPOUT_UM) -> SpiralPlacement:
     """Draw the spiral in its own subcell `name` with its centre at (x, y), its leads
     leaving towards `orient`.
 
     Its own cell: the kit's LVS flattens it into the block (the netlist has no
     such subcircuit), and our coil check finds each coil by its cell's name (the
-    netlist's device name). w_drawn_scale draws the turns wider than the size
-    says and bridge adds a short (planted faults; 1.0 and False otherwise)."""
+    netlist's device name)."""
     if orient not in ORIENTATIONS:
         raise ValueError(f"orient {orient!r}: use one of {', '.join(ORIENTATIONS)}")
-    w_draw = round(round(w_um * w_drawn_scale / RULES.grid_um) * RULES.grid_um, 4)
-    g = geometry(turns, w_draw, s_um, d_out_um, keepout_um)
-    sub = draw_spiral_cell(cell.layout(), name, g, bridge)
+    g = geometry(turns, w_um, s_um, d_out_um, keepout_um)
+    sub = draw_spiral_cell(cell.layout(), name, g)
     t = db.Trans(db.Vector(_dbu(x_um), _dbu(y_um))) * db.Trans(ORIENTATIONS[orient])
     cell.insert(db.CellInstArray(sub.cell_index(), t))
     ph = _dbu(PIN_HALF_UM)

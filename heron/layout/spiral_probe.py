@@ -20,8 +20,9 @@ sits to the right with its ports on its own leads:
   spiral the column from s0's lead a is p2.
 * Ports are TopMetal2 pins on lead ends.
 
-Faults (layout only): "<s0>_short" bridges s0's two leads on TopMetal1 inside
-its marker; "<s0>_wide" draws s0's turns WIDE_SCALE wider than the netlist.
+This file draws the probe only. Its planted faults are deliberate test bugs
+that CI plants in a copy of the tree (patches in tests/cases/faults/spiral_probe/,
+applied by heron/faults.py), never switches here.
 """
 from __future__ import annotations
 
@@ -30,7 +31,6 @@ import klayout.db as db
 from . import pcells as pc
 from . import spiral as sl
 from .tech import RULES
-from ..blocks.spiral_probe import WIDE_SCALE
 
 STACK_UM = 2.4      # Metal1..TopMetal2 landing (TopMetal1/2 min width 1.64/2.0, one TopVia2)
 TAP_GAP_UM = 0.45   # tie Activ to device Activ (as lna_c)
@@ -49,12 +49,9 @@ def _dbu(v: float) -> int:
     return round(v / pc.DBU_UM)
 
 
-def draw(probe, fault: str = "none") -> db.Layout:
+def draw(probe) -> db.Layout:
     names = [n for n, _ in probe.spirals]
     s0 = names[0]
-    faults = ("none", f"{s0}_short", f"{s0}_wide")
-    if fault not in faults:
-        raise ValueError(f"unknown layout fault {fault!r}; allowed: {', '.join(faults)}")
     ly = pc.open_layout()
     top = ly.create_cell(probe.name)
 
@@ -103,9 +100,7 @@ def draw(probe, fault: str = "none") -> db.Layout:
                 cx = _grid(cx + 1.0)
             else:
                 raise ValueError(f"spiral probe: {n} found no place right of the others in {SLIDE_STEPS} um")
-        placed[n] = sl.place_spiral(top, n, z.turns, z.w_um, z.s_um, z.d_out_um, cx, cy, orient,
-                                    w_drawn_scale=WIDE_SCALE if fault == f"{n}_wide" else 1.0,
-                                    bridge=fault == f"{n}_short")
+        placed[n] = sl.place_spiral(top, n, z.turns, z.w_um, z.s_um, z.d_out_um, cx, cy, orient)
 
     # ---- wires (TopMetal2, as wide as the leads) and ports
     p0 = placed[s0]

@@ -54,7 +54,7 @@ the installed one doubles sidewall coupling).
 | fixed-seed Monte Carlo at typical (sp, noise, op a sample) | `heron/montecarlo.py` | `mc.json`, `mc/<kind>/<view>/s<seed>/<bench>/` |
 | a block's out-of-reach record: its design attempts at schematic level over the box's search | `heron/attempts.py` over `spec/attempts/c/` | `attempts.json`, `attempts/<attempt>/box/<cell>/<bench>/` |
 | pass/fail per block | `heron/check.py`, `heron/flow.py` | printed |
-| planted faults (declared in the block file, `PLANTED`) | `heron/planted.py`, `heron/faults.py` | `faults/`, `faults.json` |
+| planted faults (declared in the block file, `PLANTED`; each a deliberate test bug planted in a copy of the tree, below) | `heron/planted.py`, `heron/faults.py`, `tests/cases/faults/` | `faults/<fault>/` (the copy in `tree/`, what it built, the checks' runs), `faults.json` |
 | misses list over every block and deliverable | `heron/deliverables.py` over `spec/deliverables.toml`, `heron/misses.py` | `MISSES.md` (`make misses`) |
 
 Before the blocks, two steps take no block (outputs in `build/gmid/` and `build/hand/`):
@@ -234,12 +234,11 @@ against schematic, 0.1-20 GHz: 0.40 dB and 2.1 degrees (p1/p2), 0.006 dB and
 0.5 degrees (p3/p4), limits 0.5 dB and 5 degrees. What remains is the wiring's
 C, which the schematic cannot know: on the earlier probe with all three coils
 on one node, adding the extraction's 4 fF on n and 10 fF on p2 to the
-schematic brought the two views within 0.03 dB and 0.5 degrees. Planted faults:
-l1's leads bridged on TopMetal1 inside its marker (the kit's LVS passes it, the
-coil check fails it), l1 drawn 10 % wider (LVS: w 8.8 against 8). In the
-netlist a shorted spiral (`Spiral(shorted=True)`, written by
-`heron/faults.py` `shorted_spice`, the tool A's "interstage inductor shorted"
-fault will plant) drops |Z| across l3 at 4 GHz from 137 ohm to milliohms.
+schematic brought the two views within 0.03 dB and 0.5 degrees. Planted faults,
+each a patch in `tests/cases/faults/spiral_probe/` applied to a copy of the tree
+and acting on the first spiral whatever its name: l1's leads bridged on
+TopMetal1 inside its marker (the kit's LVS passes it, the coil check fails it),
+l1 drawn 10 % wider (LVS: w 8.8 against 8).
 
 ## Specification and the misses list
 
@@ -355,6 +354,34 @@ check file missing, an out-of-reach record that does not hold), and when a
 listed figure is worse than its recorded value by more than 0.05 dB (dB rows) or
 1 % (the others); figures that improved are printed for `make misses` to record.
 No release is cut while the list holds a row in any state but "out of reach".
+
+**Planted faults** are never switches in the product. Each design declares its
+faults (`PLANTED` in the block file; the probe's in
+`heron/blocks/spiral_probe.py`), and `heron/faults.py` plants each in a copy of
+the tree: `heron/` and `spec/` copied to `build/<block>/faults/<fault>/tree/`,
+then either a patch in `tests/cases/faults/<design>/` applied to it or, for the
+swapped pin labels, the copy's built layout edited. A patch's first line says it
+is a deliberate test bug, and it puts a `# deliberate test bug:` comment where it
+changes the code. The copy's own writers (`python -m heron.faults REF DIR`, run
+with the copy on `PYTHONPATH`) write its netlists and layout. This tree's DRC,
+LVS, extraction and benches then judge them as sign-off judges a block: a fault
+is caught only when every check it names fails (DRC and LVS records through the
+sign-off gate). A patch that no longer applies, or leaves a file it names
+unchanged, stops the run. Block C's faults:
+- Metal1 drawn 0.10 um from a tie: DRC M1.b;
+- the enable wire cut: LVS, and the extracted wake-up;
+- mn drawn at 0.8 of its W: LVS names mn's W;
+- the antenna diode left out: DRC Ant.;
+- the rfin and rfout labels swapped: LVS names both pins;
+- the sizing file's rf at a third of its width: S11 at typical (netlists only, no
+  layout drawn).
+
+`tests/test_faults.py` applies each patch to a copy, also to one inside the work
+tree (where a plain `git apply` resolves the paths against the repository and
+skips them). It refuses a patch without its first line, one that no longer
+applies, one that changes nothing and one that reaches outside `heron/` and
+`spec/`. `tests/test_layout_c.py` and `tests/test_spiral_layout.py` hold what each
+patch draws.
 `heron check` prints every figure beside its limit ("met" or "MISS") and closes
 with PASS only when sign-off holds and every binding figure is met.
 
@@ -661,7 +688,10 @@ Decisions:
   no DC solution for the wake-up bench. `dpantenna` never comes near that
   point, so the kit's models are used as they are (tests/test_diode.py).
   The feedback rppd to the drains does not count as protection: the deck
-  does not connect through its body (PolyRes, not GatPoly). Layout fault
-  `ant_unprotected` (the same layout without the diode) must fail Ant.b.
-- Planted fault "feedback rppd at a third of its size": drawn at a third of its
-  width, i.e. about three times its resistance; S11 and K catch it.
+  does not connect through its body (PolyRes, not GatPoly). Planted fault
+  `ant_unprotected` (a patch that leaves the diode out of a copy's layout) must
+  fail Ant.b.
+- Planted fault `rf_third`: a patch gives the sizing file's rf a third of its
+  width (1.335 um for 4 um), about three times its resistance. Only its netlists
+  are written (no layout is drawn or checked for it); the gate holds it to S11
+  at the typical corner, schematic view.
