@@ -16,9 +16,9 @@ Run from the repository root, as root, on a machine of this project's kind
     apt-get update && apt-get install -y make git python3-venv && make test   # tests: main job + planted faults + misses-list check + pytest
 
 The first make target builds `.venv` from `requirements.txt`. CI runs
-`bash .ci/run`, which is the second command plus the misses list: 16 minutes
-on 2 cores (`taskset -c 0,1`, 949 s on a clean clone of commit 33e8b14 with an
-empty HOME; pytest 889 tests in 200 s of it). The breakdown below is from an
+`bash .ci/run`, which is the second command plus the misses list: 19 minutes
+on 2 cores (`taskset -c 0,1`, 1140 s on a clean clone of commit ccae1cb with an
+empty HOME; pytest 916 tests in 280 s of it). The breakdown below is from an
 earlier run (commit c5eb218: 1981 s on 2 cores, 1461 s on 6), not timed step by
 step since; read it for the shares, not the seconds: the extraction
 about 3 minutes; the corner box's search of the 81 vertices 22 s; the benches of
