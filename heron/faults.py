@@ -128,15 +128,20 @@ def apply_patch(patch: Path, tree: Path) -> list[str]:
     return targets
 
 
-def plant(ref: str, f: PlantedFault, root: Path) -> flow.BuildPaths:
-    """The faulty copy of design `ref` built into root: its netlists, and its layout when
-    a check needs it (see the module doc). Returns where they are."""
-    b = design(ref)
-    tree = root / "tree"
+def copy_tree(tree: Path) -> Path:
+    """A fresh copy of this tree's heron/ and spec/ (TREE) in `tree`, what a fault is planted in."""
     if tree.exists():
         shutil.rmtree(tree)
     for d in TREE:
         shutil.copytree(flow.ROOT / d, tree / d, ignore=shutil.ignore_patterns("__pycache__"))
+    return tree
+
+
+def plant(ref: str, f: PlantedFault, root: Path) -> flow.BuildPaths:
+    """The faulty copy of design `ref` built into root: its netlists, and its layout when
+    a check needs it (see the module doc). Returns where they are."""
+    b = design(ref)
+    tree = copy_tree(root / "tree")
     if f.how == "patch":
         apply_patch(flow.ROOT / f.patch, tree)
     p = flow.BuildPaths(root, b.name)

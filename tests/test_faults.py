@@ -46,12 +46,6 @@ def _patches() -> list[tuple[str, PlantedFault]]:
     return [(ref, f) for ref, b in _designs() for f in b.planted_faults if f.how == "patch"]
 
 
-def _copy(dest: Path) -> Path:
-    for d in faults.TREE:
-        shutil.copytree(ROOT / d, dest / d, ignore=shutil.ignore_patterns("__pycache__"))
-    return dest
-
-
 def _digest(root: Path) -> dict[str, str]:
     return {str(p.relative_to(root)): hashlib.sha256(p.read_bytes()).hexdigest()
             for d in faults.TREE for p in sorted((root / d).rglob("*"))
@@ -105,7 +99,7 @@ def test_every_patch_file_is_a_declared_fault():
 
 @pytest.mark.parametrize("ref,f", _patches(), ids=lambda x: x if isinstance(x, str) else x.name)
 def test_each_patch_applies_to_a_copy_and_changes_only_what_it_names(ref, f, tmp_path):
-    copy = _copy(tmp_path / "tree")
+    copy = faults.copy_tree(tmp_path / "tree")
     before = _digest(copy)
     product = _digest(ROOT)
     changed = apply_patch(ROOT / f.patch, copy)
@@ -125,7 +119,7 @@ def test_a_copy_inside_the_work_tree_gets_the_patch_and_the_product_does_not():
     where = ROOT / "build" / "test_faults_copy"
     shutil.rmtree(where, ignore_errors=True)
     try:
-        copy = _copy(where / "tree")
+        copy = faults.copy_tree(where / "tree")
         product = _digest(ROOT)
         changed = apply_patch(ROOT / f.patch, copy)
         assert all((copy / t).read_bytes() != (ROOT / t).read_bytes() for t in changed)
@@ -149,7 +143,7 @@ def _real_patch() -> str:
 def test_a_patch_that_cannot_plant_its_fault_is_refused(tmp_path, garble, message):
     bad = tmp_path / "bad.patch"
     bad.write_text(garble(_real_patch()))
-    copy = _copy(tmp_path / "tree")
+    copy = faults.copy_tree(tmp_path / "tree")
     before = _digest(copy)
     with pytest.raises(RuntimeError, match=message):
         apply_patch(bad, copy)
@@ -158,7 +152,7 @@ def test_a_patch_that_cannot_plant_its_fault_is_refused(tmp_path, garble, messag
 
 def test_a_missing_patch_file_is_refused(tmp_path):
     with pytest.raises(RuntimeError, match="patch file is missing"):
-        apply_patch(tmp_path / "gone.patch", _copy(tmp_path / "tree"))
+        apply_patch(tmp_path / "gone.patch", faults.copy_tree(tmp_path / "tree"))
 
 
 def test_a_patch_that_applies_but_changes_nothing_is_refused(tmp_path):
@@ -170,7 +164,7 @@ def test_a_patch_that_applies_but_changes_nothing_is_refused(tmp_path):
                    f"+++ b/heron/planted.py\n@@ -1,4 +1,4 @@\n-{first}\n+{first}\n"
                    + "".join(f" {x}\n" for x in after))
     with pytest.raises(RuntimeError, match="unchanged"):
-        apply_patch(bad, _copy(tmp_path / "tree"))
+        apply_patch(bad, faults.copy_tree(tmp_path / "tree"))
 
 
 def test_no_patch_sits_in_the_product():
@@ -269,10 +263,10 @@ def test_lvs_verdicts():
         lvs_verdict("drc", _lvs(True, []), mn)
 
 
-def test_the_copys_writer_runs_in_the_copy(tmp_path):
+def test_the_copys_writer_runs_in_thefaults.copy_tree(tmp_path):
     """`python -m heron.faults REF DIR` writes the design's netlists with the tree it runs
     from: a copy whose netlist writer is patched writes the patched netlist."""
-    copy = _copy(tmp_path / "tree")
+    copy = faults.copy_tree(tmp_path / "tree")
     dev = copy / "heron" / "devices.py"
     text = dev.read_text()
     assert text.count('lines.append(f".ends {name}")') == 1
