@@ -263,7 +263,7 @@ def test_lvs_verdicts():
         lvs_verdict("drc", _lvs(True, []), mn)
 
 
-def test_the_copys_writer_runs_in_thefaults.copy_tree(tmp_path):
+def test_the_copys_writer_runs_in_the_copy(tmp_path):
     """`python -m heron.faults REF DIR` writes the design's netlists with the tree it runs
     from: a copy whose netlist writer is patched writes the patched netlist."""
     copy = faults.copy_tree(tmp_path / "tree")
