@@ -148,10 +148,17 @@ def _mc(b, p, samples: int | None, kinds: str | None, out: str | None) -> int:
     """Fixed-seed Monte Carlo of one block; prints its summary (heron/montecarlo.py)."""
     from pathlib import Path
     from .montecarlo import summary_lines
+    from .spec import SPEC_MC_RUNS
     s = flow.spec()
     n = s.montecarlo.samples if samples is None else samples
     if n < 2:
         raise InputError(f"--samples {n}: a Monte Carlo needs two or more samples for its sigma")
+    lo, hi = SPEC_MC_RUNS
+    if out is None and not lo <= n <= hi:
+        # mc.json is CI's Monte Carlo, which the misses list holds to the specification's count
+        raise InputError(f"--samples {n}: {p.mc.name} is CI's Monte Carlo, {lo} to {hi} runs (the "
+                         f"specification's); give a count in that range, or write elsewhere with --out "
+                         f"(make mc writes mc_full.json)")
     names = (s.montecarlo.ci_kinds if kinds is None else
              tuple(k.name for k in s.montecarlo.kinds) if kinds == "all" else tuple(kinds.split(",")))
     known = {k.name for k in s.montecarlo.kinds}

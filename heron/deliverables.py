@@ -19,14 +19,14 @@ from pathlib import Path
 
 from .check import judge, limit_text
 from .figures import Figures
-from .spec import Spec
+from .spec import SPEC_MC_RUNS, Spec
 from .units import InputError, read_toml
 
 KINDS = ("rows", "view", "iip3", "mc", "fault", "file", "drc", "lvs", "box")
 SECTIONS = ("release", "next")
 VIEWS = ("schematic", "extracted")
-#: the specification: "20 to 60 fixed-seed Monte Carlo runs, more via make mc"
-MC_RUNS_MIN, MC_RUNS_MAX = 20, 60
+#: the specification: "20 to 60 fixed-seed Monte Carlo runs, more via make mc" (heron/spec.py)
+MC_RUNS_MIN, MC_RUNS_MAX = SPEC_MC_RUNS
 
 
 @dataclass(frozen=True)

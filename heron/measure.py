@@ -147,11 +147,11 @@ def envelope_s21_db(t: np.ndarray, v: np.ndarray, f_hz: float, emf_v: float) -> 
 
 
 def wakeup_end_s(spec: Spec) -> float:
-    """Where an enable-step output must reach: the bench's end, and never before the enable
-    plus the row's limit plus the final window (a settling judged at the limit needs the
-    final value after it)."""
+    """Where an enable-step output must reach: the bench's end, and never before the enable's
+    half-supply crossing plus the row's limit plus the final window (WakeupBench.t_needed_s;
+    the spec loader refuses a shorter t_stop)."""
     w = spec.wakeup
-    return max(w.t_stop_s, w.t_enable_s + spec.row("wakeup_ns").limit * 1e-9 + w.final_window_s)
+    return max(w.t_stop_s, w.t_needed_s(spec.row("wakeup_ns").limit * 1e-9))
 
 
 def tran_coverage(t: np.ndarray, spec: Spec) -> str:
@@ -172,8 +172,9 @@ def tran_coverage(t: np.ndarray, spec: Spec) -> str:
     need = wakeup_end_s(spec)
     if t[-1] < need - tol:
         return (f"ends at {t[-1] * 1e9:.6g} ns, before {need * 1e9:.6g} ns (the bench runs to "
-                f"{w.t_stop_s * 1e9:g} ns; the row judges {spec.row('wakeup_ns').limit:g} ns after the enable at "
-                f"{w.t_enable_s * 1e9:g} ns, then {w.final_window_s * 1e9:g} ns of final window)")
+                f"{w.t_stop_s * 1e9:g} ns; the row judges {spec.row('wakeup_ns').limit:g} ns after the enable's "
+                f"half-supply crossing at {w.t_half_s * 1e9:g} ns, then {w.final_window_s * 1e9:g} ns of final "
+                f"window)")
     if np.max(dt) > w.t_step_s * 1.001:
         i = int(np.argmax(dt))
         return (f"a gap of {dt[i] * 1e9:.4g} ns after {t[i] * 1e9:.6g} ns, longer than the bench's "

@@ -56,6 +56,11 @@ SPEC_BAND_HZ = (2.515e9, 4.9e9)
 SPEC_STABILITY_HZ = (0.1e9, 20e9)
 SPEC_VDD_V = 1.2
 SPEC_Z0_OHM = 50.0
+# the wake-up row's definition ("S21 within 1 dB of final at most 100 ns after enable"):
+# the settle band is part of the row, as its limit is
+SPEC_SETTLE_DB = 1.0
+# "20 to 60 fixed-seed Monte Carlo runs, more via make mc": the count CI runs
+SPEC_MC_RUNS = (20, 60)
 
 BINDING_ROWS: dict[str, str] = {r.name: r.unit for r in SPECIFICATION if r.binding}
 STRETCH_ROWS: dict[str, str] = {r.name: r.unit for r in SPECIFICATION if not r.binding}
@@ -218,6 +223,17 @@ class WakeupBench:
     t_step_s: float
     settle_db: float
     final_window_s: float
+
+    @property
+    def t_half_s(self) -> float:
+        """Where the enable's linear edge crosses half the supply: the wake-up's zero."""
+        return self.t_enable_s + self.t_rise_s / 2
+
+    def t_needed_s(self, limit_s: float) -> float:
+        """The shortest bench that judges a wake-up limit: the enable's half-supply crossing,
+        the limit after it, then the final window (the final value is the envelope's mean
+        over the bench's last final_window; a settling judged at the limit needs it after)."""
+        return self.t_half_s + limit_s + self.final_window_s
 
 
 @dataclass(frozen=True)
@@ -412,8 +428,20 @@ def load_spec(path: str | Path) -> Spec:
                          f"{band.f_low_hz / 1e9:g}-{band.f_high_hz / 1e9:g} GHz; the wake-up is measured on "
                          f"an in-band tone: move the tone into the band (e.g. its centre)")
     _tone_power(wakeup.tone_dbm, f"{w} tone_power")
-    if wakeup.t_enable_s + wakeup.final_window_s >= wakeup.t_stop_s:
-        raise InputError(f"{w}: t_stop must exceed t_enable + final_window; lengthen t_stop")
+    if abs(wakeup.settle_db - SPEC_SETTLE_DB) > 1e-9:
+        raise InputError(f"{w} settle: {wakeup.settle_db:g} dB differs from the specification's "
+                         f"{SPEC_SETTLE_DB:g} dB (\"S21 within {SPEC_SETTLE_DB:g} dB of final at most "
+                         f"{TABLE['wakeup_ns'].figure:g} ns after enable\"): the band is part of the wake-up "
+                         f"row, as its limit is; restore settle = \"{SPEC_SETTLE_DB:g} dB\"")
+    wake_limit_s = TABLE["wakeup_ns"].figure * 1e-9
+    need = wakeup.t_needed_s(wake_limit_s)
+    if wakeup.t_stop_s < need * (1 - 1e-9):
+        raise InputError(f"{w} t_stop: {wakeup.t_stop_s * 1e9:g} ns ends before the bench can judge the "
+                         f"specification's wakeup_ns <= {TABLE['wakeup_ns'].figure:g} ns: the enable crosses "
+                         f"half the supply at {wakeup.t_half_s * 1e9:g} ns (t_enable + t_rise / 2), the row "
+                         f"judges {TABLE['wakeup_ns'].figure:g} ns after that and the final value is the mean "
+                         f"of the last final_window ({wakeup.final_window_s * 1e9:g} ns) after it; lengthen "
+                         f"t_stop to {need * 1e9:g} ns or more")
 
     corners = []
     for i, c in enumerate(doc.get("corner", [])):
@@ -464,6 +492,15 @@ def load_spec(path: str | Path) -> Spec:
     if tt.cell != box.centre.name:
         raise InputError(f"{name} [[corner]] tt: {tt.cell} is not the box's centre {box.centre.name}; the typical "
                          f"corner is the centre of the box")
+    # "at typical and at least two extreme corners": an extreme has every coordinate at an
+    # end of its axis (a vertex of the box; every MOS section but the typical counts)
+    extremes = [c.name for c in corners if c.cell != box.centre.name and box.is_vertex(c.cell)]
+    if len(extremes) < 2:
+        others = ", ".join(f"{c.name} ({c.cell})" for c in corners if c.name not in extremes and c.name != "tt")
+        raise InputError(f"{name} [[corner]]: {len(extremes)} extreme corner(s) ({', '.join(extremes) or 'none'}); "
+                         f"the specification holds every figure \"at typical and at least two extreme "
+                         f"corners\": give two named corners with each coordinate at an end of the box's axes "
+                         f"(not extreme: {others or 'none'})")
     return Spec(path=name, band=band, stability=stab, z0_ohm=z0, vdd_v=vdd, wakeup=wakeup,
                 twotone=twotone, montecarlo=mc, corners=tuple(corners), rows=tuple(rows), box=box)
 
@@ -563,6 +600,10 @@ def _montecarlo(tbl: dict, where: str) -> MonteCarlo:
     for key, v, least in (("seed_base", seed, 1), ("samples", n, 2)):
         if not isinstance(v, int) or isinstance(v, bool) or v < least:
             raise InputError(f"{where} {key}: {v!r} is not an integer >= {least}; give a count")
+    lo, hi = SPEC_MC_RUNS
+    if not lo <= n <= hi:
+        raise InputError(f"{where} samples: {n} runs; the specification asks {lo} to {hi} fixed-seed Monte Carlo "
+                         f"runs in CI (more via make mc, MC_N, into mc_full.json): give samples = {lo} to {hi}")
     kinds, names = [], []
     for i, k in enumerate(_field(tbl, "kind", where)):
         w = f"{where} [[montecarlo.kind]] #{i + 1} ({k.get('name', '?')})"
@@ -586,6 +627,12 @@ def _montecarlo(tbl: dict, where: str) -> MonteCarlo:
     ci = _field(tbl, "ci_kinds", where)
     if not isinstance(ci, list) or not ci or any(c not in names for c in ci):
         raise InputError(f"{where} ci_kinds: {ci!r}; name one or more of the kinds {', '.join(names)}")
+    # "a short fixed-seed Monte Carlo where matching matters": CI's run holds a mismatch kind
+    if not any(k.sort == "mismatch" for k in kinds if k.name in ci):
+        mm = [k.name for k in kinds if k.sort == "mismatch"]
+        raise InputError(f"{where} ci_kinds: {ci!r} holds no kind of sort \"mismatch\"; the specification asks "
+                         f"CI for a Monte Carlo where matching matters: add "
+                         f"{', '.join(mm) if mm else 'a [[montecarlo.kind]] of sort mismatch'} to ci_kinds")
     return MonteCarlo(seed, n, tuple(kinds), tuple(ci))
 
 

@@ -230,7 +230,9 @@ SPEC_EDGES = [
      f'tone_power = "{k.tone_dbm_min - 0.1:g} dBm"', ["[wakeup] tone_power", "-100 .. -20 dBm"]),
     ("wake-up rise time positive", 't_rise = "0.1 ns"', 't_rise = "1 ps"', 't_rise = "0 ps"',
      ["[wakeup] t_rise", "must be positive"]),
-    ("wake-up settle positive", 'settle = "1 dB"', 'settle = "0.01 dB"', 'settle = "0 dB"',
+    # the settle band is the specification's 1 dB and nothing else (tests/test_spec.py holds
+    # 0.99 and 1.01 dB); zero is refused first as no band at all
+    ("wake-up settle positive", 'settle = "1 dB"', 'settle = "1.0 dB"', 'settle = "0 dB"',
      ["[wakeup] settle", "must be positive"]),
     ("two-tone power max", 'powers = ["-35 dBm", "-30 dBm"]', f'powers = ["-25 dBm", "{k.tone_dbm_max:g} dBm"]',
      f'powers = ["-25 dBm", "{k.tone_dbm_max + 0.5:g} dBm"]', ["[twotone] powers", "-100 .. -20 dBm"]),

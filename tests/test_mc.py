@@ -303,3 +303,26 @@ def test_a_miss_in_one_view_of_one_kind_is_listed_there_only(tmp_path):
         got = [(e.view, e.corner, e.item, e.value) for e in entries if e.corner.startswith("mc_")]
         assert problems == []
         assert got == ([("extracted", f"mc_{kind}", "s11_db", value)] if listed else []), got
+
+
+# ---- (e) the count CI's Monte Carlo record holds ----------------------------------
+
+@pytest.mark.parametrize("argv,runs", [
+    (["--samples", "19"], None), (["--samples", "61"], None), (["--samples", "5"], None),
+    (["--samples", "20"], 20), (["--samples", "60"], 60), ([], SPEC.montecarlo.samples),
+    (["--samples", "5", "--out", "OUT"], 5), (["--samples", "61", "--out", "OUT"], 61)])
+def test_cis_monte_carlo_record_holds_the_specifications_count(monkeypatch, tmp_path, capsys, argv, runs):
+    """`heron mc c --samples N` into mc.json (CI's record, which the misses list holds to
+    20-60) is refused outside the specification's 20 to 60; --out (make mc) writes any count."""
+    from heron import __main__ as cli
+    got = []
+    monkeypatch.setattr(flow, "montecarlo", lambda b, s, p, n, names, dest, *a, **k: got.append((n, dest)) or
+                        {"kinds": {}})
+    argv = [str(tmp_path / "x.json") if a == "OUT" else a for a in argv]
+    rc = cli.main(["mc", "c", *argv])
+    err = capsys.readouterr().err
+    if runs is None:
+        assert rc == 2 and got == [], err
+        assert "--samples" in err and "20 to 60" in err and "--out" in err, err
+    else:
+        assert rc == 0 and [n for n, _ in got] == [runs], err

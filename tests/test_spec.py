@@ -9,8 +9,8 @@ import pytest
 from conftest import CASES, ROOT
 from heron.blocks.lna_c import DEVICE_KINDS, LnaC
 from heron.sizing import load_sizing
-from heron.spec import (BINDING_ROWS, ROW_UNITS, SPEC_BAND_HZ, SPEC_STABILITY_HZ, SPEC_VDD_V, SPEC_Z0_OHM,
-                        SPECIFICATION, TABLE, load_spec)
+from heron.spec import (BINDING_ROWS, ROW_UNITS, SPEC_BAND_HZ, SPEC_MC_RUNS, SPEC_SETTLE_DB, SPEC_STABILITY_HZ,
+                        SPEC_VDD_V, SPEC_Z0_OHM, SPECIFICATION, TABLE, load_spec)
 from heron.units import InputError, parse_quantity
 
 SPEC = ROOT / "spec" / "spec.toml"
@@ -30,13 +30,17 @@ def test_the_code_table_is_the_specifications_words():
     """heron.spec.SPECIFICATION, which the loader holds the spec file to, against the text."""
     t = _specification_text()
     m = re.search(r"Binding rows at ([\d.]+) to ([\d.]+) GHz, ([\d.]+) V, (\d+) ohm: S21 at least (\d+) dB; "
-                  r"NF at most (\d+) dB; S11 at most (-\d+) dB; DC power at most (\d+) mW; S21 within 1 dB of "
+                  r"NF at most (\d+) dB; S11 at most (-\d+) dB; DC power at most (\d+) mW; S21 within (\d+) dB of "
                   r"final at most (\d+) ns after enable; K > (\d+) and \|Δ\| < (\d+) from ([\d.]+) to (\d+) GHz\. "
                   r"Stretch: IIP3 of (-\d+) dBm or better, S22, S12, off-state current, area\.", t)
     assert m, "the specification's table sentence was not found; read it again"
-    f_lo, f_hi, vdd, z0, s21, nf, s11, pdc, wake, k, delta, st_lo, st_hi, iip3 = map(float, m.groups())
+    f_lo, f_hi, vdd, z0, s21, nf, s11, pdc, settle, wake, k, delta, st_lo, st_hi, iip3 = map(float, m.groups())
     assert SPEC_BAND_HZ == (f_lo * 1e9, f_hi * 1e9) and SPEC_STABILITY_HZ == (st_lo * 1e9, st_hi * 1e9)
     assert (SPEC_VDD_V, SPEC_Z0_OHM) == (vdd, z0)
+    assert SPEC_SETTLE_DB == settle
+    mc = re.search(r"(\d+) to (\d+) fixed-seed Monte Carlo runs, more via make mc", t)
+    assert mc, "the specification's Monte Carlo count was not found; read it again"
+    assert SPEC_MC_RUNS == tuple(map(int, mc.groups()))
     want = {"s21_db": ("window_min", "band", False, s21), "nf_db": ("window_max", "band", False, nf),
             "s11_db": ("window_max", "band", False, s11), "pdc_mw": ("max", "dc", False, pdc),
             "wakeup_ns": ("max", "step", False, wake), "k_min": ("window_min", "stability", True, k),
@@ -211,3 +215,96 @@ def test_a_step_with_the_kit_named_nokit_stops_naming_it(env_extra, words):
     for w in words:
         assert w in r.stderr, (w, r.stderr)
     assert "Traceback" not in r.stderr
+
+
+# ---- the benches' conditions that the specification fixes --------------------------
+# "S21 within 1 dB of final at most 100 ns after enable": the settle band is part of the
+# wake-up row, and the bench must run long enough to judge it; "20 to 60 fixed-seed Monte
+# Carlo runs"; "a short fixed-seed Monte Carlo where matching matters"; "at typical and at
+# least two extreme corners". Each edit of spec/spec.toml just past the specification's
+# figure (both sides where there are two) is refused naming the field and the figure; the
+# edit just inside loads. t_stop's least is t_enable + t_rise / 2 + 100 ns + final_window:
+# 10 + 0.05 + 100 + 40 = 150.05 ns in the committed file.
+CONDITIONS = [
+    # (case, find, replace, refused, words the refusal holds)
+    ("settle 1.01 dB", 'settle = "1 dB"', 'settle = "1.01 dB"', True, ["[wakeup] settle", "1.01 dB", "1 dB"]),
+    ("settle 0.99 dB", 'settle = "1 dB"', 'settle = "0.99 dB"', True, ["[wakeup] settle", "0.99 dB", "1 dB"]),
+    ("settle written 1.000 dB", 'settle = "1 dB"', 'settle = "1.000 dB"', False, []),
+    ("settle with no unit", 'settle = "1 dB"', 'settle = "1"', True, ["[wakeup] settle"]),
+    ("settle removed", 'settle = "1 dB"\n', '', True, ["[wakeup]", "settle", "missing"]),
+    ("samples 19", "samples = 20", "samples = 19", True, ["[montecarlo] samples", "19", "20 to 60"]),
+    ("samples 61", "samples = 20", "samples = 61", True, ["[montecarlo] samples", "61", "20 to 60"]),
+    ("samples 60", "samples = 20", "samples = 60", False, []),
+    ("samples 20.0", "samples = 20", "samples = 20.0", True, ["[montecarlo] samples", "integer"]),
+    ("samples removed", "samples = 20\n", "", True, ["[montecarlo]", "samples", "missing"]),
+    ("t_stop 150.04 ns", 't_stop = "160 ns"', 't_stop = "150.04 ns"', True,
+     ["[wakeup] t_stop", "150.04 ns", "wakeup_ns <= 100 ns", "10.05 ns", "150.05 ns"]),
+    ("t_stop 150.05 ns", 't_stop = "160 ns"', 't_stop = "150.05 ns"', False, []),
+    ("t_rise 20.2 ns", 't_rise = "0.1 ns"', 't_rise = "20.2 ns"', True,
+     ["[wakeup] t_stop", "20.1 ns", "160.1 ns"]),
+    ("final window 50 ns", 'final_window = "40 ns"', 'final_window = "50 ns"', True,
+     ["[wakeup] t_stop", "50 ns", "160.05 ns"]),
+    ("enable at 20 ns", 't_enable = "10 ns"', 't_enable = "20 ns"', True, ["[wakeup] t_stop", "20.05 ns"]),
+    ("CI Monte Carlo without a mismatch kind", 'ci_kinds = ["mismatch", "process"]', 'ci_kinds = ["process"]',
+     True, ["[montecarlo] ci_kinds", "mismatch", "matching"]),
+    ("CI Monte Carlo of mismatch alone", 'ci_kinds = ["mismatch", "process"]', 'ci_kinds = ["mismatch"]',
+     False, []),
+    ("ff_cold at 27 C: one extreme corner", 'temp = "-40 degC"\nvdd = "1.26 V"', 'temp = "27 degC"\nvdd = "1.26 V"',
+     True, ["[[corner]]", "1 extreme corner(s) (ss_hot)", "ff_cold (ff-rwcs-cbcs-27C-1.26V)",
+            "at least two extreme corners"]),
+    ("ss_hot at typical MIM: one extreme corner", 'cap = "cap_wcs"\ntemp = "85 degC"',
+     'cap = "cap_typ"\ntemp = "85 degC"', True,
+     ["[[corner]]", "1 extreme corner(s) (ff_cold)", "ss_hot (ss-rbcs-ctyp-85C-1.14V)"]),
+    ("ff_cold at -40 C, 1.26 V another vertex", 'res = "res_wcs"\ncap = "cap_bcs"\ntemp = "-40 degC"',
+     'res = "res_bcs"\ncap = "cap_bcs"\ntemp = "-40 degC"', False, []),
+]
+
+
+@pytest.mark.parametrize("case,find,replace,refused,words", CONDITIONS, ids=[c[0] for c in CONDITIONS])
+def test_bench_conditions_the_specification_fixes(tmp_path, case, find, replace, refused, words):
+    text = SPEC.read_text()
+    assert text.count(find) >= 1, f"case {case!r} no longer applies to spec.toml"
+    f = tmp_path / "spec.toml"
+    f.write_text(text.replace(find, replace, 1))
+    if not refused:
+        load_spec(f)
+        return
+    with pytest.raises(InputError) as e:
+        load_spec(f)
+    msg = str(e.value)
+    assert str(f) in msg, msg
+    for w in words:
+        assert w in msg, (w, msg)
+
+
+# ../shared/cases/c-spec-conditions: the spec file as of c5eb218 and three copies with one
+# line changed, each of which the loader must refuse naming the field and the specification's figure.
+SHARED_CONDITIONS = ROOT.parent / "shared" / "cases" / "c-spec-conditions"
+SHARED_EXPECT = {
+    "spec_whole.toml": None,
+    "spec_settle_2db.toml": ["[wakeup] settle", "2 dB", "specification's 1 dB", "S21 within 1 dB of final"],
+    "spec_mc_samples_5.toml": ["[montecarlo] samples", "5 runs", "20 to 60 fixed-seed Monte Carlo runs"],
+    "spec_wakeup_t_stop_60ns.toml": ["[wakeup] t_stop", "60 ns", "wakeup_ns <= 100 ns", "final_window (40 ns)",
+                                     "150.05 ns"],
+}
+
+
+@pytest.mark.parametrize("name", sorted(SHARED_EXPECT))
+def test_shared_case_spec_conditions(name):
+    assert SHARED_CONDITIONS.is_dir(), f"{SHARED_CONDITIONS} missing: CI copies ../shared beside the project"
+    assert sorted(x.name for x in SHARED_CONDITIONS.glob("*.toml")) == sorted(SHARED_EXPECT), "the case's files changed"
+    whole = (SHARED_CONDITIONS / "spec_whole.toml").read_text().splitlines()
+    f = SHARED_CONDITIONS / name
+    lines = f.read_text().splitlines()
+    assert len(lines) == len(whole) and sum(a != b for a, b in zip(lines, whole)) == (0 if name == "spec_whole.toml"
+                                                                                      else 1), name
+    expect = SHARED_EXPECT[name]
+    if expect is None:
+        assert load_spec(f).wakeup.settle_db == SPEC_SETTLE_DB
+        return
+    with pytest.raises(InputError) as e:
+        load_spec(f)
+    msg = str(e.value)
+    assert str(f) in msg, msg
+    for w in expect:
+        assert w in msg, (w, msg)

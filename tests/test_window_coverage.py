@@ -198,12 +198,15 @@ def test_wakeup_coverage_each_side(tmp_path):
 
 
 def test_wakeup_bench_shorter_than_the_row_is_refused():
-    """A bench that stops at 140 ns ends before enable 10 + limit 100 + final window 40 ns."""
+    """A bench that stops at 140 ns ends before the enable's half-supply crossing (10 ns +
+    0.1 ns / 2) + limit 100 + final window 40 ns (the spec loader refuses such a t_stop; a
+    Spec built past it is held at read time too)."""
     short = replace(S, wakeup=replace(S.wakeup, t_stop_s=140e-9))
-    assert wakeup_end_s(short) == pytest.approx(150e-9) and wakeup_end_s(S) == pytest.approx(S.wakeup.t_stop_s)
-    t = np.arange(0, 140e-9 + 1e-12, S.wakeup.t_step_s)
-    assert "before 150 ns" in tran_coverage(t, short)
+    assert (S.wakeup.t_enable_s, S.wakeup.t_rise_s, S.wakeup.final_window_s) == pytest.approx((10e-9, 0.1e-9, 40e-9))
+    assert wakeup_end_s(short) == pytest.approx(150.05e-9) and wakeup_end_s(S) == pytest.approx(S.wakeup.t_stop_s)
     t = np.arange(0, 150e-9 + 1e-12, S.wakeup.t_step_s)
+    assert "before 150.05 ns" in tran_coverage(t, short)
+    t = np.arange(0, 150.05e-9 + 1e-12, S.wakeup.t_step_s)
     assert tran_coverage(t, short) == ""
 
 

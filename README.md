@@ -250,7 +250,24 @@ written once in code (`SPECIFICATION`, which a test holds to the specification's
 words): a row whose limit, kind (a minimum stays a minimum), window (`over`,
 which the figure code also uses to take each figure) or strictness differs is
 refused, naming the row and the specification's figure; so is a band, stability
-window, supply or port impedance other than the specification's. Stretch rows the
+window, supply or port impedance other than the specification's. The benches'
+conditions that the specification fixes are held the same way, each refused
+naming the field and the figure: a wake-up settle band other than 1 dB ("S21
+within 1 dB of final"); a wake-up bench that ends before the enable's
+half-supply crossing (t_enable + t_rise / 2) plus 100 ns plus its final window,
+where the final value is taken (150.05 ns in today's file, which runs to 160);
+a CI Monte Carlo count outside 20 to 60 (`samples`; `heron mc --samples N`
+into mc.json is refused the same way, and `make mc` writes more to
+mc_full.json); a CI Monte Carlo with no mismatch kind ("where matching
+matters"); and fewer than two named corners with every coordinate at an end of
+the box's axes ("at typical and at least two extreme corners"). The case
+`../shared/cases/c-spec-conditions/` (settle 2 dB, 5 samples, t_stop 60 ns) is
+run by `tests/test_spec.py`, beside each field just past and just inside its
+figure. What the file still sets freely: the wake-up tone (in band, small
+signal), its time step and final window, the two-tone bench, the Monte Carlo's
+seed, the point counts of the band and the stability window, and the box's
+temperatures and supplies (within the kit's ratings); the specification gives
+no figure for them. Stretch rows the
 specification names without a figure (S22, S12, off-state current, area) carry
 our `target`, printed as a target and gating nothing. `tests/cases/` holds one
 mutated spec file per way (S21 at 14.9 dB, NF at 4.1 dB, NF as a minimum, S11
