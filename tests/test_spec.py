@@ -269,6 +269,11 @@ def test_bench_conditions_the_specification_fixes(tmp_path, case, find, replace,
     if not refused:
         load_spec(f)
         return
+    _refused_naming(f, words)
+
+
+def _refused_naming(f, words: list[str]) -> None:
+    """load_spec(f) stops with an error that names the file and holds every one of words."""
     with pytest.raises(InputError) as e:
         load_spec(f)
     msg = str(e.value)
@@ -302,9 +307,4 @@ def test_shared_case_spec_conditions(name):
     if expect is None:
         assert load_spec(f).wakeup.settle_db == SPEC_SETTLE_DB
         return
-    with pytest.raises(InputError) as e:
-        load_spec(f)
-    msg = str(e.value)
-    assert str(f) in msg, msg
-    for w in expect:
-        assert w in msg, (w, msg)
+    _refused_naming(f, expect)
