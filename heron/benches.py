@@ -36,15 +36,18 @@ class Deck:
 _CONTROL = "\n".join((".control", "set wr_singlescale", "set wr_vecnames"))
 
 
-# Every bench but op (which reads the off state's nanoamperes: on the extracted
-# netlist, about 190 nodes near the supply, it added about 0.2 nA there).
+# The benches of the enabled block (sp, noise, two-tone) carry it; op and wakeup,
+# which start from the off state, do not (their decks say why).
+# tests/test_crosscheck_dc_wakeup.py runs sp and noise both ways at the slowest extracted
+# wake-up cell and reads the same figures.
 _RSHUNT = """* 1 Tohm from every node to ground keeps a floating node (a planted open) solvable;
-* it moves no figure (its noise is 1e-10 of the 50 ohm source's)
+* the enabled block's milliamperes and its 50 ohm ports swamp it (its noise is 1e-10 of the source's)
 .option rshunt=1e12
 """
 
 
-def _head(s: BenchSetup, bench: str, rshunt: bool = True) -> str:
+def _head(s: BenchSetup, bench: str, no_rshunt_why: str = "") -> str:
+    """The deck's head; with rshunt unless no_rshunt_why says why this bench runs without it."""
     c = s.corner
     seed = "" if s.seed is None else ("* Monte Carlo sample: the sections' agauss/gauss draw from this seed\n"
                                       f".option seed={s.seed}\n")
@@ -57,7 +60,7 @@ def _head(s: BenchSetup, bench: str, rshunt: bool = True) -> str:
 .include diodes.lib
 .include {s.netlist_file}
 .temp {c.temp_c:g}
-{seed}{_RSHUNT if rshunt else "* no rshunt: this bench reads nanoamperes (the off-state current)\n"}Vdd vdd 0 dc {c.vdd_v:g}
+{seed}{_RSHUNT if not no_rshunt_why else f"* no rshunt: {no_rshunt_why}\n"}Vdd vdd 0 dc {c.vdd_v:g}
 Xdut rfin rfout en vdd 0 {s.block}
 """
 
@@ -109,7 +112,7 @@ def op_deck(s: BenchSetup) -> Deck:
 
     Without rshunt: its 1 Tohm per node would add its own current to the off state.
     """
-    text = _head(s, "op", rshunt=False) + f"""Ven en 0 dc {s.corner.vdd_v:g}
+    text = _head(s, "op", "this bench reads nanoamperes (the off-state current)") + f"""Ven en 0 dc {s.corner.vdd_v:g}
 Rs rfin 0 {s.z0_ohm:g}
 RL rfout 0 {s.z0_ohm:g}
 {_CONTROL}
@@ -136,11 +139,19 @@ def tone_amplitude_v(power_dbm: float, z0_ohm: float) -> float:
 
 
 def wakeup_deck(s: BenchSetup, spec: Spec) -> Deck:
-    """Enable step with a small tone riding through it (envelope read in heron.measure)."""
+    """Enable step with a small tone riding through it (envelope read in heron.measure).
+
+    Without rshunt: before the enable, leakage alone sets the block's high-impedance
+    nodes, and 1 Tohm against it moves where they start. On lna_c's extracted netlist at
+    ss-rwcs-cwcs-m40C-1.14V (the slowest wake-up) a gate net started at 0.081 V with it and
+    0.122 V without, and the wake-up read 38.11 ns with it and 37.02 ns without (commit
+    70fc40d); the other six verification cells moved under 0.01 ns.
+    """
     w = spec.wakeup
     vdd = s.corner.vdd_v
     amp = tone_amplitude_v(w.tone_dbm, s.z0_ohm)
-    text = _head(s, "wakeup") + f"""Ven en 0 pwl(0 0 {w.t_enable_s:.6g} 0 {w.t_enable_s + w.t_rise_s:.6g} {vdd:g})
+    text = _head(s, "wakeup", "before the enable, leakage alone sets the off block's high-impedance nodes "
+                 "(1 Tohm against it moves where they start, and so the wake-up)") + f"""Ven en 0 pwl(0 0 {w.t_enable_s:.6g} 0 {w.t_enable_s + w.t_rise_s:.6g} {vdd:g})
 Vs src 0 dc 0 sin(0 {amp:.6g} {w.tone_hz:.6g})
 Rs src rfin {s.z0_ohm:g}
 RL rfout 0 {s.z0_ohm:g}

@@ -1,14 +1,16 @@
 """Reduce an extracted RC netlist so the transient benches stay affordable.
 
-klayout-pex writes every via and strap segment: the lna_c extraction holds
-about 1,100 nodes, 3,700 resistors and 16,000 capacitors, and the 260 ns
-enable-step transient at a 5 ps step took over 20 minutes a corner. Two
-reductions that no figure can see:
+klayout-pex writes every via and strap segment, and the enable-step transient
+on the full network is the slowest bench by far. Each reduced netlist's first
+line states what this did to it (lna_c: "nodes 808 -> 309, R 2632 -> 713,
+C 12562 -> 3919" in the build of commit 70fc40d). Two reductions that no
+figure can see:
 
 * nodes joined by a resistor below `r_short_ohm` are merged (0.5 ohm by
   default: 1 % of the 50 ohm ports, and below the gate resistance estimate
-  of heron/hand.py) -- the resistor is dropped, the node keeps the port's or
-  device terminal's name;
+  of heron/hand.py; the flow passes heron/flow.py's PEX_R_SHORT_OHM, 0.1 ohm)
+  -- the resistor is dropped, the node keeps the port's or device terminal's
+  name;
 * capacitors between the same two nodes are summed, and parallel resistors
   are combined.
 

@@ -16,8 +16,9 @@ anywhere between the spec file and ngspice fails here.
   P = A^2 / (8 z0), worked here), tstop and tstep are the spec's [wakeup];
 * two-tone: one deck per power of [twotone], tones f1 and f2 at that power
   each, the transient t_settle plus one period of the spacing at t_step;
-* the op bench runs without rshunt (it reads the off state's nanoamperes),
-  every other bench with it;
+* the op and wakeup benches run without rshunt (op reads the off state's
+  nanoamperes, wakeup starts from the off state's leakage-set nodes), every
+  other bench with it;
 * the figure readers get each cell's own temperature, supply and z0;
 * every cell of the box pairs with extraction corner 'typ', and klayout-pex runs with
   --pdk ihp-sg13g2 and no other technology or corner option;
@@ -176,8 +177,10 @@ def test_sweeps_and_ports_are_the_specs(tasks):
             assert _num(r"^RL rfout 0 (\S+)$", t, where) == pytest.approx(z0)
         else:
             raise AssertionError(f"{where}: a bench this test does not know")
-        # rshunt everywhere but op (its 1 Tohm per node would add to the off-state current)
-        assert (".option rshunt=1e12" in t) is (deck.name != "op"), where
+        # rshunt everywhere but op and wakeup (its 1 Tohm per node would add to the off-state
+        # current, and move where the off block's nodes start the enable step)
+        assert (".option rshunt=1e12" in t) is (deck.name not in ("op", "wakeup")), where
+        assert ("* no rshunt: " in t) is (deck.name in ("op", "wakeup")), where
 
 
 def test_twotone_decks_are_the_specs_twotone_bench(tasks):

@@ -14,6 +14,11 @@ one folder per run:
     enable edge gives that time within one DFT window; an enable that changes
     nothing, or a falling edge, gives no wake-up time.
 (d) the off-state supply current is more than 1000x below the on-state one.
+(e) rshunt (heron/benches.py): the benches of the enabled block carry 1 Tohm from
+    every node to ground, the wake-up bench does not. At the build's slowest
+    extracted wake-up cell (build/c/figures.json), sp and noise rerun here without
+    it read every S-parameter and the NF within 0.001 dB of the build's runs with
+    it; the build's wake-up deck has none.
 """
 from __future__ import annotations
 
@@ -173,3 +178,38 @@ def test_read_wakeup_still_settling_at_the_end_is_none(tmp_path):
     late = W.t_stop_s - W.t_enable_s - W.final_window_s / 2
     wk = read_wakeup(_write_tran(tmp_path, W.t_enable_s, late), SPEC, TT.vdd_v)
     assert wk.wakeup_s is None
+
+
+# ---- (e) where rshunt stays, it moves no figure ------------------------------------
+
+def test_rshunt_moves_no_figure_of_the_enabled_benches(kit, tmp_path):
+    import json
+    from heron import flow
+    p = flow.paths("c")
+    if not p.figures.is_file():
+        pytest.fail(f"{p.figures} missing: run `make all` before the tests")
+    ext = json.loads(p.figures.read_text())["views"]["extracted"]
+    wakes = {c: f["wakeup_ns"] for c, f in ext.items() if f.get("wakeup_ns") is not None}
+    assert wakes, f"{p.figures}: no extracted wake-up figure"
+    # the off state matters most where the block wakes slowest (the coldest, slowest cell)
+    cell = max(wakes, key=wakes.get)
+    run = p.runs / "extracted" / cell
+    assert "rshunt" not in (run / "wakeup" / "deck.sp").read_text().replace("* no rshunt:", "")
+    net = f"{BLOCK.name}.pex.spice"
+    c = SPEC.box.cell(cell)
+    got = {}
+    for bench, outs in (("sp", ("band.txt",)), ("noise", ("noise.txt",))):
+        deck = (run / bench / "deck.sp").read_text()
+        assert ".option rshunt=1e12\n" in deck, f"{run / bench}: the build's deck has no rshunt"
+        r = ngspice.run(ngspice.prepare(tmp_path / bench, deck.replace(".option rshunt=1e12\n", ""),
+                                        {net: (run / bench / net).read_text()}, {}), outs)
+        got[bench] = r.folder
+    db = lambda x: 20 * np.log10(np.abs(x))
+    with_, without = read_sp(run / "sp")[0], read_sp(got["sp"])[0]
+    assert np.max(np.abs(db(with_.s) - db(without.s))) < 1e-3
+    from heron.measure import nf_from_noise
+    nf_with = nf_from_noise(run / "noise", c.temp_c, SPEC.z0_ohm)[1].y
+    nf_without = nf_from_noise(got["noise"], c.temp_c, SPEC.z0_ohm)[1].y
+    assert np.max(np.abs(nf_with - nf_without)) < 1e-3
+    print(f"{cell}: S max {np.max(np.abs(db(with_.s) - db(without.s))):.2e} dB, "
+          f"NF max {np.max(np.abs(nf_with - nf_without)):.2e} dB apart with and without rshunt")

@@ -1,8 +1,8 @@
 """The first milestone's report: the hand analysis as code against the specification's table.
 
-* C's hand estimate against C's simulated schematic figures at the typical cell (S21 and
-  NF within 2 dB, S11 within 3 dB, power within 20 %); a hand model with its
-  transconductances halved falls outside, so a factor of 2 is caught;
+* C's hand estimate against C's schematic simulated here at each named corner (tt, ss_hot,
+  ff_cold; S21, NF and S11 within 0.5 dB, power within 7 %, the README's words); a hand
+  model with its transconductances halved falls outside, so a factor of 2 is caught;
 * the committed report (docs/hand_analysis.md) and sizing files
   (spec/sizing_a.toml, spec/sizing_b.toml) are what the code writes now;
 * the report states every binding row at the specification's figure and each
@@ -30,8 +30,9 @@ from heron.spec import load_spec
 SPEC = load_spec(ROOT / "spec" / "spec.toml")
 TABLES_FILE = ROOT / "build" / "gmid" / "tables.json"
 FIGURES_C = ROOT / "build" / "c" / "figures.json"
-TOL_DB = {"s21_db": 2.0, "nf_db": 2.0, "s11_db": 3.0}
-TOL_POWER = 0.20
+# the README: "within 0.5 dB (S21, NF, S11) and 7 % (power) at each of tt, ss_hot and ff_cold"
+TOL_DB = {"s21_db": 0.5, "nf_db": 0.5, "s11_db": 0.5}
+TOL_POWER = 0.07
 
 
 def _tables():
@@ -53,20 +54,37 @@ def _agree(hand: HandFigures, sim: dict) -> dict[str, bool]:
     return out
 
 
-def test_c_hand_estimate_against_simulation(kit):
-    tables, sim = _tables(), _c_sim()
+@pytest.fixture(scope="module")
+def c_sim_corners(kit, tmp_path_factory) -> dict[str, dict]:
+    """C's schematic simulated (sp, noise, op) at every named corner of the spec file."""
+    from heron.simulate import simulate_view
+    # the README names these three: a corner added or renamed wants its sentence read again
+    assert [c.name for c in SPEC.corners] == ["tt", "ss_hot", "ff_cold"]
+    b = flow.block("c")
+    got = simulate_view(b.name, "schematic", b.spice(), SPEC, tmp_path_factory.mktemp("hand_vs_sim"),
+                        tuple(SPEC.corners), which=("sp", "noise", "op"))
+    return {c: {r: m.figures.value(r) for r in (*TOL_DB, "pdc_mw")} for c, m in got.items()}
+
+
+@pytest.mark.parametrize("corner", [c.name for c in SPEC.corners])
+def test_c_hand_estimate_against_simulation(c_sim_corners, corner):
+    tables, sim = _tables(), c_sim_corners[corner]
+    if corner == "tt":      # the flow's own typical run reads what this one does
+        assert all(abs(sim[r] - _c_sim()[r]) < 1e-3 for r in sim), (sim, _c_sim())
     sizing = dict(flow.block("c").sizing.sizes)
-    hand = [e for e in estimate_c(sizing, tables, SPEC) if e.corner == "tt"][0].figures
+    hand = [e for e in estimate_c(sizing, tables, SPEC) if e.corner == corner][0].figures
     ok = _agree(hand, sim)
     assert all(ok.values()), {r: (hand.value(r), sim[r]) for r in ok}
     # a hand model off by a factor of 2: both transconductances halved
-    ckt, pdc, wake, _ = circuit_c(sizing, tables, SPEC.corner("tt"))
+    ckt, pdc, wake, _ = circuit_c(sizing, tables, SPEC.corner(corner))
     half = replace(ckt, elements=tuple(replace(e, gm_s=e.gm_s / 2, gamma_gm_s=e.gamma_gm_s / 2)
                                        if isinstance(e, Vccs) else e for e in ckt.elements))
     bad = equations._figures(half, SPEC, pdc, wake)
     assert not all(_agree(bad, sim).values()), bad
-    # and a power read twice
-    assert not _agree(replace(hand, pdc_mw=2 * hand.pdc_mw), sim)["pdc_mw"]
+    # and a power read twice, or half
+    for k in (2, 0.5):
+        assert not _agree(replace(hand, pdc_mw=k * hand.pdc_mw), sim)["pdc_mw"]
+    print(f"{corner}: " + ", ".join(f"{r} hand {hand.value(r):.3f} sim {sim[r]:.3f}" for r in sim))
 
 
 @pytest.fixture(scope="module")

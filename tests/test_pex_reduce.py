@@ -59,3 +59,22 @@ def test_reduced_extraction_matches_the_full_one(kit, tmp_path):
     db = lambda x: 20 * np.log10(np.abs(x))
     assert np.max(np.abs(db(b_full.s) - db(b_red.s))) < 0.1
     assert np.max(np.abs(nf_full.y - nf_red.y)) < 0.1
+
+
+def test_readme_quotes_the_builds_reduction():
+    """The README's node counts are the reduced netlist's own first line (written by
+    heron/flow.py from the reduction's bookkeeping)."""
+    import re
+    p = flow.paths("c").pex
+    if not p.is_file():
+        pytest.fail(f"{p} missing: run `make all` before the tests")
+    head = p.read_text().splitlines()[0]
+    m = re.search(r"R < ([\d.]+) ohm merged\): nodes (\d+) -> (\d+)", head)
+    assert m, f"{p}: first line {head!r} does not state the reduction"
+    assert float(m.group(1)) == flow.PEX_R_SHORT_OHM
+    readme = " ".join((ROOT / "README.md").read_text().split())
+    said = re.search(r"merges nodes joined by less than ([\d.]+) ohm and sums parallel elements "
+                     r"\((\d+) nodes to (\d+) in the build", readme)
+    assert said, "README.md: the extraction sentence (merges nodes ... N nodes to M) was not found"
+    assert said.groups() == m.groups(), (f"README.md says {said.groups()}, the build's {p.name} says "
+                                         f"{m.groups()}: quote the build (and its commit)")

@@ -150,6 +150,25 @@ def test_against_the_kits_field_solution(kit, tmp_path):
     k15 = int(np.argmin(abs(f - 15e9)))
     assert ours.imag[k15] < z_em.imag[k15]
     assert m.f_srf_hz is not None and m.f_srf_hz > 20e9
+    # the README's figures for this comparison, each as this run reads it (the model's
+    # curves interpolated on its sweep to the field solution's frequencies): both drives of
+    # the model's subcircuit (across the leads as above; one end grounded, as the spirals'
+    # table takes its model Q) and the closed form it states
+    one = spirals.run_model(z, tmp_path / "one_end")
+    d1 = ngspice.read_wrdata(tmp_path / "one_end" / "z.txt")
+    z1 = np.interp(f[k], np.real(d1["frequency"]), np.real(d1["z"])) + 1j * np.interp(
+        f[k], np.real(d1["frequency"]), np.imag(d1["z"]))
+    q_one = z1.imag / z1.real
+    q_em_peak = max(z_em.imag / z_em.real)
+    got = (f"reads L {round(100 * (l_ours / l_em - 1))} % high ({l_ours * 1e9:.1f} against {l_em * 1e9:.2f} nH "
+           f"at 1 GHz; read on the sweep's grid), Q at 4 GHz {round(100 * (1 - q_ours / q_em))} % low ({q_ours:.1f} against {q_em:.1f}:",
+           f"and peak Q {m.q_peak:.0f} against {q_em_peak:.0f}.",
+           f"it reads {q_one:.1f} at 4 GHz ({round(100 * (1 - q_one / q_em))} % low); the closed form states "
+           f"{sm.stated(z).q_4ghz:.1f}")
+    readme = " ".join((ROOT / "README.md").read_text().split())
+    for phrase in got:
+        assert phrase in readme, f"README.md no longer says what this run reads: {phrase!r}"
+    print("\n".join(got))
 
 
 def test_ladder_follows_the_skin_formula(kit):

@@ -94,7 +94,13 @@ nodal model (noise included), and reports each binding row as the specification
 writes it with each topology's distance to it at typical and at the worst
 corner; the report is `docs/hand_analysis.md` and the sizing files
 `spec/sizing_a.toml` and `spec/sizing_b.toml`. The model reads C's simulated
-figures within 0.4 dB (S21, NF, S11) and 5 % (power); a test holds it there.
+schematic figures within 0.5 dB (S21, NF, S11) and 7 % (power) at each named
+corner, tt, ss_hot and ff_cold; `tests/test_hand_analysis.py` simulates the
+three and holds them there. Its largest differences (`python -m pytest -s
+tests/test_hand_analysis.py -k against_simulation`, commit 70fc40d): S11 0.42 dB
+at ff_cold (0.40 at tt, 0.32 at ss_hot), S21 0.18 dB, NF 0.11 dB, and the power
+6.6 % high at ss_hot (5.0 % at tt, 4.6 % at ff_cold): the model's power runs
+high at every corner. The report's table compares the typical corner only.
 The report revises nothing: every limit in force is the specification's figure,
 for good. Its distances at the worst corner (estimates; + holds, - short by):
 
@@ -161,10 +167,15 @@ substrate) and above its pessimistic 6. ngspice reads the model's subcircuit
 within 10 % of the stated Q and self-resonance (7.8 against 8.2: the ladder
 lowers L by a few per cent at 4 GHz). Why this Q and how far to trust it:
 against the kit's own openEMS result for its 2-turn, 12 um, 254 um octagon
-(tests/fixtures), the same model reads L 8 % high, Q at 4 GHz 29 % low (11.6
-against 16.4: the skin formula assumes current on one face, 2.4x the DC
-resistance at 4 GHz where the field solution shows 1.65x) and peak Q 15 against
-21. So the stated Q is conservative for gain and noise. The self-resonance is
+(tests/fixtures), the same model's subcircuit in ngspice, driven across its two
+leads as the field solver's one port is, the substrate grounded, reads L 8 %
+high (1.8 against 1.68 nH at 1 GHz; read on the sweep's grid), Q at 4 GHz 29 % low (11.6 against 16.4:
+the skin formula assumes current on one face, 2.4x the DC resistance at 4 GHz
+where the field solution shows 1.65x) and peak Q 15 against 21. Driven with one
+end grounded, as the table's model Q is taken, it reads 10.7 at 4 GHz (35 %
+low); the closed form states 11.1 (`tests/test_spiral_model.py` runs both
+drives and holds these figures; commit 70fc40d). So the stated Q is
+conservative for gain and noise. The self-resonance is
 not: the field solution's reactance rises much faster towards 20 GHz (about 4x
 the model's capacitance across the coil at 15 GHz), so the stated
 self-resonances are probably 30-50 % high; for l3 (15 GHz stated) that means
@@ -602,12 +613,21 @@ the nominal.
 
 ### Off-state current
 
-The op bench runs without `.option rshunt` (every other bench keeps its 1 Tohm
-from each node to ground, which holds a planted open solvable): on the extracted
-netlist the shunts added 0.226 nA to the off state at tt (3.561 nA without,
-3.787 nA with), within the bound of its 309 nets at 1.2 V (0.37 nA). The
-schematic and the extraction now read the same 3.56 nA; a test holds both the
-figure and the bound.
+The op bench runs without `.option rshunt` (the benches of the enabled block
+keep its 1 Tohm from each node to ground, which holds a planted open solvable):
+on the extracted netlist the shunts added 0.226 nA to the off state at tt
+(3.561 nA without, 3.787 nA with), within the bound of its 309 nets at 1.2 V
+(0.37 nA). The schematic and the extraction now read the same 3.56 nA; a test
+holds both the figure and the bound. The wake-up bench runs without it too: it
+starts from the off state, where leakage alone sets the high-impedance nodes.
+On the extracted netlist at ss-rwcs-cwcs-m40C-1.14V, the slowest wake-up cell, a
+gate net started at 0.081 V with the shunts and 0.122 V without, and the
+wake-up read 38.11 ns with them against 37.02 ns without; the other six
+verification cells moved under 0.01 ns (both views; commit 70fc40d's build, each
+wake-up deck run again with the option line removed). Where the shunts stay they
+move nothing: at that cell sp and noise read within 1e-6 dB both ways
+(`tests/test_crosscheck_dc_wakeup.py` runs them), and the two-tone run at
+-30 dBm read its four lines to 1e-4 dB (run once by hand).
 
 ## Block C: resistive-feedback complementary common-source stage
 
@@ -659,7 +679,7 @@ left open, for a design decision on C.
 | nf (widest pair, loop opened) | 7.23 | 2.83 | -1.18 | 0.10 | not settled | no |
 | balanced | 0.26 | 7.40 | -10.15 | 1.006 | 40.3 | yes |
 | matched_nf | 1.64 | 6.61 | -10.14 | 1.003 | 90.3 | yes |
-| matched_gain | 1.62 | 6.63 | -10.16 | 1.004 | 82.7 | yes |
+| matched_gain | 1.62 | 6.63 | -10.16 | 1.004 | 82.5 | yes |
 
   Best figures: S21 7.94 dB (gain, ss-rwcs-cbcs-85C-1.14V), NF 6.61 dB among the
   attempts that hold the match and stability (matched_nf, ss-rbcs-cbcs-85C-1.14V);
@@ -683,9 +703,12 @@ Decisions:
   would otherwise read as "settled" at once.
 - Extraction: klayout-pex 2.5D RC with its TICER reduction, then
   `heron/pex_reduce.py` merges nodes joined by less than 0.1 ohm and sums
-  parallel elements (1,100 nodes to about 330; S-parameters and NF move under
-  0.1 dB, held by a test), because the 160 ns enable-step transient on the
-  full network took over 20 minutes a corner. kpex writes every gate finger as
+  parallel elements (808 nodes to 309 in the build of commit 70fc40d, as the
+  reduced netlist's first line says; `tests/test_pex_reduce.py` holds this
+  sentence to the build's line, and S-parameters and NF of the two within
+  0.1 dB), because the enable-step transient on the full network is slow
+  (at tt the wake-up deck took 479 s of ngspice on the full network against 59 s
+  reduced, the two run at once on one thread each, commit 70fc40d's build). kpex writes every gate finger as
   a device of its own, which the kit's PSP model gives about a third more gate
   capacitance than the one ng-finger schematic device: with the plates' own
   substrate capacitance this is most of the 3 dB that S11 loses from schematic

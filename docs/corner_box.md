@@ -19,15 +19,15 @@ searches the box's 81 vertices (spec [box] search = 'vertices': the typical cell
 | s12_db | -9.7282 | ss-rbcs-cwcs-85C-1.14V | -9.7282 | ss-rbcs-cwcs-85C-1.14V | yes |
 | ioff_ua | 0.309466 | ff-rwcs-cbcs-85C-1.26V | 0.309466 | ff-rwcs-cbcs-85C-1.26V | yes |
 
-The enable step swept over all 405 cells: the slowest wake-up is 35.934 ns at ss-rwcs-cwcs-m40C-1.14V (a vertex); the proxy (the slowest bias charge) names ss-rwcs-cwcs-m40C-1.14V, whose wake-up is 35.934 ns: the proxy names the true worst cell. Rank correlation of proxy and wake-up over the box: 0.963. The five slowest cells:
+The enable step swept over all 405 cells: the slowest wake-up is 35.9171 ns at ss-rwcs-cwcs-m40C-1.14V (a vertex); the proxy (the slowest bias charge) names ss-rwcs-cwcs-m40C-1.14V, whose wake-up is 35.9171 ns: the proxy names the true worst cell. Rank correlation of proxy and wake-up over the box: 0.962. The five slowest cells:
 
 | cell | wake-up (ns) | proxy (ns) | proxy's rank |
 |---|---|---|---|
-| ss-rwcs-cwcs-m40C-1.14V | 35.934 | 6.535 | 1 |
+| ss-rwcs-cwcs-m40C-1.14V | 35.9171 | 6.535 | 1 |
 | ss-rwcs-cwcs-27C-1.14V | 35.3681 | 6.414 | 2 |
 | fs-rwcs-cwcs-m40C-1.14V | 34.3208 | 6.02 | 5 |
-| ss-rtyp-cwcs-m40C-1.14V | 33.7633 | 6.228 | 3 |
 | ss-rwcs-cwcs-85C-1.14V | 33.7549 | 5.89 | 8 |
+| ss-rtyp-cwcs-m40C-1.14V | 33.7465 | 6.228 | 3 |
 
 Attempt gain of the out-of-reach record, the same search:
 
