@@ -154,7 +154,7 @@ def test_against_the_kits_field_solution(kit, tmp_path):
     # curves interpolated on its sweep to the field solution's frequencies): both drives of
     # the model's subcircuit (across the leads as above; one end grounded, as the spirals'
     # table takes its model Q) and the closed form it states
-    one = spirals.run_model(z, tmp_path / "one_end")
+    spirals.run_model(z, tmp_path / "one_end")      # one end grounded: its z.txt is read here
     d1 = ngspice.read_wrdata(tmp_path / "one_end" / "z.txt")
     z1 = np.interp(f[k], np.real(d1["frequency"]), np.real(d1["z"])) + 1j * np.interp(
         f[k], np.real(d1["frequency"]), np.imag(d1["z"]))
