@@ -789,12 +789,13 @@ A_GRID = {"gm1_rs": (1.5, 2.0, 2.5), "ft_ratio_n": (5.0, 8.0), "ft_ratio_p": (3.
 
 @dataclass(frozen=True)
 class GridPoint:
+    """One choice of A_GRID: each figure's worst over the corners, as the grid table prints it
+    (|Delta| is judged at each corner in holds_rest, not printed)."""
     choices: ChoicesA
     worst_s21_db: float
     worst_nf_db: float
     worst_s11_db: float
     min_k: float
-    max_delta: float
     max_pdc_mw: float
     worst_rx_nf_db: float      # receiver NF behind it (Friis, REAR_NF_DB), worst corner
     holds_rest: bool           # S11, K, |Delta| and power held at every corner
@@ -819,8 +820,7 @@ def choose_a(spec: Spec, tables: GmIdTables) -> tuple[HandDesign, ChoicesA, tupl
         fs = [e.figures for e in d.estimates]
         ok = all(holds(r.kind, f.value(n), r.limit, r.strict) for f in fs for n, r in rows.items())
         pts.append(GridPoint(ch, min(f.s21_db for f in fs), max(f.nf_db for f in fs),
-                             max(f.s11_db for f in fs), min(f.k_min for f in fs),
-                             max(f.delta_max for f in fs), max(f.pdc_mw for f in fs),
+                             max(f.s11_db for f in fs), min(f.k_min for f in fs), max(f.pdc_mw for f in fs),
                              max(system_nf_db(f.nf_db, f.s21_db) for f in fs), ok))
         designs.append(d)
     ok = [i for i, p in enumerate(pts) if p.holds_rest]

@@ -341,15 +341,18 @@ def box_checks(s: Spec, doc: dict | None, figs: dict, where: str) -> tuple[list[
 
 
 def twotone_line(t: dict) -> str:
-    """One two-tone record of figures.json as printed."""
+    """One two-tone record of figures.json as printed: per input power, the larger of the two
+    tones and of the two IM3 products at the output; per pair of neighbouring powers, the
+    least and the greatest slope of the two tones and of the two products."""
     pts = t["points"]
+    pin = "/".join(f"{q['power_dbm']:g}" for q in pts)
     fund = "/".join(f"{max(q['fund_dbm']):.1f}" for q in pts)
     im3 = "/".join(f"{max(q['im3_dbm']):.1f}" for q in pts)
 
     def sl(pairs) -> str:
         return "/".join(f"{min(x):.2f}-{max(x):.2f}" for x in pairs)
-    head = (f"tones {fund} dBm, IM3 {im3} dBm; slopes tones {sl(t['fund_slopes'])}, "
-            f"IM3 {sl(t['im3_slopes'])} dB/dB; ")
+    head = (f"at {pin} dBm in: larger tone {fund} dBm, larger IM3 {im3} dBm out; slopes (least-greatest) "
+            f"tones {sl(t['fund_slopes'])}, IM3 {sl(t['im3_slopes'])} dB/dB; ")
     if t["iip3_dbm"] is None:
         return head + f"IIP3 refused: {t['refused']}"
     lo, hi = t["iip3_side_dbm"]

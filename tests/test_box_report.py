@@ -14,6 +14,9 @@ from __future__ import annotations
 
 import json
 
+import pytest
+
+from conftest import fake_box
 from heron import box as bx
 from heron import box_report as br
 from heron import flow
@@ -110,3 +113,99 @@ def test_report_reads_what_it_writes(tmp_path):
     assert got["wakeup"]["text"][0].startswith("The enable step swept")
     # the sweep here rises with box order, so its slowest cell is the last one, not the proxy's
     assert "MISSES the true worst cell" in got["wakeup"]["text"][0]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_wake_reach_names_the_longest_wakeup(reverse):
+    """The slowest cell is the longest wake-up over unequal cells (one far slower, one far
+    faster than the rest), whichever end of the sweep each sits at; a cell that never
+    settled is slower than any; the report prints the slowest."""
+    doc = fake_box(SPEC, [SPEC.box.centre.name])
+    cells = list(doc["figures"])
+    if reverse:
+        cells = cells[::-1]
+    slow, fast = cells[1], cells[-2]
+    sweep = {c: 20.0 + 0.01 * i for i, c in enumerate(cells)}
+    sweep[slow], sweep[fast] = 40.0, 5.0
+    w = br.wake_reach(SPEC, dict(doc, wakeup_sweep=sweep))
+    assert (w.true_cell, w.true_ns) == (slow, 40.0), w
+    assert f"the slowest wake-up is 40 ns at {slow}" in "\n".join(br.block_lines(SPEC, dict(doc, wakeup_sweep=sweep)))
+    sweep[fast] = None
+    w = br.wake_reach(SPEC, dict(doc, wakeup_sweep=sweep))
+    assert (w.true_cell, w.true_ns) == (fast, None), w
+
+
+# ---- the report's worst, slowest and ranks on unequal made-up boxes ---------------------
+
+#: comfortable figures every cell of a made-up box reads unless a test moves one
+_BASE = dict(s21_db=20.0, nf_db=2.0, s11_db=-20.0, pdc_mw=3.0, k_min=2.0, delta_max=0.5, s22_db=-20.0,
+             s12_db=-30.0, ioff_ua=0.01)
+
+
+def _whole_box(moved: dict[str, dict[str, float]], proxy_ns: dict[str, float] | None = None) -> dict:
+    """box_full.json over all 405 cells as heron/box.py writes it, every cell at _BASE but
+    for the figures `moved` gives it (cell -> row -> value), its proxy at proxy_ns[cell]
+    (else 5 ns)."""
+    from heron.figures import Figures, ROW_FIELDS
+    proxy_ns = proxy_ns or {}
+    results = {}
+    for c in SPEC.box.cells():
+        f = {**dict.fromkeys(ROW_FIELDS), **_BASE, **moved.get(c.name, {})}
+        results[c.name] = bx.CellResult(c.name, Figures(**f), proxy_ns.get(c.name, 5.0))
+    return bx.to_json("lna_c", SPEC, "all", SPEC.box.cells(), results)
+
+
+def _worse(row: str, by: float) -> float:
+    """_BASE's value of the row moved `by` toward its failing side (by < 0: toward passing)."""
+    return _BASE[row] + (by if SPEC.row(row).sense == "max" else -by)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("row", bx.BOX_ROWS)
+def test_row_reach_is_the_worst_over_the_box_and_over_the_vertices(row, swap):
+    """Per row, of unequal cells: a cell inside the box far the worst, two vertices one worse
+    and one better than the rest (then the two swapped): the whole box's worst is the inside
+    cell's (not at a vertex, the report's NO), the vertices' is the worse vertex's; with the
+    inside cell passing, the worst is the vertex's (yes). The better value is the one a
+    min-max swap would name."""
+    inside = next(c.name for c in SPEC.box.cells() if not SPEC.box.is_vertex(c.name))
+    v1, v2 = [c.name for c in SPEC.box.vertices() if c.name != SPEC.box.centre.name][3:5]
+    bad, good = (v2, v1) if swap else (v1, v2)
+    moved = {inside: {row: _worse(row, 3.0)}, bad: {row: _worse(row, 1.0)}, good: {row: _worse(row, -2.0)}}
+    r = {x.row: x for x in br.row_reach(SPEC, _whole_box(moved))}[row]
+    assert (r.worst_all, r.cell_all) == (pytest.approx(_worse(row, 3.0)), inside), r
+    assert (r.worst_vertex, r.cell_vertex) == (pytest.approx(_worse(row, 1.0)), bad), r
+    assert not r.at_vertex
+    moved[inside] = {row: _worse(row, 0.5)}
+    doc = dict(_whole_box(moved), wakeup_sweep={c.name: 20.0 for c in SPEC.box.cells()})
+    r = {x.row: x for x in br.row_reach(SPEC, doc)}[row]
+    assert (r.worst_all, r.cell_all, r.cell_vertex, r.at_vertex) == (pytest.approx(_worse(row, 1.0)), bad, bad, True)
+    line = next(x for x in br.block_lines(SPEC, doc) if x.startswith(f"| {row} |"))
+    assert line == f"| {row} | {_worse(row, 1.0):.6g} | {bad} | {_worse(row, 1.0):.6g} | {bad} | yes |", line
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_five_slowest_cells_are_the_longest_wakeups_with_the_proxys_rank(reverse):
+    """The report's table of the five slowest cells: the cell that never settled first, then
+    falling wake-up; each with its proxy's rank over the box, 1 the longest proxy. Unequal
+    wake-ups and proxies, each laid over the cells one way and then the other."""
+    cells = [c.name for c in SPEC.box.cells()]
+    if reverse:
+        cells = cells[::-1]
+    sweep = {c: 20.0 + 0.001 * i for i, c in enumerate(cells)}
+    proxy = {c: 5.0 + 0.001 * i for i, c in enumerate(cells)}
+    # six marked cells: wake-ups 40, 35, 30, 25 ns and one that never settled; one far fastest
+    mark = cells[10:16]
+    for c, w, p in zip(mark, (30.0, None, 25.0, 40.0, 35.0, 1.0), (9.0, 6.0, 12.0, 7.0, 0.1, 8.0)):
+        sweep[c], proxy[c] = w, p
+    doc = dict(_whole_box({}, proxy), wakeup_sweep=sweep)
+    lines = br.block_lines(SPEC, doc)
+    i = next(k for k, x in enumerate(lines) if x.startswith("| cell |"))
+    table = [[x.strip() for x in ln.strip().strip("|").split("|")] for ln in lines[i + 2:i + 7]]
+    # the unmarked cell of longest wake-up is the last in `cells`
+    want = [(mark[1], "none"), (mark[3], "40"), (mark[4], "35"), (mark[0], "30"), (mark[2], "25")]
+    assert [(t[0], t[1]) for t in table] == want, table
+    # proxy ranks over the box: 12 ns first, 9, 8, 7, then 6 ns and every unmarked cell
+    # above it, 0.1 ns last
+    ranks = {t[0]: int(t[3]) for t in table}
+    assert ranks == {mark[1]: 5, mark[3]: 4, mark[4]: len(cells), mark[0]: 2, mark[2]: 1}, ranks

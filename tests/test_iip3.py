@@ -84,6 +84,21 @@ def test_line_powers_refuse_a_waveform_too_coarse_or_short():
         line_powers_dbm(t, v, TT.t_settle_s, TT.window_s, TT.t_step_s, (TT.f1_hz + 1e6,), Z0)
 
 
+
+@pytest.mark.parametrize("where", ["first", "middle", "last"])
+def test_line_powers_refuse_one_step_too_long_among_short_ones(where):
+    """The step the refusal judges is the longest over the window: one sample dropped (one
+    step of 2 t_step) among steps of t_step and shorter (the simulator's own, short steps
+    first) is refused, wherever it falls in the window; the same waveform whole is read."""
+    h = TT.t_step_s
+    t = np.concatenate(([0, h / 10, h / 4], h / 2 + h * np.arange(0, round(TT.t_stop_s / h) + 1)))
+    v = 0.1 * np.sin(2 * np.pi * TT.f1_hz * t)
+    inside = np.flatnonzero((t > TT.t_settle_s + h) & (t < TT.t_settle_s + TT.window_s - h))
+    k = {"first": inside[0], "middle": inside[len(inside) // 2], "last": inside[-1]}[where]
+    line_powers_dbm(t, v, TT.t_settle_s, TT.window_s, h, (TT.f1_hz,), Z0)
+    with pytest.raises(SimError, match="exceed"):
+        line_powers_dbm(np.delete(t, k), np.delete(v, k), TT.t_settle_s, TT.window_s, h, (TT.f1_hz,), Z0)
+
 # ---- (b) extrapolation and self-check --------------------------------------------
 
 def _cubic_points(a1: float, a3: float, powers=TT.powers_dbm) -> tuple[TwoTonePoint, ...]:
@@ -158,6 +173,23 @@ def test_iip3_reports_the_worse_product():
     assert r.iip3_side_dbm[0] - r.iip3_side_dbm[1] == pytest.approx(1.0)   # 2 dB more IM3: 1 dB less IIP3
     assert r.iip3_dbm == min(r.iip3_side_dbm)
 
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_twotone_line_prints_the_larger_of_each_pair_and_each_slope_range(swap):
+    """The two-tone line of the printed check: per power the larger tone and the larger IM3
+    product, per pair of powers the least and the greatest slope; the two of each pair
+    unequal, laid one way and then the other."""
+    def pair(a, b):
+        return [b, a] if swap else [a, b]
+    rec = {"points": [{"power_dbm": -35.0, "fund_dbm": pair(-36.0, -35.2), "im3_dbm": pair(-117.0, -116.4)},
+                      {"power_dbm": -30.0, "fund_dbm": pair(-31.1, -30.3), "im3_dbm": pair(-101.2, -102.6)}],
+           "fund_slopes": [pair(0.97, 1.11)], "im3_slopes": [pair(3.21, 2.84)],
+           "iip3_side_dbm": pair(5.5, 4.25), "iip3_dbm": 4.25, "refused": ""}
+    lo, hi = rec["iip3_side_dbm"]
+    assert flow.twotone_line(rec) == (
+        "at -35/-30 dBm in: larger tone -35.2/-30.3 dBm, larger IM3 -116.4/-101.2 dBm out; slopes "
+        f"(least-greatest) tones 0.97-1.11, IM3 2.84-3.21 dB/dB; IIP3 4.25 dBm (low side {lo:.2f}, high side {hi:.2f})")
 
 def test_p1db_of_a_curve_worked_here():
     p = np.arange(-30.0, 1.0, 2.0)

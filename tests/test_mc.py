@@ -326,3 +326,17 @@ def test_cis_monte_carlo_record_holds_the_specifications_count(monkeypatch, tmp_
         assert "--samples" in err and "20 to 60" in err and "--out" in err, err
     else:
         assert rc == 0 and [n for n, _ in got] == [runs], err
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_corner_span_is_lowest_then_highest(order):
+    """[lowest, highest] of a row over unequal cells, whatever order the cells come in;
+    a cell without the row's figure leaves no span."""
+    from heron.figures import ROW_FIELDS
+    vals = (-3.456, 0.2, 1.443)
+    cells = {f"cell{i}": Figures(**dict(dict.fromkeys(ROW_FIELDS), s21_db=vals[i], pdc_mw=10 * vals[i]))
+             for i in order}
+    assert mc.corner_span(cells, "s21_db") == [-3.456, 1.443]
+    assert mc.corner_span(cells, "pdc_mw") == [-34.56, 14.43]
+    assert mc.corner_span(cells, "nf_db") is None
+    assert mc.corner_span({}, "s21_db") is None

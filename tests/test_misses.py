@@ -332,3 +332,33 @@ def test_drc_and_lvs_count_as_built_only_when_they_pass(tmp_path, drc, lvs, buil
     entries, problems = _status(tmp_path)
     unbuilt = {e.item for e in entries if e.block == "lna_c" and e.state == "not built"}
     assert {"DRC", "LVS"} - unbuilt == built
+
+
+# A row's worst over its cells, listed and now, when its worst cell moves: the least value
+# of a minimum row, the greatest of a maximum row. Each case's cells are unequal and differ
+# between the listed build and the next (every key changes), so only the worst over the
+# cells can judge it; picking the other end reverses each verdict.
+@pytest.mark.parametrize("row,was,now,fails", [
+    # S21, a minimum: the least falls 1.0 -> 0.5 (the greatest rises 3.0 -> 3.5)
+    ("s21_db", (1.0, 3.0), (0.5, 3.5), True),
+    # ... the least rises 1.0 -> 1.5 (the greatest falls 3.0 -> 2.0)
+    ("s21_db", (1.0, 3.0), (1.5, 2.0), False),
+    # NF, a maximum: the greatest rises 9.0 -> 9.5 (the least falls 8.5 -> 8.0)
+    ("nf_db", (8.5, 9.0), (8.0, 9.5), True),
+    # ... the greatest falls 9.0 -> 8.8 (the least rises 8.5 -> 8.7)
+    ("nf_db", (8.5, 9.0), (8.7, 8.8), False),
+])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_worst_over_its_cells_when_the_worst_cell_moves(row, was, now, fails, reverse):
+    from heron.deliverables import Entry
+    a, b, c, d = [x.name for x in S.box.vertices()][:4]
+    listed = [ml.Listed("release", ("lna_c", "schematic", cell, row), "miss", v) for cell, v in zip((a, b), was)]
+    entries = [Entry("release", "lna_c", "schematic", cell, row, "miss", value=v) for cell, v in zip((c, d), now)]
+    if reverse:
+        listed, entries = listed[::-1], entries[::-1]
+    moved = [f for f in ml.compare(entries, listed, INV, S).failures if "the worst over its cells" in f]
+    if fails:
+        sense = min if S.row(row).sense == "min" else max
+        assert len(moved) == 1 and f"is {sense(now):.6g}" in moved[0] and f"recorded {sense(was):.6g}" in moved[0], moved
+    else:
+        assert moved == []

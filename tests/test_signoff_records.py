@@ -153,6 +153,22 @@ DRC_BAD = {
 }
 
 
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_drc_failure_names_the_most_items_first_and_the_larger_count(reverse):
+    """The DRC sign-off answer lists the rules by falling count of items (unequal counts,
+    the record's rules in one order and then the other); where the record contradicts
+    itself, the answer counts the larger of its two counts, violations or by_rule's sum."""
+    a, b, c = FULL[0], FULL[1], FULL[2]
+    by = {a: 1, b: 5, c: 2}
+    if reverse:
+        by = dict(reversed(list(by.items())))
+    why = signoff_failure("drc", _drc(violations=8, by_rule=by), "x/drc.json")
+    assert f"8 violations: {b}=5, {c}=2, {a}=1" in why, why
+    for v, most in ((3, 8), (10, 10)):
+        why = signoff_failure("drc", _drc(violations=v, by_rule=by), "x/drc.json")
+        assert f"{most} violations: {b}=5" in why and "contradicts itself" in why, why
+
 def test_a_drc_record_in_another_order_passes():
     rec = _drc(decks=list(reversed(DRC_DECKS)), antenna_rules=list(reversed(ANT)))
     assert signoff_failure("drc", rec) is None

@@ -3,6 +3,7 @@ the designs use, one value checked by hand, resistance rebuilt from the kit's nu
 the stated Q, the size checks and the sizing kind "spiral"."""
 from __future__ import annotations
 
+import itertools
 import json
 import math
 import re
@@ -61,6 +62,13 @@ def test_three_forms_agree_within_10_percent(name, z):
     assert sp.spread(z) == f.spread and sp.l_estimate_h(z) == pytest.approx(f.mean_h)
     # found: the widest spread on this grid is 5.4 % (1 nH, 4 turns of 10 um, s 3 um, rho 0.67)
 
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations((0.9e-9, 1.0e-9, 1.1e-9))))
+def test_spread_is_greatest_less_least_over_the_mean(order):
+    """The spread the 10 % bound judges, of three unequal forms in every order: (greatest -
+    least) / mean, 0.2 here; never the negative a min-max swap gives."""
+    assert sp.LForms(*order).spread == pytest.approx(0.2, rel=1e-12)
 
 def test_wheeler_by_hand_and_a_unit_slip():
     z = SpiralSize(3, 10.0, 2.0, 200.0)

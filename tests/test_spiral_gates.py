@@ -13,10 +13,12 @@ from __future__ import annotations
 
 import copy
 
+import numpy as np
 import pytest
 
 from conftest import clean_drc_record, clean_lvs_record
 from heron import spirals
+from heron.measure import SParams
 
 NAMES = ["l1", "l2"]
 
@@ -87,3 +89,25 @@ def test_verdicts():
     assert len(_judge(lambda o: o["faults"][0].__setitem__("caught", False))) == 1
     fails = _judge(lambda o: o["spirals"][1].__setitem__("f_srf_model_ghz", None))
     assert len(fails) == 1 and fails[0].startswith("l2: model self-resonance None")
+
+
+@pytest.mark.parametrize("big,small", [((1, 0), (0, 1)), ((0, 1), (1, 0)), ((0, 0), (1, 1)), ((1, 1), (0, 0))])
+@pytest.mark.parametrize("k_big,k_small", [(1, 3), (3, 1)])
+def test_twoport_difference_is_the_worst_over_every_sij_and_frequency(big, small, k_big, k_small):
+    """The value the 0.5 dB and 5 degree gates judge: the largest difference over every S_ij
+    and frequency. Every point differs a little (0.01 dB, 0.1 degree), one S_ij by 0.4 dB and
+    3 degrees at one frequency, another by 0.2 dB and 1.5 degrees at another: in each order
+    the worst is the 0.4 dB and 3 degrees, named where it is."""
+    f = np.linspace(1e9, 5e9, 5)
+    a = np.tile(np.array([[0.3 + 0.1j, 0.05j], [2.0 - 1.0j, 0.4]]), (len(f), 1, 1))
+
+    def off(db, deg):
+        return 10 ** (db / 20) * np.exp(1j * np.radians(deg))
+    b = a * off(0.01, 0.1)
+    b[k_big, big[0], big[1]] *= off(0.39, 2.9)
+    b[k_small, small[0], small[1]] *= off(0.19, 1.4)
+    where = f"S{big[0] + 1}{big[1] + 1} at {f[k_big] / 1e9:.3g} GHz"
+    for x, y in ((a, b), (b, a)):
+        d = spirals.compare_twoports(SParams(f, x), SParams(f, y))
+        assert d.max_db == pytest.approx(0.4, abs=1e-9) and d.max_deg == pytest.approx(3.0, abs=1e-9), d
+        assert d.at_db == d.at_deg == where, d
