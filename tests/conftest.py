@@ -52,6 +52,11 @@ def clean_lvs_record(**change) -> dict:
     return {"match": True, "kit_match": True, "reasons": [], "coils": [], **change}
 
 
+#: figures of a made-up box cell that pass every row with room (NF aside: set per test)
+BOX_COMFORT = dict(s21_db=20.0, s11_db=-20.0, pdc_mw=3.0, k_min=2.0, delta_max=0.5, s22_db=-20.0, s12_db=-30.0,
+                   ioff_ua=0.01)
+
+
 def fake_box(spec, cells: list[str], nf_db: dict[str, float] | None = None) -> dict:
     """A box.json as heron/box.py writes it (bx.to_json over every searched cell), made up so
     that its verification cells are `cells` (the typical cell among them, any order): the
@@ -73,9 +78,7 @@ def fake_box(spec, cells: list[str], nf_db: dict[str, float] | None = None) -> d
     assert len(others) <= len(worse), f"at most {len(worse)} cells besides the typical"
     nf_db = nf_db or {}
     nf_low = min([v for c, v in nf_db.items() if c in cells and v is not None] or [2.0])
-    base = dict.fromkeys(ROW_FIELDS)
-    base.update(s21_db=20.0, s11_db=-20.0, pdc_mw=3.0, k_min=2.0, delta_max=0.5, s22_db=-20.0,
-                s12_db=-30.0, ioff_ua=0.01)
+    base = dict(dict.fromkeys(ROW_FIELDS), **BOX_COMFORT)
     bump = {"s21_db": -1.0, "s11_db": 1.0, "pdc_mw": 0.5, "k_min": -0.5, "delta_max": 0.1}
     results = {}
     for n in names:

@@ -16,7 +16,7 @@ import json
 
 import pytest
 
-from conftest import fake_box
+from conftest import BOX_COMFORT, fake_box
 from heron import box as bx
 from heron import box_report as br
 from heron import flow
@@ -138,8 +138,7 @@ def test_wake_reach_names_the_longest_wakeup(reverse):
 # ---- the report's worst, slowest and ranks on unequal made-up boxes ---------------------
 
 #: comfortable figures every cell of a made-up box reads unless a test moves one
-_BASE = dict(s21_db=20.0, nf_db=2.0, s11_db=-20.0, pdc_mw=3.0, k_min=2.0, delta_max=0.5, s22_db=-20.0,
-             s12_db=-30.0, ioff_ua=0.01)
+_BASE = dict(BOX_COMFORT, nf_db=2.0)
 
 
 def _whole_box(moved: dict[str, dict[str, float]], proxy_ns: dict[str, float] | None = None) -> dict:
