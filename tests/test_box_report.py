@@ -201,10 +201,10 @@ def test_five_slowest_cells_are_the_longest_wakeups_with_the_proxys_rank(reverse
     lines = br.block_lines(SPEC, doc)
     i = next(k for k, x in enumerate(lines) if x.startswith("| cell |"))
     table = [[x.strip() for x in ln.strip().strip("|").split("|")] for ln in lines[i + 2:i + 7]]
-    # the unmarked cell of longest wake-up is the last in `cells`
+    # every unmarked cell wakes in 20-20.4 ns, later than the marked 1 ns, sooner than the rest
     want = [(mark[1], "none"), (mark[3], "40"), (mark[4], "35"), (mark[0], "30"), (mark[2], "25")]
     assert [(t[0], t[1]) for t in table] == want, table
-    # proxy ranks over the box: 12 ns first, 9, 8, 7, then 6 ns and every unmarked cell
-    # above it, 0.1 ns last
+    # proxy ranks over the box: 12, 9, 8, 7 and 6 ns first (every unmarked cell reads
+    # 5-5.4 ns, below them), 0.1 ns last
     ranks = {t[0]: int(t[3]) for t in table}
     assert ranks == {mark[1]: 5, mark[3]: 4, mark[4]: len(cells), mark[0]: 2, mark[2]: 1}, ranks
