@@ -267,10 +267,13 @@ def montecarlo(b, s: Spec, p: BuildPaths, n: int, kinds: tuple[str, ...], out: P
         doc["kinds"][kname] = {"sort": kind.sort, "why": kind.why, "views": {}}
         for view in views:
             net = p.spice if view == "schematic" else p.pex
-            samples = mc.run_samples(b.name, view, net.read_text(), s, corner, kname, mc.seeds(s, n), root)
+            text = net.read_text()
+            samples = mc.run_samples(b.name, view, text, s, corner, kname, mc.seeds(s, n), root)
             nominal = Figures.from_dict(figs[view][s.box.centre.name])
             corners = {c: Figures.from_dict(f) for c, f in figs[view].items()}
-            doc["kinds"][kname]["views"][view] = mc.view_record(s, corner, samples, nominal, corners)
+            # the text the samples ran, named in the record: the check holds it to the view's netlist
+            doc["kinds"][kname]["views"][view] = mc.view_record(s, corner, samples, nominal, corners,
+                                                                mc.netlist_record(net.name, text))
     out.write_text(json.dumps(doc, indent=2) + "\n")
     return doc
 
@@ -441,15 +444,30 @@ def check(key: str, p: BuildPaths | None = None) -> CheckResult:
     for view, corners in figs.get("twotone", {}).items():
         for cname, t in corners.items():
             say(f"   {view:<9} {s.cell_label(cname)} " + twotone_line(t))
+    say(f"-- Monte Carlo ({_shown(p.mc)})")
     if p.mc.is_file():
-        from .montecarlo import sample_refusals, summary_lines
-        say(f"-- Monte Carlo ({_shown(p.mc)})")
+        from . import montecarlo as mc
         mc_doc = json.loads(p.mc.read_text())
-        lines.extend(summary_lines(s, mc_doc))
+        lines.extend(mc.summary_lines(s, mc_doc))
         for kname, k in mc_doc.get("kinds", {}).items():
             for view, rec in k.get("views", {}).items():
                 failures += [f"Monte Carlo {kname} {view} {x}: bench output refused, no figure; re-run "
-                             f"`python -m heron mc {key}`" for x in sample_refusals(rec)]
+                             f"`python -m heron mc {key}`" for x in mc.sample_refusals(rec)]
+        gone = [f"{k} {v}" for k in s.montecarlo.ci_kinds for v in VIEWS
+                if v not in mc_doc.get("kinds", {}).get(k, {}).get("views", {})]
+        if gone:
+            failures.append(f"{_shown(p.mc)} lacks the Monte Carlo of {', '.join(gone)} (spec [montecarlo] "
+                            f"ci_kinds, both views); re-run `python -m heron mc {key}`")
+        # the record is of this build: each view's samples ran that view's netlist as the
+        # netlist and pex steps wrote it (named here, not through the steps' own choice),
+        # and centre on that view's typical cell in figures.json
+        built = {"schematic": p.spice, "extracted": p.pex}
+        failures += [f"{x} ({_shown(p.mc)}; `python -m heron mc {key}`)"
+                     for x in mc.netlist_problems(mc_doc, built) + mc.centring_problems(s, mc_doc, figs)]
+    else:
+        say("   missing: not run")
+        failures.append(f"{_shown(p.mc)} missing: the Monte Carlo is part of the check; run "
+                        f"`python -m heron mc {key}`")
     rec = reach_record(key, s)
     if rec is not None:
         from . import attempts as at

@@ -13,9 +13,17 @@ A binding row that the nominal (the typical corner's figure of the same view,
 from figures.json) meets and a sample misses is a miss of the Monte Carlo; it
 goes to the misses list (heron/deliverables.py) with the worst sample's figure.
 The enable step, the two-tone bench and the area are not run per sample.
+
+A record is tied to what it claims to be two ways, both held by the check step
+(heron/flow.py): each kind and view names the netlist its samples ran (file and
+SHA-256 of the text simulated), which must be the build's netlist of that view;
+and each row's sample mean must lie within CENTRE_SIGMAS of the samples' own
+sigma from the view's nominal, which a variation around the typical process
+does and samples of another netlist, corner or sections do not.
 """
 from __future__ import annotations
 
+import hashlib
 import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -132,6 +140,113 @@ def row_stats(spec: Spec, samples: tuple[McSample, ...], nominal: Figures) -> tu
     return tuple(out)
 
 
+#: How far a row's sample mean may sit from its view's nominal, in the samples' own
+#: sigma. A kind is a variation around the typical process, so its samples centre on
+#: the typical cell of the same view; the offset left is the response's curvature over
+#: the spread and the kit's own off-centre mismatch sections (the README, "Fixed-seed
+#: Monte Carlo"). Measured on block C, 20 samples of each kind and view (CI's mc.json,
+#: commit 814216e): at most 0.96 sigma over all nine rows. Extracted-view samples run on the schematic netlist
+#: sat 25 sigma (mismatch) and 6.9 sigma (process) from the extracted nominal on S11.
+CENTRE_SIGMAS = 3.0
+
+
+def netlist_record(name: str, text: str) -> dict:
+    """What a kind and view's samples simulated: the netlist's file name and the SHA-256
+    of the very text handed to the benches."""
+    return {"file": name, "sha256": hashlib.sha256(text.encode()).hexdigest()}
+
+
+@dataclass(frozen=True)
+class Offset:
+    """One row of one kind and view: the samples' mean against the view's nominal."""
+    row: str
+    n: int                      # samples with a finite figure
+    mean: float | None
+    sigma: float | None         # sample standard deviation (n - 1)
+    nominal: float | None
+
+    @property
+    def sigmas(self) -> float | None:
+        """|mean - nominal| in sigmas; None when it cannot be said (no finite nominal,
+        fewer than two figures); infinite for an offset over a zero spread."""
+        if self.nominal is None or not math.isfinite(self.nominal) or self.mean is None or self.sigma is None:
+            return None
+        off = abs(self.mean - self.nominal)
+        return off / self.sigma if self.sigma > 0 else (0.0 if off == 0 else math.inf)
+
+    def undecided(self) -> str:
+        if self.nominal is None or not math.isfinite(self.nominal):
+            return f"the nominal has no finite figure ({self.nominal})"
+        return f"{self.n} sample(s) with a figure, two or more give a sigma"
+
+
+def offsets(rec: dict, nominal: Figures) -> tuple[Offset, ...]:
+    """Every Monte Carlo row of one kind and view's record, from its samples' figures (not
+    from the statistics stored beside them)."""
+    out = []
+    for row in MC_ROWS:
+        vals = [s.get("figures", {}).get(row) for s in rec.get("samples", [])]
+        x = np.array([v for v in vals if v is not None and math.isfinite(v)], float)
+        out.append(Offset(row, len(x), float(x.mean()) if len(x) else None,
+                          float(x.std(ddof=1)) if len(x) > 1 else None, nominal.value(row)))
+    return tuple(out)
+
+
+def centring_problems(spec: Spec, doc: dict, figs: dict) -> list[str]:
+    """An mc.json against the figures.json of the same build: for every kind and view,
+    the record's nominal is the typical cell of that view, and each row's sample mean
+    lies within CENTRE_SIGMAS sigma of it (samples of another netlist, corner or
+    sections sit further off). A row that cannot be judged is a problem too."""
+    out = []
+    centre = spec.box.centre.name
+    for kname, k in doc.get("kinds", {}).items():
+        for view, rec in k.get("views", {}).items():
+            where = f"Monte Carlo {kname} {view}"
+            typ = figs.get("views", {}).get(view, {}).get(centre)
+            if typ is None:
+                out.append(f"{where}: figures.json has no typical cell ({centre}) of the {view} view to "
+                           f"hold the samples to; run the sim step, then the Monte Carlo")
+                continue
+            nominal = Figures.from_dict(typ)
+            if rec.get("nominal") != nominal.as_dict():
+                out.append(f"{where}: the record's nominal is not figures.json's typical cell of the {view} "
+                           f"view (the Monte Carlo was run before the last sim step); re-run the Monte Carlo")
+            for o in offsets(rec, nominal):
+                d = o.sigmas
+                if d is None:
+                    out.append(f"{where} {o.row}: cannot say whether the samples centre on the {view} "
+                               f"view's nominal: {o.undecided()}")
+                elif d > CENTRE_SIGMAS:
+                    out.append(f"{where} {o.row}: the samples' mean {o.mean:.4g} sits {d:.3g} sigma "
+                               f"(sigma {o.sigma:.3g}) from the {view} view's nominal {o.nominal:.4g}, more "
+                               f"than {CENTRE_SIGMAS:g}: these are not samples of the {view} netlist around "
+                               f"the typical process (another netlist, corner or sections); re-run the "
+                               f"Monte Carlo from this build")
+    return out
+
+
+def netlist_problems(doc: dict, netlists: dict[str, Path]) -> list[str]:
+    """An mc.json against the build's netlist of each view (`netlists`: view -> file):
+    every kind and view's samples ran that file's text, by its SHA-256."""
+    out = []
+    for kname, k in doc.get("kinds", {}).items():
+        for view, rec in k.get("views", {}).items():
+            where = f"Monte Carlo {kname} {view}"
+            path = netlists.get(view)
+            got = rec.get("netlist") or {}
+            if path is None or not path.is_file():
+                out.append(f"{where}: this build has no {view} netlist ({path}) to hold the samples to")
+            elif not got.get("sha256"):
+                out.append(f"{where}: the record names no netlist its samples ran (written by an older "
+                           f"Monte Carlo step); re-run the Monte Carlo")
+            elif got["sha256"] != netlist_record(path.name, path.read_text())["sha256"]:
+                want = netlist_record(path.name, path.read_text())["sha256"]
+                out.append(f"{where}: its samples ran {got.get('file')} (sha256 {got['sha256'][:12]}), not "
+                           f"this build's {view} netlist {path.name} (sha256 {want[:12]}); re-run the "
+                           f"Monte Carlo from this build")
+    return out
+
+
 def corner_span(corners: dict[str, Figures], row: str) -> list[float] | None:
     """[lowest, highest] of a row over the verification cells (None: a cell has no figure)."""
     v = [f.value(row) for f in corners.values()]
@@ -139,11 +254,11 @@ def corner_span(corners: dict[str, Figures], row: str) -> list[float] | None:
 
 
 def view_record(spec: Spec, corner: Corner, samples: tuple[McSample, ...], nominal: Figures,
-                corners: dict[str, Figures] | None = None) -> dict:
+                corners: dict[str, Figures] | None = None, netlist: dict | None = None) -> dict:
     """The mc.json record of one kind and view; `corners` (the box's verification cells
     of the same view, figures.json) gives each row's span over them, printed beside the
-    samples' spread."""
-    return {"runs": len(samples), "seeds": [s.seed for s in samples],
+    samples' spread; `netlist` (netlist_record) names what the samples ran."""
+    return {"runs": len(samples), "seeds": [s.seed for s in samples], "netlist": netlist,
             "sections": {"mos": corner.mos, "res": corner.res, "cap": corner.cap},
             "temp_c": corner.temp_c, "vdd_v": corner.vdd_v,
             "nominal": nominal.as_dict(),
@@ -177,6 +292,13 @@ def summary_lines(spec: Spec, mc: dict) -> list[str]:
                 lines.append("   " + st.line(limit_text(spec.row(st.row)))
                              + ("" if sp is None else f"  cells {sp[0]:.4g}..{sp[1]:.4g}"))
             lines += [f"   output refused, no figure: {x}" for x in sample_refusals(rec)]
+            far = [(o.sigmas, o.row) for o in offsets(rec, Figures.from_dict(rec.get("nominal", {})))
+                   if o.sigmas is not None]
+            net = rec.get("netlist") or {}
+            lines.append(f"   samples' mean from the nominal: " + (
+                f"at most {max(far)[0]:.2f} sigma ({max(far)[1]})" if far else "cannot be said")
+                + f", {CENTRE_SIGMAS:g} allowed; netlist run: {net.get('file', 'not recorded')}"
+                + (f" (sha256 {net['sha256'][:12]})" if net.get("sha256") else ""))
             misses = [st.row for st in stats_from_record(rec) if st.miss]
             lines.append(f"   binding rows the nominal meets and a sample misses: {', '.join(misses) or 'none'}")
     return lines

@@ -96,6 +96,36 @@ def fake_box(spec, cells: list[str], nf_db: dict[str, float] | None = None) -> d
     return doc
 
 
+def fake_mc(spec, p, runs: int = 20) -> dict:
+    """An mc.json as `python -m heron mc` writes it for the build at p (its figures.json
+    written first): every CI kind on both views, `runs` samples each reading the typical
+    cell of the same view exactly (so none fails a row the typical cell meets), each kind
+    and view naming the build's netlist of that view. Writes p.spice when the build has
+    none (a made-up netlist, other than p.pex's)."""
+    import json
+
+    from heron import flow
+    from heron import montecarlo as mc
+    from heron.figures import Figures
+    if not p.spice.is_file():
+        p.spice.write_text("* made-up schematic netlist of a fake build\nXm1 a b c d sg13_lv_nmos w=2u l=0.13u\n")
+    figs = json.loads(p.figures.read_text())
+    built = {"schematic": p.spice, "extracted": p.pex}
+    doc = {"block": "lna_c", "corner": spec.box.centre.name, "seed_base": spec.montecarlo.seed_base, "kinds": {}}
+    for kname in spec.montecarlo.ci_kinds:
+        kind = spec.montecarlo.kind(kname)
+        corner = mc.mc_corner(spec, kind)
+        views = {}
+        for view in flow.VIEWS:
+            nominal = Figures.from_dict(figs["views"][view][spec.box.centre.name])
+            samples = tuple(mc.McSample(seed, nominal) for seed in mc.seeds(spec, runs))
+            views[view] = mc.view_record(spec, corner, samples, nominal, {},
+                                         mc.netlist_record(built[view].name, built[view].read_text()))
+        doc["kinds"][kname] = {"sort": kind.sort, "why": kind.why, "views": views}
+    p.mc.write_text(json.dumps(doc, indent=2) + "\n")
+    return doc
+
+
 @pytest.fixture(scope="session")
 def planted(tmp_path_factory, kit):
     """planted(ref, name): the GDS a design's planted fault draws, built as CI builds it

@@ -69,7 +69,8 @@ def _flow_tasks(monkeypatch, root: Path) -> list[tuple[str, str, object, benches
     p = flow.BuildPaths(root, BLOCK.name)
     root.mkdir(parents=True, exist_ok=True)
     p.spice.write_text(BLOCK.spice())
-    p.pex.write_text(BLOCK.spice())
+    # two texts, so that a view given the other view's netlist shows
+    p.pex.write_text(BLOCK.spice() + "* the extracted view's own text\n")
     box = fake_box(SPEC, VERIFY)
     p.box.write_text(json.dumps(box))
     doc = flow.simulate(BLOCK, SPEC, p)
@@ -82,6 +83,7 @@ def _flow_tasks(monkeypatch, root: Path) -> list[tuple[str, str, object, benches
         view = rel.parts[0]
         assert rel.parts[2] == deck.name, rel
         assert list(files) == [f"{BLOCK.name}.{'pex.' if view == 'extracted' else ''}spice"]
+        assert list(files.values()) == [(p.pex if view == "extracted" else p.spice).read_text()], rel
         out.append((view, rel.parts[1], folder, deck, cond))
     return out
 
@@ -377,3 +379,31 @@ def test_monte_carlo_decks_are_the_specs_kinds_at_the_typical_cell(monkeypatch, 
                 assert int(_num(r"^\.option seed=(\S+)$", t, where)) == cond.seed
                 assert cond.mc_kind == kind.name and cond.corner.mos == kind.mos
                 assert list(files) == [f"{BLOCK.name}.{'pex.' if view == 'extracted' else ''}spice"]
+
+
+def test_the_monte_carlo_step_gives_each_view_its_own_netlist(monkeypatch, tmp_path):
+    """The flow's Monte Carlo step (heron.flow.montecarlo) on a build whose schematic and
+    extracted netlists differ: every deck of a view's samples gets that view's text, and the
+    record names it (file and SHA-256), so the check can hold it to the build."""
+    from heron import montecarlo
+    seen: list = []
+    monkeypatch.setattr(montecarlo, "run_decks", lambda tasks: seen.extend(tasks))
+    blank = Figures(**dict.fromkeys(ROW_FIELDS))
+    monkeypatch.setattr(montecarlo, "measure_corner", lambda *a, **k: figures.Measured(blank, None))
+    p = flow.BuildPaths(tmp_path, BLOCK.name)
+    p.spice.write_text(BLOCK.spice())
+    p.pex.write_text(BLOCK.spice() + "* the extracted view's own text\n")
+    tt = SPEC.box.centre.name
+    p.figures.write_text(json.dumps({"cells": [tt], "views": {v: {tt: blank.as_dict()} for v in flow.VIEWS}}))
+    doc = flow.montecarlo(BLOCK, SPEC, p, 2, SPEC.montecarlo.ci_kinds, p.mc)
+    own = {"schematic": p.spice, "extracted": p.pex}
+    ran = {}
+    for folder, _deck, files, cond in seen:
+        assert list(files) == [own[cond.view].name], folder
+        ran.setdefault(cond.view, set()).update(files.values())
+    assert ran == {v: {own[v].read_text()} for v in flow.VIEWS}
+    for kname in SPEC.montecarlo.ci_kinds:
+        for view in flow.VIEWS:
+            assert doc["kinds"][kname]["views"][view]["netlist"] == montecarlo.netlist_record(
+                own[view].name, own[view].read_text()), (kname, view)
+    assert montecarlo.netlist_problems(json.loads(p.mc.read_text()), own) == []

@@ -12,7 +12,7 @@ import json
 import numpy as np
 import pytest
 
-from conftest import ROOT, clean_drc_record, clean_lvs_record, fake_box
+from conftest import ROOT, clean_drc_record, clean_lvs_record, fake_box, fake_mc
 from heron import flow
 from heron.check import holds, judge, window_worst
 from heron.signoff import DRC_DECKS
@@ -119,6 +119,7 @@ def _fake_build(tmp_path, drc_n: int, lvs_ok: bool, tweak: dict | None = None,
     p.box.write_text(json.dumps(box))
     views = {v: {c: dict(good, **(tweak or {})) for c in box["verify"]} for v in ("schematic", "extracted")}
     p.figures.write_text(json.dumps({"cells": box["verify"], "views": views}))
+    fake_mc(S, p)
     return p
 
 

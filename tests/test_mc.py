@@ -8,7 +8,9 @@ reproducing the nominal figures, the statistics and the misses they give.
 (b) build/c/mc.json (CI's short run, written by `make all`): the spec's sample
     count and seeds for every CI kind and both views, each sample's folder with
     its seed in conditions.json and in its decks, sigma of S21 and of the power
-    above zero, each row's span over the verification cells of figures.json, and
+    above zero, each row's span over the verification cells of figures.json, each
+    kind and view naming the build's netlist of that view and centring on its
+    nominal (tests/test_mc_view.py holds both terms on each side), and
     within one sample sp's NF equal to the noise bench's (both benches saw the
     same draw).
 (c) heron.montecarlo.row_stats on samples made up here: mean, sigma, the worst
@@ -136,6 +138,10 @@ def test_mc_json_holds_the_specs_run():
             s21 = np.array([x["figures"]["s21_db"] for x in rec["samples"]])
             assert rec["rows"]["s21_db"]["mean"] == pytest.approx(s21.mean())
             assert rec["rows"]["s21_db"]["worst"] == pytest.approx(s21.min())
+    # each kind and view ran its own view's netlist and centres on its own nominal
+    p = flow.paths("c")
+    assert mc.netlist_problems(doc, {"schematic": p.spice, "extracted": p.pex}) == []
+    assert mc.centring_problems(SPEC, doc, figs) == []
 
 
 def test_each_sample_folder_records_its_seed():

@@ -47,7 +47,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import ROOT, clean_drc_record, clean_lvs_record, fake_box
+from conftest import ROOT, clean_drc_record, clean_lvs_record, fake_box, fake_mc
 from heron import benches, flow, signoff
 from heron.check import judge, limit_text
 from heron.deliverables import load_inventory
@@ -132,6 +132,7 @@ def _build(root: Path, planted: dict[tuple[str, str], dict] | None = None) -> fl
     if not p.lvs.is_file():
         p.lvs.write_text(json.dumps(clean_lvs_record()))
     p.pex.write_text("Xmn a b c d sg13_lv_nmos w=1u l=0.13u\n")
+    fake_mc(SPEC, p)
     return p
 
 

@@ -579,6 +579,30 @@ row) with its seed, the count of samples that fail, and the span of the box's
 verification cells beside it. The enable step, the two-tone bench and the area are not run
 per sample.
 
+A record is tied to its view. Each kind and view names the netlist its samples
+ran (the file and the SHA-256 of the text handed to the benches), and the check
+step holds the record to the build two ways (`centring_problems` and
+`netlist_problems` in `heron/montecarlo.py`):
+
+- the named netlist must be the build's netlist of that view: `lna_c.spice` as
+  the netlist step wrote it for the schematic, `lna_c.pex.spice` as extraction
+  wrote it for the extracted view;
+- on every row, the samples' mean must lie within 3 of the samples' own sigma
+  of the view's nominal (its typical cell in figures.json, which the record's
+  nominal must equal), since a kind is a variation around the typical process.
+
+On C's healthy record (20 samples of each kind and view, commit 814216e, the
+case c-mc-view of the shared cases folder) the largest offset is 0.96 sigma (K,
+mismatch, extracted). A record whose extracted samples ran the schematic netlist
+sat 24.6 sigma (mismatch) and 6.9 sigma (process) from the extracted nominal on
+S11, and the centring term refuses it (that record, of commit 814216e, names
+no netlist; this tree's Monte Carlo step would name the schematic netlist in it,
+which the netlist term refuses as well). A missing mc.json, kind or view, a record that
+names no netlist, and a row that cannot be judged (fewer than two figures, a
+nominal without one) fail the check too. `tests/test_mc_view.py` runs the case
+and each side of both terms; `tests/test_bench_vs_spec.py` holds that the sim
+and Monte Carlo steps give each view its own netlist's text.
+
 CI runs 20 samples of both kinds on both views (`build/c/mc.json`, 76 s on
 2 cores); `make mc` runs 60 of every kind (`build/c/mc_full.json`, printed),
 `make mc MC_N=200` more. Why both kinds in CI: the binding check is the box plus
