@@ -104,6 +104,22 @@ class RowStats:
         """A binding row the nominal meets and a sample misses."""
         return self.binding and self.nominal_passes and self.fails > 0
 
+    @property
+    def off_nominal(self) -> float | None:
+        """|mean - nominal| in sigmas (heron.montecarlo.CENTRE_SIGMAS holds it); None when
+        it cannot be said (no finite nominal, fewer than two figures); infinite for an
+        offset over a zero spread."""
+        if self.nominal is None or not math.isfinite(self.nominal) or self.mean is None or self.sigma is None:
+            return None
+        off = abs(self.mean - self.nominal)
+        return off / self.sigma if self.sigma > 0 else (0.0 if off == 0 else math.inf)
+
+    def undecided(self) -> str:
+        """Why off_nominal cannot be said."""
+        if self.nominal is None or not math.isfinite(self.nominal):
+            return f"the nominal has no finite figure ({self.nominal})"
+        return f"fewer than two of its {self.n} samples have a finite figure, two give a sigma"
+
     def line(self, limit: str) -> str:
         def f(x):
             return "-" if x is None else f"{x:.4g}"
@@ -156,40 +172,9 @@ def netlist_record(name: str, text: str) -> dict:
     return {"file": name, "sha256": hashlib.sha256(text.encode()).hexdigest()}
 
 
-@dataclass(frozen=True)
-class Offset:
-    """One row of one kind and view: the samples' mean against the view's nominal."""
-    row: str
-    n: int                      # samples with a finite figure
-    mean: float | None
-    sigma: float | None         # sample standard deviation (n - 1)
-    nominal: float | None
-
-    @property
-    def sigmas(self) -> float | None:
-        """|mean - nominal| in sigmas; None when it cannot be said (no finite nominal,
-        fewer than two figures); infinite for an offset over a zero spread."""
-        if self.nominal is None or not math.isfinite(self.nominal) or self.mean is None or self.sigma is None:
-            return None
-        off = abs(self.mean - self.nominal)
-        return off / self.sigma if self.sigma > 0 else (0.0 if off == 0 else math.inf)
-
-    def undecided(self) -> str:
-        if self.nominal is None or not math.isfinite(self.nominal):
-            return f"the nominal has no finite figure ({self.nominal})"
-        return f"{self.n} sample(s) with a figure, two or more give a sigma"
-
-
-def offsets(rec: dict, nominal: Figures) -> tuple[Offset, ...]:
-    """Every Monte Carlo row of one kind and view's record, from its samples' figures (not
-    from the statistics stored beside them)."""
-    out = []
-    for row in MC_ROWS:
-        vals = [s.get("figures", {}).get(row) for s in rec.get("samples", [])]
-        x = np.array([v for v in vals if v is not None and math.isfinite(v)], float)
-        out.append(Offset(row, len(x), float(x.mean()) if len(x) else None,
-                          float(x.std(ddof=1)) if len(x) > 1 else None, nominal.value(row)))
-    return tuple(out)
+def samples_of(rec: dict) -> tuple[McSample, ...]:
+    """The samples of one kind and view's record, as the Monte Carlo step measured them."""
+    return tuple(McSample(s.get("seed"), Figures.from_dict(s.get("figures", {}))) for s in rec.get("samples", []))
 
 
 def centring_problems(spec: Spec, doc: dict, figs: dict) -> list[str]:
@@ -211,14 +196,15 @@ def centring_problems(spec: Spec, doc: dict, figs: dict) -> list[str]:
             if rec.get("nominal") != nominal.as_dict():
                 out.append(f"{where}: the record's nominal is not figures.json's typical cell of the {view} "
                            f"view (the Monte Carlo was run before the last sim step); re-run the Monte Carlo")
-            for o in offsets(rec, nominal):
-                d = o.sigmas
+            # recomputed from the samples, not read from the statistics stored beside them
+            for st in row_stats(spec, samples_of(rec), nominal):
+                d = st.off_nominal
                 if d is None:
-                    out.append(f"{where} {o.row}: cannot say whether the samples centre on the {view} "
-                               f"view's nominal: {o.undecided()}")
+                    out.append(f"{where} {st.row}: cannot say whether the samples centre on the {view} "
+                               f"view's nominal: {st.undecided()}")
                 elif d > CENTRE_SIGMAS:
-                    out.append(f"{where} {o.row}: the samples' mean {o.mean:.4g} sits {d:.3g} sigma "
-                               f"(sigma {o.sigma:.3g}) from the {view} view's nominal {o.nominal:.4g}, more "
+                    out.append(f"{where} {st.row}: the samples' mean {st.mean:.4g} sits {d:.3g} sigma "
+                               f"(sigma {st.sigma:.3g}) from the {view} view's nominal {st.nominal:.4g}, more "
                                f"than {CENTRE_SIGMAS:g}: these are not samples of the {view} netlist around "
                                f"the typical process (another netlist, corner or sections); re-run the "
                                f"Monte Carlo from this build")
@@ -229,20 +215,20 @@ def netlist_problems(doc: dict, netlists: dict[str, Path]) -> list[str]:
     """An mc.json against the build's netlist of each view (`netlists`: view -> file):
     every kind and view's samples ran that file's text, by its SHA-256."""
     out = []
+    want = {v: netlist_record(f.name, f.read_text())["sha256"] for v, f in netlists.items() if f.is_file()}
     for kname, k in doc.get("kinds", {}).items():
         for view, rec in k.get("views", {}).items():
             where = f"Monte Carlo {kname} {view}"
             path = netlists.get(view)
             got = rec.get("netlist") or {}
-            if path is None or not path.is_file():
+            if view not in want:
                 out.append(f"{where}: this build has no {view} netlist ({path}) to hold the samples to")
             elif not got.get("sha256"):
                 out.append(f"{where}: the record names no netlist its samples ran (written by an older "
                            f"Monte Carlo step); re-run the Monte Carlo")
-            elif got["sha256"] != netlist_record(path.name, path.read_text())["sha256"]:
-                want = netlist_record(path.name, path.read_text())["sha256"]
+            elif got["sha256"] != want[view]:
                 out.append(f"{where}: its samples ran {got.get('file')} (sha256 {got['sha256'][:12]}), not "
-                           f"this build's {view} netlist {path.name} (sha256 {want[:12]}); re-run the "
+                           f"this build's {view} netlist {path.name} (sha256 {want[view][:12]}); re-run the "
                            f"Monte Carlo from this build")
     return out
 
@@ -292,8 +278,7 @@ def summary_lines(spec: Spec, mc: dict) -> list[str]:
                 lines.append("   " + st.line(limit_text(spec.row(st.row)))
                              + ("" if sp is None else f"  cells {sp[0]:.4g}..{sp[1]:.4g}"))
             lines += [f"   output refused, no figure: {x}" for x in sample_refusals(rec)]
-            far = [(o.sigmas, o.row) for o in offsets(rec, Figures.from_dict(rec.get("nominal", {})))
-                   if o.sigmas is not None]
+            far = [(st.off_nominal, st.row) for st in stats_from_record(rec) if st.off_nominal is not None]
             net = rec.get("netlist") or {}
             lines.append(f"   samples' mean from the nominal: " + (
                 f"at most {max(far)[0]:.2f} sigma ({max(far)[1]})" if far else "cannot be said")

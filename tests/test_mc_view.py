@@ -161,7 +161,7 @@ def _one_record(rec: dict, kind: str = "mismatch", view: str = "extracted") -> d
 def test_one_sample_cannot_be_judged():
     bad = mc.centring_problems(S, _one_record(_record("extracted", n=1)), _figs())
     assert len(bad) == len(mc.MC_ROWS), bad
-    assert all("cannot say" in x and "1 sample(s) with a figure" in x for x in bad), bad
+    assert all("cannot say" in x and "fewer than two of its 1 samples have a finite figure" in x for x in bad), bad
 
 
 def test_a_row_with_one_figure_cannot_be_judged():
@@ -206,7 +206,7 @@ def test_no_samples_cannot_be_judged():
     rec = _record("extracted")
     del rec["samples"]
     bad = mc.centring_problems(S, _one_record(rec), _figs())
-    assert len(bad) == len(mc.MC_ROWS) and all("0 sample(s)" in x for x in bad), bad
+    assert len(bad) == len(mc.MC_ROWS) and all("fewer than two of its 0 samples" in x for x in bad), bad
 
 
 def test_a_record_whose_nominal_is_not_figures_jsons_fails():
