@@ -18,7 +18,10 @@ Run from the repository root, as root, on a machine of this project's kind
 The first make target builds `.venv` from `requirements.txt`. CI runs
 `bash .ci/run`, which is the second command plus the misses list: 19 minutes
 on 2 cores (`taskset -c 0,1`, 1114 s on a clean clone of commit 9ba4e6d with an
-empty HOME; pytest 952 tests in 224 s of it). The breakdown below is from an
+empty HOME; pytest 952 tests in 224 s of it), and 42 minutes on a slower host
+of the same kind (2495 s on a clean clone of commit 2f9f1b5, the same way;
+pytest 1107 tests in 586 s of it; there the same three test files took the same
+42 s at 814216e as at 570bef7, so the host, not the change, made the difference). The breakdown below is from an
 earlier run (commit c5eb218: 1981 s on 2 cores, 1461 s on 6), not timed step by
 step since; read it for the shares, not the seconds: the extraction
 about 3 minutes; the corner box's search of the 81 vertices 22 s; the benches of
