@@ -161,8 +161,9 @@ def row_stats(spec: Spec, samples: tuple[McSample, ...], nominal: Figures) -> tu
 #: the typical cell of the same view; the offset left is the response's curvature over
 #: the spread and the kit's own off-centre mismatch sections (the README, "Fixed-seed
 #: Monte Carlo"). Measured on block C, 20 samples of each kind and view (CI's mc.json,
-#: commit 814216e): at most 0.96 sigma over all nine rows. Extracted-view samples run on the schematic netlist
-#: sat 25 sigma (mismatch) and 6.9 sigma (process) from the extracted nominal on S11.
+#: commit 814216e): at most 0.96 sigma over all nine rows. Extracted-view samples run on
+#: the schematic netlist sat 25 sigma (mismatch) and 6.9 sigma (process) from the
+#: extracted nominal on S11.
 CENTRE_SIGMAS = 3.0
 
 
@@ -273,17 +274,18 @@ def summary_lines(spec: Spec, mc: dict) -> list[str]:
                          f"{rec['seeds'][-1]}), {sec['mos']} {sec['res']} {sec['cap']}, "
                          f"{rec['temp_c']:g} C, {rec['vdd_v']:g} V")
             span = rec.get("corner_span", {})
-            for st in stats_from_record(rec):
+            stats = stats_from_record(rec)
+            for st in stats:
                 sp = span.get(st.row)
                 lines.append("   " + st.line(limit_text(spec.row(st.row)))
                              + ("" if sp is None else f"  cells {sp[0]:.4g}..{sp[1]:.4g}"))
             lines += [f"   output refused, no figure: {x}" for x in sample_refusals(rec)]
-            far = [(st.off_nominal, st.row) for st in stats_from_record(rec) if st.off_nominal is not None]
+            far = [(st.off_nominal, st.row) for st in stats if st.off_nominal is not None]
             net = rec.get("netlist") or {}
             lines.append(f"   samples' mean from the nominal: " + (
                 f"at most {max(far)[0]:.2f} sigma ({max(far)[1]})" if far else "cannot be said")
                 + f", {CENTRE_SIGMAS:g} allowed; netlist run: {net.get('file', 'not recorded')}"
                 + (f" (sha256 {net['sha256'][:12]})" if net.get("sha256") else ""))
-            misses = [st.row for st in stats_from_record(rec) if st.miss]
+            misses = [st.row for st in stats if st.miss]
             lines.append(f"   binding rows the nominal meets and a sample misses: {', '.join(misses) or 'none'}")
     return lines

@@ -83,7 +83,7 @@ def test_case_run_folder_netlist_is_refused_as_the_extracted_views():
     ran = texts.pop()
     rec = {"netlist": mc.netlist_record("lna_c.pex.spice", ran)}
     doc = {"kinds": {"mismatch": {"views": {"extracted": rec}}}}
-    build = Path(folder / "sp" / "lna_c.pex.spice")       # the very text: accepted
+    build = folder / "sp" / "lna_c.pex.spice"       # the very text: accepted
     assert mc.netlist_problems(doc, {"extracted": build}) == []
     bad = mc.netlist_problems(doc, {"extracted": CASE / "README.md"})     # any other text: refused
     assert len(bad) == 1 and bad[0].startswith("Monte Carlo mismatch extracted: its samples ran lna_c.pex"), bad
