@@ -40,7 +40,7 @@ from . import flow
 from .check import judge
 from .deliverables import signoff_failure
 from .figures import Figures
-from .planted import PATCH_MARK, PlantedFault
+from .planted import CATCHES, PATCH_MARK, PlantedFault
 from .simulate import simulate_view
 
 # A faulty copy runs the benches of the binding rows only: the two-tone bench feeds a
@@ -53,11 +53,20 @@ LAYOUT_CHECKS = {"drc", "lvs", "lvs_device", "lvs_pin", "wakeup_extracted"}
 
 
 @dataclass(frozen=True)
-class FaultResult:
-    fault: str
+class CheckVerdict:
+    """One named check's verdict on a faulty copy."""
+    check: str                 # as the fault names it ("lvs", "drc:M1.b", "spec:s11_db", ...)
     caught: bool
     evidence: str
+
+
+@dataclass(frozen=True)
+class FaultResult:
+    fault: str
+    caught: bool               # every check in `checks` caught it (verdict)
+    evidence: str
     planted: str = ""          # how the copy was made (the patch file, or the labels swapped)
+    checks: tuple[CheckVerdict, ...] = ()   # each named check's own verdict, in the fault's order
 
 
 def design(ref: str):
@@ -204,7 +213,10 @@ def run_fault(key: str, f: PlantedFault) -> FaultResult:
 
 
 def run_fault_on(ref: str, root: Path, f: PlantedFault, healthy_figures: Path | None = None) -> FaultResult:
-    """Plant fault f in a copy of design `ref` in root and judge it (see the module doc)."""
+    """Plant fault f in a copy of design `ref` in root and judge it (see the module doc):
+    each check in f.caught_by gives its own verdict, and the fault is caught only when
+    every one of them catches it (a check that misses it leaves it not caught, wherever
+    it stands in the list)."""
     b = design(ref)
     s = flow.spec()
     root.mkdir(parents=True, exist_ok=True)
@@ -214,39 +226,68 @@ def run_fault_on(ref: str, root: Path, f: PlantedFault, healthy_figures: Path | 
     kinds = {c.split(":", 1)[0] for c in f.caught_by}
     d = flow.drc(b, p.gds, root / "drc", p.drc) if "drc" in kinds else None
     lv = flow.lvs(b, p.gds, p.cdl, root / "lvs", p.lvs) if kinds & {"lvs", "lvs_device", "lvs_pin"} else None
-    caught, ev = True, []
+    wake = _extracted_wakeup(b, s, p, root) if "wakeup_extracted" in kinds else None
+    if "spec" in kinds:
+        if healthy_figures is None or not healthy_figures.is_file():
+            raise RuntimeError(f"fault {f.name}: a spec check needs the healthy block's figures "
+                               f"({healthy_figures}); run the block's sims first")
+        healthy = Figures.from_dict(flow.typical(json.loads(healthy_figures.read_text()), s, "schematic"))
+        # the copy's schematic at the typical cell, simulated once for all its spec checks
+        figs = simulate_view(b.name, "schematic", p.spice.read_text(), s, p.runs,
+                             corners=(s.corner("tt"),), which=FAULT_BENCHES)["tt"].figures
+    checks = []
     for c in f.caught_by:
         kind, _, arg = c.partition(":")
         if kind == "drc":
             ok, say = drc_verdict(d, arg, str(p.drc))
-            ev.append(say)
         elif kind in ("lvs", "lvs_device", "lvs_pin"):
             ok, say = lvs_verdict(kind, lv, f, str(p.lvs))
-            ev.append(say)
         elif kind == "wakeup_extracted":
-            flow.pex(b, p.gds, root / "pex", p.pex)
-            figs = simulate_view(b.name, "extracted", p.pex.read_text(), s, p.runs,
-                                 corners=(s.corner("tt"),), which=FAULT_BENCHES)
-            wake = figs["tt"].figures.wakeup_ns
             ok = not judge(s.row("wakeup_ns"), wake).passed
-            ev.append(f"extracted wake-up {'none (did not wake)' if wake is None else f'{wake:.1f} ns'}"
-                      f" -> {'fails' if ok else 'PASSES'}")
-        else:  # spec
-            if healthy_figures is None or not healthy_figures.is_file():
-                raise RuntimeError(f"fault {f.name}: a spec check needs the healthy block's figures "
-                                   f"({healthy_figures}); run the block's sims first")
-            healthy = Figures.from_dict(flow.typical(json.loads(healthy_figures.read_text()), s, "schematic"))
-            figs = simulate_view(b.name, "schematic", p.spice.read_text(), s, p.runs,
-                                 corners=(s.corner("tt"),), which=FAULT_BENCHES)["tt"].figures
-            rows = [s.row(arg)] if arg else list(s.binding_rows)
-            broke = [r.name for r in rows
-                     if judge(r, healthy.value(r.name)).passed and not judge(r, figs.value(r.name)).passed]
-            ok = bool(broke)
-            ev.append("rows met by the healthy block that now fail: " + (", ".join(
-                f"{n} ({figs.value(n):.3g} vs {healthy.value(n):.3g})" if figs.value(n) is not None
-                else f"{n} (no figure)" for n in broke) or "none"))
-        caught &= ok
-    return FaultResult(f.name, caught, "; ".join(ev), planted)
+            say = (f"extracted wake-up {'none (did not wake)' if wake is None else f'{wake:.1f} ns'}"
+                   f" -> {'fails' if ok else 'PASSES'}")
+        elif kind == "spec":
+            ok, say = spec_verdict(s, arg, healthy, figs)
+        else:
+            raise ValueError(f"fault {f.name}: unknown check {c!r}; use {', '.join(CATCHES)}")
+        checks.append(CheckVerdict(c, ok, say))
+    return FaultResult(f.name, verdict(checks), "; ".join(f"{v.check}: {v.evidence}" for v in checks),
+                       planted, tuple(checks))
+
+
+def verdict(checks: list[CheckVerdict] | tuple[CheckVerdict, ...]) -> bool:
+    """A planted fault is caught only when every check it names catches it; no check, no verdict."""
+    if not checks:
+        raise ValueError("a planted fault's verdict needs at least one check (caught_by is empty)")
+    return all(v.caught for v in checks)
+
+
+def _extracted_wakeup(b, s, p: flow.BuildPaths, root: Path) -> float | None:
+    """The copy's wake-up on its extracted netlist, typical corner (None: it did not wake)."""
+    flow.pex(b, p.gds, root / "pex", p.pex)
+    figs = simulate_view(b.name, "extracted", p.pex.read_text(), s, p.runs,
+                         corners=(s.corner("tt"),), which=FAULT_BENCHES)
+    return figs["tt"].figures.wakeup_ns
+
+
+def spec_verdict(s, row: str, healthy: Figures, figs: Figures) -> tuple[bool, str]:
+    """(caught, evidence) of check "spec:<row>" ("spec" alone: any binding row): a row the
+    healthy design meets fails on the copy (schematic, typical cell)."""
+    rows = [s.row(row)] if row else list(s.binding_rows)
+
+    def num(v: float | None) -> str:
+        return "no figure" if v is None else f"{v:.4g}"
+
+    def say(n: str) -> str:
+        return f"{n} {num(figs.value(n))} (healthy {num(healthy.value(n))})"
+    broke = [r.name for r in rows if judge(r, healthy.value(r.name)).passed and not judge(r, figs.value(r.name)).passed]
+    if row:
+        r = rows[0]
+        if broke:
+            return True, f"{say(row)} fails, met by the healthy block"
+        why = "met by the copy" if judge(r, figs.value(row)).passed else "the healthy block fails it too"
+        return False, f"{say(row)}: not caught, {why}"
+    return bool(broke), "rows met by the healthy block that now fail: " + (", ".join(say(n) for n in broke) or "none")
 
 
 def run_all(key: str) -> list[FaultResult]:

@@ -413,6 +413,16 @@ skips them). It refuses a patch without its first line, one that no longer
 applies, one that changes nothing and one that reaches outside `heron/` and
 `spec/`. `tests/test_layout_c.py` and `tests/test_spiral_layout.py` hold what each
 patch draws.
+Each check a fault names gives its own verdict, recorded in `faults.json` under
+`checks` in the fault's order; the fault's `caught` is true only when every one of
+them caught it. `tests/test_fault_verdict.py` holds the "every": it runs the shared
+case `c-fault-verdict` through the fault runner for real (block C's `en_open`
+declared with `lvs` and `drc:M1.b` in either order is not caught, as its copy is
+DRC-clean, and with `lvs` alone it is; `rf_third` declared with `spec:s11_db` and
+`spec:pdc_mw` in either order is not caught, as the copy's power is the healthy
+block's, and with `spec:s11_db` and `spec:k_min` it is). On made-up records it
+gives every kind of check a copy that all the other checks catch and it alone
+misses, with that check first, in the middle and last: each is not caught.
 `heron check` prints every figure beside its limit ("met" or "MISS") and closes
 with PASS only when sign-off holds and every binding figure is met.
 
