@@ -16,7 +16,6 @@ import json
 import os
 import re
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
@@ -82,8 +81,8 @@ def test_the_case_asks_for_each_term_alone_in_both_orders():
 @pytest.fixture(scope="module")
 def case_results(tmp_path_factory, kit):
     """Each row of the case through the fault runner as CI runs a block's faults: the fault's
-    own patch, the case's list of checks, the build's healthy figures. Two rows at once (CI
-    has two cores); each row plants and judges its own copy."""
+    own patch, the case's list of checks, the build's healthy figures. Each row plants and
+    judges its own copy, one row at a time (the benches of a row already use every core)."""
     healthy = flow.paths("c").figures
     if not healthy.is_file():
         pytest.fail(f"{healthy} missing: run the block's sims (make all) before the tests")
@@ -95,9 +94,7 @@ def case_results(tmp_path_factory, kit):
         f = replace(_declared(r["patch"]), caught_by=tuple(r["caught_by"]))
         return faults.run_fault_on("block:c", root / f"{i}_{r['patch']}", f, healthy_figures=healthy)
 
-    with ThreadPoolExecutor(2) as ex:
-        res = list(ex.map(one, range(len(rows))))
-    return root, rows, res
+    return root, rows, [one(i) for i in range(len(rows))]
 
 
 def test_each_row_of_the_case_gets_its_verdict(case_results):
@@ -205,8 +202,8 @@ def _judged(tmp_path: Path, monkeypatch, world: dict, caught_by: tuple[str, ...]
     tmp_path.mkdir(parents=True, exist_ok=True)
     healthy = tmp_path / "figures.json"
     healthy.write_text(json.dumps({"views": {"schematic": {s.box.centre.name: HEALTHY}}}))
-    f = replace(_declared("mn_narrow"), caught_by=caught_by)          # device mn, for lvs_device
-    f = replace(f, pins=("rfin", "rfout"))                             # for lvs_pin
+    # mn_narrow names the device lvs_device looks for (mn); the pins are lvs_pin's
+    f = replace(_declared("mn_narrow"), caught_by=caught_by, pins=("rfin", "rfout"))
     return faults.run_fault_on("block:c", tmp_path / "fault", f, healthy_figures=healthy)
 
 
