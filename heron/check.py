@@ -22,6 +22,34 @@ _EDGE_RTOL = 1e-9
 _GRID_TOL = 1e-4
 
 
+SENSES = ("min", "max")
+
+
+def _sense(sense: str) -> str:
+    if sense not in SENSES:
+        raise ValueError(f"sense {sense!r}: a row's worst end is 'min' (a minimum row) or 'max' (a maximum row)")
+    return sense
+
+
+def worst(sense: str, values) -> float:
+    """The worst of some values of one row: the least for a minimum row ("min"), the
+    greatest for a maximum row ("max"). Refused when there is none or one is not finite:
+    the worst of what is left would not be the row's."""
+    v = np.asarray(list(values), float)
+    if not v.size:
+        raise ValueError("no value to take the worst of")
+    if not np.all(np.isfinite(v)):
+        raise ValueError(f"not finite: {v[~np.isfinite(v)][:3].tolist()}: the worst of the rest is not the row's")
+    return float(v.min() if _sense(sense) == "min" else v.max())
+
+
+def worst_item(sense: str, items):
+    """(value, label) of the worst of (value, label) pairs by `worst`; the first on a tie."""
+    items = list(items)
+    w = worst(sense, (v for v, _ in items))
+    return next((v, lab) for v, lab in items if v == w)
+
+
 class WindowError(ValueError):
     """A curve that does not cover its window: the reduction would not be the row's figure."""
 
@@ -82,7 +110,7 @@ def window_worst(f_hz: np.ndarray, y: np.ndarray, f_low_hz: float, f_high_hz: fl
     vals = np.asarray(y, float)[sel]
     if np.any(~np.isfinite(vals)):
         raise WindowError(f"no finite value at {_ghz(f[sel][~np.isfinite(vals)])}")
-    return float(vals.min() if sense == "min" else vals.max())
+    return worst(sense, vals)
 
 
 @dataclass(frozen=True)

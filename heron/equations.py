@@ -36,7 +36,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import spiral as spiral_mod
-from .check import holds
+from .check import WindowError, holds, window_worst, worst
 from .devices import CapSize, MosSize, ResSize, SpiralSize
 from .gmid import GmIdTables
 from .hand import cmim_f, db10, friis, rppd_ohm
@@ -220,6 +220,30 @@ class HandDesign:
         raise KeyError(corner)
 
 
+# The hand model's curves, each reduced over the window its row names (heron.spec, `over`).
+CURVE_ROWS = ("s21_db", "nf_db", "s11_db", "k_min", "delta_max", "s22_db", "s12_db")
+
+
+def band_estimate(spec: Spec, row: str, f_hz, y) -> float:
+    """One curve of the hand model reduced to its row's estimate: its worst over the window
+    the row names (the band; the stability window for K and |Delta|), at the end the row's
+    sense makes the worst: S21 and K their minimum, NF, S11, S22, S12 and |Delta| their
+    maximum, as the report states. A curve that misses an edge of the window, or holds a
+    value that is not finite there, is refused (heron.check.window_worst)."""
+    r = spec.row(row)
+    w = spec.window(r.over)
+    return window_worst(np.asarray(f_hz, float), np.asarray(y, float), w.f_low_hz, w.f_high_hz, r.sense)
+
+
+def estimate_figures(spec: Spec, curves: dict, pdc_w: float, wake_s: float) -> HandFigures:
+    """The figures of one estimate: each of CURVE_ROWS from its curve (row -> (f_hz, y)) by
+    band_estimate, the power and the wake-up as they are."""
+    if set(curves) != set(CURVE_ROWS):
+        raise ValueError(f"hand curves {sorted(curves)}: want one of each of {list(CURVE_ROWS)}")
+    return HandFigures(pdc_mw=pdc_w * 1e3, wakeup_ns=wake_s * 1e9,
+                       **{n: band_estimate(spec, n, f, y) for n, (f, y) in curves.items()})
+
+
 def _figures(c: Circuit, spec: Spec, pdc_w: float, wake_s: float) -> HandFigures:
     b, st = spec.band, spec.stability
     fb = np.linspace(b.f_low_hz, b.f_high_hz, b.points)
@@ -227,10 +251,10 @@ def _figures(c: Circuit, spec: Spec, pdc_w: float, wake_s: float) -> HandFigures
     rb = c.solve(fb, spec.z0_ohm)
     rs = c.solve(fs, spec.z0_ohm, noise=False)
     k, d = rs.k_delta()
-    return HandFigures(
-        s21_db=float(rb.db(2, 1).min()), nf_db=float(rb.nf_db.max()), s11_db=float(rb.db(1, 1).max()),
-        pdc_mw=pdc_w * 1e3, wakeup_ns=wake_s * 1e9, k_min=float(k.min()), delta_max=float(d.max()),
-        s22_db=float(rb.db(2, 2).max()), s12_db=float(rb.db(1, 2).max()))
+    return estimate_figures(spec, {
+        "s21_db": (fb, rb.db(2, 1)), "nf_db": (fb, rb.nf_db), "s11_db": (fb, rb.db(1, 1)),
+        "s22_db": (fb, rb.db(2, 2)), "s12_db": (fb, rb.db(1, 2)), "k_min": (fs, k), "delta_max": (fs, d)},
+        pdc_w, wake_s)
 
 
 def wakeup_s(steps: list[tuple[float, float, float]], taus_s: list[float]) -> float:
@@ -238,8 +262,10 @@ def wakeup_s(steps: list[tuple[float, float, float]], taus_s: list[float]) -> fl
 
     steps: (capacitance F, voltage step V, charging current A) of each node
     that must move before the gain is there; taus: the small-signal time
-    constants of the bias loop, of which the slowest runs SETTLE_TAUS times.
+    constants of the bias loop, of which the slowest (the greatest) runs SETTLE_TAUS times.
     """
+    if not taus_s:
+        raise ValueError("wake-up estimate: no bias time constant (the settling needs at least one)")
     return sum(c * v / i for c, v, i in steps) + SETTLE_TAUS * max(taus_s)
 
 
@@ -497,7 +523,7 @@ def size_a(spec: Spec, tables: GmIdTables, ch: ChoicesA = ChoicesA(), q: float |
     budget = spec.row("pdc_mw").limit * 1e-3 * ch.p_margin / 1.2   # first guess: ff_cold 20 % above tt
     for _ in range(3):
         d = _size_a(spec, tables, ch, q, budget)
-        ff = max(e.figures.pdc_mw for e in d.estimates) * 1e-3
+        ff = worst(spec.row("pdc_mw").sense, (e.figures.pdc_mw for e in d.estimates)) * 1e-3
         budget *= spec.row("pdc_mw").limit * 1e-3 * ch.p_margin / ff
     return _size_a(spec, tables, ch, q, budget)
 
@@ -697,7 +723,7 @@ def size_b(spec: Spec, tables: GmIdTables, ch: ChoicesB = ChoicesB()) -> HandDes
     budget = spec.row("pdc_mw").limit * 1e-3 * ch.p_margin / 1.2
     for _ in range(3):
         d = _size_b(spec, tables, ch, budget)
-        ff = max(e.figures.pdc_mw for e in d.estimates) * 1e-3
+        ff = worst(spec.row("pdc_mw").sense, (e.figures.pdc_mw for e in d.estimates)) * 1e-3
         budget *= spec.row("pdc_mw").limit * 1e-3 * ch.p_margin / ff
     return _size_b(spec, tables, ch, budget)
 
@@ -787,6 +813,10 @@ A_GRID = {"gm1_rs": (1.5, 2.0, 2.5), "ft_ratio_n": (5.0, 8.0), "ft_ratio_p": (3.
           "q_match_out": (1.4, 2.0)}
 
 
+# The rows a grid point must hold at every corner; the receiver NF then chooses among them.
+HOLDS_REST = ("s11_db", "k_min", "delta_max", "pdc_mw")
+
+
 @dataclass(frozen=True)
 class GridPoint:
     """One choice of A_GRID: each figure's worst over the corners, as the grid table prints it
@@ -808,26 +838,41 @@ def choose_a(spec: Spec, tables: GmIdTables) -> tuple[HandDesign, ChoicesA, tupl
     The receiver NF (Friis with the 9 dB rear stage of Zhao et al. 2020, section 2.2) weighs the
     first stage's noise against its gain as the radio sees them.
     """
-    rows = {r: spec.row(r) for r in ("s11_db", "k_min", "delta_max", "pdc_mw")}
     pts, designs = [], []
     keys = list(A_GRID)
     for vals in itertools.product(*(A_GRID[k] for k in keys)):
         ch = ChoicesA(**dict(zip(keys, vals)))
         try:
             d = size_a(spec, tables, ch)
+        except WindowError:
+            raise               # a curve of the model itself is broken: never a missing point
         except ValueError:
             continue            # a coil out of reach: not a design
-        fs = [e.figures for e in d.estimates]
-        ok = all(holds(r.kind, f.value(n), r.limit, r.strict) for f in fs for n, r in rows.items())
-        pts.append(GridPoint(ch, min(f.s21_db for f in fs), max(f.nf_db for f in fs),
-                             max(f.s11_db for f in fs), min(f.k_min for f in fs), max(f.pdc_mw for f in fs),
-                             max(system_nf_db(f.nf_db, f.s21_db) for f in fs), ok))
+        pts.append(grid_point(spec, ch, [e.figures for e in d.estimates]))
         designs.append(d)
+    best = pick_grid(pts)
+    return designs[best], pts[best].choices, tuple(pts)
+
+
+def grid_point(spec: Spec, ch: ChoicesA, figures: list[HandFigures]) -> GridPoint:
+    """One choice of the grid from its estimates at the corners: each figure at its worst
+    corner by its row's sense (heron.check.worst: S21 and K the least, NF, S11 and power the
+    greatest; the receiver NF as NF), and whether S11, K, |Delta| and power hold at every one."""
+    def w(row: str, vals=None) -> float:
+        return worst(spec.row(row).sense, [f.value(row) for f in figures] if vals is None else vals)
+    ok = all(holds(r.kind, f.value(r.name), r.limit, r.strict) for f in figures
+             for r in (spec.row(n) for n in HOLDS_REST))
+    return GridPoint(ch, w("s21_db"), w("nf_db"), w("s11_db"), w("k_min"), w("pdc_mw"),
+                     w("nf_db", [system_nf_db(f.nf_db, f.s21_db) for f in figures]), ok)
+
+
+def pick_grid(pts: list[GridPoint]) -> int:
+    """The index of the point kept: of those that hold the rest, the one whose worst-corner
+    receiver NF is the least (the first on a tie)."""
     ok = [i for i, p in enumerate(pts) if p.holds_rest]
     if not ok:
         raise ValueError("A: no choice of the grid holds S11, K, |Delta| and power at every corner")
-    best = min(ok, key=lambda i: pts[i].worst_rx_nf_db)
-    return designs[best], pts[best].choices, tuple(pts)
+    return min(ok, key=lambda i: pts[i].worst_rx_nf_db)
 
 
 # ---- cascade view of a row's cost (Friis with the rear stage of Zhao et al. 2020, section 2.2) ----------

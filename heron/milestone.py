@@ -19,7 +19,7 @@ import math
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .check import holds
+from .check import holds, worst_item
 from .devices import CapSize, DiodeSize, MosSize, ResSize, SpiralSize
 from .equations import (A_GRID, REAR_NF_DB, ChoicesA, GridPoint, HandDesign, Unbuildable, choose_a, size_a,
                         size_b, size_c, stack_gm_id, system_nf_db)
@@ -55,10 +55,11 @@ class Distance:
     per_block: tuple[TopologyRow, ...]
 
 
-def _worst(d: HandDesign, row: Row) -> tuple[float, float, str]:
-    vals = [(e.figures.value(row.name), e.corner) for e in d.estimates]
-    pick = min if row.sense == "min" else max
-    v, c = pick(vals, key=lambda x: x[0])
+def worst_corner(d: HandDesign, row: Row) -> tuple[float, float, str]:
+    """(typical, worst, worst corner) of one topology's estimates of a row: the worst is
+    the least over the corners for a minimum row, the greatest for a maximum row
+    (heron.check.worst, by the row's sense); the first corner of the spec file on a tie."""
+    v, c = worst_item(row.sense, ((e.figures.value(row.name), e.corner) for e in d.estimates))
     return d.at("tt").figures.value(row.name), v, c
 
 
@@ -70,14 +71,14 @@ def margin(row: Row, value: float) -> float:
 def distances(spec: Spec, designs: tuple[HandDesign, ...]) -> tuple[Distance, ...]:
     """Every binding row at the specification's figure, each topology's distance to it."""
     pdc = spec.row("pdc_mw")
-    power_ok = {d.block: holds(pdc.kind, _worst(d, pdc)[1], pdc.limit, pdc.strict) for d in designs}
+    power_ok = {d.block: holds(pdc.kind, worst_corner(d, pdc)[1], pdc.limit, pdc.strict) for d in designs}
     out = []
     for row in spec.binding_rows:
         per = []
         for d in designs:
-            tt, worst, corner = _worst(d, row)
-            per.append(TopologyRow(d.block, tt, worst, corner, margin(row, tt), margin(row, worst),
-                                   holds(row.kind, worst, row.limit, row.strict) and power_ok[d.block]))
+            tt, w, corner = worst_corner(d, row)
+            per.append(TopologyRow(d.block, tt, w, corner, margin(row, tt), margin(row, w),
+                                   holds(row.kind, w, row.limit, row.strict) and power_ok[d.block]))
         out.append(Distance(row.name, row.unit, row.limit, row.kind, row.strict, tuple(per)))
     return tuple(out)
 
@@ -170,7 +171,7 @@ def report(spec: Spec, designs: tuple[HandDesign, ...], dist: tuple[Distance, ..
     say("|---|---|---|---|")
     for row in ("s22_db", "s12_db"):
         r = spec.row(row)
-        cells = [f"{_f(row, t)} / {_f(row, w)} ({c})" for t, w, c in (_worst(x, r) for x in designs)]
+        cells = [f"{_f(row, t)} / {_f(row, w)} ({c})" for t, w, c in (worst_corner(x, r) for x in designs)]
         say(f"| {row} | {' | '.join(cells)} |")
     say("")
     say(f"## The cascade: receiver NF behind each LNA (Friis, rear stage {REAR_NF_DB:g} dB as in Zhao et al. 2020, section 2.2)")

@@ -120,6 +120,18 @@ design target, never as a limit. The hand sizing of A is where A's design
 starts, not the design: closing the distance is the design's work, and the
 misses list shows what stands.
 
+Each worst value the report is made of is taken at the end the spec file's
+row makes the worst, a minimum row's least and a maximum row's greatest
+(`heron.check.worst`): each band and stability curve of the model (S21 and K
+their minimum; NF, S11, S22, S12 and |Delta| their maximum), a topology's worst
+corner, each figure of A's grid over the corners, and the corner power that
+A's and B's budgets scale on. The grid then keeps, of the points that hold the rest,
+the one with the least worst receiver NF, and the wake-up estimate settles on
+the slowest bias time constant. `tests/test_hand_worst.py` holds each of these
+on unequal made-up inputs laid out more than one way, the shared case
+`c-hand-worst` among them, so that a minimum taken for a maximum fails a test
+whatever the committed report holds.
+
 Inductance is only compared against the closed forms of Mohan et al. (JSSC
 1999: modified Wheeler, current sheet, monomial; no field solver). Their
 series resistance comes from the kit's TopMetal2/TopMetal1 sheet resistance
