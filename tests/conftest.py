@@ -39,6 +39,17 @@ def no_reach_records(monkeypatch):
     monkeypatch.setattr(flow, "inventory", inventory_without_records)
 
 
+def refuses_garbled_case(load, good: Path, tmp_path: Path, garble) -> None:
+    """A shared case's loader refuses the file missing and the file garbled (an
+    AssertionError each, never a pass): `garble` maps the good text to the bad."""
+    with pytest.raises(AssertionError):
+        load(tmp_path / "gone.toml")
+    bad = tmp_path / good.name
+    bad.write_text(garble(good.read_text()))
+    with pytest.raises(AssertionError):
+        load(bad)
+
+
 def clean_drc_record(**change) -> dict:
     """drc.json as the build writes it for a layout with no item on the kit's full deck."""
     from heron.signoff import DRC_DECKS, full_deck_rules

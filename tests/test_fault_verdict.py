@@ -24,7 +24,7 @@ import pytest
 
 os.environ["PDK"] = "ihp-sg13g2"  # the shell may name another kit
 
-from conftest import ROOT, clean_drc_record, clean_lvs_record  # noqa: E402
+from conftest import ROOT, clean_drc_record, clean_lvs_record, refuses_garbled_case  # noqa: E402
 from heron import faults, flow  # noqa: E402
 from heron.figures import Figures  # noqa: E402
 from heron.planted import CATCHES  # noqa: E402
@@ -50,12 +50,7 @@ def _case(path: Path = CASE / "verdicts.toml") -> list[dict]:
     lambda t: t.replace('caught_by = ["lvs"]', "caught_by = []", 1),
 ])
 def test_a_garbled_or_missing_case_is_refused(tmp_path, garble):
-    with pytest.raises(AssertionError):
-        _case(tmp_path / "gone.toml")
-    bad = tmp_path / "verdicts.toml"
-    bad.write_text(garble((CASE / "verdicts.toml").read_text()))
-    with pytest.raises(AssertionError):
-        _case(bad)
+    refuses_garbled_case(_case, CASE / "verdicts.toml", tmp_path, garble)
 
 
 def _declared(name: str):

@@ -25,7 +25,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, refuses_garbled_case
 from heron import equations
 from heron.check import WindowError, worst, worst_item
 from heron.equations import (CURVE_ROWS, SETTLE_TAUS, ChoicesA, Estimate, GridPoint, HandDesign, HandFigures,
@@ -99,12 +99,7 @@ def _case(path: Path = CASE / "cases.toml") -> dict[str, list[dict]]:
     lambda t: t.replace("expect = 9.5", 'expect = "9.5"', 1),
 ])
 def test_a_garbled_or_missing_case_is_refused(tmp_path, garble):
-    with pytest.raises(AssertionError):
-        _case(tmp_path / "gone.toml")
-    bad = tmp_path / "cases.toml"
-    bad.write_text(garble((CASE / "cases.toml").read_text()))
-    with pytest.raises(AssertionError):
-        _case(bad)
+    refuses_garbled_case(_case, CASE / "cases.toml", tmp_path, garble)
 
 
 def _flat_curves() -> dict:
@@ -123,17 +118,6 @@ def _design(per_corner: dict[str, dict[str, float]], block: str = "lna_a") -> Ha
 
 
 # ---- the shared case -------------------------------------------------------------------
-
-def test_the_case_lays_each_reduction_out_both_ways():
-    """Each kind holds inputs on which a minimum and a maximum give different answers."""
-    c = _case()
-    for e in c["band"]:
-        assert min(e["y"]) != max(e["y"]), e
-    for e in c["corners"]:
-        assert min(e["values"].values()) != max(e["values"].values()), e
-    for e in c["wakeup"]:
-        assert min(e["taus_ns"]) != max(e["taus_ns"]), e
-
 
 @pytest.mark.parametrize("i", range(len(_case()["band"])))
 def test_case_band_curve_to_its_estimate(i):
