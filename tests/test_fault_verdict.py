@@ -34,7 +34,10 @@ CASE = ROOT.parent / "shared" / "cases" / "c-fault-verdict"
 
 def _case(path: Path = CASE / "verdicts.toml") -> list[dict]:
     assert path.is_file(), f"{path} missing: the shared case lies beside the tree"
-    rows = tomllib.loads(path.read_text()).get("fault")
+    try:
+        rows = tomllib.loads(path.read_text()).get("fault")
+    except tomllib.TOMLDecodeError as err:
+        raise AssertionError(f"{path}: not TOML: {err}") from err
     assert rows, f"{path}: no [[fault]] row"
     for i, r in enumerate(rows):
         assert set(r) == {"patch", "caught_by", "caught"}, f"{path} fault {i + 1}: {sorted(r)}"
@@ -43,11 +46,13 @@ def _case(path: Path = CASE / "verdicts.toml") -> list[dict]:
     return rows
 
 
+# Each garble adds one bad row, so that it garbles any text of the case.
 @pytest.mark.parametrize("garble", [
     lambda t: "",
-    lambda t: t.replace("caught = false", "caught = 'no'", 1),
-    lambda t: t.replace("caught_by", "checks", 1),
-    lambda t: t.replace('caught_by = ["lvs"]', "caught_by = []", 1),
+    lambda t: t + "\n[[fault]\n",                                                           # not TOML
+    lambda t: t + '\n[[fault]]\npatch = "en_open"\ncaught_by = ["lvs"]\ncaught = "no"\n',
+    lambda t: t + '\n[[fault]]\npatch = "en_open"\nchecks = ["lvs"]\ncaught = true\n',
+    lambda t: t + '\n[[fault]]\npatch = "en_open"\ncaught_by = []\ncaught = true\n',
 ])
 def test_a_garbled_or_missing_case_is_refused(tmp_path, garble):
     refuses_garbled_case(_case, CASE / "verdicts.toml", tmp_path, garble)

@@ -19,6 +19,7 @@ for a maximum (or the other way round) fails a test whatever the committed repor
 """
 from __future__ import annotations
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -58,7 +59,10 @@ def _nums(x) -> bool:
 def _case(path: Path = CASE / "cases.toml") -> dict[str, list[dict]]:
     """The case's entries by kind, each checked for its keys and types (a garbled file fails)."""
     assert path.is_file(), f"{path} missing: the shared case lies beside the tree"
-    data = tomllib.loads(path.read_text())
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise AssertionError(f"{path}: not TOML: {err}") from err
     assert set(data) == set(_KEYS), f"{path}: sections {sorted(data)}, want {sorted(_KEYS)}"
     for kind, entries in data.items():
         assert entries, f"{path}: no [[{kind}]] entry"
@@ -89,14 +93,21 @@ def _case(path: Path = CASE / "cases.toml") -> dict[str, list[dict]]:
     return data
 
 
+# Each garble adds one bad entry (or renames a kind) so that it garbles any text of the case.
+def _add(kind: str, body: str):
+    return lambda t: f"{t}\n[[{kind}]]\n{body}\n"
+
+
 @pytest.mark.parametrize("garble", [
     lambda t: "",
-    lambda t: t.replace("[[wakeup]]", "[[wake]]"),
-    lambda t: t.replace("expect_corner", "corner", 1),
-    lambda t: t.replace('row = "s21_db"', 'row = "pdc_mw"', 1),
-    lambda t: t.replace("y = [12.0, 9.5, 14.0]", "y = [12.0, 9.5]", 1),
-    lambda t: t.replace("holds_rest = [true, true, true]", "holds_rest = [1, 1, 1]", 1),
-    lambda t: t.replace("expect = 9.5", 'expect = "9.5"', 1),
+    lambda t: t + "\n[[band]\n",                                              # not TOML
+    lambda t: re.sub(r"^\[\[wakeup\]\]", "[[wake]]", t, flags=re.M),           # a kind renamed
+    _add("corners", 'row = "s21_db"\nvalues = { tt = 1.0, ss_hot = 2.0 }\ncorner = "tt"\nexpect = 1.0'),
+    _add("band", 'row = "pdc_mw"\nf_ghz = [2.515, 4.9]\ny = [1.0, 2.0]\nexpect = 1.0'),
+    _add("band", 'row = "s21_db"\nf_ghz = [2.515, 4.9]\ny = [1.0]\nexpect = 1.0'),
+    _add("band", 'row = "s21_db"\nf_ghz = [2.515, 4.9]\ny = [1.0, 2.0]\nexpect = "1.0"'),
+    _add("grid", "worst_rx_nf_db = [7.0, 8.0]\nholds_rest = [1, 1]\nexpect_index = 0"),
+    _add("wakeup", "taus_ns = []\nexpect_settling_ns_per_settle_tau = 1.0"),
 ])
 def test_a_garbled_or_missing_case_is_refused(tmp_path, garble):
     refuses_garbled_case(_case, CASE / "cases.toml", tmp_path, garble)
