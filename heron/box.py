@@ -30,7 +30,7 @@ from pathlib import Path
 import numpy as np
 
 from . import benches
-from .check import holds, limit_text
+from .check import holds, limit_text, worst_item
 from .devices import Cap
 from .figures import Figures, refused_lines
 from .hand import cmim_f
@@ -152,9 +152,7 @@ def worst_of(spec: Spec, results: dict[str, CellResult]) -> tuple[RowWorst, ...]
         if missing:
             cell, value = missing[0], None
         else:
-            pick = min if r.sense == "min" else max
-            value = pick(vals)
-            cell = names[vals.index(value)]
+            value, cell = worst_item(r.sense, zip(vals, names))
         failing = sum(not holds(r.kind, v, r.limit, r.strict) for v in vals)
         out.append(RowWorst(name, cell, value, failing, len(names)))
     prox = [results[c].proxy_ns for c in names]

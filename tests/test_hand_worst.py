@@ -113,6 +113,10 @@ def test_a_garbled_or_missing_case_is_refused(tmp_path, garble):
     refuses_garbled_case(_case, CASE / "cases.toml", tmp_path, garble)
 
 
+# The case, read and checked once for every test below (a bad file fails at collection).
+CASE_DATA = _case()
+
+
 def _flat_curves() -> dict:
     """Every curve of the hand model flat at its BASE value over its row's window."""
     out = {}
@@ -130,18 +134,18 @@ def _design(per_corner: dict[str, dict[str, float]], block: str = "lna_a") -> Ha
 
 # ---- the shared case -------------------------------------------------------------------
 
-@pytest.mark.parametrize("i", range(len(_case()["band"])))
+@pytest.mark.parametrize("i", range(len(CASE_DATA["band"])))
 def test_case_band_curve_to_its_estimate(i):
-    e = _case()["band"][i]
+    e = CASE_DATA["band"][i]
     f_hz, y = np.array(e["f_ghz"]) * 1e9, np.array(e["y"], float)
     got = estimate_figures(SPEC, {**_flat_curves(), e["row"]: (f_hz, y)}, 5e-3, 20e-9).value(e["row"])
     assert got == pytest.approx(e["expect"], abs=1e-9), (e, got)
     assert band_estimate(SPEC, e["row"], f_hz, y) == pytest.approx(e["expect"], abs=1e-9)
 
 
-@pytest.mark.parametrize("i", range(len(_case()["corners"])))
+@pytest.mark.parametrize("i", range(len(CASE_DATA["corners"])))
 def test_case_corners_to_the_worst_corner(i):
-    e = _case()["corners"][i]
+    e = CASE_DATA["corners"][i]
     row = SPEC.row(e["row"])
     d = _design({c: {e["row"]: v} for c, v in e["values"].items()})
     tt, w, corner = worst_corner(d, row)
@@ -151,9 +155,9 @@ def test_case_corners_to_the_worst_corner(i):
     assert (p.worst_corner, p.worst) == (e["expect_corner"], pytest.approx(e["expect"]))
 
 
-@pytest.mark.parametrize("i", range(len(_case()["wakeup"])))
+@pytest.mark.parametrize("i", range(len(CASE_DATA["wakeup"])))
 def test_case_wakeup_settles_on_the_slowest_time_constant(i):
-    e = _case()["wakeup"][i]
+    e = CASE_DATA["wakeup"][i]
     taus_s = [t * 1e-9 for t in e["taus_ns"]]
     got_ns = wakeup_s([], taus_s) * 1e9 / SETTLE_TAUS
     assert got_ns == pytest.approx(e["expect_settling_ns_per_settle_tau"]), (e, got_ns)
@@ -166,9 +170,9 @@ def _point(rx: float, ok: bool) -> GridPoint:
     return GridPoint(ChoicesA(), 16.0, 3.0, -12.0, 2.0, 5.0, rx, ok)
 
 
-@pytest.mark.parametrize("i", range(len(_case()["grid"])))
+@pytest.mark.parametrize("i", range(len(CASE_DATA["grid"])))
 def test_case_grid(i):
-    e = _case()["grid"][i]
+    e = CASE_DATA["grid"][i]
     if "holds_rest" in e:
         pts = [_point(rx, ok) for rx, ok in zip(e["worst_rx_nf_db"], e["holds_rest"])]
         assert pick_grid(pts) == e["expect_index"], e
